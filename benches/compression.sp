@@ -1,0 +1,34 @@
+compression: one-tone 6 GHz transients at three drives, calibrated amplifier
+.include ../spice/dpa_top.sp
+.include supplies.inc
+.include top.inc
+.include codes.inc
+
+* 50 ohm source and load
+vrf rf_source 0 sin(0 0.1 6g)
+rrf rf_source rfin 50
+rload rfout 0 50
+
+xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
+
+.control
+save v(rfout) v(rf_source) i(vvcc) i(vvddl) v(cmp) v(vddl_source)
+.endc
+
+.include trim.inc
+
+.control
+* -15, -2 and +2 dBm available from the source
+alter @vrf[sin] = [ 0 0.1125 6g ]
+tran 3p 3n 0 3p
+wrdata drive1.tdata v(rfout) v(rf_source) i(vvcc) i(vvddl)
+
+alter @vrf[sin] = [ 0 0.5034 6g ]
+tran 3p 3n 0 3p
+wrdata drive2.tdata v(rfout) v(rf_source) i(vvcc) i(vvddl)
+
+alter @vrf[sin] = [ 0 0.7962 6g ]
+tran 3p 3n 0 3p
+wrdata drive3.tdata v(rfout) v(rf_source) i(vvcc) i(vvddl)
+.endc
+.end

@@ -1,0 +1,42 @@
+icq: total cell quiescent current before and after the DC trim search
+.include ../spice/dpa_top.sp
+.include supplies.inc
+.include top.inc
+.include codes.inc
+
+* RF ports terminated
+rsource rfin 0 50
+rload rfout 0 50
+
+xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
+
+.control
+op
+let untrimmed = i(l.xtop.xlines.xch.lw) + (v(vcc) - v(xtop.xlines.nout)) / @r.xtop.xlines.xch.rp[resistance]
+set untrimmed = "$&untrimmed"
+.endc
+
+.include trim.inc
+
+.control
+op
+let trimmed = i(l.xtop.xlines.xch.lw) + (v(vcc) - v(xtop.xlines.nout)) / @r.xtop.xlines.xch.rp[resistance]
+set trimmed = "$&trimmed"
+
+* code 16 again: the same chip must give the same current
+alter vd4 dc = $vlogic
+alter vd3 dc = 0
+alter vd2 dc = 0
+alter vd1 dc = 0
+alter vd0 dc = 0
+op
+let again = i(l.xtop.xlines.xch.lw) + (v(vcc) - v(xtop.xlines.nout)) / @r.xtop.xlines.xch.rp[resistance]
+
+let icq_untrimmed_ma = 1e3 * $untrimmed
+let icq_cal_ma = 1e3 * $trimmed
+let icq16_repeat_pct = 100 * (again - $untrimmed) / $untrimmed
+echo "icq_untrimmed_ma = $&icq_untrimmed_ma"
+echo "icq_cal_ma = $&icq_cal_ma"
+echo "icq16_repeat_pct = $&icq16_repeat_pct"
+.endc
+.end

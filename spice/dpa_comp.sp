@@ -1,0 +1,111 @@
+* dpa_comp: replica current comparator, preamplifier, level shift and StrongARM latch
+
+.subckt dpa_comp vcc vddl clk rep tgt cmp gnd
+
+* sense resistors, 60:1 from one unit
+* R_rep: six units in parallel, 40 ohm, 120 mV at 3 mA
+xrr1 vcc rep gnd rppd w=4u l=3.4u
+xrr2 vcc rep gnd rppd w=4u l=3.4u
+xrr3 vcc rep gnd rppd w=4u l=3.4u
+xrr4 vcc rep gnd rppd w=4u l=3.4u
+xrr5 vcc rep gnd rppd w=4u l=3.4u
+xrr6 vcc rep gnd rppd w=4u l=3.4u
+* R_tgt: ten units in series, 120 mV at 50 uA
+xrt1 vcc t1 gnd rppd w=4u l=3.4u
+xrt2 t1 t2 gnd rppd w=4u l=3.4u
+xrt3 t2 t3 gnd rppd w=4u l=3.4u
+xrt4 t3 t4 gnd rppd w=4u l=3.4u
+xrt5 t4 t5 gnd rppd w=4u l=3.4u
+xrt6 t5 t6 gnd rppd w=4u l=3.4u
+xrt7 t6 t7 gnd rppd w=4u l=3.4u
+xrt8 t7 t8 gnd rppd w=4u l=3.4u
+xrt9 t8 t9 gnd rppd w=4u l=3.4u
+xrt10 t9 t10 gnd rppd w=4u l=3.4u
+* trim of about 16 ohm puts the threshold half an LSB (0.8 %) high
+xrtrim t10 tgt gnd rppd w=11u l=0.4u
+
+* bias reference, about 40 uA from VCC
+xrb vcc nb gnd rppd w=0.5u l=80u
+xmb nb nb gnd gnd sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* preamplifier: eight separate input devices a side to average their area spread
+* tail of about 80 uA; HV device because it sits near 1.9 V
+xmt tail nb gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xq1a c1 rep tail gnd npn13G2 Nx=1
+xq1b c1 rep tail gnd npn13G2 Nx=1
+xq1c c1 rep tail gnd npn13G2 Nx=1
+xq1d c1 rep tail gnd npn13G2 Nx=1
+xq1e c1 rep tail gnd npn13G2 Nx=1
+xq1f c1 rep tail gnd npn13G2 Nx=1
+xq1g c1 rep tail gnd npn13G2 Nx=1
+xq1h c1 rep tail gnd npn13G2 Nx=1
+xq2a c2 tgt tail gnd npn13G2 Nx=1
+xq2b c2 tgt tail gnd npn13G2 Nx=1
+xq2c c2 tgt tail gnd npn13G2 Nx=1
+xq2d c2 tgt tail gnd npn13G2 Nx=1
+xq2e c2 tgt tail gnd npn13G2 Nx=1
+xq2f c2 tgt tail gnd npn13G2 Nx=1
+xq2g c2 tgt tail gnd npn13G2 Nx=1
+xq2h c2 tgt tail gnd npn13G2 Nx=1
+* 12 kohm loads, gain 12 to 24 over the corners
+* Larger loads saturate the input devices at -40 C, whose Vbc is already 0.4 V forward there.
+xrl1 vcc c1 gnd rppd w=1u l=47u
+xrl2 vcc c2 gnd rppd w=1u l=47u
+
+* level shift: followers into 0.41 dividers, latch inputs near 0.6 V
+* The collector resistor keeps each follower's Vce under 1.4 V at 2.85 V.
+xrc vcc fc gnd rppd w=2u l=20u
+xqf1 fc c1 f1 gnd npn13G2 Nx=1
+xqf2 fc c2 f2 gnd npn13G2 Nx=1
+xrd1a f1 inp gnd rppd w=1u l=34u
+xrd1b inp gnd gnd rppd w=1u l=24u
+xrd2a f2 inn gnd rppd w=1u l=34u
+xrd2b inn gnd gnd rppd w=1u l=24u
+* hold the latch inputs against kickback
+xcka inp gnd cap_cmim w=6u l=6u
+xckb inn gnd cap_cmim w=6u l=6u
+
+* StrongARM latch, evaluates while clk is high
+xmtl sa clk gnd gnd sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* large input pair: its offset, divided by the gain ahead of it, is near 0.3 mV at the input
+xm1 da inp sa gnd sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm2 db inn sa gnd sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm3 outa outb da gnd sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm4 outb outa db gnd sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm5 outa outb vddl vddl sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm6 outb outa vddl vddl sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmra outa clk vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrb outb clk vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrc da clk vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrd db clk vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* output inverters, so the SR latch state never loads outa and outb unequally
+xmia set outa vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmib set outa gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmic rst outb vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmid rst outb gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* NOR SR latch holds the decision through the reset phase
+* outa falls, so set rises, when the replica current is high
+xmsp1 sq rst vddl vddl sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsp2 q qb sq vddl sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsn1 q rst gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsn2 q qb gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmrp1 rq set vddl vddl sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrp2 qb q rq vddl sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrn1 qb set gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmrn2 qb q gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* output buffer, with a dummy on q for equal loads
+xmop cmp qb vddl vddl sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmon cmp qb gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdp qd q vddl vddl sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmdn qd q gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* estimated wire loads
+cw1 c1 gnd 5f
+cw2 c2 gnd 5f
+cw3 inp gnd 5f
+cw4 inn gnd 5f
+cw5 cmp gnd 5f
+.ends dpa_comp
