@@ -4,8 +4,8 @@ compression: one-tone 6 GHz transients at three drives, calibrated amplifier
 .include top.inc
 .include codes.inc
 
-* 50 ohm source and load
-vrf rf_source 0 sin(0 0.1 6g)
+* 50 ohm source and load; the source is silent during the trim search
+vrf rf_source 0 sin(0 0 6g)
 rrf rf_source rfin 50
 rload rfout 0 50
 

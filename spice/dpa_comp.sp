@@ -21,8 +21,8 @@ xrt7 t6 t7 gnd rppd w=4u l=3.4u
 xrt8 t7 t8 gnd rppd w=4u l=3.4u
 xrt9 t8 t9 gnd rppd w=4u l=3.4u
 xrt10 t9 t10 gnd rppd w=4u l=3.4u
-* trim of about 16 ohm puts the threshold half an LSB (0.8 %) high
-xrtrim t10 tgt gnd rppd w=11u l=0.4u
+* trim of about 10 ohm puts the threshold half an LSB (0.49 %) high
+xrtrim t10 tgt gnd rppd w=16u l=0.35u
 
 * bias reference, about 40 uA from VCC
 xrb vcc nb gnd rppd w=0.5u l=80u
