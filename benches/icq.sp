@@ -14,6 +14,8 @@ xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
 op
 let untrimmed = i(l.xtop.xlines.xch.lw) + (v(vcc) - v(xtop.xlines.nout)) / @r.xtop.xlines.xch.rp[resistance]
 set untrimmed = "$&untrimmed"
+let scratch = v(vcc_source)
+set supply = "$&scratch"
 .endc
 
 .include trim.inc
@@ -38,5 +40,19 @@ let icq16_repeat_pct = 100 * (again - $untrimmed) / $untrimmed
 echo "icq_untrimmed_ma = $&icq_untrimmed_ma"
 echo "icq_cal_ma = $&icq_cal_ma"
 echo "icq16_repeat_pct = $&icq16_repeat_pct"
+
+* search again on the same chip with VCC just above the lowest vcc_ok trip
+alter vvcc dc = 2.38
+.endc
+
+.include trim.inc
+
+.control
+* then VCC rises to the corner's supply with the code frozen
+alter vvcc dc = $supply
+op
+let frozen = i(l.xtop.xlines.xch.lw) + (v(vcc) - v(xtop.xlines.nout)) / @r.xtop.xlines.xch.rp[resistance]
+let icq_lowsupply_ma = 1e3 * frozen
+echo "icq_lowsupply_ma = $&icq_lowsupply_ma"
 .endc
 .end
