@@ -2,7 +2,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl test check sim signoff clean
+.PHONY: all rtl test check sim signoff blocks clean
 
 all: rtl
 
@@ -29,6 +29,19 @@ sim: rtl
 
 signoff: rtl
 	signoff run signoff/dpa.toml
+
+# block benches at every corner, outside CI: make -j8 blocks
+BLOCKS := cell lines amp bias comp cosim
+CORNERS := tt slow slow_cold fast
+BLOCK_RUNS := $(foreach bench,$(BLOCKS),$(foreach corner,$(CORNERS),$(BUILD)/blocks/$(bench).$(corner).txt))
+
+blocks: $(BLOCK_RUNS)
+	cat $(BLOCK_RUNS)
+
+$(BUILD)/blocks/%.txt: rtl
+	mkdir -p $(BUILD)/blocks
+	signoff sim signoff/dpa.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --out $(BUILD)/blocks/$* > $@.part
+	mv $@.part $@
 
 clean:
 	rm -rf $(BUILD) spec

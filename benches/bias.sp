@@ -59,7 +59,7 @@ let vcemax = 0
 let vpin = 0
 let isink = 0
 let k = 0
-while k < 5
+while k lt 5
   let c = codes[k]
   let b4 = floor(c/16)
   let b3 = floor((c - 16*b4)/8)
@@ -100,10 +100,10 @@ while k < 5
   setplot const
   let icells[k] = $icv
   let irep[k] = $irv
-  if $vcv > vcemax
+  if $vcv gt vcemax
     let vcemax = $vcv
   end
-  if c = 16
+  if c eq 16
     let vpin = $vpv
     let isink = $isv
   end

@@ -7,5 +7,11 @@ cleak iref 0 0.2p
 vclk clk_source 0 pulse(0 {vddl} 50n 0.5n 0.5n 49.5n 100n)
 rclk clk_source clk 50
 
-* the decision latch starts low, because a bistable operating point may not converge
+* operating point guesses: the decision latch starts low, and the bias nodes start near
+* their values, because the trim search's operating points at slow_cold otherwise failed
+* or fell back to a transient one
 .nodeset v(xtop.xcomp.q)=0 v(xtop.xcomp.qb)={vddl}
+.nodeset v(xtop.mref)=1.05 v(xtop.xcore.bcb)={0.83*vdd} v(xtop.xdac.vb)=0.85 v(xtop.xdac.x)=0.7 v(iref)=0.12
+
+* a 1 Tohm shunt on every node, for the same reason
+.option rshunt=1e12

@@ -159,11 +159,15 @@ The compression bench spent minutes in the first trim decision
    The 6 GHz source was already on, so the 240 ns latch transient ran at picosecond steps.
    The source is silent until the drives start.
 
-One mismatch sample of ``icq`` stopped with a singular matrix
-   At sample 15 the operating point before a latch decision failed, with self-heating
-   temperature NaN in an HBT, and gmin and source stepping failed too. A shunt of 1 Tohm on
-   every node (``rshunt=1e12`` in the ngspice options) lets it converge. It carries 3 pA at
-   the highest node voltage.
+Operating points of the trim search failed or fell back to a transient one
+   At one mismatch sample of ``icq`` the operating point before a latch decision failed with
+   a singular matrix (and an HBT self-heating temperature of NaN), and at slow_cold some
+   decisions of ``sp`` and ``compression`` converged only by ngspice's transient fallback.
+   The decision latch is bistable and the bias nodes started far from their values. The top
+   benches now set ``.nodeset`` on the SR latch (low) and on mref, bcb and the DAC bias nodes,
+   and add a 1 Tohm shunt on every node (``rshunt=1e12``), which carries 3 pA at the highest
+   node voltage. The shunt stays out of the block benches, where it stopped the bias bench's
+   operating point at slow_cold.
 
 The sp sweep missed the band edge
    A logarithmic sweep from 0.1 to 50 GHz ends short of 50 GHz, so the S-parameter reader
