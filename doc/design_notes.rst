@@ -61,6 +61,11 @@ The logic (``rtl/dpa_cal.sv``) waits while ``vcc_ok`` is low, then tries each bi
 MSB for nine clocks: eight for the bias to settle and one to read the latch. It finishes in
 48 cycles and holds the code until the next reset.
 
+In the system bench the logic's outputs read 0 until the first clock edge at 50 ns, because
+d_cosim evaluates the logic only on an input event. The operating point is therefore taken at
+code 0 with RST_N low, and the current moves to the reset code 16 within 0.2 us, long before
+reset release at 1 us.
+
 The CB base divider has two diode-connected npn13G2 in its lower leg and a resistor to
 ground. With a single diode the CB emitters moved about 90 mV from -40 to 85 C, and the
 divider's slope to VCC (0.78) moved the split by 0.2 V between the slow and fast corners.

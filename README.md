@@ -25,7 +25,49 @@ power-up it calibrates its own quiescent current: a successive-approximation sea
 
 ## Results
 
-RESULTS_TABLE
+These figures come from CI's `signoff run signoff/dpa.toml` on commit c5d68ab (`.ci/run` on
+a clean clone with an empty HOME, 2026-12-20). `make check` took 314 s of wall time on 8 cores
+(37 CPU-minutes). Every figure is from the schematic, with estimated wire loads, because the
+core is not drawn yet. The rows that stand open, and why, are listed in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| S21, least from 3 to 10 GHz, extracted cells | at least 8 | 9.8171 | dB | slow | 9.8171 | 12.392 | met on the schematic |
+| S22, greatest from 3 to 10 GHz, extracted cells | at most -7 | -8.1696 | dB | slow | -10.827 | -8.1696 | met on the schematic |
+| Gain compression at 8 dBm output and 6 GHz, extracted cells | at most 1 | 0.4459 | dB | slow | 0.3159 | 0.4459 | met on the schematic |
+| Total cell quiescent current after calibration, whole IP on transistors | at least 22.56, at most 25.44 | 24.153 | mA | slow | 23.916 | 24.153 | met on the schematic |
+| Total cell quiescent current after calibration, DC bench, 20 mismatch samples | at least 22.56, at most 25.44 | 25.5 | mA | tt sample 3 | 22.552 | 25.5 | missed on the schematic |
+| Calibration cycles of the 10 MHz clock after reset release | at most 64 | 48 | cycles | tt | 48 | 48 | met on the schematic |
+| DC power from both supplies after calibration | at most 150 | 78.925 | mW | tt | 78.925 | 78.925 | met on the schematic |
+| Model S21 against the extracted cells at 6 GHz, absolute difference | at most 1 |  | dB |  |  |  | not measured |
+| Whole IP with its logic: power-up, calibration, then 6 GHz gain, typical | at least 8 | 11.37 | dB | tt | 11.37 | 11.37 | met on the schematic |
+| Whole IP with its logic: power-up, calibration, then 6 GHz gain | at least 8 | 10.132 | dB | slow | 10.132 | 12.823 | met on the schematic |
+| Edwards-Sinsky mu, least from 0.1 to 50 GHz, calibrated bias | at least 1 | 1.0081 |  | fast | 1.0081 | 1.0121 | met on the schematic |
+| Calibration logic: self-checking bench and reset test failures | at most 0 |  |  |  |  |  | not measured |
+| Calibration logic after the OpenROAD flow: setup slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Calibration logic after the OpenROAD flow: hold slack at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Calibration logic after the OpenROAD flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
+| Total cell quiescent current before calibration (reset code) | no limit | 24.434 | mA | tt | 22.466 | 25.639 | measured on the schematic (stretch) |
+| Total cell quiescent current before calibration, 20 mismatch samples | no limit | 24.122 | mA | tt sample 1 | 23.852 | 25.441 | measured on the schematic (stretch) |
+| S11, greatest from 3 to 10 GHz, extracted cells | at most -10 | -14.586 | dB | tt | -14.586 | -14.586 | met on the schematic (stretch) |
+| Power-added efficiency at 8 dBm output and 6 GHz, both supplies | at least 6 | 7.13 | % | tt | 7.13 | 7.13 | met on the schematic (stretch) |
+| Total cell quiescent current, trimmed with VCC at 2.38 V and read at the corner's VCC | at least 22.56, at most 25.44 | 24.409 | mA | fast | 24.094 | 24.409 | met on the schematic |
+| Cell current at code 16 after the trim search against before it, same mismatch sample | at least -0.01, at most 0.01 | -0.00020285 | % | tt sample 5 | -0.00020285 | 0.00018225 | met on the schematic |
+
+The last two rows are this project's own: a trim search run with VCC at 2.38 V (just above the
+lowest `vcc_ok` trip) and read at the corner's supply, and the current at code 16 read again
+after the search on the same mismatch sample.
+
+![S-parameters and mu at the four corners](doc/sparams.png)
+
+S21, S22 and S11 of the calibrated amplifier at the four corners, and mu from 0.1 to 50 GHz
+(sp bench, same CI run; `python3 doc/plot_sparams.py build/signoff/dpa/spec/sp doc/sparams.png`).
+
+![Calibration at the typical corner](doc/calibration.png)
+
+The whole IP at `tt` in the system bench (same CI run): reset release at 1 us, the search from
+the MSB, CAL_DONE after 48 cycles, and the cell current settling at 23.97 mA
+(`python3 doc/plot_calibration.py build/signoff/dpa/spec/system/tt doc/calibration.png`).
 
 ## Running it
 
@@ -38,6 +80,9 @@ tone, and prints the gain, the quiescent current, the calibration cycles and the
 The tests, as CI runs them (build the logic, the measurement tests, then the whole sign-off):
 
     make check
+
+The block benches (cell, lines, amplifier with bench bias, bias and DAC, comparator, logic
+with the comparator) run at every corner with `make -j8 blocks`. CI does not run them.
 
 `signoff` is a tool this project needs; it is installed on the machine and is not part of the
 repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
@@ -69,7 +114,7 @@ and CAL_DONE. The benches place it beside `dpa_top` through d_cosim.
 | benches/ | ngspice decks and their post scripts |
 | dpa_measure/ | measurements on ngspice output: S-parameters and mu, tone power, compression, PAE, cycle counts |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | design notes and the design review |
+| doc/ | design notes, the design review, the plots in this page and the scripts that make them |
 | tests/ | tests of the measurement code, with their inputs in tests/cases |
 
 The Python packages are listed in requirements.txt. CI (`.ci/run`) installs them and runs
