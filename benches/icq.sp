@@ -10,9 +10,12 @@ rload rfout 0 50
 
 xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
 
+.include cells.inc
+
 .control
 op
-let untrimmed = i(l.xtop.xlines.xch.lw) + (v(vcc) - v(xtop.xlines.nout)) / @r.xtop.xlines.xch.rp[resistance]
+cellcurrent
+let untrimmed = cells
 set untrimmed = "$&untrimmed"
 let scratch = v(vcc_source)
 set supply = "$&scratch"
@@ -22,7 +25,8 @@ set supply = "$&scratch"
 
 .control
 op
-let trimmed = i(l.xtop.xlines.xch.lw) + (v(vcc) - v(xtop.xlines.nout)) / @r.xtop.xlines.xch.rp[resistance]
+cellcurrent
+let trimmed = cells
 set trimmed = "$&trimmed"
 
 * code 16 again: the same chip must give the same current
@@ -32,7 +36,8 @@ alter vd2 dc = 0
 alter vd1 dc = 0
 alter vd0 dc = 0
 op
-let again = i(l.xtop.xlines.xch.lw) + (v(vcc) - v(xtop.xlines.nout)) / @r.xtop.xlines.xch.rp[resistance]
+cellcurrent
+let again = cells
 
 let icq_untrimmed_ma = 1e3 * $untrimmed
 let icq_cal_ma = 1e3 * $trimmed
@@ -51,7 +56,8 @@ alter vvcc dc = 2.38
 * then VCC rises to the corner's supply with the code frozen
 alter vvcc dc = $supply
 op
-let frozen = i(l.xtop.xlines.xch.lw) + (v(vcc) - v(xtop.xlines.nout)) / @r.xtop.xlines.xch.rp[resistance]
+cellcurrent
+let frozen = cells
 let icq_lowsupply_ma = 1e3 * frozen
 echo "icq_lowsupply_ma = $&icq_lowsupply_ma"
 .endc

@@ -20,6 +20,8 @@ rload rfout 0 50
 
 xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
 
+.include cells.inc
+
 * calibration logic in d_cosim
 abridge_in [clk rst_n cmp vcc_ok] [logic_clk logic_rst_n logic_cmp logic_vcc_ok] to_logic
 .model to_logic adc_bridge(in_low={0.4*vddl} in_high={0.6*vddl} rise_delay=0.1n fall_delay=0.1n)
@@ -42,8 +44,7 @@ save v(clk) v(rst_n) v(cal_done) v(vcc_ok) v(d4) v(d3) v(d2) v(d1) v(d0) v(rfout
 
 * supplies up, reset low, then calibration and the tone
 tran 1n 7.004u 0 1n
-let choke = @r.xtop.xlines.xch.rp[resistance]
-let cells = l.xtop.xlines.xch.lw#branch + (v(vcc) - v(xtop.xlines.nout)) / choke
+cellcurrent
 let vcc_current = (v(vcc_source) - v(vcc)) / 0.5
 wrdata system.tdata v(clk) v(rst_n) v(cal_done) v(vcc_ok) v(d4) v(d3) v(d2) v(d1) v(d0) v(rfout) v(rf_source) cells vcc_current i(vvddl)
 
@@ -51,8 +52,7 @@ wrdata system.tdata v(clk) v(rst_n) v(cal_done) v(vcc_ok) v(d4) v(d3) v(d2) v(d1
 alter vcase dc = 1
 alter @vrf[sin] = [ 0 0 6g 7u ]
 tran 1n 12u 0 1n
-let choke = @r.xtop.xlines.xch.rp[resistance]
-let cells = l.xtop.xlines.xch.lw#branch + (v(vcc) - v(xtop.xlines.nout)) / choke
+cellcurrent
 let vcc_current = (v(vcc_source) - v(vcc)) / 0.5
 wrdata ramp.tdata v(clk) v(rst_n) v(cal_done) v(vcc_ok) v(d4) v(d3) v(d2) v(d1) v(d0) v(vcc) cells vcc_current i(vvddl)
 .endc
