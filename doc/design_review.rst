@@ -6,7 +6,7 @@ plan. They worked cases by hand and reported faults R1 to R12. A second reading 
 added S1 to S3. Every fix below is in the first cut of the circuits and benches.
 
 Each figure names its run. CI RUN is CI's whole ``signoff run signoff/dpa.toml`` on commit
-6297f07. The block benches (``cell``, ``lines``, ``bias``, ``comp``, ``cosim``) ran through
+fb5a749. The block benches (``cell``, ``lines``, ``bias``, ``comp``, ``cosim``) ran through
 ``make -j8 blocks`` on the same tree, which runs ``signoff sim signoff/dpa.toml BENCH --corner
 CORNER`` at every corner. Every figure is from the schematic.
 
@@ -91,7 +91,7 @@ CORNER`` at every corner. Every figure is from the schematic.
      - margin
      - Short three-level compression run, and faults aimed at short benches.
      - CI wall time of ``signoff run``
-     - CI RUN: make check 328 s on 8 cores, 38 CPU-minutes, with no model, faults or flow yet
+     - CI RUN: make check 317 s on 8 cores, 38 CPU-minutes, with no model, faults or flow yet
    * - S1
      - Rows that the specification holds on extracted cells are judged on the schematic core, so a loss from wiring would pass unseen.
      - blocks release

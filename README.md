@@ -25,8 +25,8 @@ power-up it calibrates its own quiescent current: a successive-approximation sea
 
 ## Results
 
-These figures come from CI's `signoff run signoff/dpa.toml` on commit 6297f07 (`.ci/run` on
-a clean clone with an empty HOME, 2026-12-20). `make check` took 328 s of wall time on 8 cores
+These figures come from CI's `signoff run signoff/dpa.toml` on commit fb5a749 (`.ci/run` on
+a clean clone with an empty HOME, 2026-12-20). `make check` took 317 s of wall time on 8 cores
 (38 CPU-minutes). Every figure is from the schematic, with estimated wire loads, because the
 core is not drawn yet. The rows that stand open, and why, are listed in `signoff/pending`.
 
