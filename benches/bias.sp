@@ -2,6 +2,7 @@
 .include ../spice/dpa_cascode.sp
 .include ../spice/dpa_replica.sp
 .include ../spice/dpa_bias.sp
+.include ../spice/dpa_vccok.sp
 .include ../spice/dpa_dac.sp
 
 .param b4=1 b3=0 b2=0 b1=0 b0=0 rleak=1meg vramp=0 ramp=0
@@ -27,7 +28,8 @@ vd0 d0 0 {vddl*b0}
 
 xdac vcc vddl iref d4 d3 d2 d1 d0 mref tgt 0 dpa_dac
 rtgt vcc tgt 2.4k
-xbias vcc vddl mref bcb vcc_ok 0 dpa_bias
+xbias vcc mref bcb 0 dpa_bias
+xvccok vcc vddl vcc_ok 0 dpa_vccok
 
 * cells: La and choke as their DC resistance
 xc1 in1 ce1 em1 line mref bcb 0 dpa_cascode
@@ -85,8 +87,8 @@ while k lt 5
   let vce[6] = v(mref) - v(xbias.xref.e)
   let vce[7] = v(xbias.dtop) - v(xbias.dmid)
   let vce[8] = v(xbias.dmid)
-  let vce[9] = v(xbias.c1) - v(xbias.e1)
-  let vce[10] = v(xbias.c2) - v(xbias.e2)
+  let vce[9] = v(xvccok.c1) - v(xvccok.e1)
+  let vce[10] = v(xvccok.c2) - v(xvccok.e2)
   let vcenow = vecmax(vce)
   let icnow = (v(vcc) - v(line))/4
   let irnow = (v(vcc) - v(rep))/40
@@ -139,8 +141,8 @@ let vce[0] = v(ce1) - v(xc1.xce1.e)
 let vce[1] = v(line) - v(em1)
 let vce[2] = v(xrep.mid) - v(xrep.xce1.e)
 let vce[3] = v(rep) - v(xrep.mid)
-let vce[4] = v(xbias.c1) - v(xbias.e1)
-let vce[5] = v(xbias.c2) - v(xbias.e2)
+let vce[4] = v(xvccok.c1) - v(xvccok.e1)
+let vce[5] = v(xvccok.c2) - v(xvccok.e2)
 let vcenow = vecmax(vce)
 set vcv = "$&vcenow"
 setplot const

@@ -3,7 +3,7 @@
 .include dpa_replica.sp
 .include dpa_bias.sp
 
-.subckt dpa_core in1 in2 in3 in4 ce1 ce2 ce3 ce4 em1 em2 em3 em4 out1 out2 out3 out4 rep mref vcc vddl vcc_ok gnd
+.subckt dpa_core in1 in2 in3 in4 ce1 ce2 ce3 ce4 em1 em2 em3 em4 out1 out2 out3 out4 rep mref vcc gnd
 * gain cells
 xcell1 in1 ce1 em1 out1 mref bcb gnd dpa_cascode
 xcell2 in2 ce2 em2 out2 mref bcb gnd dpa_cascode
@@ -12,7 +12,7 @@ xcell4 in4 ce4 em4 out4 mref bcb gnd dpa_cascode
 
 * replica and bias
 xreplica rep mref bcb gnd dpa_replica
-xbias vcc vddl mref bcb vcc_ok gnd dpa_bias
+xbias vcc mref bcb gnd dpa_bias
 
 * dummies at the ends of the replica row, all terminals grounded
 xdummy1 gnd gnd gnd gnd npn13G2 Nx=1
