@@ -2,7 +2,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl test check sim signoff blocks clean
+.PHONY: all rtl test check sim signoff blocks crossings clean
 
 all: rtl
 
@@ -21,13 +21,15 @@ $(BUILD)/dpa_cal_cosim.so: rtl/dpa_cal.sv rtl/dpa_cal_cosim.sv
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
+	signoff run signoff/core.toml
 	signoff run signoff/dpa.toml
 
-sim: rtl
+sim: rtl layout
 	signoff sim signoff/dpa.toml system --corner tt
 
-signoff: rtl
+signoff: rtl layout
+	signoff run signoff/core.toml
 	signoff run signoff/dpa.toml
 
 # block benches at every corner, outside CI: make -j8 blocks
@@ -42,6 +44,34 @@ $(BUILD)/blocks/%.txt: rtl
 	mkdir -p $(BUILD)/blocks
 	signoff sim signoff/dpa.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --out $(BUILD)/blocks/$* > $@.part
 	mv $@.part $@
+
+# short benches at the crossings of signoff/crossings.toml, outside CI: make -j8 crossings
+CROSSING_BENCHES := cell lines bias comp sp icq
+CROSSINGS := fast_hot_low fast_hot slow_cold_high typical_wcs_passives typical_bcs_passives
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),$(BUILD)/crossings/$(bench).$(corner).txt))
+
+crossings: $(CROSSING_RUNS)
+	cat $(CROSSING_RUNS)
+
+$(BUILD)/crossings/%.txt: rtl
+	mkdir -p $(BUILD)/crossings
+	signoff sim signoff/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 -j 1 --out $(BUILD)/crossings/$* > $@.part
+	mv $@.part $@
+
+# drawn core and its picture; CI builds the GDS from the script
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PYTHONDONTWRITEBYTECODE=1
+
+.PHONY: layout layout-plot
+
+layout: $(BUILD)/gds/dpa_core.gds
+
+$(BUILD)/gds/dpa_core.gds: layout/dpa_core.py
+	mkdir -p $(BUILD)/gds
+	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/dpa_core.py $@
+
+layout-plot: $(BUILD)/gds/dpa_core.gds
+	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) doc/plot_layout.py $(BUILD)/gds/dpa_core.gds doc/core_layout.png
 
 clean:
 	rm -rf $(BUILD) spec

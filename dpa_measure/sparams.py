@@ -7,6 +7,8 @@ from .wrdata import BadData, read
 
 BAND = (3e9, 10e9)
 STABILITY_BAND = (0.1e9, 50e9)
+# above the low edge, where mu is only 1/|S22| of the nearly lossless output network
+INNER_STABILITY_BAND = (0.5e9, 50e9)
 
 
 def network(frequency, s11, s21, s12, s22):
@@ -51,13 +53,18 @@ def db_at(net, row, column, frequency):
 
 
 def figures(net):
-    """The sp bench's figures: worst S21, S22 and S11 over the band, S21 at 6 GHz and the least mu."""
+    """The sp bench's figures: worst S21, S22 and S11 over the band, S21 at 6 GHz, and the least mu
+    over the whole sweep and above 0.5 GHz."""
     band = _within(net, *BAND)
     wide = _within(net, *STABILITY_BAND)
+    inner = _within(net, *INNER_STABILITY_BAND)
+    stability = mu(net)
     return {
         "s21_min_db": float(net.s_db[band, 1, 0].min()),
         "s22_max_db": float(net.s_db[band, 1, 1].max()),
         "s11_max_db": float(net.s_db[band, 0, 0].max()),
         "s21_6g_db": db_at(net, 1, 0, 6e9),
-        "mu_min": float(mu(net)[wide].min()),
+        "mu_min": float(stability[wide].min()),
+        "mu_inner_min": float(stability[inner].min()),
+        "mu_inner_min_ghz": float(net.f[inner][np.argmin(stability[inner])] / 1e9),
     }

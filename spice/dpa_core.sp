@@ -18,8 +18,4 @@ xbias vcc mref bcb gnd dpa_bias
 xdummy1 gnd gnd gnd gnd npn13G2 Nx=1
 xdummy2 gnd gnd gnd gnd npn13G2 Nx=1
 
-* estimated wire loads: bias rails run the length of the core
-cw_mref mref gnd 20f
-cw_bcb bcb gnd 20f
-cw_rep rep gnd 10f
 .ends dpa_core

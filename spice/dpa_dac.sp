@@ -1,17 +1,23 @@
 * dpa_dac: 5-bit mirror reference DAC with a low-voltage IREF input
 
 .subckt dpa_dac vcc vddl iref d4 d3 d2 d1 d0 mref tgt gnd
+xbody vcc vddl iref d4 d3 d2 d1 d0 mref tgt vb x x gnd dpa_dac_body
+.ends dpa_dac
+
+* The copies' gate node is split into its driven side (xdrive) and its gate side (x), so
+* that the IREF loop bench can break the loop there. dpa_dac ties them.
+.subckt dpa_dac_body vcc vddl iref d4 d3 d2 d1 d0 mref tgt vb xdrive x gnd
 
 * input: m1 sinks IREF plus the common-gate current, pin regulated near 0.12 V
 * copy unit w=8u l=2u, cascode unit w=8u l=4u, 0.78 uA (IREF/64); m1 is 80 units at 62.5 uA
 xm1 iref x gnd gnd sg13_hv_nmos w=640u l=2u ng=80 as=218p ad=218p ps=1334u pd=1334u
-xm2 x vb iref gnd sg13_hv_nmos w=128u l=4u ng=16 as=43.5p ad=43.5p ps=266.9u pd=266.9u
+xm2 xdrive vb iref gnd sg13_hv_nmos w=128u l=4u ng=16 as=43.5p ad=43.5p ps=266.9u pd=266.9u
 
 * common-gate current, a fifth of m1, so every copy is an exact ratio of IREF
 xmk nk x gnd gnd sg13_hv_nmos w=128u l=2u ng=16 as=43.5p ad=43.5p ps=266.9u pd=266.9u
 xmkc pk vb nk gnd sg13_hv_nmos w=128u l=4u ng=16 as=43.5p ad=43.5p ps=266.9u pd=266.9u
 xmpk pk pk vcc vcc sg13_hv_pmos w=8u l=2u ng=1 as=2.7p ad=2.7p ps=16.7u pd=16.7u
-xmpx x pk vcc vcc sg13_hv_pmos w=8u l=2u ng=1 as=2.7p ad=2.7p ps=16.7u pd=16.7u
+xmpx xdrive pk vcc vcc sg13_hv_pmos w=8u l=2u ng=1 as=2.7p ad=2.7p ps=16.7u pd=16.7u
 
 * cascode gate bias: m4 copies m2, so the copies' drains sit at the pin voltage
 * Its current comes from VCC through a resistor, not from the loop, so that it needs no start-up.
@@ -22,7 +28,7 @@ xr4 s4 gnd gnd rppd w=1u l=37u
 xcvb vb gnd cap_cmim w=25u l=25u
 
 * start-up: the zero-current state leaves IREF charging the pin, which then lifts x
-xmsu vddl iref x gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xmsu vddl iref xdrive gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
 * tgt sink, 64 units
 xmt nt x gnd gnd sg13_hv_nmos w=512u l=2u ng=64 as=174p ad=174p ps=1068u pd=1068u
@@ -56,7 +62,7 @@ xsw4 d4 g4 vddl vb gnd dpa_dac_switch
 * output mirror 1:10, 80 uA to 0.80 mA at code 16
 xmpd sum sum vcc vcc sg13_hv_pmos w=24u l=2u ng=3 as=8.1p ad=8.1p ps=50u pd=50u
 xmpo mref sum vcc vcc sg13_hv_pmos w=240u l=2u ng=30 as=81p ad=81p ps=500u pd=500u
-.ends dpa_dac
+.ends dpa_dac_body
 
 .subckt dpa_dac_switch d g vddl vb gnd
 xn1 db d gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u

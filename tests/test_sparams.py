@@ -67,3 +67,18 @@ def test_garbled_and_missing(tmp_path):
         sparams.read_network(garbled)
     with pytest.raises(BadData):
         sparams.read_network(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("dip_ghz", [0.2, 16.0])
+def test_inner_mu_skips_the_low_edge(dip_ghz):
+    # pad of 3 dB (mu = 1/|S12 S21|, near 2) with S12 raised near one frequency to pull mu down there
+    s12 = np.full_like(FREQUENCY, 10 ** (-3 / 20), dtype=complex)
+    s12[np.abs(FREQUENCY - dip_ghz * 1e9) < 0.15e9] = 10 ** (-3 / 20) * 1.6
+    net = sparams.network(FREQUENCY, 0 * s12, np.full_like(s12, 10 ** (-3 / 20)), s12, 0 * s12)
+    found = sparams.figures(net)
+    assert found["mu_min"] == pytest.approx(10 ** (6 / 20) / 1.6, rel=1e-6)
+    if dip_ghz < 0.5:
+        assert found["mu_inner_min"] == pytest.approx(10 ** (6 / 20), rel=1e-6)
+    else:
+        assert found["mu_inner_min"] == pytest.approx(10 ** (6 / 20) / 1.6, rel=1e-6)
+        assert found["mu_inner_min_ghz"] == pytest.approx(16, abs=0.15)

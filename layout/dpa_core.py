@@ -1,0 +1,393 @@
+# dpa_core layout: gain cells, replica, mirror reference and CB divider on SG13G2
+import os
+import sys
+
+import klayout.db as db
+
+# device counts and sizes, from spice/dpa_cascode.sp, dpa_replica.sp, dpa_bias.sp and dpa_core.sp
+CELLS = 4
+CELL_DEVICES = 8                  # CE and CB devices of one cell, each Nx=1
+REPLICA_DEVICES = 4               # replica CE and CB devices, each Nx=1
+FEED_CHAIN = 8                    # series feed resistors of the mirror reference
+R_EMITTER = (2.0, 1.0)            # dpa_ce degeneration, w and l in um
+R_STOPPER = (8.0, 0.5)            # xrcs
+R_CA = (2.0, 1.0)                 # xrbs
+R_FEED_CE = (1.0, 4.0)            # xrfce
+R_FEED_CB = (1.0, 11.0)           # xrfcb
+R_REPLICA_FEED_CE = (0.5, 4.0)
+R_REPLICA_FEED_CB = (0.5, 11.0)
+R_CHAIN = (1.0, 4.0)              # xrf1 to xrf8
+R_DIVIDER_TOP = (2.0, 3.6)
+R_DIVIDER_BOTTOM = (2.0, 4.3)
+C_CA = 4.5                        # xca, square side in um
+C_BIAS = 40.0                     # xcmref and xcbcb
+
+OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/dpa_core.gds"
+
+# kit PCells
+KLAYOUT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path.append(os.path.join(KLAYOUT, "python"))
+sys.path.append(os.path.join(KLAYOUT, "python", "pycell4klayout-api", "source", "python"))
+import pya  # noqa: E402,F401
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+PRIMITIVES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds",
+                          "sg13g2_pr.gds")
+
+# floorplan in um: column pitch, row origins, track bands
+PITCH = 8.0
+X_FIRST = 10.0
+Y_CE = 0.0
+Y_CB = 18.2
+Y_TOP = 28.5
+Y_BOTTOM = -94.0
+CE_TRACK = (4.3, 7.3)
+EM_TRACK = (8.3, 11.3)
+CBB_TRACK = (12.3, 14.3)
+OUT_TRACK = (22.5, 25.5)
+BB_TRACK = (-7.3, -5.3)
+BB_REPLICA_TRACK = (-10.0, -9.0)
+GND_RAIL = (-13.0, -10.3)
+AUX_LINE = -16.5
+MREF_RAIL = -21.06
+BCB_RAIL = -28.06
+CHAIN_Y = -36.0
+DIODE_Y = -40.0
+BIAS_CAP_Y = -90.0
+GND_BOTTOM = (-94.0, -90.0)
+
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("dpa_core")
+
+METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
+LAYERS = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0),
+          "TM1": (126, 0)}
+VIAS = {"M1": (19, 0), "M2": (29, 0), "M3": (49, 0), "M4": (66, 0), "M5": (125, 0)}
+PINS = {"M3": (30, 2), "M4": (50, 2), "M5": (67, 2), "TM1": (126, 2)}
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def layer(name):
+    return layout.layer(*LAYERS[name])
+
+
+def rect(name, x1, y1, x2, y2):
+    top.shapes(layer(name)).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)),
+                                          um(max(x1, x2)), um(max(y1, y2))))
+
+
+def via_array(lower, x1, y1, x2, y2):
+    if lower == "M5":
+        size, space, margin = 0.42, 0.42, 0.42
+    else:
+        size, space, margin = 0.19, 0.29, 0.055
+    count_x = int((x2 - x1 - 2 * margin + space) / (size + space) + 1e-6)
+    count_y = int((y2 - y1 - 2 * margin + space) / (size + space) + 1e-6)
+    if count_x < 1 or count_y < 1:
+        raise ValueError(f"no room for a via above {lower} at {x1:.2f},{y1:.2f}")
+    start_x = (x1 + x2 - count_x * size - (count_x - 1) * space) / 2
+    start_y = (y1 + y2 - count_y * size - (count_y - 1) * space) / 2
+    shapes = top.shapes(layout.layer(*VIAS[lower]))
+    for i in range(count_x):
+        for j in range(count_y):
+            x = start_x + i * (size + space)
+            y = start_y + j * (size + space)
+            shapes.insert(db.Box(um(x), um(y), um(x + size), um(y + size)))
+
+
+def stack(x1, y1, x2, y2, lower, upper):
+    """Metal pads on every layer from lower to upper, with vias between them."""
+    first, last = METALS.index(lower), METALS.index(upper)
+    for name in METALS[first:last + 1]:
+        rect(name, x1, y1, x2, y2)
+    for name in METALS[first:last]:
+        via_array(name, x1, y1, x2, y2)
+
+
+def pin(name, net, x1, y1, x2, y2):
+    rect(name, x1, y1, x2, y2)
+    top.shapes(layout.layer(*PINS[name])).insert(
+        db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+    top.shapes(layout.layer(*PINS[name])).insert(
+        db.Text(net, db.Trans(db.Point(um((x1 + x2) / 2), um((y1 + y2) / 2)))))
+
+
+# devices
+primitives = db.Layout()
+primitives.read(PRIMITIVES)
+npn_cell = layout.create_cell("npn13G2")
+npn_cell.copy_tree(primitives.cell("npn13G2"))
+
+
+def npn(x, y):
+    top.insert(db.CellInstArray(npn_cell.cell_index(), db.Trans(db.Point(um(x), um(y)))))
+
+
+def rppd(x, y, size):
+    """Vertical rppd with its body from (x, y) to (x + w, y + l); returns the terminal boxes."""
+    width, length = size
+    cell = layout.create_cell("rppd", "SG13_dev", {"w": f"{width}u", "l": f"{length}u"})
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(um(x), um(y)))))
+    bottom = (x + 0.02, y - 0.43, x + width - 0.02, y - 0.13)
+    upper = (x + 0.02, y + length + 0.13, x + width - 0.02, y + length + 0.43)
+    return bottom, upper
+
+
+def rppd_hanging(x, top_center, size):
+    """rppd whose upper terminal is centred on top_center."""
+    return rppd(x, top_center - size[1] - 0.28, size)
+
+
+def cmim(x, y, side):
+    cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{side}u", "l": f"{side}u"})
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(um(x), um(y)))))
+
+
+def ptap(x, y):
+    cell = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "1u"})
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(um(x), um(y)))))
+
+
+def channel(x, width, y1, y2):
+    """Vertical Metal4 strap in the channel right of the column at x."""
+    centre = x + PITCH / 2
+    rect("M4", centre - width / 2, y1, centre + width / 2, y2)
+    return centre - width / 2, centre + width / 2
+
+
+# column order: dummy, cells 1 and 2, replica around the reference, cells 3 and 4, dummy
+left_replica = REPLICA_DEVICES // 2
+right_replica = REPLICA_DEVICES - left_replica
+assert left_replica >= 2 and right_replica >= 2 and CELLS % 2 == 0
+columns = [("dummy", 0)]
+for k in range(1, CELLS // 2 + 1):
+    columns += [("cell", k)] * CELL_DEVICES
+columns += [("replica", 0)] * left_replica + [("reference", 0)] + [("replica", 0)] * right_replica
+for k in range(CELLS // 2 + 1, CELLS + 1):
+    columns += [("cell", k)] * CELL_DEVICES
+columns += [("dummy", 0)]
+column_x = [X_FIRST + i * PITCH for i in range(len(columns))]
+X_LAST = column_x[-1]
+X_RIGHT = X_LAST + 10.0
+
+
+def group(kind, number=0):
+    return [column_x[i] for i, c in enumerate(columns) if c == (kind, number)]
+
+
+# CE row: every column but the dummies has a device with its own emitter resistor
+def ce_device(x, base_track):
+    npn(x, Y_CE)
+
+    # collector up to the ce track
+    rect("M1", x - 0.5, Y_CE + 1.02, x + 0.5, CE_TRACK[1] - 0.3)
+    stack(x - 0.6, CE_TRACK[0] + 0.3, x + 0.6, CE_TRACK[1] - 0.3, "M1", "M3")
+
+    # base left and down to its track
+    rect("M1", x - 0.925, Y_CE - 1.25, x - 0.6, Y_CE - 5.6)
+    rect("M1", x - 2.9, Y_CE - 6.0, x - 0.6, Y_CE - 5.6)
+    rect("M1", x - 2.9, Y_CE - 6.0, x - 2.1, base_track[1] - 0.05)
+    stack(x - 2.9, base_track[0] + 0.05, x - 2.1, base_track[1] - 0.05, "M1", "M3")
+
+    # emitter down to its resistor, resistor to ground
+    lower, upper = rppd(x - R_EMITTER[0] / 2, -8.3, R_EMITTER)
+    rect("M2", x - 0.5, Y_CE - 0.77, x + 0.5, upper[1])
+    stack(upper[0], upper[1], upper[2], upper[3], "M1", "M2")
+    ground_tie(x, lower[3])
+
+
+def ground_tie(x, y_from):
+    rect("M1", x - 0.98, y_from, x + 0.98, GND_RAIL[0] + 0.2)
+    ptap(x - 0.5, -10.3)
+    stack(x - 0.98, GND_RAIL[0] + 0.2, x + 0.98, GND_RAIL[1] - 0.3, "M1", "M5")
+
+
+def cb_device(x):
+    npn(x, Y_CB)
+
+    # collector up to the out track
+    rect("M1", x - 0.5, Y_CB + 1.02, x + 0.5, OUT_TRACK[1] - 0.3)
+    stack(x - 0.6, OUT_TRACK[0] + 0.3, x + 0.6, OUT_TRACK[1] - 0.3, "M1", "M3")
+
+    # emitter down to the em track
+    rect("M2", x - 0.5, EM_TRACK[0] + 0.3, x + 0.5, Y_CB - 0.77)
+    stack(x - 0.6, EM_TRACK[0] + 0.3, x + 0.6, EM_TRACK[1] - 0.3, "M2", "M3")
+
+    # base down to the cbb track
+    rect("M1", x - 0.925, CBB_TRACK[0] + 0.2, x - 0.6, Y_CB - 1.1)
+    rect("M1", x - 2.9, CBB_TRACK[0] + 0.2, x - 0.6, CBB_TRACK[0] + 0.6)
+    stack(x - 2.9, CBB_TRACK[0] + 0.1, x - 2.1, CBB_TRACK[1] - 0.1, "M1", "M3")
+
+
+for x, (kind, number) in zip(column_x, columns):
+    if kind == "dummy":
+        # every terminal to ground
+        npn(x, Y_CE)
+        rect("M1", x - 0.98, Y_CE - 1.25, x + 0.98, Y_CE + 1.26)
+        ground_tie(x, Y_CE - 1.25)
+    elif kind == "replica":
+        ce_device(x, BB_REPLICA_TRACK)
+        cb_device(x)
+    elif kind == "reference":
+        ce_device(x, BB_TRACK)
+    else:
+        ce_device(x, BB_TRACK)
+        cb_device(x)
+
+# ground: rail under the emitter resistors, rail along the bottom, joined at both ends
+rect("M5", 0.0, GND_RAIL[0], X_RIGHT, GND_RAIL[1])
+rect("M5", 0.0, GND_BOTTOM[0], X_RIGHT, GND_BOTTOM[1])
+rect("M5", 0.0, GND_BOTTOM[0], 4.0, GND_RAIL[1])
+rect("M5", X_RIGHT - 4.0, GND_BOTTOM[0], X_RIGHT, GND_RAIL[1])
+pin("M5", "gnd", 0.0, -50.0, 4.0, -46.0)
+
+# bias rails
+rect("M3", 0.0, MREF_RAIL - 0.5, X_LAST + 4.0, MREF_RAIL + 0.5)
+rect("M3", 5.0, BCB_RAIL - 0.5, X_LAST + 4.0, BCB_RAIL + 0.5)
+pin("M3", "mref", 0.0, MREF_RAIL - 0.5, 1.0, MREF_RAIL + 0.5)
+
+# gain cells
+for k in range(1, CELLS + 1):
+    xs = group("cell", k)
+    first, last = xs[0], xs[-1]
+    rect("M3", first - 1.0, CE_TRACK[0], last + 1.0, CE_TRACK[1])
+    rect("M3", first - 1.0, EM_TRACK[0], last + 1.0, EM_TRACK[1])
+    rect("M3", first - 3.0, CBB_TRACK[0], last + 1.0, CBB_TRACK[1])
+    rect("M3", first - 1.0, OUT_TRACK[0], last + 1.0, OUT_TRACK[1])
+    rect("M3", first - 3.0, BB_TRACK[0], last + 1.0, BB_TRACK[1])
+
+    # line-side straps to the top edge, in port order
+    for net, index, width, track in [("in", 0, 2.0, None), ("ce", 2, 3.0, CE_TRACK),
+                                     ("em", 4, 3.0, EM_TRACK), ("out", 5, 3.0, OUT_TRACK)]:
+        y_from = track[0] + 0.2 if track else AUX_LINE - 1.21
+        x1, x2 = channel(xs[index], width, y_from, Y_TOP)
+        if track:
+            stack(x1, track[0] + 0.2, x2, track[1] - 0.2, "M3", "M4")
+        pin("M4", f"{net}{k}", x1, Y_TOP - 1.0, x2, Y_TOP)
+
+    # base stopper and mirror feed on the bb node
+    line_bb = (first - 0.1, AUX_LINE - 0.4, first + 15.1, AUX_LINE + 0.4)
+    rect("M2", *line_bb)
+    lower, upper = rppd_hanging(first, AUX_LINE, R_STOPPER)
+    via_array("M1", *upper)
+    x1, x2 = xs[0] + PITCH / 2 - 1.0, xs[0] + PITCH / 2 + 1.0
+    stack(x1, lower[1], x2, lower[3], "M1", "M4")
+    x1, x2 = channel(xs[1], 2.0, AUX_LINE - 0.4, BB_TRACK[1] - 0.2)
+    stack(x1, AUX_LINE - 0.4, x2, AUX_LINE + 0.4, "M2", "M4")
+    stack(x1, BB_TRACK[0] + 0.2, x2, BB_TRACK[1] - 0.2, "M3", "M4")
+    lower, upper = rppd_hanging(first + 14.0, AUX_LINE, R_FEED_CE)
+    via_array("M1", *upper)
+    stack(*lower, "M1", "M3")
+
+    # CB base network on the cbb node: feed from bcb, Ca through its series resistor
+    rect("M2", first + 19.9, AUX_LINE - 0.4, first + 33.1, AUX_LINE + 0.4)
+    x1, x2 = channel(xs[3], 1.5, AUX_LINE - 0.4, CBB_TRACK[1] - 0.2)
+    stack(x1, AUX_LINE - 0.4, x2, AUX_LINE + 0.4, "M2", "M4")
+    stack(x1, CBB_TRACK[0] + 0.2, x2, CBB_TRACK[1] - 0.2, "M3", "M4")
+    lower, upper = rppd_hanging(first + 20.0, AUX_LINE, R_FEED_CB)
+    via_array("M1", *upper)
+    stack(*lower, "M1", "M3")
+    lower, upper = rppd_hanging(first + 31.0, AUX_LINE, R_CA)
+    via_array("M1", *upper)
+    stack(first + 31.1, -19.3, first + 32.9, lower[3], "M1", "M5")
+    via_array("M5", first + 31.1, -19.5, first + 32.9, -17.75)
+    rect("TM1", first + 31.1, -19.5, first + 32.9, -17.75)
+    rect("TM1", first + 31.1, -21.3, first + 39.14, -19.5)
+    cmim(first + 35.0, -24.0, C_CA)
+    rect("M5", first + 35.0, -18.9, first + 39.5, GND_RAIL[0])
+
+# replica: mid node on the ce and em tracks, rep on the out track, bases on their own tracks
+xr = group("replica")
+x_ref = group("reference")[0]
+first, last = xr[0], xr[-1]
+left_last, right_first = xr[left_replica - 1], xr[left_replica]
+rect("M3", first - 1.0, EM_TRACK[0], last + 1.0, EM_TRACK[1])
+rect("M3", first - 1.0, CE_TRACK[0], left_last + 1.0, EM_TRACK[1])
+rect("M3", right_first - 1.0, CE_TRACK[0], last + 1.0, EM_TRACK[1])
+rect("M3", first - 3.0, CBB_TRACK[0], last + 1.0, CBB_TRACK[1])
+rect("M3", first - 4.9, OUT_TRACK[0], last + 1.0, OUT_TRACK[1])
+rect("M3", first - 3.0, BB_REPLICA_TRACK[0], last + 1.0, BB_REPLICA_TRACK[1])
+
+# rep straight down to the bottom edge
+x1, x2 = channel(first - PITCH, 2.0, Y_BOTTOM, OUT_TRACK[1] - 0.2)
+stack(x1, OUT_TRACK[0] + 0.2, x2, OUT_TRACK[1] - 0.2, "M3", "M4")
+pin("M4", "rep", x1, Y_BOTTOM, x2, Y_BOTTOM + 1.0)
+
+# replica CB bases: feed from bcb
+x1, x2 = channel(first, 1.5, AUX_LINE - 0.4, CBB_TRACK[1] - 0.2)
+stack(x1, CBB_TRACK[0] + 0.2, x2, CBB_TRACK[1] - 0.2, "M3", "M4")
+stack(x1, AUX_LINE - 0.4, x2, AUX_LINE + 0.4, "M2", "M4")
+rect("M2", x2, AUX_LINE - 0.4, first + 6.6, AUX_LINE + 0.4)
+lower, upper = rppd_hanging(first + 6.0, AUX_LINE, R_REPLICA_FEED_CB)
+via_array("M1", *upper)
+stack(lower[0], lower[1] - 0.2, lower[2], lower[3], "M1", "M3")
+
+# replica CE bases: feed from mref
+x1, x2 = channel(right_first, 1.5, AUX_LINE - 0.4, BB_REPLICA_TRACK[1] - 0.1)
+stack(x1, BB_REPLICA_TRACK[0] + 0.1, x2, BB_REPLICA_TRACK[1] - 0.1, "M3", "M4")
+stack(x1, AUX_LINE - 0.4, x2, AUX_LINE + 0.4, "M2", "M4")
+rect("M2", x2, AUX_LINE - 0.4, right_first + 6.8, AUX_LINE + 0.4)
+lower, upper = rppd_hanging(right_first + 6.2, AUX_LINE, R_REPLICA_FEED_CE)
+via_array("M1", *upper)
+stack(lower[0], lower[1] - 0.2, lower[2], lower[3], "M1", "M3")
+
+# mirror reference: collector on mref, base on refb through the feed chain
+rect("M3", x_ref - 4.9, CE_TRACK[0], x_ref + 1.0, CE_TRACK[1])
+rect("M3", x_ref - 3.0, BB_TRACK[0], x_ref + 4.9, BB_TRACK[1])
+chain = [rppd(x_ref - 4.5 + 2.0 * i, CHAIN_Y, R_CHAIN) for i in range(FEED_CHAIN)]
+x1, x2 = channel(x_ref - PITCH, 1.5, chain[0][1][1], CE_TRACK[1] - 0.2)
+stack(x1, CE_TRACK[0] + 0.2, x2, CE_TRACK[1] - 0.2, "M3", "M4")
+stack(x1, MREF_RAIL - 0.5, x2, MREF_RAIL + 0.5, "M3", "M4")
+stack(*chain[0][1], "M1", "M4")
+for i in range(FEED_CHAIN - 1):
+    end = 0 if i % 2 == 0 else 1
+    a, b = chain[i][end], chain[i + 1][end]
+    rect("M1", a[0], a[1], b[2], b[3])
+last_end = chain[-1][1] if FEED_CHAIN % 2 == 0 else chain[-1][0]
+x1, x2 = channel(x_ref, 1.5, last_end[1] - 0.3, BB_TRACK[1] - 0.2)
+stack(x1, BB_TRACK[0] + 0.2, x2, BB_TRACK[1] - 0.2, "M3", "M4")
+rect("M4", x1, last_end[1] - 0.3, last_end[2], last_end[3] + 0.3)
+stack(*last_end, "M1", "M4")
+
+# CB divider from vcc, with two diodes in the lower leg
+lower, upper = rppd_hanging(x_ref + 16.0, BCB_RAIL, R_DIVIDER_TOP)
+stack(*upper, "M1", "M3")
+rect("M1", lower[0], -34.5, lower[2], lower[3])
+stack(lower[0], -34.5, lower[2], -32.1, "M1", "TM1")
+rect("TM1", x_ref + 15.9, Y_BOTTOM, x_ref + 17.6, -32.1)
+pin("TM1", "vcc", x_ref + 15.9, Y_BOTTOM, x_ref + 17.6, Y_BOTTOM + 2.0)
+
+x_d1, x_d2 = x_ref + 21.0, x_ref + 29.0
+lower, upper = rppd_hanging(x_d1 - 1.0, BCB_RAIL, R_DIVIDER_BOTTOM)
+stack(*upper, "M1", "M3")
+npn(x_d1, DIODE_Y)
+npn(x_d2, DIODE_Y)
+rect("M1", x_d1 - 0.5, DIODE_Y + 1.1, x_d1 + 0.5, lower[3])
+
+# each diode's collector joined to its base around one side
+for x, side in [(x_d1, 1.0), (x_d2, -1.0)]:
+    outer, inner = x + side * 2.6, x + side * 2.0
+    rect("M1", x + side * 0.9, DIODE_Y + 1.02, outer, DIODE_Y + 1.26)
+    rect("M1", x + side * 0.9, DIODE_Y - 1.25, outer, DIODE_Y - 1.01)
+    rect("M1", inner, DIODE_Y - 1.25, outer, DIODE_Y + 1.26)
+rect("M2", x_d1 + 0.5, DIODE_Y - 0.4, x_d2 - 2.0, DIODE_Y + 0.4)
+via_array("M1", x_d2 - 2.6, DIODE_Y - 0.4, x_d2 - 2.0, DIODE_Y + 0.4)
+stack(x_d2 - 0.9, DIODE_Y - 0.75, x_d2 + 0.9, DIODE_Y + 0.75, "M2", "M5")
+rect("M5", x_d2 - 0.9, GND_BOTTOM[1], x_d2 + 0.9, DIODE_Y + 0.75)
+
+# mref and bcb decoupling along the bottom, top plates fed on TopMetal1
+for rail, x_cap in [(MREF_RAIL, group("cell", CELLS // 2)[0]),
+                    (BCB_RAIL, group("cell", CELLS // 2 + 1)[0])]:
+    cmim(x_cap + 10.0, BIAS_CAP_Y, C_BIAS)
+    stack(x_cap + 47.0, rail - 0.5, x_cap + 49.5, rail + 0.5, "M3", "M5")
+    via_array("M5", x_cap + 47.0, rail - 0.9, x_cap + 49.5, rail + 0.9)
+    rect("M5", x_cap + 47.0, rail - 0.9, x_cap + 49.5, rail + 0.9)
+    rect("TM1", x_cap + 47.0, BIAS_CAP_Y + 20.0, x_cap + 49.5, rail + 0.9)
+
+os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+layout.write(OUTPUT)
