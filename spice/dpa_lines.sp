@@ -14,17 +14,19 @@ xlb4 nb4 nbt dpa_ind l=0.4425n
 xrt nbt gnd gnd rppd w=10u l=1.65u
 
 * section capacitance
-* 300 fF shunt plus 183 fF Cb in series with the cell's 70 fF (with Miller) gives 354 fF
-xcs1 nb1 gnd cap_cmim w=14.1u l=14.1u
-xcs2 nb2 gnd cap_cmim w=14.1u l=14.1u
-xcs3 nb3 gnd cap_cmim w=14.1u l=14.1u
-xcs4 nb4 gnd cap_cmim w=14.1u l=14.1u
+* 280 fF shunt plus 253 fF Cb in series with the cell's 97 fF gives 354 fF. The cell's
+* 97 fF is 70 fF of devices with Miller and 27 fF of extracted base wiring; Cb grew with
+* it so that the cell still sees 0.72 of the line voltage, which kept 1 dB of S21.
+xcs1 nb1 gnd cap_cmim w=13.56u l=13.56u
+xcs2 nb2 gnd cap_cmim w=13.56u l=13.56u
+xcs3 nb3 gnd cap_cmim w=13.56u l=13.56u
+xcs4 nb4 gnd cap_cmim w=13.56u l=13.56u
 
 * coupling to the cells
-xcb1 nb1 in1 cap_cmim w=11u l=11u
-xcb2 nb2 in2 cap_cmim w=11u l=11u
-xcb3 nb3 in3 cap_cmim w=11u l=11u
-xcb4 nb4 in4 cap_cmim w=11u l=11u
+xcb1 nb1 in1 cap_cmim w=12.88u l=12.88u
+xcb2 nb2 in2 cap_cmim w=12.88u l=12.88u
+xcb3 nb3 in3 cap_cmim w=12.88u l=12.88u
+xcb4 nb4 in4 cap_cmim w=12.88u l=12.88u
 
 * peaking
 * 0.6 nH: 1 nH peaks the cells near 16 GHz and takes mu under 1
@@ -39,12 +41,11 @@ xlc2 out2 out3 dpa_ind l=1.8n
 xlc3 out3 out4 dpa_ind l=1.2n
 xlc4 out4 nout dpa_ind l=0.9n
 
-* node capacitance, less the cell's 28 fF and the wire
-* 44, 133, 221, 310 and 177 fF in all
-xcc1 out1 gnd cap_cmim w=2.5u l=2.5u
-xcc2 out2 gnd cap_cmim w=8.1u l=8.1u
-xcc3 out3 gnd cap_cmim w=11.1u l=11.1u
-xcc4 out4 gnd cap_cmim w=13.5u l=13.5u
+* node capacitance, less the cell's 28 fF, the wire and 16 fF of extracted core wiring
+* 44, 133, 221, 310 and 177 fF in all; node 1 needs no capacitor of its own and ends 4 fF over
+xcc2 out2 gnd cap_cmim w=7.42u l=7.42u
+xcc3 out3 gnd cap_cmim w=10.64u l=10.64u
+xcc4 out4 gnd cap_cmim w=13.1u l=13.1u
 xcc5 nout gnd cap_cmim w=10.6u l=10.6u
 
 * S22 absorbers
