@@ -73,5 +73,13 @@ $(BUILD)/gds/dpa_core.gds: layout/dpa_core.py
 layout-plot: $(BUILD)/gds/dpa_core.gds
 	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) doc/plot_layout.py $(BUILD)/gds/dpa_core.gds doc/core_layout.png
 
+# calibration error split on the CI seed, outside CI: make split
+# SPLIT_OPTIONS=--schematic runs the core's schematic in place of its extraction
+.PHONY: split
+
+split: rtl layout
+	signoff sim signoff/dpa.toml split --corner tt --samples 20 -j 4 $(SPLIT_OPTIONS) --out $(BUILD)/split
+	$(PYTHON) benches/split_sigma.py $(BUILD)/split/spec
+
 clean:
 	rm -rf $(BUILD) spec

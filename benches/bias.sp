@@ -78,13 +78,13 @@ while k lt 5
 
   * every HBT: cells, replica, reference, divider and vcc_ok
   let vce = vector(11)
-  let vce[0] = v(ce1) - v(xc1.xce1.e)
+  let vce[0] = v(ce1) - v(xc1.xce1.e1)
   let vce[1] = v(line) - v(em1)
-  let vce[2] = v(ce4) - v(xc4.xce8.e)
+  let vce[2] = v(ce4) - v(xc4.xce8.e1)
   let vce[3] = v(line) - v(em4)
-  let vce[4] = v(xrep.mid) - v(xrep.xce1.e)
+  let vce[4] = v(xrep.mid) - v(xrep.xce1.e1)
   let vce[5] = v(rep) - v(xrep.mid)
-  let vce[6] = v(mref) - v(xbias.xref.e)
+  let vce[6] = v(mref) - v(xbias.xref.e1)
   let vce[7] = v(xbias.dtop) - v(xbias.dmid)
   let vce[8] = v(xbias.dmid)
   let vce[9] = v(xvccok.c1) - v(xvccok.e1)
@@ -137,9 +137,9 @@ alterparam vramp = $dvv
 reset
 op
 let vce = vector(6)
-let vce[0] = v(ce1) - v(xc1.xce1.e)
+let vce[0] = v(ce1) - v(xc1.xce1.e1)
 let vce[1] = v(line) - v(em1)
-let vce[2] = v(xrep.mid) - v(xrep.xce1.e)
+let vce[2] = v(xrep.mid) - v(xrep.xce1.e1)
 let vce[3] = v(rep) - v(xrep.mid)
 let vce[4] = v(xvccok.c1) - v(xvccok.e1)
 let vce[5] = v(xvccok.c2) - v(xvccok.e2)

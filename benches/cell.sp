@@ -55,7 +55,7 @@ end
 op
 let icell_ma = 1000*(v(vcc) - v(vcch))/12
 echo "icell_ma = $&icell_ma"
-let vce_dc_ce = v(ce) - v(xcell.xce1.e)
+let vce_dc_ce = v(ce) - v(xcell.xce1.e1)
 let vce_dc_cb = v(out) - v(em)
 echo "vce_dc_ce = $&vce_dc_ce"
 echo "vce_dc_cb = $&vce_dc_cb"
@@ -92,7 +92,7 @@ repeat 4
   let next = $drive * 0.794/vout_pk
   set drive = "$&next"
 end
-let vce_ce = v(ce) - v(xcell.xce1.e)
+let vce_ce = v(ce) - v(xcell.xce1.e1)
 let vce_cb = v(out) - v(em)
 meas tran vce_min_ce min vce_ce from=1.6667n to=2n
 meas tran vce_min_cb min vce_cb from=1.6667n to=2n

@@ -34,7 +34,7 @@ foreach cell 1 4
   save v(xtop.ce{$cell}) v(xtop.em{$cell}) v(xtop.out{$cell})
   save v(xtop.xcore.xcell{$cell}.bb) v(xtop.xcore.xcell{$cell}_bb)
   save v(xtop.xcore.xcell{$cell}.cbb) v(xtop.xcore.xcell{$cell}_cbb)
-  save v(xtop.xcore.xcell{$cell}.xce1.e) v(xtop.xcore.xcell{$cell}_xce1_e)
+  save v(xtop.xcore.xcell{$cell}.xce1.e1) v(xtop.xcore.xcell{$cell}_xce1_e1)
 end
 
 * quiescent point

@@ -12,7 +12,8 @@ from dpa_measure.wrdata import BadData  # noqa: E402
 
 TARGET_DBM = 8.0
 PERIODS = 5
-DEVICES = 8
+CE_DEVICES = 16
+CB_DEVICES = 8
 FEED_CURRENT = 1e-6
 CELLS = (1, 4)
 
@@ -26,16 +27,9 @@ def net(vectors, name):
     return rawfile.pick(vectors, f"v({name})", f"v({head}.xcore.{cell.replace('.', '_')}_{last})")
 
 
-def optional_net(vectors, name):
-    try:
-        return net(vectors, name)
-    except BadData:
-        return None
-
-
 folder = Path(os.environ["SIGNOFF_DIR"])
 
-# base current of a group of eight: the mean drop across its feed, over the feed's resistance
+# base current of one device of a group: the mean drop across its feed, over the feed's resistance
 quiescent = rawfile.read(folder / "ratings_op.raw")
 feed_ce = quiescent["v(feedce)"][0] / FEED_CURRENT
 feed_cb = quiescent["v(feedcb)"][0] / FEED_CURRENT
@@ -44,8 +38,8 @@ if not (500 < feed_ce < 2e3 and 1.5e3 < feed_cb < 5e3):
 
 
 def base_currents(vectors, cell):
-    ce = (net(vectors, "xtop.mref") - net(vectors, f"xtop.xcore.xcell{cell}.bb")) / feed_ce / DEVICES
-    cb = (net(vectors, "xtop.xcore.bcb") - net(vectors, f"xtop.xcore.xcell{cell}.cbb")) / feed_cb / DEVICES
+    ce = (net(vectors, "xtop.mref") - net(vectors, f"xtop.xcore.xcell{cell}.bb")) / feed_ce / CE_DEVICES
+    cb = (net(vectors, "xtop.xcore.bcb") - net(vectors, f"xtop.xcore.xcell{cell}.cbb")) / feed_cb / CB_DEVICES
     return ce, cb
 
 
@@ -68,14 +62,9 @@ for ghz in (3, 6):
         emitter_cb, collector_cb = net(vectors, f"xtop.em{cell}"), net(vectors, f"xtop.out{cell}")
         base_ce = net(vectors, f"xtop.xcore.xcell{cell}.bb")
         base_cb = net(vectors, f"xtop.xcore.xcell{cell}.cbb")
-        emitter_ce = optional_net(vectors, f"xtop.xcore.xcell{cell}.xce1.e")
+        emitter_ce = net(vectors, f"xtop.xcore.xcell{cell}.xce1.e1")
 
-        peaks = {"cb": np.max(collector_cb - emitter_cb)}
-        if emitter_ce is not None:
-            peaks["ce"] = np.max(collector_ce - emitter_ce)
-        else:
-            print(f"ratings: the CE emitter of cell {cell} has no name to probe, so its Vce is not printed",
-                  file=sys.stderr)
+        peaks = {"ce": np.max(collector_ce - emitter_ce), "cb": np.max(collector_cb - emitter_cb)}
         for kind, value in peaks.items():
             print(f"vce_peak_{kind}{cell}_{ghz}g_v = {value:.4f}")
         vce_peaks += peaks.values()

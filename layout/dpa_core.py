@@ -6,10 +6,11 @@ import klayout.db as db
 
 # device counts and sizes, from spice/dpa_cascode.sp, dpa_replica.sp, dpa_bias.sp and dpa_core.sp
 CELLS = 4
-CELL_DEVICES = 8                  # CE and CB devices of one cell, each Nx=1
-REPLICA_DEVICES = 4               # replica CE and CB devices, each Nx=1
+CELL_DEVICES = 8                  # CE units and CB devices of one cell
+REPLICA_DEVICES = 4               # replica CE units and CB devices
+UNIT_DEVICES = 2                  # npn13G2 Nx=1 in one dpa_ce, each with its own emitter resistor
 FEED_CHAIN = 8                    # series feed resistors of the mirror reference
-R_EMITTER = (2.0, 1.0)            # dpa_ce degeneration, w and l in um
+R_EMITTER = (4.0, 4.2)            # dpa_ce xre1 and xre2, w and l in um
 R_STOPPER = (8.0, 0.5)            # xrcs
 R_CA = (2.0, 1.0)                 # xrbs
 R_FEED_CE = (1.0, 4.0)            # xrfce
@@ -37,24 +38,31 @@ PRIMITIVES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg1
 # floorplan in um: column pitch, row origins, track bands
 PITCH = 8.0
 X_FIRST = 10.0
-Y_CE = 0.0
 Y_CB = 18.2
 Y_TOP = 28.5
-Y_BOTTOM = -94.0
-CE_TRACK = (4.3, 7.3)
-EM_TRACK = (8.3, 11.3)
-CBB_TRACK = (12.3, 14.3)
 OUT_TRACK = (22.5, 25.5)
-BB_TRACK = (-7.3, -5.3)
-BB_REPLICA_TRACK = (-10.0, -9.0)
-GND_RAIL = (-13.0, -10.3)
-AUX_LINE = -16.5
-MREF_RAIL = -21.06
-BCB_RAIL = -28.06
-CHAIN_Y = -36.0
-DIODE_Y = -40.0
-BIAS_CAP_Y = -90.0
-GND_BOTTOM = (-94.0, -90.0)
+CBB_TRACK = (13.3, 14.1)
+EM_TRACK = (8.3, 11.3)
+CE_TRACK = (4.3, 5.9)
+
+# CE rows: one device of every dpa_ce in each, with the lower row's tracks relative to its origin
+CE_ROWS = [0.0, -24.0]
+CE_TRACK_LOWER = (5.7, 7.3)
+MID_TRACK_LOWER = (6.3, 7.3)
+REFERENCE_TRACK_LOWER = (4.3, 5.3)
+BB_TRACK = (-6.1, -5.3)
+REFB_TRACK = (-4.9, -4.1)
+GND_RAIL = (-16.2, -13.5)
+
+# band below the CE rows
+AUX_LINE = -43.7
+MREF_RAIL = -48.26
+BCB_RAIL = -55.26
+CHAIN_Y = -63.2
+DIODE_Y = -67.2
+BIAS_CAP_Y = -117.2
+GND_BOTTOM = (-121.2, -117.2)
+Y_BOTTOM = -121.2
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
@@ -66,6 +74,7 @@ LAYERS = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 
           "TM1": (126, 0)}
 VIAS = {"M1": (19, 0), "M2": (29, 0), "M3": (49, 0), "M4": (66, 0), "M5": (125, 0)}
 PINS = {"M3": (30, 2), "M4": (50, 2), "M5": (67, 2), "TM1": (126, 2)}
+TEXTS = {"M2": (10, 25)}
 
 
 def um(value):
@@ -117,6 +126,10 @@ def pin(name, net, x1, y1, x2, y2):
         db.Text(net, db.Trans(db.Point(um((x1 + x2) / 2), um((y1 + y2) / 2)))))
 
 
+def label(name, net, x, y):
+    top.shapes(layout.layer(*TEXTS[name])).insert(db.Text(net, db.Trans(db.Point(um(x), um(y)))))
+
+
 # devices
 primitives = db.Layout()
 primitives.read(PRIMITIVES)
@@ -164,6 +177,7 @@ def channel(x, width, y1, y2):
 left_replica = REPLICA_DEVICES // 2
 right_replica = REPLICA_DEVICES - left_replica
 assert left_replica >= 2 and right_replica >= 2 and CELLS % 2 == 0
+assert UNIT_DEVICES == len(CE_ROWS)
 columns = [("dummy", 0)]
 for k in range(1, CELLS // 2 + 1):
     columns += [("cell", k)] * CELL_DEVICES
@@ -180,31 +194,39 @@ def group(kind, number=0):
     return [column_x[i] for i, c in enumerate(columns) if c == (kind, number)]
 
 
-# CE row: every column but the dummies has a device with its own emitter resistor
-def ce_device(x, base_track):
-    npn(x, Y_CE)
+def shifted(track, row):
+    return (track[0] + row, track[1] + row)
 
-    # collector up to the ce track
-    rect("M1", x - 0.5, Y_CE + 1.02, x + 0.5, CE_TRACK[1] - 0.3)
-    stack(x - 0.6, CE_TRACK[0] + 0.3, x + 0.6, CE_TRACK[1] - 0.3, "M1", "M3")
 
-    # base left and down to its track
-    rect("M1", x - 0.925, Y_CE - 1.25, x - 0.6, Y_CE - 5.6)
-    rect("M1", x - 2.9, Y_CE - 6.0, x - 0.6, Y_CE - 5.6)
-    rect("M1", x - 2.9, Y_CE - 6.0, x - 2.1, base_track[1] - 0.05)
+def ce_track(row):
+    return CE_TRACK if row == CE_ROWS[0] else shifted(CE_TRACK_LOWER, row)
+
+
+# CE rows: one device with its own emitter resistor in each row of every column but the dummies
+def ce_device(x, row, collector_track, base_track):
+    npn(x, row)
+
+    # collector up to its track
+    rect("M1", x - 0.5, row + 1.02, x + 0.5, collector_track[1] - 0.1)
+    stack(x - 0.6, collector_track[0] + 0.1, x + 0.6, collector_track[1] - 0.1, "M1", "M3")
+
+    # base down and left to its track
+    rect("M1", x - 0.925, row - 1.25, x - 0.6, base_track[1] - 0.05)
     stack(x - 2.9, base_track[0] + 0.05, x - 2.1, base_track[1] - 0.05, "M1", "M3")
+    rect("M1", x - 2.9, base_track[0] + 0.05, x - 0.6, base_track[1] - 0.05)
 
     # emitter down to its resistor, resistor to ground
-    lower, upper = rppd(x - R_EMITTER[0] / 2, -8.3, R_EMITTER)
-    rect("M2", x - 0.5, Y_CE - 0.77, x + 0.5, upper[1])
+    lower, upper = rppd(x - R_EMITTER[0] / 2, row - 7.3 - R_EMITTER[1], R_EMITTER)
+    rect("M2", x - 0.5, row - 0.77, x + 0.5, upper[1])
     stack(upper[0], upper[1], upper[2], upper[3], "M1", "M2")
-    ground_tie(x, lower[3])
+    ground_tie(x, row, lower[3], lower[0], lower[2])
 
 
-def ground_tie(x, y_from):
-    rect("M1", x - 0.98, y_from, x + 0.98, GND_RAIL[0] + 0.2)
-    ptap(x - 0.5, -10.3)
-    stack(x - 0.98, GND_RAIL[0] + 0.2, x + 0.98, GND_RAIL[1] - 0.3, "M1", "M5")
+def ground_tie(x, row, y_from, x1, x2):
+    rail = shifted(GND_RAIL, row)
+    rect("M1", x1, y_from, x2, rail[0] + 0.2)
+    ptap(x - 0.5, rail[1])
+    stack(x - 0.98, rail[0] + 0.2, x + 0.98, rail[1] - 0.3, "M1", "M5")
 
 
 def cb_device(x):
@@ -219,32 +241,37 @@ def cb_device(x):
     stack(x - 0.6, EM_TRACK[0] + 0.3, x + 0.6, EM_TRACK[1] - 0.3, "M2", "M3")
 
     # base down to the cbb track
-    rect("M1", x - 0.925, CBB_TRACK[0] + 0.2, x - 0.6, Y_CB - 1.1)
-    rect("M1", x - 2.9, CBB_TRACK[0] + 0.2, x - 0.6, CBB_TRACK[0] + 0.6)
+    rect("M1", x - 0.925, CBB_TRACK[0] + 0.1, x - 0.6, Y_CB - 1.1)
+    rect("M1", x - 2.9, CBB_TRACK[0] + 0.1, x - 0.6, CBB_TRACK[1] - 0.1)
     stack(x - 2.9, CBB_TRACK[0] + 0.1, x - 2.1, CBB_TRACK[1] - 0.1, "M1", "M3")
 
 
 for x, (kind, number) in zip(column_x, columns):
-    if kind == "dummy":
-        # every terminal to ground
-        npn(x, Y_CE)
-        rect("M1", x - 0.98, Y_CE - 1.25, x + 0.98, Y_CE + 1.26)
-        ground_tie(x, Y_CE - 1.25)
-    elif kind == "replica":
-        ce_device(x, BB_REPLICA_TRACK)
-        cb_device(x)
-    elif kind == "reference":
-        ce_device(x, BB_TRACK)
-    else:
-        ce_device(x, BB_TRACK)
+    for row in CE_ROWS:
+        if kind == "dummy":
+            # every terminal to ground
+            npn(x, row)
+            rect("M1", x - 0.98, row - 1.25, x + 0.98, row + 1.26)
+            ground_tie(x, row, row - 1.25, x - 0.98, x + 0.98)
+        elif kind == "replica":
+            collector = CE_TRACK if row == CE_ROWS[0] else shifted(MID_TRACK_LOWER, row)
+            ce_device(x, row, collector, shifted(BB_TRACK, row))
+        elif kind == "reference":
+            collector = CE_TRACK if row == CE_ROWS[0] else shifted(REFERENCE_TRACK_LOWER, row)
+            ce_device(x, row, collector, shifted(REFB_TRACK, row))
+        else:
+            ce_device(x, row, ce_track(row), shifted(BB_TRACK, row))
+    if kind in ("replica", "cell"):
         cb_device(x)
 
-# ground: rail under the emitter resistors, rail along the bottom, joined at both ends
-rect("M5", 0.0, GND_RAIL[0], X_RIGHT, GND_RAIL[1])
+# ground: a rail under each row's emitter resistors, a rail along the bottom, joined at both ends
+for row in CE_ROWS:
+    rect("M5", 0.0, GND_RAIL[0] + row, X_RIGHT, GND_RAIL[1] + row)
 rect("M5", 0.0, GND_BOTTOM[0], X_RIGHT, GND_BOTTOM[1])
 rect("M5", 0.0, GND_BOTTOM[0], 4.0, GND_RAIL[1])
 rect("M5", X_RIGHT - 4.0, GND_BOTTOM[0], X_RIGHT, GND_RAIL[1])
-pin("M5", "gnd", 0.0, -50.0, 4.0, -46.0)
+pin("M5", "gnd", 0.0, CHAIN_Y - 14.0, 4.0, CHAIN_Y - 10.0)
+ground_bottom = GND_RAIL[0] + CE_ROWS[-1]
 
 # bias rails
 rect("M3", 0.0, MREF_RAIL - 0.5, X_LAST + 4.0, MREF_RAIL + 0.5)
@@ -255,51 +282,67 @@ pin("M3", "mref", 0.0, MREF_RAIL - 0.5, 1.0, MREF_RAIL + 0.5)
 for k in range(1, CELLS + 1):
     xs = group("cell", k)
     first, last = xs[0], xs[-1]
-    rect("M3", first - 1.0, CE_TRACK[0], last + 1.0, CE_TRACK[1])
     rect("M3", first - 1.0, EM_TRACK[0], last + 1.0, EM_TRACK[1])
     rect("M3", first - 3.0, CBB_TRACK[0], last + 1.0, CBB_TRACK[1])
     rect("M3", first - 1.0, OUT_TRACK[0], last + 1.0, OUT_TRACK[1])
-    rect("M3", first - 3.0, BB_TRACK[0], last + 1.0, BB_TRACK[1])
+    for row in CE_ROWS:
+        track = ce_track(row)
+        rect("M3", first - 1.0, track[0], last + 1.0, track[1])
+        rect("M3", first - 3.0, BB_TRACK[0] + row, last + 1.0, BB_TRACK[1] + row)
 
-    # line-side straps to the top edge, in port order
-    for net, index, width, track in [("in", 0, 2.0, None), ("ce", 2, 3.0, CE_TRACK),
-                                     ("em", 4, 3.0, EM_TRACK), ("out", 5, 3.0, OUT_TRACK)]:
-        y_from = track[0] + 0.2 if track else AUX_LINE - 1.21
-        x1, x2 = channel(xs[index], width, y_from, Y_TOP)
-        if track:
-            stack(x1, track[0] + 0.2, x2, track[1] - 0.2, "M3", "M4")
+    # output straps to the top edge, in port order after in
+    for net, index, track in [("ce", 2, CE_TRACK), ("em", 4, EM_TRACK), ("out", 5, OUT_TRACK)]:
+        y_from = ce_track(CE_ROWS[-1])[0] + 0.2 if net == "ce" else track[0] + 0.2
+        x1, x2 = channel(xs[index], 3.0, y_from, Y_TOP)
+        stack(x1, track[0] + 0.2, x2, track[1] - 0.2, "M3", "M4")
+        if net == "ce":
+            for row in CE_ROWS[1:]:
+                stack(x1, ce_track(row)[0] + 0.2, x2, ce_track(row)[1] - 0.2, "M3", "M4")
         pin("M4", f"{net}{k}", x1, Y_TOP - 1.0, x2, Y_TOP)
 
-    # base stopper and mirror feed on the bb node
+    # base stopper: in reaches it on TopMetal1, which keeps in thin, high and off the output tracks
     line_bb = (first - 0.1, AUX_LINE - 0.4, first + 15.1, AUX_LINE + 0.4)
     rect("M2", *line_bb)
     lower, upper = rppd_hanging(first, AUX_LINE, R_STOPPER)
     via_array("M1", *upper)
-    x1, x2 = xs[0] + PITCH / 2 - 1.0, xs[0] + PITCH / 2 + 1.0
-    stack(x1, lower[1], x2, lower[3], "M1", "M4")
-    x1, x2 = channel(xs[1], 2.0, AUX_LINE - 0.4, BB_TRACK[1] - 0.2)
+    x1, x2 = first + PITCH / 2 - 1.0, first + PITCH / 2 + 1.0
+    stack(x1, lower[1], x2, lower[3], "M1", "M3")
+    x1, x2 = first + PITCH / 2 - 0.9, first + PITCH / 2 + 0.9
+    rect("M3", x1, AUX_LINE - 3.3, x2, lower[3])
+    stack(x1, AUX_LINE - 3.3, x2, AUX_LINE - 1.5, "M3", "TM1")
+    rect("TM1", x1, AUX_LINE - 3.3, x2, Y_TOP)
+    pin("TM1", f"in{k}", x1, Y_TOP - 1.0, x2, Y_TOP)
+
+    # bb node: stopper and mirror feed up to both rows' base tracks
+    x1, x2 = channel(xs[1], 1.0, AUX_LINE - 0.4, BB_TRACK[1] - 0.1)
     stack(x1, AUX_LINE - 0.4, x2, AUX_LINE + 0.4, "M2", "M4")
-    stack(x1, BB_TRACK[0] + 0.2, x2, BB_TRACK[1] - 0.2, "M3", "M4")
+    for row in CE_ROWS:
+        stack(x1, BB_TRACK[0] + row + 0.05, x2, BB_TRACK[1] + row - 0.05, "M3", "M4")
     lower, upper = rppd_hanging(first + 14.0, AUX_LINE, R_FEED_CE)
     via_array("M1", *upper)
     stack(*lower, "M1", "M3")
 
     # CB base network on the cbb node: feed from bcb, Ca through its series resistor
     rect("M2", first + 19.9, AUX_LINE - 0.4, first + 33.1, AUX_LINE + 0.4)
-    x1, x2 = channel(xs[3], 1.5, AUX_LINE - 0.4, CBB_TRACK[1] - 0.2)
+    x1, x2 = channel(xs[3], 1.0, AUX_LINE - 0.4, CBB_TRACK[1] - 0.05)
     stack(x1, AUX_LINE - 0.4, x2, AUX_LINE + 0.4, "M2", "M4")
-    stack(x1, CBB_TRACK[0] + 0.2, x2, CBB_TRACK[1] - 0.2, "M3", "M4")
+    stack(x1, CBB_TRACK[0] + 0.05, x2, CBB_TRACK[1] - 0.05, "M3", "M4")
     lower, upper = rppd_hanging(first + 20.0, AUX_LINE, R_FEED_CB)
     via_array("M1", *upper)
     stack(*lower, "M1", "M3")
     lower, upper = rppd_hanging(first + 31.0, AUX_LINE, R_CA)
     via_array("M1", *upper)
-    stack(first + 31.1, -19.3, first + 32.9, lower[3], "M1", "M5")
-    via_array("M5", first + 31.1, -19.5, first + 32.9, -17.75)
-    rect("TM1", first + 31.1, -19.5, first + 32.9, -17.75)
-    rect("TM1", first + 31.1, -21.3, first + 39.14, -19.5)
-    cmim(first + 35.0, -24.0, C_CA)
-    rect("M5", first + 35.0, -18.9, first + 39.5, GND_RAIL[0])
+    stack(first + 31.1, AUX_LINE - 2.8, first + 32.9, lower[3], "M1", "M5")
+    via_array("M5", first + 31.1, AUX_LINE - 3.0, first + 32.9, AUX_LINE - 1.25)
+    rect("TM1", first + 31.1, AUX_LINE - 3.0, first + 32.9, AUX_LINE - 1.25)
+    rect("TM1", first + 31.1, AUX_LINE - 4.8, first + 39.14, AUX_LINE - 3.0)
+    cmim(first + 35.0, AUX_LINE - 7.5, C_CA)
+    rect("M5", first + 35.0, AUX_LINE - 2.4, first + 39.5, ground_bottom)
+
+# one CE emitter of cells 1 and 4 named for probing
+for k in (1, CELLS):
+    x = group("cell", k)[0]
+    label("M2", f"xcell{k}/xce1/e1", x, CE_ROWS[0] - 3.5)
 
 # replica: mid node on the ce and em tracks, rep on the out track, bases on their own tracks
 xr = group("replica")
@@ -311,7 +354,17 @@ rect("M3", first - 1.0, CE_TRACK[0], left_last + 1.0, EM_TRACK[1])
 rect("M3", right_first - 1.0, CE_TRACK[0], last + 1.0, EM_TRACK[1])
 rect("M3", first - 3.0, CBB_TRACK[0], last + 1.0, CBB_TRACK[1])
 rect("M3", first - 4.9, OUT_TRACK[0], last + 1.0, OUT_TRACK[1])
-rect("M3", first - 3.0, BB_REPLICA_TRACK[0], last + 1.0, BB_REPLICA_TRACK[1])
+for row in CE_ROWS:
+    rect("M3", first - 3.0, BB_TRACK[0] + row, last + 1.0, BB_TRACK[1] + row)
+
+# lower rows' mid tracks join the em track right of the replica
+for row in CE_ROWS[1:]:
+    track = shifted(MID_TRACK_LOWER, row)
+    x1, x2 = channel(last, 1.5, track[0], EM_TRACK[1] - 0.2)
+    rect("M3", first - 1.0, track[0], x2, track[1])
+    stack(x1, track[0] + 0.05, x2, track[1] - 0.05, "M3", "M4")
+rect("M3", x1, EM_TRACK[0], last + 1.0, EM_TRACK[1])
+stack(x1, EM_TRACK[0] + 0.2, x2, EM_TRACK[1] - 0.2, "M3", "M4")
 
 # rep straight down to the bottom edge
 x1, x2 = channel(first - PITCH, 2.0, Y_BOTTOM, OUT_TRACK[1] - 0.2)
@@ -319,8 +372,8 @@ stack(x1, OUT_TRACK[0] + 0.2, x2, OUT_TRACK[1] - 0.2, "M3", "M4")
 pin("M4", "rep", x1, Y_BOTTOM, x2, Y_BOTTOM + 1.0)
 
 # replica CB bases: feed from bcb
-x1, x2 = channel(first, 1.5, AUX_LINE - 0.4, CBB_TRACK[1] - 0.2)
-stack(x1, CBB_TRACK[0] + 0.2, x2, CBB_TRACK[1] - 0.2, "M3", "M4")
+x1, x2 = channel(first, 1.0, AUX_LINE - 0.4, CBB_TRACK[1] - 0.05)
+stack(x1, CBB_TRACK[0] + 0.05, x2, CBB_TRACK[1] - 0.05, "M3", "M4")
 stack(x1, AUX_LINE - 0.4, x2, AUX_LINE + 0.4, "M2", "M4")
 rect("M2", x2, AUX_LINE - 0.4, first + 6.6, AUX_LINE + 0.4)
 lower, upper = rppd_hanging(first + 6.0, AUX_LINE, R_REPLICA_FEED_CB)
@@ -328,20 +381,23 @@ via_array("M1", *upper)
 stack(lower[0], lower[1] - 0.2, lower[2], lower[3], "M1", "M3")
 
 # replica CE bases: feed from mref
-x1, x2 = channel(right_first, 1.5, AUX_LINE - 0.4, BB_REPLICA_TRACK[1] - 0.1)
-stack(x1, BB_REPLICA_TRACK[0] + 0.1, x2, BB_REPLICA_TRACK[1] - 0.1, "M3", "M4")
+x1, x2 = channel(right_first, 1.0, AUX_LINE - 0.4, BB_TRACK[1] - 0.05)
+for row in CE_ROWS:
+    stack(x1, BB_TRACK[0] + row + 0.05, x2, BB_TRACK[1] + row - 0.05, "M3", "M4")
 stack(x1, AUX_LINE - 0.4, x2, AUX_LINE + 0.4, "M2", "M4")
 rect("M2", x2, AUX_LINE - 0.4, right_first + 6.8, AUX_LINE + 0.4)
 lower, upper = rppd_hanging(right_first + 6.2, AUX_LINE, R_REPLICA_FEED_CE)
 via_array("M1", *upper)
 stack(lower[0], lower[1] - 0.2, lower[2], lower[3], "M1", "M3")
 
-# mirror reference: collector on mref, base on refb through the feed chain
-rect("M3", x_ref - 4.9, CE_TRACK[0], x_ref + 1.0, CE_TRACK[1])
-rect("M3", x_ref - 3.0, BB_TRACK[0], x_ref + 4.9, BB_TRACK[1])
+# mirror reference: collectors on mref, bases on refb through the feed chain
 chain = [rppd(x_ref - 4.5 + 2.0 * i, CHAIN_Y, R_CHAIN) for i in range(FEED_CHAIN)]
 x1, x2 = channel(x_ref - PITCH, 1.5, chain[0][1][1], CE_TRACK[1] - 0.2)
-stack(x1, CE_TRACK[0] + 0.2, x2, CE_TRACK[1] - 0.2, "M3", "M4")
+for row in CE_ROWS:
+    track = CE_TRACK if row == CE_ROWS[0] else shifted(REFERENCE_TRACK_LOWER, row)
+    rect("M3", x_ref - 4.9, track[0], x_ref + 1.0, track[1])
+    stack(x1, track[0] + 0.1, x2, track[1] - 0.1, "M3", "M4")
+    rect("M3", x_ref - 3.0, REFB_TRACK[0] + row, x_ref + 4.9, REFB_TRACK[1] + row)
 stack(x1, MREF_RAIL - 0.5, x2, MREF_RAIL + 0.5, "M3", "M4")
 stack(*chain[0][1], "M1", "M4")
 for i in range(FEED_CHAIN - 1):
@@ -349,17 +405,18 @@ for i in range(FEED_CHAIN - 1):
     a, b = chain[i][end], chain[i + 1][end]
     rect("M1", a[0], a[1], b[2], b[3])
 last_end = chain[-1][1] if FEED_CHAIN % 2 == 0 else chain[-1][0]
-x1, x2 = channel(x_ref, 1.5, last_end[1] - 0.3, BB_TRACK[1] - 0.2)
-stack(x1, BB_TRACK[0] + 0.2, x2, BB_TRACK[1] - 0.2, "M3", "M4")
+x1, x2 = channel(x_ref, 1.5, last_end[1] - 0.3, REFB_TRACK[1] - 0.05)
+for row in CE_ROWS:
+    stack(x1, REFB_TRACK[0] + row + 0.05, x2, REFB_TRACK[1] + row - 0.05, "M3", "M4")
 rect("M4", x1, last_end[1] - 0.3, last_end[2], last_end[3] + 0.3)
 stack(*last_end, "M1", "M4")
 
 # CB divider from vcc, with two diodes in the lower leg
 lower, upper = rppd_hanging(x_ref + 16.0, BCB_RAIL, R_DIVIDER_TOP)
 stack(*upper, "M1", "M3")
-rect("M1", lower[0], -34.5, lower[2], lower[3])
-stack(lower[0], -34.5, lower[2], -32.1, "M1", "TM1")
-rect("TM1", x_ref + 15.9, Y_BOTTOM, x_ref + 17.6, -32.1)
+rect("M1", lower[0], CHAIN_Y + 1.5, lower[2], lower[3])
+stack(lower[0], CHAIN_Y + 1.5, lower[2], CHAIN_Y + 3.9, "M1", "TM1")
+rect("TM1", x_ref + 15.9, Y_BOTTOM, x_ref + 17.6, CHAIN_Y + 3.9)
 pin("TM1", "vcc", x_ref + 15.9, Y_BOTTOM, x_ref + 17.6, Y_BOTTOM + 2.0)
 
 x_d1, x_d2 = x_ref + 21.0, x_ref + 29.0

@@ -1,10 +1,16 @@
 * dpa_cascode: power-matched cascode gain cell
 
-* one CE emitter with its own degeneration, shared by the cells, replica and mirror
+* one CE unit of 0.75 mA, shared by the cells, the replica and the mirror reference
+* Two separate devices at 0.375 mA each, because the kit spreads every instance's area by
+* 10 % whatever its size: the replica then has eight draws against the cells' 64. Each
+* extra instance adds about 4 fF to the cell input, so the degeneration is cut to about
+* 110 mV to hold S21 at the slow corner.
 .subckt dpa_ce c b gnd
-xq c b e gnd npn13G2 Nx=1
-* 164 ohm, 120 mV at 0.75 mA
-xre e gnd gnd rppd w=2u l=1u
+xq1 c b e1 gnd npn13G2 Nx=1
+xq2 c b e2 gnd npn13G2 Nx=1
+* about 290 ohm each, wide for matching
+xre1 e1 gnd gnd rppd w=4u l=4.2u
+xre2 e2 gnd gnd rppd w=4u l=4.2u
 .ends dpa_ce
 
 .subckt dpa_cascode in ce em out bce bcb gnd

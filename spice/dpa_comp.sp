@@ -3,64 +3,65 @@
 .subckt dpa_comp vcc vddl clk rep tgt cmp gnd
 
 * sense resistors, 60:1 from one unit
-* R_rep: six units in parallel, 40 ohm, 120 mV at 3 mA
-xrr1 vcc rep gnd rppd w=4u l=3.4u
-xrr2 vcc rep gnd rppd w=4u l=3.4u
-xrr3 vcc rep gnd rppd w=4u l=3.4u
-xrr4 vcc rep gnd rppd w=4u l=3.4u
-xrr5 vcc rep gnd rppd w=4u l=3.4u
-xrr6 vcc rep gnd rppd w=4u l=3.4u
-* R_tgt: ten units in series, 120 mV at 50 uA
-xrt1 vcc t1 gnd rppd w=4u l=3.4u
-xrt2 t1 t2 gnd rppd w=4u l=3.4u
-xrt3 t2 t3 gnd rppd w=4u l=3.4u
-xrt4 t3 t4 gnd rppd w=4u l=3.4u
-xrt5 t4 t5 gnd rppd w=4u l=3.4u
-xrt6 t5 t6 gnd rppd w=4u l=3.4u
-xrt7 t6 t7 gnd rppd w=4u l=3.4u
-xrt8 t7 t8 gnd rppd w=4u l=3.4u
-xrt9 t8 t9 gnd rppd w=4u l=3.4u
-xrt10 t9 t10 gnd rppd w=4u l=3.4u
-* trim of about 10 ohm puts the threshold half an LSB (0.49 %) high
-xrtrim t10 tgt gnd rppd w=16u l=0.35u
+* The sense drop is 360 mV, so the comparator's offset counts a third as much as at 120 mV.
+* The replica's CB collectors then sit near their bases at slow_cold (2.55 V), where the
+* replica current still moves by less than 1e-5 with a further 0.2 V of forward bias.
+* R_rep: six units in parallel, 120 ohm
+xrr1 vcc rep gnd rppd w=4u l=10.7u
+xrr2 vcc rep gnd rppd w=4u l=10.7u
+xrr3 vcc rep gnd rppd w=4u l=10.7u
+xrr4 vcc rep gnd rppd w=4u l=10.7u
+xrr5 vcc rep gnd rppd w=4u l=10.7u
+xrr6 vcc rep gnd rppd w=4u l=10.7u
+* R_tgt: ten units in series, 7.1 kohm
+xrt1 vcc t1 gnd rppd w=4u l=10.7u
+xrt2 t1 t2 gnd rppd w=4u l=10.7u
+xrt3 t2 t3 gnd rppd w=4u l=10.7u
+xrt4 t3 t4 gnd rppd w=4u l=10.7u
+xrt5 t4 t5 gnd rppd w=4u l=10.7u
+xrt6 t5 t6 gnd rppd w=4u l=10.7u
+xrt7 t6 t7 gnd rppd w=4u l=10.7u
+xrt8 t7 t8 gnd rppd w=4u l=10.7u
+xrt9 t8 t9 gnd rppd w=4u l=10.7u
+xrt10 t9 t10 gnd rppd w=4u l=10.7u
+* trim of about 40 ohm puts the threshold half an LSB high; the input pair draws no base
+* current through R_tgt any more, which used to add 0.12 %
+xrtrim t10 tgt gnd rppd w=4u l=0.35u
 
 * bias reference, about 40 uA from VCC
 xrb vcc nb gnd rppd w=0.5u l=80u
 xmb nb nb gnd gnd sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* preamplifier: eight separate input devices a side to average their area spread
-* tail of about 80 uA; HV device because it sits near 1.9 V
+* preamplifier
+* tail of about 80 uA; HV device because it sits above 1.1 V
 xmt tail nb gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xq1a c1 rep tail gnd npn13G2 Nx=1
-xq1b c1 rep tail gnd npn13G2 Nx=1
-xq1c c1 rep tail gnd npn13G2 Nx=1
-xq1d c1 rep tail gnd npn13G2 Nx=1
-xq1e c1 rep tail gnd npn13G2 Nx=1
-xq1f c1 rep tail gnd npn13G2 Nx=1
-xq1g c1 rep tail gnd npn13G2 Nx=1
-xq1h c1 rep tail gnd npn13G2 Nx=1
-xq2a c2 tgt tail gnd npn13G2 Nx=1
-xq2b c2 tgt tail gnd npn13G2 Nx=1
-xq2c c2 tgt tail gnd npn13G2 Nx=1
-xq2d c2 tgt tail gnd npn13G2 Nx=1
-xq2e c2 tgt tail gnd npn13G2 Nx=1
-xq2f c2 tgt tail gnd npn13G2 Nx=1
-xq2g c2 tgt tail gnd npn13G2 Nx=1
-xq2h c2 tgt tail gnd npn13G2 Nx=1
-* 12 kohm loads, gain 12 to 24 over the corners
-* Larger loads saturate the input devices at -40 C, whose Vbc is already 0.4 V forward there.
-xrl1 vcc c1 gnd rppd w=1u l=47u
-xrl2 vcc c2 gnd rppd w=1u l=47u
+* Large HV NMOS input pair near weak inversion: 0.18 mV of threshold spread a side against
+* 0.9 mV for eight HBTs. Its 1600 um2 gate on R_tgt settles in tens of ns, well inside a
+* bit's eight clocks.
+xm1a c1 rep tail gnd sg13_hv_nmos w=800u l=2u ng=40 as=136p ad=136p ps=960u pd=960u
+xm2a c2 tgt tail gnd sg13_hv_nmos w=800u l=2u ng=40 as=136p ad=136p ps=960u pd=960u
+* 17 kohm loads, 0.7 V drop, gain 12 to 18 over the corners; wide, so that their spread
+* stays under 0.2 mV at the input
+xrl1 vcc c1 gnd rppd w=4u l=268u
+xrl2 vcc c2 gnd rppd w=4u l=268u
 
-* level shift: followers into 0.41 dividers, latch inputs near 0.6 V
+* level shift: followers into 0.47 dividers, latch inputs near 0.6 V
 * The collector resistor keeps each follower's Vce under 1.4 V at 2.85 V.
+* Four follower devices a side and wide divider resistors, because an error here counts
+* at the input divided only by the preamplifier's gain.
 xrc vcc fc gnd rppd w=2u l=20u
-xqf1 fc c1 f1 gnd npn13G2 Nx=1
-xqf2 fc c2 f2 gnd npn13G2 Nx=1
-xrd1a f1 inp gnd rppd w=1u l=34u
-xrd1b inp gnd gnd rppd w=1u l=24u
-xrd2a f2 inn gnd rppd w=1u l=34u
-xrd2b inn gnd gnd rppd w=1u l=24u
+xqf1a fc c1 f1 gnd npn13G2 Nx=1
+xqf1b fc c1 f1 gnd npn13G2 Nx=1
+xqf1c fc c1 f1 gnd npn13G2 Nx=1
+xqf1d fc c1 f1 gnd npn13G2 Nx=1
+xqf2a fc c2 f2 gnd npn13G2 Nx=1
+xqf2b fc c2 f2 gnd npn13G2 Nx=1
+xqf2c fc c2 f2 gnd npn13G2 Nx=1
+xqf2d fc c2 f2 gnd npn13G2 Nx=1
+xrd1a f1 inp gnd rppd w=4u l=123u
+xrd1b inp gnd gnd rppd w=4u l=109u
+xrd2a f2 inn gnd rppd w=4u l=123u
+xrd2b inn gnd gnd rppd w=4u l=109u
 * hold the latch inputs against kickback
 xcka inp gnd cap_cmim w=6u l=6u
 xckb inn gnd cap_cmim w=6u l=6u

@@ -14,19 +14,20 @@ xlb4 nb4 nbt dpa_ind l=0.4425n
 xrt nbt gnd gnd rppd w=10u l=1.65u
 
 * section capacitance
-* 280 fF shunt plus 253 fF Cb in series with the cell's 97 fF gives 354 fF. The cell's
-* 97 fF is 70 fF of devices with Miller and 27 fF of extracted base wiring; Cb grew with
-* it so that the cell still sees 0.72 of the line voltage, which kept 1 dB of S21.
-xcs1 nb1 gnd cap_cmim w=13.56u l=13.56u
-xcs2 nb2 gnd cap_cmim w=13.56u l=13.56u
-xcs3 nb3 gnd cap_cmim w=13.56u l=13.56u
-xcs4 nb4 gnd cap_cmim w=13.56u l=13.56u
+* 260 fF shunt plus 326 fF Cb in series with the cell's 125 fF gives 351 fF. The cell's
+* input is its sixteen CE devices with Miller plus 32 fF of extracted base wiring. Cb
+* grows with it so that the cell still sees 0.72 of the line voltage, which held 0.9 dB
+* of S21 at the slow corner on the extracted core.
+xcs1 nb1 gnd cap_cmim w=13.07u l=13.07u
+xcs2 nb2 gnd cap_cmim w=13.07u l=13.07u
+xcs3 nb3 gnd cap_cmim w=13.07u l=13.07u
+xcs4 nb4 gnd cap_cmim w=13.07u l=13.07u
 
 * coupling to the cells
-xcb1 nb1 in1 cap_cmim w=12.88u l=12.88u
-xcb2 nb2 in2 cap_cmim w=12.88u l=12.88u
-xcb3 nb3 in3 cap_cmim w=12.88u l=12.88u
-xcb4 nb4 in4 cap_cmim w=12.88u l=12.88u
+xcb1 nb1 in1 cap_cmim w=14.64u l=14.64u
+xcb2 nb2 in2 cap_cmim w=14.64u l=14.64u
+xcb3 nb3 in3 cap_cmim w=14.64u l=14.64u
+xcb4 nb4 in4 cap_cmim w=14.64u l=14.64u
 
 * peaking
 * 0.6 nH: 1 nH peaks the cells near 16 GHz and takes mu under 1

@@ -1,4 +1,4 @@
-* dpa_replica: four 1-emitter copies of the cell's CE and CB devices, 0.75 mA each
+* dpa_replica: four copies of the cell's CE unit and CB device, 0.75 mA each
 
 .subckt dpa_replica col bce bcb gnd
 xce1 mid bb gnd dpa_ce
