@@ -17,8 +17,6 @@ op
 cellcurrent
 let untrimmed = cells
 set untrimmed = "$&untrimmed"
-let scratch = v(vcc_source)
-set supply = "$&scratch"
 .endc
 
 .include trim.inc
@@ -45,20 +43,5 @@ let icq16_repeat_pct = 100 * (again - $untrimmed) / $untrimmed
 echo "icq_untrimmed_ma = $&icq_untrimmed_ma"
 echo "icq_cal_ma = $&icq_cal_ma"
 echo "icq16_repeat_pct = $&icq16_repeat_pct"
-
-* search again on the same chip with VCC just above the lowest vcc_ok trip
-alter vvcc dc = 2.38
-.endc
-
-.include trim.inc
-
-.control
-* then VCC rises to the corner's supply with the code frozen
-alter vvcc dc = $supply
-op
-cellcurrent
-let frozen = cells
-let icq_lowsupply_ma = 1e3 * frozen
-echo "icq_lowsupply_ma = $&icq_lowsupply_ma"
 .endc
 .end

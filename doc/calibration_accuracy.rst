@@ -97,10 +97,14 @@ level shift            4 npn13G2 Nx=1 a side; dividers rppd w=4u l=123u over w=4
 Results
 -------
 
-Every figure below is from the schematic core (``--schematic``), because the drawn core of
-commit ee547de has the earlier devices. "Before" is the cells, replica and comparator of that
-commit, run from a copy of the tree with the same testbenches, and "after" is this change. Both
-use the base and collector lines of that commit.
+The figures in this section up to "Corners and RF" are from the schematic core
+(``--schematic``), run while the drawn core still had the earlier devices. "Before" is the
+cells, replica and comparator of commit ee547de, run from a copy of the tree with the same
+testbenches, and "after" is this change. Both use the base and collector lines of that commit.
+The extraction is capacitance only, so the extracted core has the same DC as its schematic.
+Its devices are numbered in another order, though, so sample k of the extracted core draws
+its mismatch differently and is another chip; the last table of this section is from the
+drawn core.
 
 Split on the CI seed (20 samples at tt, sigma in %), from ``signoff sim signoff/dpa.toml split
 --corner tt --samples 20 -j 4 --schematic`` and ``python3 benches/split_sigma.py OUT/spec``:
@@ -149,9 +153,32 @@ much. In sample 30018 of seed 3 the operating point at 2.38 V (the low-supply se
 ``icq`` testbench, after the main search) failed gmin stepping, source stepping and the
 transient operating point, with NaN node voltages. That sample has no low-supply figure, and
 ``signoff sim`` counts the run as failed. Its calibrated current was printed before and is
-counted above. The earlier circuit stalls in the same place on the current tree (CI seed,
-samples 7 and 13, stopped after 9 to 11 minutes in true gmin stepping), so the cause is not
-this change (see open items).
+counted above. The earlier circuit stalls in the same place (CI seed, samples 7 and 13,
+stopped after 9 to 11 minutes in true gmin stepping), so the cause is not this change. The
+low-supply search now has a bench of its own (see the design failures).
+
+On the drawn core, extracted, the ``icq`` testbench over the CI seed's 20 samples
+(``signoff sim signoff/dpa.toml icq --corner tt --samples 20 -j 7 --out build/me/icq20``)
+gives a calibrated current of 23.452 to 24.474 mA (sample 13 lowest), none outside the
+window, against 23.663 to 25.266 mA untrimmed. The split on the same
+draw (``make split``, which runs ``signoff sim signoff/dpa.toml split --corner tt --samples 20
+-j 4 --out build/split`` and ``python3 benches/split_sigma.py build/split/spec``) gives the
+same currents sample by sample:
+
+=============================  ===============
+Part (drawn core, CI seed)     Sigma (%)
+=============================  ===============
+cells against 8 x replica      0.97
+comparator offset              0.24
+sense ratio and trim           0.11
+tgt copy of IREF               0.77
+quantisation                   0.31
+calibrated                     1.32
+comparator offset (mV)         0.84
+=============================  ===============
+
+This draw is wider than the schematic's (1.32 % against 1.00 %) in the cells' and the tgt
+parts, and 20 samples estimate a sigma only to about 16 %.
 
 Corners and RF
 ~~~~~~~~~~~~~~
@@ -185,8 +212,8 @@ compression, slow (dB)      0.408            0.471
 
 S21 at slow falls by 0.4 dB and S11 at slow rises by 1.3 dB because of the larger cell input.
 The base line's Cb in that commit was sized for a cell input of 97 fF with its extracted
-wiring, and the cell's devices now add about 35 fF to it. The RF rows must be taken again
-once the lines are re-centred on the new cell input and the core is redrawn.
+wiring, and the cell's devices now add about 35 fF to it. The lines were then re-centred on
+the redrawn, extracted core (design notes), and the README gives the RF rows of CI on it.
 
 Design failures
 ---------------
@@ -216,16 +243,19 @@ The split's first version could not run on the drawn core
    ``dpa_core``. The replica current is now read from the R_rep units in ``dpa_comp``, which
    is not drawn.
 
+The low-supply search hung on some mismatch samples
+   After the main search, the ``icq`` testbench searched again with VCC at 2.38 V. The first
+   operating point there stayed in gmin stepping for many minutes on samples 9 and 13 of the
+   CI seed on the drawn core (and on sample 30018 of seed 3 it failed with NaN node
+   voltages), which would have timed out CI's mismatch row. Moving bcb's operating-point
+   guess with the supply (by alterparam and reset) did not help sample 9, so the cause is
+   not found. 2.38 V is within the mismatch spread of the ``vcc_ok`` trip, so a comparator
+   at its threshold is one suspect. The low-supply case now runs in its own testbench
+   (``icq_low``) at the four corners without mismatch, where its row is held, and the
+   ``icq`` testbench that runs the mismatch samples stops after the code-16 check.
+
 Open items
 ----------
 
-The operating point at the start of the low-supply search sometimes fails on the current tree,
-with the earlier cells and comparator as well as with these. An HBT's self-heating temperature
-goes to NaN, and ngspice either fails every stepping method or stays in true gmin stepping for
-many minutes. One suspect is the nodesets of the top testbenches, which follow the corner's
-supply parameter (``bcb`` at 0.83 vdd) rather than the 2.38 V of this search.
-
-The drawn core of commit ee547de has one device and one 2 x 1 um resistor per CE unit, so
-CI's ``icq`` and RF rows run the earlier cells with the new comparator until the core is
-redrawn with the sizes above. The design notes and the pending list still describe the
-earlier comparator.
+The tgt copy of IREF (0.68 %) is now the second largest part of the calibrated error, after
+the cells against the replica. A low-supply trim under mismatch is not run (see above).

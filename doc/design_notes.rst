@@ -6,14 +6,17 @@ The amplifier
 
 The input drives a 50 ohm artificial base line of four sections (Lb of 0.885 nH, with Lb/2 at
 both ends) that ends in a 50 ohm rppd termination. Each section node feeds one gain cell
-through a 183 fF cmim (Cb), and a 300 fF shunt cmim at the node makes up the rest of the
-section capacitance. The cell input came out near 70 fF rather than the 43 fF we first
-assumed, because the power-matched split puts half the swing on the CE collector and the
-Miller effect multiplies its Cbc. The shunt was cut to 300 fF to hold 50 ohm.
+through a 326 fF cmim (Cb), and a 260 fF shunt cmim at the node makes up the rest of the
+section capacitance. The cell input is near 125 fF: its sixteen CE devices with the Miller
+effect (the power-matched split puts half the swing on the CE collector, which multiplies
+Cbc) and 32 fF of base wiring in the drawn core. Cb is sized so that the CE bases still get
+0.72 of the line voltage, and the shunt makes up 351 fF a section for 50 ohm.
 
 The four cells drive a tapered collector line of pi sections. The segment after cell k has
 200/k ohm (Lc of 3.5, 1.8, 1.2 and 0.9 nH), and the node capacitances (cell output, cmim and
-an estimated wire load) follow tau/2 (1/Zc,k-1 + 1/Zc,k). The far end at cell 1 is open, so
+the core's extracted wiring and an estimated wire load for the line) follow
+tau/2 (1/Zc,k-1 + 1/Zc,k). The core adds about 16 fF at every collector node, so node 1
+(44 fF) needs no capacitor of its own. The far end at cell 1 is open, so
 the cells' currents add toward RFOUT. A 10 nH choke brings VCC to the RFOUT node and a 7.4 pF
 cmim couples it out.
 
@@ -26,9 +29,11 @@ RFOUT node for the bottom of the band.
 Gain cell
 ~~~~~~~~~
 
-A cell (``dpa_cascode``) is eight 1-emitter CE devices and eight 1-emitter CB devices, each
-its own npn13G2 instance, at 0.75 mA each. Every CE emitter has its own 164 ohm rppd
-(``dpa_ce``), which drops about 120 mV and averages out the area spread of the devices. La
+A cell (``dpa_cascode``) is eight CE units and eight 1-emitter CB devices at 0.75 mA each.
+A CE unit (``dpa_ce``) is two separate npn13G2 instances of 0.375 mA, each with its own
+290 ohm rppd of 4 x 4.2 um, which drops about 110 mV. The kit spreads every instance's area by
+10 % whatever its size, so only the count of instances averages the spread down. The cells,
+the replica and the mirror reference are all built from this unit, so their ratios hold. La
 (0.6 nH) sits between the CE collectors and the CB emitters. The CB bases share one node with
 Ca to ground through a 164 ohm stopper, and their DC comes from the bias divider through
 2.9 kohm. A 25 ohm stopper in front of the CE bases keeps the CE input conductance positive
@@ -46,16 +51,19 @@ The DAC takes IREF into a regulated input that holds the pin near 0.12 V, copies
 of IREF/64, and sets the mirror reference current to 7.8 uA x (86 + code) through a 1:10 HV
 PMOS mirror. The reference is one ``dpa_ce``, diode connected through eight cell feed
 resistors in series, so its feed drop matches a cell's and the 32:1 ratio into the cells and
-4:1 into the replica holds over beta. The replica (``dpa_replica``) is four ``dpa_ce`` with
-four CB devices and feeds scaled from the cell's, and it carries 3 mA when the cells carry
-24 mA.
+4:1 into the replica holds over beta. The replica (``dpa_replica``) is four ``dpa_ce`` (eight
+instances against the cells' 64) with four CB devices and feeds scaled from the cell's, and
+it carries 3 mA when the cells carry 24 mA.
 
 The comparator hangs the replica's collectors on R_rep (six rppd units in parallel, about
-40 ohm) and a 50 uA copy of IREF on R_tgt (ten units in series plus a trim), so the two drops
-are equal when the replica draws 60 x IREF. A 10 ohm trim puts the threshold half an LSB
-high, so the search rounds to the nearest code. The preamplifier (eight devices a side, gain
-12 to 24) drives emitter followers into rppd dividers, which put the StrongARM inputs near
-0.6 V at every VDDL. An SR latch holds the decision on ``cmp``.
+120 ohm) and a 50 uA copy of IREF on R_tgt (ten units in series plus a trim), so the two
+drops of 360 mV are equal when the replica draws 60 x IREF. A 40 ohm trim puts the threshold
+half an LSB high, so the search rounds to the nearest code. The preamplifier's input pair is
+a large HV NMOS pair (w=800u l=2u a side, near weak inversion, gain 12 to 18), whose
+threshold spread is a fifth of the eight HBTs it replaced. It drives emitter followers into
+rppd dividers, which put the StrongARM inputs at 0.54 to 0.62 V at every corner. An SR latch
+holds the decision on ``cmp``. How the calibrated error splits, and the runs behind it, are
+in the notes on calibration accuracy under mismatch.
 
 The logic (``rtl/dpa_cal.sv``) waits while ``vcc_ok`` is low, then tries each bit from the
 MSB for nine clocks: eight for the bias to settle and one to read the latch. It finishes in
@@ -71,9 +79,41 @@ ground. With a single diode the CB emitters moved about 90 mV from -40 to 85 C, 
 divider's slope to VCC (0.78) moved the split by 0.2 V between the slow and fast corners.
 With two diodes the split is close to 0.54 VCC and hardly moves with temperature.
 
-``vcc_ok`` comes from a bandgap-type comparator (one npn13G2 against eight) on a VCC divider,
+``vcc_ok`` (``dpa_vccok``) comes from a bandgap-type comparator (one npn13G2 against eight) on a VCC divider,
 followed by an HV gain stage and an LV inverter at VDDL. It trips between 2.38 and 2.44 V over
 the four corners (bias bench) and stays low when VCC is absent.
+
+Crossings
+---------
+
+Beyond the four corners, ``make -j8 crossings`` runs the short benches once at five more
+points of ``signoff/crossings.toml``: fast devices and passives at 85 C with VCC at 2.55 and
+2.85 V, slow devices and passives at -40 C and 2.85 V, and typical devices with worst-case and
+best-case passives. CI does not run them. Every bench ran to its end at every point, and the
+figures below are from one run on the tree of the drawn, two-device core (extracted core,
+schematic elsewhere).
+
+==========================  ============  ==========  ============  ===========  ===========
+Figure                      fast, 85 C,   fast, 85 C, slow, -40 C,  typical,     typical,
+                            2.55 V        2.85 V      2.85 V        wcs passive  bcs passive
+==========================  ============  ==========  ============  ===========  ===========
+S21 least (dB)              12.39         12.37       11.38         11.44        12.26
+S22 greatest (dB)           -10.46        -10.52      -8.39         -8.23        -10.49
+S11 greatest (dB)           -16.40        -16.48      -11.81        -11.78       -16.11
+mu least                    1.008         1.008       1.012         1.012        1.008
+calibrated current (mA)     24.17         24.03       24.11         24.05        24.10
+final code                  13            11          14            14           14
+trim at 2.38 V, read (mA)   24.17         24.50       24.35         24.28        24.34
+largest DC Vce (V)          1.215         1.389       1.338         1.258        1.289
+vcc_ok trip (V)             2.408         2.408       2.397         2.401        2.412
+comparator threshold (%)    0.57          0.57        0.56          0.54         0.59
+==========================  ============  ==========  ============  ===========  ===========
+
+The largest DC Vce comes from the bias bench (every HBT of the cells, replica, reference,
+divider and ``vcc_ok`` on the real bias). At fast and 85 C with 2.85 V it is 1.389 V, which
+leaves 11 mV to the 1.4 V minimum BVCEO. The cell bench's own figure there (1.44 V) uses a
+fixed 6 mA and an ideal divider in place of the calibrated bias, so it does not apply. No
+block stopped working and no row was missed, so no crossing became a row.
 
 Where the design departs from the plan
 --------------------------------------
@@ -142,10 +182,16 @@ The comparator threshold first sat at 2.2 % instead of half an LSB
    The rppd head resistance (about 19 ohm at w = 4 um) outweighed the body of a short trim. The
    trim is now a wide, short rppd.
 
-The comparator's offset from mismatch is about 1 % sigma
-   The HBT input pair (10 % area spread a device, eight a side) gives about 1.1 % sigma, and
-   the sense resistors and the latch add to it. This is above the 0.3 % budget, and it shows
-   in the ``icq`` mismatch run. It is not fixed yet.
+Calibration added more random error than it removed (2.4 % sigma against 2.3 % untrimmed)
+   The replica had four instances against the cells' 32, and the HBT input pair of the
+   comparator gave 1.6 mV of offset over a 120 mV sense drop. Every CE unit is now two
+   instances, the sense drop is 360 mV and the input pair is a large MOS pair. The calibrated
+   sigma is 1.0 % on the CI seed (split bench, schematic core).
+
+The extracted core lost 1.1 dB of S21 at the slow corner
+   Its 25 to 40 fF of wiring on the CE bases sits behind Cb and lowered the share of the line
+   voltage that reaches them. Cb was enlarged and the shunt reduced to keep the section at
+   351 fF, and the collector node capacitors were cut by the 16 fF the core adds there.
 
 ``make rtl`` failed
    vlnggen names its output after a source ending in ``.v``, and Verilator wanted a

@@ -5,10 +5,11 @@ The plan was reviewed before design work by reviewers who had only the specifica
 plan. They worked cases by hand and reported faults R1 to R12. A second reading of the plan
 added S1 to S3. Every fix below is in the first cut of the circuits and benches.
 
-Each figure names its run. CI RUN is CI's whole ``signoff run signoff/dpa.toml`` on commit
-fb5a749. The block benches (``cell``, ``lines``, ``bias``, ``comp``, ``cosim``) ran through
-``make -j8 blocks`` on the same tree, which runs ``signoff sim signoff/dpa.toml BENCH --corner
-CORNER`` at every corner. Every figure is from the schematic.
+Each figure names its run. In the R and S entries, CI RUN is CI's whole ``signoff run
+signoff/dpa.toml`` on commit fb5a749, and the block benches (``cell``, ``lines``, ``bias``,
+``comp``, ``cosim``) ran through ``make -j8 blocks`` on the same tree, which runs ``signoff sim
+signoff/dpa.toml BENCH --corner CORNER`` at every corner. Those figures are from the first cut,
+on the schematic. The V entries, from the review of the first whole circuit, name later runs.
 
 .. list-table::
    :header-rows: 1
@@ -95,9 +96,9 @@ CORNER`` at every corner. Every figure is from the schematic.
    * - S1
      - Rows that the specification holds on extracted cells are judged on the schematic core, so a loss from wiring would pass unseen.
      - blocks release
-     - None yet, because the core is not drawn. The pending list says that these rows run on the schematic until the extracted ``dpa_core`` takes its place.
-     - ``layout`` item on the pending list
-     - open
+     - The core is drawn (``layout/dpa_core.py``), checked and extracted by ``signoff/core.toml``, and every bench of ``signoff/dpa.toml`` runs the extracted core. The wiring cost 1.1 dB of S21 at slow until the lines were re-centred (V6).
+     - ``signoff run signoff/core.toml``; every row of ``signoff/dpa.toml``
+     - see V6
    * - S2
      - VCC ramping slowly after reset release: every decision is made just above the ``vcc_ok`` trip, and the code is then frozen while VCC rises.
      - margin
@@ -110,3 +111,59 @@ CORNER`` at every corner. Every figure is from the schematic.
      - The search sets the code with alter on the code sources and never resets.
      - ``icq``: code 16 read before and after the search, row ``icq_trim_repeat``
      - CI RUN: -0.0002 to +0.0002 % over 20 samples
+
+Review of the first whole circuit
+---------------------------------
+
+This review ran the whole circuit at the four corners on the schematic and reported V1 to V6.
+CI RUN 2 is CI's ``make check`` on commit CIHASH (both ``signoff run signoff/core.toml`` and
+``signoff run signoff/dpa.toml``), with the extracted core in every bench of the second. Runs
+outside CI name their command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 20 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Figure
+   * - V1
+     - Calibration added more random error than it removed: 2.9 % sigma calibrated against 1.9 % untrimmed, with the replica against the cells (1.71 %) and the comparator offset (1.69 %) far above their budgets.
+     - blocks icq_cal_mismatch
+     - Every CE unit is two separate devices, so the replica has eight instances against 64. The sense drop is 360 mV and the preamplifier's input pair is a large HV NMOS pair.
+     - ``split`` on the CI seed (``make split``); ``icq`` over 20 samples in CI; ``icq`` with ``--seed 2`` and ``--seed 3`` once outside CI
+     - ``make split`` on the drawn core: calibrated 1.32 %, cells 0.97 %, comparator 0.24 %, tgt copy 0.77 %, sense 0.11 %, quantisation 0.31 %; CI RUN 2: V1CI; seeds 2 and 3 (schematic core): 0.99 % and 1.49 %, none outside
+   * - V2
+     - At fast and 8 dBm output every CE and CB device peaks above BVCEO, and the CB bases see 2.9 kohm at DC.
+     - margin
+     - No change. The mean base current of every probed device stays positive, so the devices are not in open-base breakdown, and the peak Vcb stays far under BVCBO.
+     - ``ratings`` at fast, rows ``ratings_base_current`` and ``ratings_vcb_peak``; the same at 85 C once outside CI
+     - CI RUN 2: V2CI; fast at 85 C (``signoff sim signoff/dpa.toml ratings --corner fast --at temp=85``): least mean base current 0.245 uA, largest peak Vcb 1.39 V
+   * - V3
+     - The DAC's IREF input has a zero-current state, and its start-up was shown only by figures outside any row, which read 0 when ``vcc_ok`` never rose.
+     - margin
+     - The ramp case of the ``system`` bench is the row ``icq_cal_vcc_ramp`` at every corner. Its post script stops with an error when reset is not released, ``vcc_ok`` or CAL_DONE never rises, or CAL_DONE rises first.
+     - ``system`` ramp case
+     - CI RUN 2: V3CI
+   * - V4
+     - The regulated IREF input is a feedback loop whose stability was not shown.
+     - margin
+     - No change needed. The loop is broken at the copies' gate node inside the DAC (``dpa_dac_body``), and the loop gain is taken by double injection at codes 0, 16 and 31.
+     - ``iref_loop``, row ``iref_loop_margin`` (45 degrees or more)
+     - CI RUN 2: V4CI
+   * - V5
+     - The stability row's least mu sits at the 0.1 GHz edge, so the in-band margin is not tracked.
+     - margin
+     - The ``sp`` bench also prints the least mu from 0.5 to 50 GHz and its frequency, held to 1 by the row ``stability_inner``. On the extracted core it falls steadily above 20 GHz toward 1 at 50 GHz, where the cells have no gain left, and no peak appears near 16 GHz.
+     - ``sp`` at every corner on the extracted core
+     - CI RUN 2: V5CI
+   * - V6
+     - S22 had 1.17 dB of margin, and wiring at the collector nodes would move the taper.
+     - margin
+     - The collector node capacitors were cut by the 16 fF that the extracted core adds at every node (node 1 lost its own capacitor), and the base line's Cb and shunt were re-sized for the 32 fF of extracted base wiring.
+     - ``sp`` on the extracted core at every corner
+     - CI RUN 2: V6CI
+

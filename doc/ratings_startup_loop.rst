@@ -28,10 +28,11 @@ that the output really is 8 dBm, within 0.1 dB.
 
 The mean base current is read from the feed resistors and not from the device models, so
 that it works on the extracted core as well, where devices lose their names. Each group of
-eight bases shares one node fed through one resistor (``xrfce``, 1.1 kohm, and ``xrfcb``,
+bases shares one node fed through one resistor (``xrfce``, 1.1 kohm, and ``xrfcb``,
 2.9 kohm), and the other branches on those nodes are capacitors (Cb through the stopper, and
 Ca), which carry no mean current. The mean drop across the feed, divided by the feed's
-resistance and by eight, is the mean base current of one device. The bench holds copies of
+resistance and by the number of bases on it (16 CE, 8 CB), is the mean base current of one
+device. The bench holds copies of
 both feed resistors at 1 uA to measure their resistance at the corner, so these copies must
 follow any change of ``xrfce`` or ``xrfcb``. At the quiescent point this agrees with the
 model's own base current to 0.1 nA. Under drive, on the schematic at the fast corner, it reads
@@ -40,42 +41,42 @@ terminal current that the feed carries, because that is what the base network se
 
 Inner nets are saved under both their schematic names (``xtop.xcore.xcell1.cbb``) and their
 extracted names (``xtop.xcore.xcell1_cbb``). ngspice keeps the one that exists, and the post
-script takes whichever it finds and fails when it finds neither. The CE emitters of the drawn
-core carry no labels, so on the extracted core the CE Vce is not printed (the CE Vcb is).
+script takes whichever it finds and fails when it finds neither. The drawn core labels the
+emitter of the first CE device of cells 1 and 4 (``xcell1_xce1_e1``), so the CE Vce is
+printed on the extracted core as well.
 
-The figures below are from the drawn core, extracted, at the fast corner
-(``signoff sim signoff/dpa.toml ratings --corner fast -j 1 --out build/rsl/ratings_fast``)
+The figures below are from the drawn core, extracted, with the two-device CE units and the
+re-centred lines, at the fast corner
+(``signoff sim signoff/dpa.toml ratings --corner fast -j 1 --out build/me/ratings_fast``)
 and once at 85 C outside CI
 (``signoff sim signoff/dpa.toml ratings --corner fast --at temp=85 -j 1 --out
-build/rsl/ratings_fast85``). The trim search ends at code 9 at -40 C and at code 12 at 85 C.
+build/me/ratings_fast85``). The trim search ends at code 10 at -40 C and at code 11 at 85 C.
 
 ===========================================  =========  =========
 Figure                                       fast       fast, 85 C
 ===========================================  =========  =========
-Quiescent base current, CE / CB (uA)         0.30/0.32  0.83/0.86
-Peak Vce, CB of cell 1, 3 GHz (V)            2.17       2.12
-Peak Vce, CB of cell 4, 3 GHz (V)            1.93       1.89
+Quiescent base current, CE / CB (uA)         0.12/0.32  0.33/0.86
+Peak Vce, CB of cell 1, 3 GHz (V)            2.17       2.13
+Peak Vce, CB of cell 4, 3 GHz (V)            1.92       1.88
 Peak Vce, CB of cell 1 / 4, 6 GHz (V)        1.65/1.91  1.62/1.86
+Peak Vce, CE of cell 1 / 4, 3 GHz (V)        1.79/1.71  1.83/1.74
 Peak Vcb, CB of cell 1, 3 GHz (V)            1.32       1.39
-Peak Vcb, CE of cell 1, 3 GHz (V)            0.94       1.09
-Mean base current, CB of cell 1, 3 GHz (uA)  0.045      0.264
+Peak Vcb, CE of cell 1, 3 GHz (V)            0.95       1.11
+Mean base current, CB of cell 1, 3 GHz (uA)  0.031      0.245
 Mean base current, CB of cell 4, 3 GHz (uA)  0.20       0.62
-Mean base current, CE of cell 1, 3 GHz (uA)  0.27       0.70
+Mean base current, CE of cell 1, 3 GHz (uA)  0.095      0.23
 Mean base current, CB of cell 1, 6 GHz (uA)  0.32       0.90
-Least mean base current (uA), row            0.045      0.264
+Least mean base current (uA), row            0.031      0.245
 Largest peak Vcb (V), row                    1.32       1.39
 ===========================================  =========  =========
 
-On the schematic core at the fast corner
-(``signoff sim signoff/dpa.toml ratings --corner fast --schematic -j 1 --out
-build/rsl/ratings_fast_sch``) the least mean base current is 0.099 uA and the largest peak
-Vcb 1.27 V, and the CE devices peak at 1.88 V of Vce (cell 1, 3 GHz). The extracted core needs
-about 1.2 dB more drive for 8 dBm, so its devices swing further.
+The CE figures are per device, and a CE unit now has two devices at half the current, so its
+quiescent base current is half what it was with one.
 
 No base current reverses at either temperature, and the largest Vcb, 1.39 V, is little more
-than a third of the BVCBO minimum. The CB device of cell 1 at 3 GHz is the tight case. Its collector sees the open
-end of the 200 ohm line, where the swing is largest, and at -40 C avalanche takes 86 % of its
-quiescent base current at the peaks. At 85 C the higher base current of the lower beta wins,
+than a third of the BVCBO minimum. The CB device of cell 1 at 3 GHz is the tight case. Its
+collector sees the open end of the 200 ohm line, where the swing is largest, and at -40 C
+avalanche takes 90 % of its quiescent base current at the peaks. At 85 C the higher base current of the lower beta wins,
 even though avalanche itself is stronger. A stiffer CB base at DC would not change the sign of
 the mean base current, so the base network was left as it is. The margin is thin, though. A
 larger drive, a cell that carries less than its share of current, or a base network that
@@ -100,17 +101,17 @@ to 6 minutes a corner, about 55 % of it in the ramp case. A faster ramp would sa
 but the slow one is the case the review asked for, with all five decisions falling inside the
 ramp if the hold failed.
 
-The figures come from ``signoff sim signoff/dpa.toml system --corner CORNER -j 1 --out
-build/rsl/system_x_CORNER`` on the extracted core.
+The figures come from ``make check`` (``signoff run signoff/dpa.toml``) on the extracted core
+with the two-device CE units; the README names the run.
 
 =========  =============  ============  ====  ============  ============
 Corner     vcc_ok at VCC  Cycles after  Code  Ramp case     Main case
            (V)            reset               current (mA)  current (mA)
 =========  =============  ============  ====  ============  ============
-tt         2.431          98            14    23.968        23.968
-slow       2.463          102           24    24.153        24.153
-slow_cold  2.424          101           15    24.094        24.094
-fast       2.402          95            9     23.916        23.916
+tt         2.431          98            14    24.071        24.071
+slow       2.463          102           22    24.050        24.050
+slow_cold  2.424          101           14    23.982        23.982
+fast       2.402          95            10    24.139        24.139
 =========  =============  ============  ====  ============  ============
 
 The search lands on the same code in both cases at every corner, so the start from zero VCC
@@ -196,8 +197,8 @@ The ratings bench lost its probes on the extracted core
    On the drawn core the devices are renumbered and inner nets are renamed (``xcell1/cbb``
    becomes ``xcell1_cbb``), so the model's base current and the schematic net names were gone.
    The base current is now read from the feed drops, the nets are saved under both names, and
-   the post script picks the one that exists. The CE emitters have no label in the layout, so
-   their Vce is printed on the schematic only.
+   the post script picks the one that exists. The layout now labels one CE emitter in cells 1
+   and 4, so their Vce is printed on the extracted core too.
 
 The ramp case printed 0 when ``vcc_ok`` never rose
    The post script wrote 0 as the trip voltage and a done flag of 0 in place of failing, so a

@@ -20,43 +20,47 @@ power-up it calibrates its own quiescent current: a successive-approximation sea
 
   IREF --> [dac 5 bit] --> [mirror, divider] --> cell and replica bases
   CLK, RST_N --> [cal logic: SAR] <-- [comparator: preamp, level shift, StrongARM] <-- replica vs IREF
-                  | code[4:0] to dac, CAL_DONE out; vcc_ok from the bias holds the search
+                  | code[4:0] to dac, CAL_DONE out; vcc_ok (dpa_vccok) holds the search
 ```
 
 ## Results
 
-These figures come from CI's `signoff run signoff/dpa.toml` on commit fb5a749 (`.ci/run` on
-a clean clone with an empty HOME, 2026-12-20). `make check` took 317 s of wall time on 8 cores
-(38 CPU-minutes). Every figure is from the schematic, with estimated wire loads, because the
-core is not drawn yet. The rows that stand open, and why, are listed in `signoff/pending`.
+These figures come from CI's `make check` on commit CIHASH (`.ci/run` on a clean clone with an
+empty HOME, 2026-12-20), which runs `signoff run signoff/core.toml` and then `signoff run
+signoff/dpa.toml`. `make check` took CITIME s of wall time on 8 cores. The rows that stand
+open, and why, are listed in `signoff/pending`.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| S21, least from 3 to 10 GHz, extracted cells | at least 8 | 9.8171 | dB | slow | 9.8171 | 12.392 | met on the schematic |
-| S22, greatest from 3 to 10 GHz, extracted cells | at most -7 | -8.1696 | dB | slow | -10.827 | -8.1696 | met on the schematic |
-| Gain compression at 8 dBm output and 6 GHz, extracted cells | at most 1 | 0.4459 | dB | slow | 0.3159 | 0.4459 | met on the schematic |
-| Total cell quiescent current after calibration, whole IP on transistors | at least 22.56, at most 25.44 | 24.153 | mA | slow | 23.916 | 24.153 | met on the schematic |
-| Total cell quiescent current after calibration, DC bench, 20 mismatch samples | at least 22.56, at most 25.44 | 25.5 | mA | tt sample 3 | 22.552 | 25.5 | missed on the schematic |
-| Calibration cycles of the 10 MHz clock after reset release | at most 64 | 48 | cycles | tt | 48 | 48 | met on the schematic |
-| DC power from both supplies after calibration | at most 150 | 78.925 | mW | tt | 78.925 | 78.925 | met on the schematic |
-| Model S21 against the extracted cells at 6 GHz, absolute difference | at most 1 |  | dB |  |  |  | not measured |
-| Whole IP with its logic: power-up, calibration, then 6 GHz gain, typical | at least 8 | 11.37 | dB | tt | 11.37 | 11.37 | met on the schematic |
-| Whole IP with its logic: power-up, calibration, then 6 GHz gain | at least 8 | 10.132 | dB | slow | 10.132 | 12.823 | met on the schematic |
-| Edwards-Sinsky mu, least from 0.1 to 50 GHz, calibrated bias | at least 1 | 1.0081 |  | fast | 1.0081 | 1.0121 | met on the schematic |
-| Calibration logic: self-checking bench and reset test failures | at most 0 |  |  |  |  |  | not measured |
-| Calibration logic after the OpenROAD flow: setup slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Calibration logic after the OpenROAD flow: hold slack at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Calibration logic after the OpenROAD flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
-| Total cell quiescent current before calibration (reset code) | no limit | 24.434 | mA | tt | 22.466 | 25.639 | measured on the schematic (stretch) |
-| Total cell quiescent current before calibration, 20 mismatch samples | no limit | 24.122 | mA | tt sample 1 | 23.852 | 25.441 | measured on the schematic (stretch) |
-| S11, greatest from 3 to 10 GHz, extracted cells | at most -10 | -14.586 | dB | tt | -14.586 | -14.586 | met on the schematic (stretch) |
-| Power-added efficiency at 8 dBm output and 6 GHz, both supplies | at least 6 | 7.13 | % | tt | 7.13 | 7.13 | met on the schematic (stretch) |
-| Total cell quiescent current, trimmed with VCC at 2.38 V and read at the corner's VCC | at least 22.56, at most 25.44 | 24.409 | mA | fast | 24.094 | 24.409 | met on the schematic |
-| Cell current at code 16 after the trim search against before it, same mismatch sample | at least -0.01, at most 0.01 | -0.00020285 | % | tt sample 5 | -0.00020285 | 0.00018225 | met on the schematic |
+The core (`dpa_core`: the four cells with Ca, the replica, the mirror reference and the CB
+divider) is drawn by `layout/dpa_core.py`. `signoff/core.toml` passes it through DRC in the
+kit's deck, LVS and extraction (capacitance only), and holds the cells' current to eight
+times the replica's at every corner (CORECI). Every bench of `signoff/dpa.toml` then runs the
+extracted core with the schematic lines, DAC, comparator and `vcc_ok`. The Netlist column
+says so for each row, since signoff's own status calls a run "on the schematic" while any
+block is still a schematic.
 
-The last two rows are this project's own: a trim search run with VCC at 2.38 V (just above the
-lowest `vcc_ok` trip) and read at the corner's supply, and the current at code 16 read again
-after the search on the same mismatch sample.
+TABLE
+
+The rows after the locked ones are this project's own:
+
+| Row | What it holds |
+|---|---|
+| `icq_cal_low_supply` | a trim search with VCC at 2.38 V (just above the lowest `vcc_ok` trip), read at the corner's supply |
+| `icq_trim_repeat` | the current at code 16 read again after the search on the same mismatch sample |
+| `stability_inner` | the least mu from 0.5 to 50 GHz, above the low edge where mu is only 1/\|S22\| |
+| `ratings_base_current`, `ratings_vcb_peak` | at 8 dBm output, 3 and 6 GHz, no device's mean base current reverses and Vcb stays under BVCBO |
+| `icq_cal_vcc_ramp` | calibration with VCC ramping from zero after reset release |
+| `iref_loop_margin` | phase margin of the DAC's regulated IREF input |
+
+The calibration's error split, with two further mismatch draws run outside CI, is described
+in "Calibration accuracy under mismatch" (doc/), and the ratings, start-up and loop benches in
+"Ratings under drive, start-up and the IREF loop". The crossings are in the design notes,
+section "Crossings".
+
+![Drawn core](doc/core_layout.png)
+
+The drawn core, 324 by 150 um (`make layout-plot`, which renders `build/gds/dpa_core.gds`).
+The line-side ports (in, ce, em, out of each cell) are on the top edge. "dpa core layout"
+(doc/) describes the floorplan and the extracted wiring.
 
 ![S-parameters and mu at the four corners](doc/sparams.png)
 
@@ -109,13 +113,14 @@ and CAL_DONE. The benches place it beside `dpa_top` through d_cosim.
 
 | Path | Contents |
 |---|---|
-| spice/ | one subcircuit a file: dpa_ind, dpa_lines, dpa_cascode, dpa_replica, dpa_bias, dpa_core, dpa_dac, dpa_comp, dpa_top |
+| spice/ | one subcircuit a file: dpa_ind, dpa_lines, dpa_cascode, dpa_replica, dpa_bias, dpa_core, dpa_dac, dpa_comp, dpa_vccok, dpa_top |
+| layout/ | the klayout.db script that draws dpa_core |
 | rtl/ | the calibration logic and its d_cosim wrapper |
 | benches/ | ngspice decks and their post scripts |
 | dpa_measure/ | measurements on ngspice output: S-parameters and mu, tone power, compression, PAE, cycle counts |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| signoff/ | the sign-off configurations (dpa.toml, core.toml for the drawn core, crossings.toml outside CI), the locked limits and the list of open items |
 | doc/ | design notes, the design review, the plots in this page and the scripts that make them |
-| tests/ | tests of the measurement code, with their inputs in tests/cases |
+| tests/ | tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
 
 The Python packages are listed in requirements.txt. CI (`.ci/run`) installs them and runs
 `make check`.
