@@ -83,6 +83,32 @@ With two diodes the split is close to 0.54 VCC and hardly moves with temperature
 followed by an HV gain stage and an LV inverter at VDDL. It trips between 2.38 and 2.44 V over
 the four corners (bias bench) and stays low when VCC is absent.
 
+Calibration accuracy
+--------------------
+
+The calibrated current carries the random error of everything between the replica and IREF,
+so calibration only helps if that stays below the untrimmed spread. The ``split`` bench
+(``make split``) takes each mismatch sample of the CI seed apart at its final code. On the
+drawn core it gives, in sigma over 20 samples:
+
+=============================  =========
+Part                           Sigma (%)
+=============================  =========
+cells against 8 x replica      0.97
+comparator offset              0.24
+sense ratio and trim           0.11
+tgt copy of IREF               0.77
+quantisation                   0.31
+calibrated                     1.32
+=============================  =========
+
+The untrimmed spread of the same draw is about 2 %, and the 20 calibrated currents lie
+between 23.45 and 24.47 mA. Two further draws of 20 (``signoff sim signoff/dpa.toml icq
+--corner tt --samples 20 --seed 2`` and ``--seed 3``, on the schematic core, whose DC equals
+the extracted one) were run once after the design was frozen and never used to tune it. They
+gave 0.99 % and 1.49 % calibrated, every sample inside the window. The notes on calibration
+accuracy under mismatch have the before-and-after tables and the runs.
+
 Crossings
 ---------
 
@@ -218,7 +244,9 @@ Operating points of the trim search failed or fell back to a transient one
    benches now set ``.nodeset`` on the SR latch (low) and on mref, bcb and the DAC bias nodes,
    and add a 1 Tohm shunt on every node (``rshunt=1e12``), which carries 3 pA at the highest
    node voltage. The shunt stays out of the block benches, where it stopped the bias bench's
-   operating point at slow_cold.
+   operating point at slow_cold. On the drawn core one decision of the ``compression`` trim
+   at slow_cold still converges only by the transient fallback (signoff notes it). The search
+   ends on code 14 there, the code that ``sp``, ``icq`` and ``system`` reach at that corner.
 
 The sp sweep missed the band edge
    A logarithmic sweep from 0.1 to 50 GHz ends short of 50 GHz, so the S-parameter reader

@@ -135,35 +135,35 @@ outside CI name their command.
      - blocks icq_cal_mismatch
      - Every CE unit is two separate devices, so the replica has eight instances against 64. The sense drop is 360 mV and the preamplifier's input pair is a large HV NMOS pair.
      - ``split`` on the CI seed (``make split``); ``icq`` over 20 samples in CI; ``icq`` with ``--seed 2`` and ``--seed 3`` once outside CI
-     - ``make split`` on the drawn core: calibrated 1.32 %, cells 0.97 %, comparator 0.24 %, tgt copy 0.77 %, sense 0.11 %, quantisation 0.31 %; CI RUN 2: V1CI; seeds 2 and 3 (schematic core): 0.99 % and 1.49 %, none outside
+     - ``make split`` on the drawn core: calibrated 1.32 %, cells 0.97 %, comparator 0.24 %, tgt copy 0.77 %, sense 0.11 %, quantisation 0.31 %; CI RUN 2: icq_cal_mismatch 23.45 to 24.47 mA over the 20 samples, none outside (untrimmed 23.66 to 25.27 mA); seeds 2 and 3 (schematic core): 0.99 % and 1.49 %, none outside
    * - V2
      - At fast and 8 dBm output every CE and CB device peaks above BVCEO, and the CB bases see 2.9 kohm at DC.
      - margin
      - No change. The mean base current of every probed device stays positive, so the devices are not in open-base breakdown, and the peak Vcb stays far under BVCBO.
      - ``ratings`` at fast, rows ``ratings_base_current`` and ``ratings_vcb_peak``; the same at 85 C once outside CI
-     - CI RUN 2: V2CI; fast at 85 C (``signoff sim signoff/dpa.toml ratings --corner fast --at temp=85``): least mean base current 0.245 uA, largest peak Vcb 1.39 V
+     - CI RUN 2: least mean base current 0.031 uA (CB of cell 1, 3 GHz), largest peak Vcb 1.32 V, largest peak Vce 2.17 V; fast at 85 C (``signoff sim signoff/dpa.toml ratings --corner fast --at temp=85``): least mean base current 0.245 uA, largest peak Vcb 1.39 V
    * - V3
      - The DAC's IREF input has a zero-current state, and its start-up was shown only by figures outside any row, which read 0 when ``vcc_ok`` never rose.
      - margin
      - The ramp case of the ``system`` bench is the row ``icq_cal_vcc_ramp`` at every corner. Its post script stops with an error when reset is not released, ``vcc_ok`` or CAL_DONE never rises, or CAL_DONE rises first.
      - ``system`` ramp case
-     - CI RUN 2: V3CI
+     - CI RUN 2: 23.98 (slow_cold) to 24.14 mA (fast), on the same code as the main case at every corner
    * - V4
      - The regulated IREF input is a feedback loop whose stability was not shown.
      - margin
      - No change needed. The loop is broken at the copies' gate node inside the DAC (``dpa_dac_body``), and the loop gain is taken by double injection at codes 0, 16 and 31.
      - ``iref_loop``, row ``iref_loop_margin`` (45 degrees or more)
-     - CI RUN 2: V4CI
+     - CI RUN 2: phase margin 64.9 degrees (fast) to 78.1 degrees (slow)
    * - V5
      - The stability row's least mu sits at the 0.1 GHz edge, so the in-band margin is not tracked.
      - margin
      - The ``sp`` bench also prints the least mu from 0.5 to 50 GHz and its frequency, held to 1 by the row ``stability_inner``. On the extracted core it falls steadily above 20 GHz toward 1 at 50 GHz, where the cells have no gain left, and no peak appears near 16 GHz.
      - ``sp`` at every corner on the extracted core
-     - CI RUN 2: V5CI
+     - CI RUN 2: least mu from 0.5 to 50 GHz 1.014 (slow) to 1.018 (fast), at 50 GHz at every corner; mu at 16 GHz 1.80 (slow_cold) to 1.98 (fast), from the same run's S-parameters
    * - V6
      - S22 had 1.17 dB of margin, and wiring at the collector nodes would move the taper.
      - margin
      - The collector node capacitors were cut by the 16 fF that the extracted core adds at every node (node 1 lost its own capacitor), and the base line's Cb and shunt were re-sized for the 32 fF of extracted base wiring.
      - ``sp`` on the extracted core at every corner
-     - CI RUN 2: V6CI
+     - CI RUN 2: S21 least 10.40 dB (slow) to 13.35 dB (fast), S22 greatest -8.30 dB (slow) to -10.50 dB (fast)
 

@@ -33,12 +33,39 @@ open, and why, are listed in `signoff/pending`.
 The core (`dpa_core`: the four cells with Ca, the replica, the mirror reference and the CB
 divider) is drawn by `layout/dpa_core.py`. `signoff/core.toml` passes it through DRC in the
 kit's deck, LVS and extraction (capacitance only), and holds the cells' current to eight
-times the replica's at every corner (CORECI). Every bench of `signoff/dpa.toml` then runs the
-extracted core with the schematic lines, DAC, comparator and `vcc_ok`. The Netlist column
-says so for each row, since signoff's own status calls a run "on the schematic" while any
+times the replica's at every corner (0.9986 to 0.9998 against 0.97 to 1.03; `signoff/core.toml` ends in SIGNOFF PASS). Every bench of `signoff/dpa.toml` that holds the
+core runs its extraction, with the schematic lines, DAC, comparator and `vcc_ok`. The Netlist
+column says which for each row, since signoff's own status calls a run "on the schematic" while any
 block is still a schematic.
 
-TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| S21, least from 3 to 10 GHz, extracted cells | at least 8 | 10.401 | dB | slow | 10.401 | 13.349 | extracted core | met on the schematic |
+| S22, greatest from 3 to 10 GHz, extracted cells | at most -7 | -8.3008 | dB | slow | -10.496 | -8.3008 | extracted core | met on the schematic |
+| Gain compression at 8 dBm output and 6 GHz, extracted cells | at most 1 | 0.4734 | dB | slow_cold | 0.46 | 0.4734 | extracted core | met on the schematic |
+| Total cell quiescent current after calibration, whole IP on transistors | at least 22.56, at most 25.44 | 24.139 | mA | fast | 23.982 | 24.139 | extracted core | met on the schematic |
+| Total cell quiescent current after calibration, DC bench, 20 mismatch samples | at least 22.56, at most 25.44 | 23.452 | mA | tt sample 13 | 23.452 | 24.474 | extracted core | met on the schematic |
+| Calibration cycles of the 10 MHz clock after reset release | at most 64 | 48 | cycles | tt | 48 | 48 | extracted core | met on the schematic |
+| DC power from both supplies after calibration | at most 150 | 79.183 | mW | tt | 79.183 | 79.183 | extracted core | met on the schematic |
+| Model S21 against the extracted cells at 6 GHz, absolute difference | at most 1 |  | dB |  |  |  | | not measured |
+| Whole IP with its logic: power-up, calibration, then 6 GHz gain, typical | at least 8 | 12.279 | dB | tt | 12.279 | 12.279 | extracted core | met on the schematic |
+| Whole IP with its logic: power-up, calibration, then 6 GHz gain | at least 8 | 11.161 | dB | slow | 11.161 | 13.636 | extracted core | met on the schematic |
+| Edwards-Sinsky mu, least from 0.1 to 50 GHz, calibrated bias | at least 1 | 1.0081 |  | fast | 1.0081 | 1.0121 | extracted core | met on the schematic |
+| Calibration logic: self-checking bench and reset test failures | at most 0 |  |  |  |  |  | | not measured |
+| Calibration logic after the OpenROAD flow: setup slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | | not measured |
+| Calibration logic after the OpenROAD flow: hold slack at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | | not measured |
+| Calibration logic after the OpenROAD flow: routing and DRC violations | at most 0 |  |  |  |  |  | | not measured |
+| Total cell quiescent current before calibration (reset code) | no limit | 24.543 | mA | tt | 22.745 | 25.62 | extracted core | measured on the schematic (stretch) |
+| Total cell quiescent current before calibration, 20 mismatch samples | no limit | 25.113 | mA | tt sample 1 | 23.663 | 25.266 | extracted core | measured on the schematic (stretch) |
+| S11, greatest from 3 to 10 GHz, extracted cells | at most -10 | -13.563 | dB | tt | -13.563 | -13.563 | extracted core | met on the schematic (stretch) |
+| Power-added efficiency at 8 dBm output and 6 GHz, both supplies | at least 6 | 7.156 | % | tt | 7.156 | 7.156 | extracted core | met on the schematic (stretch) |
+| Total cell quiescent current, trimmed with VCC at 2.38 V and read at the corner's VCC | at least 22.56, at most 25.44 | 24.386 | mA | fast | 24.05 | 24.386 | extracted core | met on the schematic |
+| Cell current at code 16 after the trim search against before it, same mismatch sample | at least -0.01, at most 0.01 | 0.0001933 | % | tt sample 3 | -0.00018776 | 0.0001933 | extracted core | met on the schematic |
+| Edwards-Sinsky mu, least from 0.5 to 50 GHz, above the low band edge | at least 1 | 1.0139 |  | slow | 1.0139 | 1.0183 | extracted core | met on the schematic |
+| Least mean base current of the CE and CB devices of cells 1 and 4 at 8 dBm output and 3 and 6 GHz, which avalanche must not reverse | at least 0 | 0.0308 | uA | fast | 0.0308 | 0.0308 | extracted core | met on the schematic |
+| Largest peak Vcb of the CE and CB devices of cells 1 and 4 at 8 dBm output and 3 and 6 GHz, against the BVCBO minimum | at most 3.8 | 1.3209 | V | fast | 1.3209 | 1.3209 | extracted core | met on the schematic |
+| Total cell quiescent current after calibration, VCC ramped from zero after reset release, whole IP on transistors | at least 22.56, at most 25.44 | 24.139 | mA | fast | 23.982 | 24.139 | extracted core | met on the schematic |
+| Phase margin of the DAC's regulated IREF input loop, least of codes 0, 16 and 31 | at least 45 | 64.94 | deg | fast | 64.94 | 78.06 | schematic (DAC and bias) | met |
 
 The rows after the locked ones are this project's own:
 
