@@ -22,13 +22,13 @@ rla3 ce3 em3 0.24
 rla4 ce4 em4 0.24
 
 * inputs see the base line through Cb only, so they are open at DC
-cin1 in1 0 183f
-cin2 in2 0 183f
-cin3 in3 0 183f
-cin4 in4 0 183f
+cin1 in1 0 326f
+cin2 in2 0 326f
+cin3 in3 0 326f
+cin4 in4 0 326f
 
-* replica sense resistor, 40 ohm from VCC
-rsense vcc sense 40
+* replica sense resistor, 120 ohm from VCC as in the comparator
+rsense vcc sense 120
 vreplica sense rep 0
 
 xdut in1 in2 in3 in4 ce1 ce2 ce3 ce4 em1 em2 em3 em4 out1 out2 out3 out4 rep mref vcc 0 dpa_core

@@ -33,7 +33,7 @@ open, and why, are listed in `signoff/pending`.
 The core (`dpa_core`: the four cells with Ca, the replica, the mirror reference and the CB
 divider) is drawn by `layout/dpa_core.py`. `signoff/core.toml` passes it through DRC in the
 kit's deck, LVS and extraction (capacitance only), and holds the cells' current to eight
-times the replica's at every corner (0.9986 to 0.9998 against 0.97 to 1.03; `signoff/core.toml` ends in SIGNOFF PASS). Every bench of `signoff/dpa.toml` that holds the
+times the replica's at every corner (0.9986 to 0.9998 against 0.97 to 1.03 in the row `cell_to_replica`; `signoff/core.toml` ends in SIGNOFF PASS). Every bench of `signoff/dpa.toml` that holds the
 core runs its extraction, with the schematic lines, DAC, comparator and `vcc_ok`. The Netlist
 column says which for each row, since signoff's own status calls a run "on the schematic" while any
 block is still a schematic.
