@@ -116,7 +116,7 @@ Review of the first whole circuit
 ---------------------------------
 
 This review ran the whole circuit at the four corners on the schematic and reported V1 to V6.
-CI RUN 2 is CI's ``make check`` on commit CIHASH (both ``signoff run signoff/core.toml`` and
+CI RUN 2 is CI's ``make check`` on commit 30892d5 (both ``signoff run signoff/core.toml`` and
 ``signoff run signoff/dpa.toml``), with the extracted core in every bench of the second. Runs
 outside CI name their command.
 

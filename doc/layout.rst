@@ -148,7 +148,7 @@ cell 1, so the line's node capacitors must be re-centred on the extracted core.
 Checks
 ------
 
-``signoff run signoff/core.toml -j 2`` gives:
+``signoff run signoff/core.toml`` gives (the README names the CI run):
 
 ===============  ======================================================================
 Check            Result
@@ -156,14 +156,14 @@ Check            Result
 drc              no violation in the kit's KLayout deck (density and antenna rules not run)
 lvs              222 devices and 20 ports match
 pex              1,016.6 fF of wiring, capacitance only
-cell_to_replica  0.9986 to 0.9997 at tt, slow, slow_cold and fast (limits 0.97 to 1.03)
+cell_to_replica  0.9986 to 0.9998 at tt, slow, slow_cold and fast (limits 0.97 to 1.03)
 fault            the layout fault is caught by lvs
 ===============  ======================================================================
 
 The row comes from ``benches/core.sp``, which feeds mref with the DAC's code-16 current
 (102 units of IREF/64, mirrored 1:10, so 0.797 mA), returns the cells' current through the
-choke and the collector line's series resistance and takes the replica current through its
-40 ohm sense resistor. It prints the cells' total current against eight times the replica's.
+choke and the collector line's series resistance and takes the replica current through the
+comparator's 120 ohm sense resistor. It prints the cells' total current against eight times the replica's.
 At slow the cells draw 22.7 mA and the replica 2.84 mA.
 
 The planted fault (``tests/faults/layout_replica_emitter.patch``) adds a Metal2 bridge between

@@ -25,9 +25,9 @@ power-up it calibrates its own quiescent current: a successive-approximation sea
 
 ## Results
 
-These figures come from CI's `make check` on commit CIHASH (`.ci/run` on a clean clone with an
+These figures come from CI's `make check` on commit 30892d5 (`.ci/run` on a clean clone with an
 empty HOME, 2026-12-20), which runs `signoff run signoff/core.toml` and then `signoff run
-signoff/dpa.toml`. `make check` took CITIME s of wall time on 8 cores. The rows that stand
+signoff/dpa.toml`. `make check` took 538 s of wall time on 8 cores. The rows that stand
 open, and why, are listed in `signoff/pending`.
 
 The core (`dpa_core`: the four cells with Ca, the replica, the mirror reference and the CB
@@ -91,13 +91,13 @@ The line-side ports (in, ce, em, out of each cell) are on the top edge. "dpa cor
 
 ![S-parameters and mu at the four corners](doc/sparams.png)
 
-S21, S22 and S11 of the calibrated amplifier at the four corners, and mu from 0.1 to 50 GHz
+S21, S22 and S11 of the calibrated amplifier with the extracted core at the four corners, and mu from 0.1 to 50 GHz
 (sp bench, same CI run; `python3 doc/plot_sparams.py build/signoff/dpa/spec/sp doc/sparams.png`).
 
 ![Calibration at the typical corner](doc/calibration.png)
 
 The whole IP at `tt` in the system bench (same CI run): reset release at 1 us, the search from
-the MSB, CAL_DONE after 48 cycles, and the cell current settling at 23.97 mA
+the MSB, CAL_DONE after 48 cycles, and the cell current settling at 24.07 mA
 (`python3 doc/plot_calibration.py build/signoff/dpa/spec/system/tt doc/calibration.png`).
 
 ## Running it
