@@ -40,7 +40,7 @@ BLOCK_RUNS := $(foreach bench,$(BLOCKS),$(foreach corner,$(CORNERS),$(BUILD)/blo
 blocks: $(BLOCK_RUNS)
 	cat $(BLOCK_RUNS)
 
-$(BUILD)/blocks/%.txt: rtl
+$(BUILD)/blocks/%.txt: rtl layout
 	mkdir -p $(BUILD)/blocks
 	signoff sim signoff/dpa.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --out $(BUILD)/blocks/$* > $@.part
 	mv $@.part $@
@@ -53,7 +53,7 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING
 crossings: $(CROSSING_RUNS)
 	cat $(CROSSING_RUNS)
 
-$(BUILD)/crossings/%.txt: rtl
+$(BUILD)/crossings/%.txt: rtl layout
 	mkdir -p $(BUILD)/crossings
 	signoff sim signoff/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 -j 1 --out $(BUILD)/crossings/$* > $@.part
 	mv $@.part $@

@@ -27,7 +27,8 @@ vd1 d1 0 {vddl*b1}
 vd0 d0 0 {vddl*b0}
 
 xdac vcc vddl iref d4 d3 d2 d1 d0 mref tgt 0 dpa_dac
-rtgt vcc tgt 2.4k
+* R_tgt and R_rep stand-ins, sized as in the comparator
+rtgt vcc tgt 7.2k
 xbias vcc mref bcb 0 dpa_bias
 xvccok vcc vddl vcc_ok 0 dpa_vccok
 
@@ -44,7 +45,7 @@ rchoke vcc line 4
 
 * replica on its sense resistor
 xrep rep mref bcb 0 dpa_replica
-rrep vcc rep 40
+rrep vcc rep 120
 
 * start the HBTs conducting at cold
 .nodeset v(mref)=1.05 v(bcb)=2.2 v(xdac.vb)=0.85 v(xdac.x)=0.7 v(iref)=0.12
@@ -91,9 +92,9 @@ while k lt 5
   let vce[10] = v(xvccok.c2) - v(xvccok.e2)
   let vcenow = vecmax(vce)
   let icnow = (v(vcc) - v(line))/4
-  let irnow = (v(vcc) - v(rep))/40
+  let irnow = (v(vcc) - v(rep))/120
   let vpnow = v(iref)
-  let isnow = (v(vcc) - v(tgt))/2.4k
+  let isnow = (v(vcc) - v(tgt))/7.2k
   set icv = "$&icnow"
   set irv = "$&irnow"
   set vcv = "$&vcenow"

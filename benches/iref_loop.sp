@@ -27,7 +27,7 @@ vd0 d0 0 0
 * DAC loaded by the mirror reference and the comparator's target resistor
 xdac vcc vddl iref d4 d3 d2 d1 d0 mref tgt vb xdrive xgate 0 dpa_dac_body
 xbias vcc mref bcb 0 dpa_bias
-rtgt vcc tgt 2.4k
+rtgt vcc tgt 7.2k
 
 * Middlebrook probes: a series voltage and a shunt current injection, one at a time.
 * At DC the probe is a short, so the loop keeps its own operating point.
@@ -45,26 +45,15 @@ let scratch = v(vsupl)
 set vlogic = "$&scratch"
 
 * the code moves the gate load: off copies sit in triode
+* codes 0, 16 and 31: the MSB is set from 16 up, the other bits only at 31
 foreach code 0 16 31
-  let rest = $code
-  let level4 = floor(rest / 16)
-  let rest = rest - 16 * level4
-  let level3 = floor(rest / 8)
-  let rest = rest - 8 * level3
-  let level2 = floor(rest / 4)
-  let rest = rest - 4 * level2
-  let level1 = floor(rest / 2)
-  let level0 = rest - 2 * level1
-  let level4 = level4 * $vlogic
-  let level3 = level3 * $vlogic
-  let level2 = level2 * $vlogic
-  let level1 = level1 * $vlogic
-  let level0 = level0 * $vlogic
-  alter vd4 dc = $&level4
-  alter vd3 dc = $&level3
-  alter vd2 dc = $&level2
-  alter vd1 dc = $&level1
-  alter vd0 dc = $&level0
+  let msb = ($code ge 16) * $vlogic
+  let rest = ($code eq 31) * $vlogic
+  alter vd4 dc = $&msb
+  alter vd3 dc = $&rest
+  alter vd2 dc = $&rest
+  alter vd1 dc = $&rest
+  alter vd0 dc = $&rest
 
   alter vprobe ac = 1
   alter iprobe ac = 0

@@ -214,6 +214,12 @@ Calibration added more random error than it removed (2.4 % sigma against 2.3 % u
    instances, the sense drop is 360 mV and the input pair is a large MOS pair. The calibrated
    sigma is 1.0 % on the CI seed (split bench, schematic core).
 
+Bench stand-ins kept the earlier sense resistors
+   When the sense drop went from 120 to 360 mV, the core, bias and IREF-loop benches still
+   loaded the replica with 40 ohm and the tgt sink with 2.4 kohm. They now use 120 ohm and
+   7.2 kohm, as the comparator does. The core row's top moved from 0.99975 to 0.99984 and the
+   loop's phase margin by under 0.1 degree.
+
 The extracted core lost 1.1 dB of S21 at the slow corner
    Its 25 to 40 fF of wiring on the CE bases sits behind Cb and lowered the share of the line
    voltage that reaches them. Cb was enlarged and the shunt reduced to keep the section at

@@ -135,7 +135,7 @@ together, so the circuit and its node names (``xdac.x``, ``xdac.vb``) are unchan
 bias bench gives the same figures to the last digit. The ``iref_loop`` bench
 (``benches/iref_loop.sp`` with ``benches/iref_loop_post.py``) places ``dpa_dac_body`` with the
 bench's IREF source (50 uA, 1 Mohm, 0.2 pF), the mirror reference of ``dpa_bias`` on ``mref``
-and 2.4 kohm on ``tgt``. A 0 V source between the two sides keeps the operating point.
+and 7.2 kohm on ``tgt`` (the comparator's R_tgt). A 0 V source between the two sides keeps the operating point.
 
 The loop gain comes from Middlebrook's double injection. One AC run injects a voltage in series
 at the break, another injects a current into the driven side, and the two return ratios give
@@ -149,21 +149,22 @@ about 25 % overshoot, which the trim search would read as a wrong decision if it
 the latch clock. As a check on the injection, the bench also steps IREF by 1 % (1 ns edge) and
 prints the overshoot of ``x``.
 
-The figures come from ``signoff sim signoff/dpa.toml iref_loop --corner CORNER -j 2 --out
-build/rsl/loop_CORNER``. Each run takes about 3 seconds.
+The figures come from ``signoff sim signoff/dpa.toml iref_loop --corner CORNER -j 1 --out
+build/me/loop_CORNER``, and CI's run gives the same phase margins. Each run takes about 3
+seconds.
 
 =========  ============  ============  ===============  =============
 Corner     Loop gain at  Phase margin  Unity-gain       Step
            10 Hz (dB)    (deg)         frequency (MHz)  overshoot (%)
 =========  ============  ============  ===============  =============
-tt         74.4          69.9          8.1              4.5
-slow       66.3          78.1          5.0              7.3
-slow_cold  73.0          71.1          7.9              5.9
-fast       79.4          64.9          10.0             5.3
+tt         74.4          69.9          8.0              4.6
+slow       66.3          78.1          4.9              7.6
+slow_cold  73.0          71.2          7.8              6.1
+fast       79.4          65.0          9.9              5.4
 =========  ============  ============  ===============  =============
 
 The margin hardly moves with the code (0.1 degree from code 0 to 31). At tt and fast an
-overshoot of 4.5 to 5.3 % is what a two-pole loop with 65 to 70 degrees of margin gives, so the
+overshoot of 4.6 to 5.4 % is what a two-pole loop with 65 to 70 degrees of margin gives, so the
 two methods agree. At the slow corners ``x`` does not ring. It peaks about 100 ns after the step
 and then sinks by 6 % of the step over some 300 ns while the pin recovers, a slow settling tail
 rather than a resonance, so there the overshoot overstates what the phase margin says.

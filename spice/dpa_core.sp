@@ -14,7 +14,8 @@ xcell4 in4 ce4 em4 out4 mref bcb gnd dpa_cascode
 xreplica rep mref bcb gnd dpa_replica
 xbias vcc mref bcb gnd dpa_bias
 
-* dummies at the ends of the replica row, all terminals grounded
+* dummies at the ends of the device rows, all terminals grounded
+* The layout draws one at each end of both CE rows; LVS drops the extra pair as shorted.
 xdummy1 gnd gnd gnd gnd npn13G2 Nx=1
 xdummy2 gnd gnd gnd gnd npn13G2 Nx=1
 
