@@ -116,7 +116,7 @@ Review of the first whole circuit
 ---------------------------------
 
 This review ran the whole circuit at the four corners on the schematic and reported V1 to V6.
-CI RUN 2 is CI's ``make check`` on commit 30892d5 (both ``signoff run signoff/core.toml`` and
+CI RUN 2 is CI's ``make check`` on commit 980de78 (both ``signoff run signoff/core.toml`` and
 ``signoff run signoff/dpa.toml``), with the extracted core in every bench of the second. Runs
 outside CI name their command.
 
@@ -153,7 +153,7 @@ outside CI name their command.
      - margin
      - No change needed. The loop is broken at the copies' gate node inside the DAC (``dpa_dac_body``), and the loop gain is taken by double injection at codes 0, 16 and 31.
      - ``iref_loop``, row ``iref_loop_margin`` (45 degrees or more)
-     - CI RUN 2: phase margin 64.9 degrees (fast) to 78.1 degrees (slow)
+     - CI RUN 2: phase margin 65.0 degrees (fast) to 78.1 degrees (slow)
    * - V5
      - The stability row's least mu sits at the 0.1 GHz edge, so the in-band margin is not tracked.
      - margin

@@ -25,9 +25,9 @@ power-up it calibrates its own quiescent current: a successive-approximation sea
 
 ## Results
 
-These figures come from CI's `make check` on commit 30892d5 (`.ci/run` on a clean clone with an
+These figures come from CI's `make check` on commit 980de78 (`.ci/run` on a clean clone with an
 empty HOME, 2026-12-20), which runs `signoff run signoff/core.toml` and then `signoff run
-signoff/dpa.toml`. `make check` took 538 s of wall time on 8 cores. The rows that stand
+signoff/dpa.toml`. `make check` took 618 s of wall time on 8 cores. The rows that stand
 open, and why, are listed in `signoff/pending`.
 
 The core (`dpa_core`: the four cells with Ca, the replica, the mirror reference and the CB
@@ -65,7 +65,7 @@ block is still a schematic.
 | Least mean base current of the CE and CB devices of cells 1 and 4 at 8 dBm output and 3 and 6 GHz, which avalanche must not reverse | at least 0 | 0.0308 | uA | fast | 0.0308 | 0.0308 | extracted core | met on the schematic |
 | Largest peak Vcb of the CE and CB devices of cells 1 and 4 at 8 dBm output and 3 and 6 GHz, against the BVCBO minimum | at most 3.8 | 1.3209 | V | fast | 1.3209 | 1.3209 | extracted core | met on the schematic |
 | Total cell quiescent current after calibration, VCC ramped from zero after reset release, whole IP on transistors | at least 22.56, at most 25.44 | 24.139 | mA | fast | 23.982 | 24.139 | extracted core | met on the schematic |
-| Phase margin of the DAC's regulated IREF input loop, least of codes 0, 16 and 31 | at least 45 | 64.94 | deg | fast | 64.94 | 78.06 | schematic (DAC and bias) | met |
+| Phase margin of the DAC's regulated IREF input loop, least of codes 0, 16 and 31 | at least 45 | 64.98 | deg | fast | 64.98 | 78.06 | schematic (DAC and bias) | met |
 
 The rows after the locked ones are this project's own:
 
