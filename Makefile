@@ -21,14 +21,14 @@ $(BUILD)/dpa_cal_cosim.so: rtl/dpa_cal.sv rtl/dpa_cal_cosim.sv
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-check: test layout
+check: test layout model
 	signoff run signoff/core.toml
 	signoff run signoff/dpa.toml
 
 sim: rtl layout
 	signoff sim signoff/dpa.toml system --corner tt
 
-signoff: rtl layout
+signoff: rtl layout model
 	signoff run signoff/core.toml
 	signoff run signoff/dpa.toml
 
@@ -80,6 +80,96 @@ layout-plot: $(BUILD)/gds/dpa_core.gds
 split: rtl layout
 	signoff sim signoff/dpa.toml split --corner tt --samples 20 -j 4 $(SPLIT_OPTIONS) --out $(BUILD)/split
 	$(PYTHON) benches/split_sigma.py $(BUILD)/split/spec
+
+# the amplifier model (model/): make model, and its sweeps outside CI
+MODEL_CORNERS := tt slow slow_cold fast
+MODEL_FITS := $(foreach corner,$(MODEL_CORNERS),$(BUILD)/model/fit/$(corner)/parameters.json)
+
+.PHONY: model model-fits oip3 p1db cal32 codes-plot
+
+model: $(BUILD)/model/dpa_amp.osdi
+
+$(BUILD)/model/dpa_amp.osdi: model/dpa_amp.va
+	mkdir -p $(BUILD)/model
+	openvaf $< -o $@
+
+# each corner's parameters come from one run of the model bench
+model-fits: $(MODEL_FITS)
+
+$(BUILD)/model/fit/%/parameters.json: $(BUILD)/model/dpa_amp.osdi $(BUILD)/gds/dpa_core.gds
+	mkdir -p $(BUILD)/model/fit
+	signoff sim signoff/dpa.toml model --corner $* -j 1 --out $(BUILD)/model/fit/$*.run > $(BUILD)/model/fit/$*.txt
+	mkdir -p $(@D)
+	cp $(BUILD)/model/fit/$*.run/spec/model/$*/parameters.json $(BUILD)/model/fit/$*.run/spec/model/$*/codes.csv $(@D)/
+
+# sweeps on the model; a sweep with failures still leaves its record
+oip3 p1db cal32: $(MODEL_FITS) $(BUILD)/model/dpa_amp.osdi
+	$(PYTHON) model/sweeps.py $@ $(MODEL_FITS) --record $(BUILD)/model/$@.txt
+
+cal32: rtl
+
+# cell current against code at every corner, with the model's fitted lines
+codes-plot: $(MODEL_FITS)
+	$(PYTHON) doc/plot_codes.py doc/codes.png $(dir $(MODEL_FITS))
+
+# the calibration logic: RTL benches and the OpenROAD flow (flow/)
+.PHONY: logic flow
+
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	$(PYTHON) flow/flow.py
+
+# datasheet plots (doc/)
+# The runs go one bench at a time, each on DATASHEET_JOBS cores: make datasheet-plots DATASHEET_JOBS=3
+DATASHEET_JOBS ?= 3
+DATASHEET := $(BUILD)/datasheet
+DATASHEET_PLOTS := doc/sparams.png doc/stability.png doc/group_delay.png doc/power_sweep.png \
+	doc/calibration.png doc/icq_spread.png
+.PHONY: datasheet-plots datasheet-runs
+
+datasheet-plots: $(DATASHEET_PLOTS)
+
+datasheet-runs: $(DATASHEET)/sp.txt $(DATASHEET)/psweep.txt $(DATASHEET)/system.txt $(DATASHEET)/icq.txt
+
+$(DATASHEET)/sp.txt: rtl layout
+	mkdir -p $(DATASHEET)
+	signoff sim signoff/dpa.toml sp --corner tt,slow,slow_cold,fast -j $(DATASHEET_JOBS) --out $(DATASHEET)/sp > $@.part
+	mv $@.part $@
+
+$(DATASHEET)/psweep.txt: rtl layout benches/psweep.sp benches/psweep_post.py
+	mkdir -p $(DATASHEET)
+	signoff sim signoff/dpa.toml psweep --corner tt,slow -j $(DATASHEET_JOBS) --out $(DATASHEET)/psweep > $@.part
+	mv $@.part $@
+
+$(DATASHEET)/system.txt: rtl layout
+	mkdir -p $(DATASHEET)
+	signoff sim signoff/dpa.toml system --corner tt -j $(DATASHEET_JOBS) --out $(DATASHEET)/system > $@.part
+	mv $@.part $@
+
+$(DATASHEET)/icq.txt: rtl layout
+	mkdir -p $(DATASHEET)
+	signoff sim signoff/dpa.toml icq --corner tt --samples 20 -j $(DATASHEET_JOBS) --out $(DATASHEET)/icq > $@.part
+	mv $@.part $@
+
+doc/sparams.png: doc/plot_sparams.py $(DATASHEET)/sp.txt
+	$(PYTHON) doc/plot_sparams.py $(DATASHEET)/sp/spec/sp $@
+
+doc/stability.png: doc/plot_stability.py $(DATASHEET)/sp.txt
+	$(PYTHON) doc/plot_stability.py $(DATASHEET)/sp/spec/sp $@
+
+doc/group_delay.png: doc/plot_group_delay.py $(DATASHEET)/sp.txt
+	$(PYTHON) doc/plot_group_delay.py $(DATASHEET)/sp/spec/sp $@
+
+doc/power_sweep.png: doc/plot_power_sweep.py $(DATASHEET)/psweep.txt
+	$(PYTHON) doc/plot_power_sweep.py $(DATASHEET)/psweep/spec/psweep $@
+
+doc/calibration.png: doc/plot_calibration.py $(DATASHEET)/system.txt
+	$(PYTHON) doc/plot_calibration.py $(DATASHEET)/system/spec/system/tt $@
+
+doc/icq_spread.png: doc/plot_icq_spread.py $(DATASHEET)/icq.txt
+	$(PYTHON) doc/plot_icq_spread.py $(DATASHEET)/icq/spec/icq $@
 
 clean:
 	rm -rf $(BUILD) spec

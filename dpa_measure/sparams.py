@@ -1,5 +1,7 @@
 """Two-port figures from ngspice's sp analysis: band edges, worst values and stability."""
 
+from pathlib import Path
+
 import numpy as np
 import skrf
 
@@ -22,6 +24,17 @@ def read_network(path):
     """The file written by `wrdata FILE S_1_1 S_2_1 S_1_2 S_2_2`."""
     frequency, (s11, s21, s12, s22) = read(path, 4, complex_values=True)
     return network(frequency, s11, s21, s12, s22)
+
+
+CORNERS = ("tt", "slow", "slow_cold", "fast")
+
+
+def read_corners(folder, corners=CORNERS):
+    """The sp bench's network at each corner of a run folder, each checked by figures()."""
+    networks = {corner: read_network(Path(folder) / corner / "sp.sdata") for corner in corners}
+    for net in networks.values():
+        figures(net)
+    return networks
 
 
 def mu(net):

@@ -1,0 +1,56 @@
+"""Two-tone intercept and one-dB compression point from drive sweeps."""
+
+import numpy as np
+
+from .tone import power_dbm
+from .wrdata import BadData
+
+
+def tone_peaks(time, voltage, frequencies, span, samples=None):
+    """Complex peak amplitudes of several tones over the last `span` seconds of a record.
+
+    Every tone must make a whole number of periods in the span. The record is resampled
+    on an even grid first, because ngspice steps unevenly.
+    """
+    time, voltage = np.asarray(time, float), np.asarray(voltage, float)
+    frequencies = np.asarray(frequencies, float)
+    if len(time) != len(voltage) or len(time) < 4:
+        raise BadData("time and voltage differ in length or are too short")
+    if time[-1] - time[0] < span * (1 - 1e-9):
+        raise BadData(f"the record is {time[-1] - time[0]:.4g} s long, shorter than {span:.4g} s")
+    cycles = frequencies * span
+    if np.any(np.abs(cycles - np.round(cycles)) > 1e-6):
+        raise BadData("a tone does not make a whole number of periods in the span")
+    count = samples or int(8 * np.max(cycles)) + 16
+    grid = time[-1] - span + np.arange(count) * (span / count)
+    samples = np.interp(grid, time, voltage)
+    return np.array([2 * np.mean(samples * np.exp(-2j * np.pi * f * (grid - grid[0]))) for f in frequencies])
+
+
+def intermodulation_dbm(time, voltage, low, high, span, resistance=50.0):
+    """Power of each fundamental and of the worse third-order product, in dBm, for tones at low and high."""
+    if not high > low > 0:
+        raise BadData("the tones must be positive and high above low")
+    peaks = tone_peaks(time, voltage, [low, high, 2 * low - high, 2 * high - low], span)
+    fundamental = 0.5 * (power_dbm(peaks[0], resistance) + power_dbm(peaks[1], resistance))
+    third = max(power_dbm(peaks[2], resistance), power_dbm(peaks[3], resistance))
+    return fundamental, third
+
+
+def intercept_dbm(input_dbm, fundamental_dbm, third_dbm):
+    """Output third-order intercept, extrapolated by lines of slope 1 and 3 fitted to the drives.
+
+    Also returns the third-order product's own slope against the drive, which is 3 for a
+    cubic law and tells how far the extrapolation can be trusted.
+    """
+    input_dbm, fundamental_dbm, third_dbm = (np.asarray(a, float) for a in (input_dbm, fundamental_dbm, third_dbm))
+    if not (len(input_dbm) == len(fundamental_dbm) == len(third_dbm)) or len(input_dbm) < 2:
+        raise BadData("the intercept needs two or more drives, each with both products")
+    if not np.all(np.isfinite(np.concatenate([input_dbm, fundamental_dbm, third_dbm]))):
+        raise BadData("a drive or a product is not finite")
+    if len(set(input_dbm)) < 2:
+        raise BadData("the drives are all the same")
+    gain = np.mean(fundamental_dbm - input_dbm)
+    offset = np.mean(third_dbm - 3 * input_dbm)
+    slope = float(np.polyfit(input_dbm, third_dbm, 1)[0])
+    return float(gain + (gain - offset) / 2), slope

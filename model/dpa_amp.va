@@ -1,0 +1,102 @@
+// dpa_amp: behavioural model of dpa_top, ports in the same order
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module dpa_amp(rfin, rfout, vcc, vddl, iref, clk, cmp, vcc_ok, d4, d3, d2, d1, d0, gnd);
+    inout rfin, rfout, vcc, vddl, iref, clk, cmp, vcc_ok, d4, d3, d2, d1, d0, gnd;
+    electrical rfin, rfout, vcc, vddl, iref, clk, cmp, vcc_ok, d4, d3, d2, d1, d0, gnd;
+    electrical highpassed, shaped, slope, held;
+
+    // gain and band shape
+    parameter real gain_db = 11 from (-inf:inf);
+    parameter real highpass_ghz = 1 from (0:inf);
+    parameter real pole_ghz = 15 from (0:inf);
+    parameter real pole_q = 0.8 from (0:inf);
+
+    // port impedances
+    parameter real input_ohm = 50 from (0:inf);
+    parameter real input_ff = 0 from [0:inf);
+    parameter real output_ohm = 50 from (0:inf);
+    parameter real output_ff = 0 from [0:inf);
+
+    // output compression: a soft limiter for the cubic term, then a sharper one for saturation
+    parameter real compression_soft_ma = 150 from (0:inf);
+    parameter real compression_isat_ma = 60 from (0:inf);
+    parameter real compression_smoothness = 2 from [0.5:20];
+
+    // quiescent current against code, per 50 uA into IREF
+    parameter real icq_unit_ma = 0.235 from (0:inf);
+    parameter real icq_fixed_lsb = 86 from [0:inf);
+    parameter real vcc_per_cell = 1.15 from [0:inf);
+    parameter real vcc_fixed_ma = 3 from [0:inf);
+    parameter real vddl_ma = 0.01 from [0:inf);
+
+    // calibration comparator
+    parameter real replica_ratio = 0.125 from (0:inf);
+    parameter real threshold_ratio = 60.3 from (0:inf);
+
+    // IREF pin: 50 uA at iref_pin_v and about 0.5 kohm there, like the regulated input
+    parameter real iref_pin_v = 0.12 from (0:inf);
+    parameter real iref_pin_slope_v = 0.026 from (0:inf);
+
+    // supply detector and logic outputs
+    parameter real vcc_ok_v = 2.4 from (0:inf);
+    parameter real vcc_on_v = 1.5 from (0:inf);
+    parameter real output_drive_ohm = 100 from (0:inf);
+
+    real tau_hp, tau_pole, gm, on, drive, soft, current, isat, p;
+    real iref_pin, code, cells, replica, threshold, decision, track;
+
+    analog function real logic_level;
+        input v, half;
+        real v, half;
+        logic_level = 0.5 * (1 + tanh((v - half) / 0.02));
+    endfunction
+
+    analog begin
+        tau_hp = 1 / (`M_TWO_PI * highpass_ghz * 1e9);
+        tau_pole = 1 / (`M_TWO_PI * pole_ghz * 1e9);
+        gm = pow(10, gain_db / 20) / 25;
+        isat = 1e-3 * compression_isat_ma;
+        p = 2 * compression_smoothness;
+        on = 0.5 * (1 + tanh((V(vcc, gnd) - vcc_on_v) / 0.1));
+
+        // input match
+        I(rfin, gnd) <+ V(rfin, gnd) / input_ohm + ddt(1e-15 * input_ff * V(rfin, gnd));
+
+        // band shape: high-pass and a complex pole pair
+        // The pair is two states, shaped and its scaled slope, each held by a 1 S conductance.
+        I(highpassed) <+ V(highpassed) + ddt(tau_hp * V(highpassed)) - ddt(tau_hp * V(rfin, gnd));
+        I(slope) <+ V(slope) - ddt(tau_pole * V(shaped));
+        I(shaped) <+ V(shaped) - V(highpassed) + V(slope) / pole_q + ddt(tau_pole * V(slope));
+
+        // output current with compression, and output match
+        drive = gm * on * V(shaped);
+        soft = drive / sqrt(1 + pow(drive / (1e-3 * compression_soft_ma), 2));
+        current = soft / pow(1 + pow(abs(soft) / isat, p), 1 / p);
+        I(rfout, gnd) <+ -current;
+        I(rfout, gnd) <+ V(rfout, gnd) / output_ohm + ddt(1e-15 * output_ff * V(rfout, gnd));
+
+        // bias: IREF pin, DAC code, cell, replica and supply currents
+        iref_pin = 50e-6 * limexp((V(iref, gnd) - iref_pin_v) / iref_pin_slope_v);
+        I(iref, gnd) <+ iref_pin;
+        code = 16 * logic_level(V(d4, gnd), V(vddl, gnd) / 2) + 8 * logic_level(V(d3, gnd), V(vddl, gnd) / 2)
+             + 4 * logic_level(V(d2, gnd), V(vddl, gnd) / 2) + 2 * logic_level(V(d1, gnd), V(vddl, gnd) / 2)
+             + logic_level(V(d0, gnd), V(vddl, gnd) / 2);
+        cells = on * 1e-3 * icq_unit_ma * (iref_pin / 50e-6) * (icq_fixed_lsb + code);
+        I(vcc, gnd) <+ vcc_per_cell * cells + on * 1e-3 * vcc_fixed_ma;
+        I(vddl, gnd) <+ 1e-3 * vddl_ma * tanh(V(vddl, gnd) / 0.2);
+
+        // comparator: replica against the IREF target, decided while clk is high and held while low
+        replica = replica_ratio * cells;
+        threshold = threshold_ratio * iref_pin;
+        decision = 0.5 * (1 + tanh((replica - threshold) / (1e-4 * threshold + 1e-12)));
+        track = 1e-3 * logic_level(V(clk, gnd), V(vddl, gnd) / 2) + 1e-12;
+        I(held) <+ track * (V(held) - decision) + ddt(1e-12 * V(held));
+        I(cmp, gnd) <+ (V(cmp, gnd) - V(vddl, gnd) * 0.5 * (1 + tanh((V(held) - 0.5) / 0.05))) / output_drive_ohm;
+
+        // supply flag
+        I(vcc_ok, gnd) <+ (V(vcc_ok, gnd) - V(vddl, gnd) * logic_level(V(vcc, gnd), vcc_ok_v)) / output_drive_ohm;
+    end
+endmodule

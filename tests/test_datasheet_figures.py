@@ -1,0 +1,75 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+spec = importlib.util.spec_from_file_location(
+    "datasheet_figures", Path(__file__).resolve().parents[1] / "doc" / "datasheet_figures.py")
+figures = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(figures)
+
+
+def test_least_typical_greatest_in_either_order():
+    points = [("slow", 10.4), ("tt", 12.0), ("fast", 13.3)]
+    assert figures.summary(points) == (10.4, 12.0, 13.3)
+    assert figures.summary(points[::-1]) == (10.4, 12.0, 13.3)
+
+
+def test_typical_of_samples_is_their_mean():
+    points = [("tt sample 1", 23.0), ("tt sample 2", 25.0)]
+    assert figures.summary(points) == (23.0, 24.0, 25.0)
+
+
+def test_no_typical_where_tt_is_not_run():
+    assert figures.summary([("slow", 0.4), ("slow_cold", 0.5)])[1] is None
+
+
+def test_garbled_or_missing_values_fail(tmp_path):
+    garbled = tmp_path / "values.csv"
+    garbled.write_text("row,where,value,unit,netlist\ns21_min,tt,twelve,dB,schematic\n")
+    with pytest.raises(figures.BadRun):
+        figures.read_values(garbled)
+    headless = tmp_path / "headless.csv"
+    headless.write_text("s21_min,tt,12,dB\n")
+    with pytest.raises(figures.BadRun):
+        figures.read_values(headless)
+    with pytest.raises(FileNotFoundError):
+        figures.read_values(tmp_path / "absent.csv")
+    with pytest.raises(figures.BadRun):
+        figures.summary([])
+
+
+def test_table_from_the_last_run(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      "s21_min,tt,12.0,dB,schematic\ns21_min,slow,10.4,dB,schematic\n")
+    lines = figures.table(figures.read_rows("signoff/dpa.toml"), figures.read_values(values))
+    assert lines == [["S21, least from 3 to 10 GHz, extracted cells", "at least 8", "10.4", "12",
+                      "12", "dB", "extracted core"]]
+
+
+parameters_spec = importlib.util.spec_from_file_location(
+    "model_parameters", Path(__file__).resolve().parents[1] / "doc" / "model_parameters.py")
+parameters = importlib.util.module_from_spec(parameters_spec)
+parameters_spec.loader.exec_module(parameters)
+
+
+def test_parameter_table_keeps_corner_order(tmp_path):
+    values = {name: 1.0 for name in parameters.PARAMETERS}
+    corners = {"tt": dict(values, gain_db=12.5), "slow": dict(values, gain_db=11.25)}
+    text = parameters.table("a run", corners)
+    gain = text.split("(``gain_db``)")[1].splitlines()
+    assert gain[1:4] == ["     - dB", "     - 12.5", "     - 11.25"]
+
+
+def test_parameter_file_missing_or_garbled(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        parameters.read_corner(tmp_path)
+    (tmp_path / "parameters.json").write_text('{"gain_db": 12')
+    with pytest.raises(parameters.BadRun):
+        parameters.read_corner(tmp_path)
+    values = {name: 1.0 for name in parameters.PARAMETERS}
+    values["pole_q"] = "high"
+    (tmp_path / "parameters.json").write_text(__import__("json").dumps(values))
+    with pytest.raises(parameters.BadRun):
+        parameters.read_corner(tmp_path)

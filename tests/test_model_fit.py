@@ -1,0 +1,119 @@
+import math
+
+import numpy as np
+import pytest
+
+from dpa_measure import model_fit
+from dpa_measure.wrdata import BadData
+
+FREQUENCY = np.linspace(1e9, 20e9, 381)
+KNOWN = {"gain_db": 12.0, "highpass_ghz": 1.2, "pole_ghz": 14.0, "pole_q": 0.9,
+         "input_ohm": 48.0, "input_ff": 20.0, "output_ohm": 60.0, "output_ff": 50.0}
+
+
+def test_port_fit_known_resistor_and_capacitor():
+    omega = 2 * np.pi * FREQUENCY
+    impedance = 1 / (1 / 40.0 + 1j * omega * 100e-15)
+    ohm, ff = model_fit.port_fit(FREQUENCY, impedance, (3e9, 10e9))
+    assert ohm == pytest.approx(40.0, rel=1e-6)
+    assert ff == pytest.approx(100.0, rel=1e-6)
+
+
+def test_port_fit_takes_an_inductive_port_as_no_capacitance():
+    omega = 2 * np.pi * FREQUENCY
+    ohm, ff = model_fit.port_fit(FREQUENCY, 50 + 1j * omega * 0.2e-9, (3e9, 10e9))
+    assert ff == 0.0
+    assert 50 < ohm < 60
+
+
+def test_matched_model_gain_at_mid_band():
+    matched = dict(KNOWN, input_ohm=50.0, input_ff=0.0, output_ohm=50.0, output_ff=0.0,
+                   highpass_ghz=0.01, pole_ghz=1e4)
+    # 2 gm (25 ohm) with gm = 10^(12/20)/25
+    assert abs(model_fit.s21([5e9], matched)[0]) == pytest.approx(10 ** (12 / 20), rel=1e-3)
+
+
+def test_fit_recovers_a_known_shape_without_6_ghz():
+    measured = model_fit.s21(FREQUENCY, KNOWN)
+    ports = {name: KNOWN[name] for name in ("input_ohm", "input_ff", "output_ohm", "output_ff")}
+    fitted = model_fit.fit_s21(FREQUENCY, measured, ports)
+    assert fitted["gain_db"] == pytest.approx(12.0, abs=0.05)
+    assert fitted["pole_ghz"] == pytest.approx(14.0, rel=0.02)
+    assert fitted["highpass_ghz"] == pytest.approx(1.2, rel=0.05)
+    assert fitted["s21_fit_rms_db"] < 0.01
+
+
+def test_fit_refuses_too_few_points_and_nan():
+    ports = {name: KNOWN[name] for name in ("input_ohm", "input_ff", "output_ohm", "output_ff")}
+    with pytest.raises(BadData):
+        model_fit.fit_s21(FREQUENCY[:3], model_fit.s21(FREQUENCY[:3], KNOWN), ports)
+    measured = model_fit.s21(FREQUENCY, KNOWN)
+    measured[10] = np.nan
+    with pytest.raises(BadData):
+        model_fit.fit_s21(FREQUENCY, measured, ports)
+
+
+def test_law_fundamental_small_and_large():
+    # linear far below saturation, and near 4/pi of the limit for a hard limiter
+    assert model_fit.law_fundamental(1e-5, 1.0, 10e-3)[0] == pytest.approx(1e-5, rel=1e-6)
+    assert model_fit.law_fundamental(10.0, 100.0, 10e-3, smoothness=10)[0] == pytest.approx(4 / math.pi * 10e-3, rel=0.02)
+
+
+def test_soft_stage_is_cubic():
+    # x / sqrt(1 + (x/s)^2) is x - x^3 / (2 s^2) at small x
+    x = 1e-3
+    assert x - model_fit.compression_law(x, 0.05, 10.0) == pytest.approx(x ** 3 / (2 * 0.05 ** 2), rel=0.01)
+
+
+def test_compression_fit_recovers_the_law():
+    load = 25.0
+    input_dbm = np.array([-15.0, -2.0, 2.0])
+    linear_current = np.sqrt(2 * 50 * 1e-3 * 10 ** ((input_dbm + 12) / 10)) / load
+    compressed = model_fit.law_fundamental(linear_current, 0.15, 0.06)
+    output_dbm = 10 * np.log10((compressed * load) ** 2 / 100 / 1e-3)
+    fitted = model_fit.fit_compression(input_dbm, output_dbm, load)
+    assert fitted["compression_soft_ma"] == pytest.approx(150.0, rel=0.02)
+    assert fitted["compression_isat_ma"] == pytest.approx(60.0, rel=0.02)
+
+
+def test_compression_fit_refuses_a_falling_output_or_no_compression():
+    with pytest.raises(BadData):
+        model_fit.fit_compression([-15, -2, 2], [-3, 10, 9], 25.0)
+    with pytest.raises(BadData):
+        model_fit.fit_compression([-15, -2, 2], [-3, 10, 14], 25.0)
+    with pytest.raises(BadData):
+        model_fit.fit_compression([-15, -2], [-3, 10], 25.0)
+
+
+def test_code_line_known_fixed_part():
+    codes = np.arange(32)
+    unit, fixed = model_fit.fit_code_line(codes, 0.235e-3 * (86 + codes))
+    assert unit == pytest.approx(0.235e-3, rel=1e-9)
+    assert fixed == pytest.approx(86.0, abs=1e-6)
+    # a current that falls with the code is a swapped bit order or sign
+    with pytest.raises(BadData):
+        model_fit.fit_code_line(codes, 0.235e-3 * (86 - codes))
+    with pytest.raises(BadData):
+        model_fit.fit_code_line([16], [24e-3])
+
+
+def test_bias_fit_scales_to_50_ua_and_finds_the_parts():
+    codes = np.arange(32.0)
+    cells = 0.235e-3 * (86 + codes) * 0.98
+    fitted = model_fit.bias_fit(codes, cells, 0.125 * cells, 1.1 * cells + 4e-3, np.full(32, 20e-6),
+                                np.full(32, 49e-6), np.full(32, 60.3 * 49e-6))
+    assert fitted["icq_unit_ma"] == pytest.approx(0.235, rel=1e-6)
+    assert fitted["icq_fixed_lsb"] == pytest.approx(86.0, abs=1e-6)
+    assert fitted["vcc_per_cell"] == pytest.approx(1.1, rel=1e-6)
+    assert fitted["vcc_fixed_ma"] == pytest.approx(4.0, rel=1e-6)
+    assert fitted["replica_ratio"] == pytest.approx(0.125, rel=1e-9)
+    assert fitted["threshold_ratio"] == pytest.approx(60.3, rel=1e-9)
+
+
+def test_bias_fit_refuses_garbled_sweeps():
+    codes = np.arange(32.0)
+    cells = 0.235e-3 * (86 + codes)
+    with pytest.raises(BadData):
+        model_fit.bias_fit(codes, cells[:31], 0.125 * cells, cells, cells, np.full(32, 50e-6), cells)
+    with pytest.raises(BadData):
+        model_fit.bias_fit(codes, cells, 0.125 * cells, cells, cells, np.zeros(32), cells)
