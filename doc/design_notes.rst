@@ -109,6 +109,17 @@ the extracted one) were run once after the design was frozen and never used to t
 gave 0.99 % and 1.49 % calibrated, every sample inside the window. The notes on calibration
 accuracy under mismatch have the before-and-after tables and the runs.
 
+The model bench sees the DAC law from the cells' side. At the four corners the cell current
+fits a (N + code) to within 0.04 %, with N between 87.5 and 88.4 where the DAC has 86 fixed
+units (``make -j4 model-fits`` on commit c1a8be8). A run of the model bench at tt on a copy
+with 85 fixed units moved N by 1.02, so the fixed units count one for one and the extra two
+LSB come from somewhere in the chain between the DAC and the cells, which we did not take
+apart. We left it, because it only narrows the code range a little (0.85 to 1.14 of the reset
+current). The same bench measures the comparator's
+threshold as 60.55 to 60.66 times the IREF pin current, about one LSB above 60 rather than
+half of one, so the search rounds slightly high. The calibrated currents in CI (24.0 to 24.1 mA
+at the corners) show that this stays well inside the window.
+
 Crossings
 ---------
 
@@ -261,3 +272,52 @@ The sp sweep missed the band edge
 Operating points at -40 C failed in the bias bench
    They need a guess. The bias bench carries ``.nodeset`` on mref, bcb and the DAC bias, and
    takes the ``vcc_ok`` trip from a slow VCC ramp transient rather than a DC sweep.
+
+The model trimmed to code 13 where the transistors trimmed to 14
+   The model took the comparator threshold as designed, 60 x (1 + half an LSB). Measured from
+   the two sense drops it is 60.55 to 60.66 times the IREF pin current, about 1 % high. The
+   model bench now fits the threshold from the transistors' own sense currents, and the two
+   codes agree at every corner.
+
+The model's third-order products grew with a slope of 4.25
+   One Rapp limiter with a fitted smoothness of 1.6 has no true cubic term, so OIP3 could not
+   be read. The output current now passes a soft cubic limiter and then a sharper saturation.
+
+The model's high-pass corner and zero stuck at their bounds
+   Fitted from 2 GHz up, the high-pass corner ran to 0.05 GHz at the slow corners, and a free
+   zero ran to 200 GHz. The fit starts at 1 GHz and the zero was dropped.
+
+The compression fit was biased
+   It took the weakest of the three drives as exactly linear. It now refers every drive to that
+   drive's own small compression.
+
+ngspice notes broke the model's sweep records
+   Notes such as "Starting dynamic gmin stepping" came on stderr in the middle of echoed rows.
+   ngspice now runs line-buffered with stderr in its own file.
+
+A warning became a figure
+   scikit-rf's divide-by-zero warning on the model's zero S12 went to the command's log as
+   ``out = 20``, which signoff read as a figure. The model's dB values are taken with the
+   warning silenced.
+
+``.option interp`` garbled the 3 GHz one-tone records of the model
+   P1dB came out at 16 dBm, above the model's own saturation. The option is not used.
+
+Hold failed at the fast corner after the clock tree
+   Eleven endpoints missed hold by up to 0.28 ns, the worst at the first ``vcc_ok`` synchroniser
+   stage from an input with zero minimum delay. The flow repairs timing after the tree in
+   ``flow/post_cts.tcl``, with the SDC read again so that the clocks are propagated, and
+   added five hold buffers.
+
+Decap cells broke the kit's DRC
+   The flow fills the rows with plain fill cells only.
+
+Icarus reported false unknowns
+   Icarus 13's ``$isunknown`` returns 1 on a concatenation whose bits are all known, so the
+   reset test first gave 101 failures. It tests ``^{code, done} === 1'bx`` instead. The
+   monitor also looks 10 ps after an output event, because ``code`` and ``done`` change in the
+   same time step.
+
+``wrdata drive$drive.tdata`` wrote no file
+   ngspice reads ``$drive.tdata`` as one variable name. The power-sweep bench writes
+   ``drive{$drive}.tdata``.

@@ -25,7 +25,7 @@ on the schematic. The V entries, from the review of the first whole circuit, nam
      - An open far end and HBT output resistance of tens of kilohms give S22 of -0.4 to -2.3 dB.
      - blocks s22_max
      - A DC-blocked rppd absorber at each collector node, plus an RLC absorber at RFOUT for the low band.
-     - ``sp`` s22_max at every corner; S22 curve in the README
+     - ``sp`` s22_max at every corner; S22 curve in the datasheet
      - CI RUN: -10.83 dB (fast) to -8.17 dB (slow)
    * - R2
      - Node capacitance of tau/Zc,k, and none at RFOUT, drops S21 to 7.7 dB at 10 GHz and gives cell 1 a capacitive load.

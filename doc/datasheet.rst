@@ -1,0 +1,421 @@
+dpa datasheet
+=============
+
+dpa is a 3 to 10 GHz distributed power amplifier for the transmitter of a UWB radar and
+localization chip on IHP SG13G2. Four power-matched HBT cascode cells drive a tapered collector
+line, so the amplifier needs no output termination and gives more than 10 dB of gain into
+50 ohm across the band. At power-up it trims its own quiescent current: a successive
+approximation on a 5-bit bias DAC sets the cells to 24 mA against an external 50 uA reference,
+within 6 % at every corner and over mismatch.
+
+Every figure on this page names its run. CI RUN is CI's ``make check`` on commit CI_COMMIT
+(``.ci/run`` on a clean clone), which runs ``signoff run signoff/core.toml`` and ``signoff run
+signoff/dpa.toml``. In that run the drawn core (``dpa_core``) is simulated from its extraction
+(capacitance only) and the lines, DAC, comparator and ``vcc_ok`` detector as schematics. Runs
+outside CI name their make target and commit.
+
+Block diagram
+-------------
+
+::
+
+            RFIN                                                       RFOUT
+             |                                                           ^
+   base line | Lb/2  Lb    Lb    Lb   Lb/2   rppd 50R                    | Cout (cmim)
+             o--^^--o--^^--o--^^--o--^^--o---/\/\--GND      VCC--choke---o
+             |Cb1   |Cb2   |Cb3   |Cb4                                   |
+            [C1]   [C2]   [C3]   [C4]   four cascode cells (La, Ca)      |
+             |      |      |      |                                      |
+  coll. line o-Lc1--o-Lc2--o-Lc3--o-Lc4----------------------------------o
+             |      |      |      |     each node: S22 absorber (rppd, cmim)
+            200R   100R   67R    50R    segment impedances, open far end
+
+  IREF --> [DAC, 5 bit] --> [mirror, CB divider] --> cell and replica bases
+  CLK, RST_N --> [dpa_cal: SAR] <-- [comparator: preamp, level shift, StrongARM] <-- replica vs IREF
+                  | code[4:0] to the DAC, CAL_DONE out; vcc_ok holds the search
+
+Ports
+-----
+
+The analog part is the subcircuit ``dpa_top`` (``spice/dpa_top.sp``). The calibration logic
+``dpa_cal`` (``rtl/dpa_cal.sv``) sits beside it in the logic supply domain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 16 60
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - RFIN
+     - input
+     - 0 V DC
+     - 50 ohm input. The base line's rppd termination sets its DC level, so it must be AC coupled.
+   * - RFOUT
+     - output
+     - AC coupled
+     - 50 ohm output through the on-chip blocking capacitor
+   * - VCC
+     - supply
+     - 2.55 to 2.85 V
+     - RF and bias supply. The collector current enters through the choke.
+   * - VDDL
+     - supply
+     - 1.08 to 1.32 V
+     - logic supply: latch, calibration logic, DAC switch drivers
+   * - GND
+     - ground
+     -
+     - common ground and substrate
+   * - IREF
+     - input
+     - near 0.12 V
+     - 50 uA reference current into a regulated low-impedance input
+   * - CLK
+     - input
+     - VDDL
+     - 10 MHz calibration clock
+   * - RST_N
+     - input
+     - VDDL
+     - active-low reset of ``dpa_cal``. Calibration starts when it is released.
+   * - CAL_DONE
+     - output
+     - VDDL
+     - high once the code is final, until the next reset
+   * - CAL_CODE[4:0]
+     - output
+     - VDDL
+     - the trimmed DAC code (d4..d0 of ``dpa_top``), for test
+
+``dpa_top`` also brings out ``cmp`` and ``vcc_ok``, which go only to ``dpa_cal``.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - VCC
+     - 2.55 to 2.85 V
+   * - VDDL
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - IREF
+     - 50 uA from a source of 1 Mohm or more
+   * - Clock
+     - 10 MHz, at VDDL
+   * - Source and load
+     - 50 ohm
+
+The corners of CI are ``tt`` (typical, 2.70 V, 27 C, VDDL 1.20 V), ``slow`` (ss with wcs
+resistors, capacitors and HBTs, 2.55 V, 85 C, VDDL 1.08 V), ``slow_cold`` (the same at -40 C)
+and ``fast`` (ff with bcs passives and HBTs, 2.85 V, -40 C, VDDL 1.32 V).
+
+Operation
+---------
+
+After power-up, hold RST_N low until VDDL is up and CLK runs. ``dpa_cal`` starts at code 16
+and waits until ``vcc_ok`` reports that VCC is above about 2.4 V. It then tries each bit from
+the MSB for nine clock cycles: eight for the bias to settle and one to read the comparator. The
+comparator weighs the replica cell's current against 60 times IREF, with its threshold half an
+LSB high so that the search rounds to the nearest code. CAL_DONE rises 48 cycles after reset
+release when VCC is already up, and the code then holds until the next reset. The amplifier
+can be used as soon as CAL_DONE is high.
+
+The cell current follows the code as I = a (N + code), where N is the DAC's fixed part. One
+LSB is about 0.96 % of the reset code's current, so the search leaves at most half of that
+beyond the comparator's own error. The code range spans 0.85 to 1.14 of the reset current,
+which covers the untrimmed spread over corners and mismatch.
+
+The IP has no power-down mode. It draws its full current whenever VCC is up, and the
+specification leaves a power-down mode to later work.
+
+Figures
+-------
+
+Every row of the specification and of this project, from CI RUN. "Typical" is the ``tt``
+value, or the mean of the 20 mismatch samples at ``tt``. "Simulated on" says what the bench
+holds: the extracted core with the other blocks as schematics, a schematic alone, the model
+against the extracted core, the RTL in Icarus, or the routed logic.
+
+.. include:: datasheet_figures.rst
+
+Two bench figures outside the rows, from the same run: S21 at 6 GHz is 11.22 dB (slow) to
+13.72 dB (fast), and the least mu from 0.5 to 50 GHz is at 50 GHz at every corner.
+
+S-parameters, stability and group delay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: sparams.png
+
+   S21, S11 and S22 of the calibrated amplifier with the extracted core at the four corners
+   (``sp`` bench, CI RUN; ``python3 doc/plot_sparams.py build/signoff/dpa/spec/sp
+   doc/sparams.png``).
+
+S21 ripples by 1.2 to 1.9 dB across the band. It is lowest at ``slow``, 10.4 dB near 4.7 GHz,
+and about 1 dB below ``slow_cold`` across the band. S22 is worst near 4 GHz at every corner.
+
+.. figure:: stability.png
+
+   Edwards-Sinsky mu from 0.1 to 50 GHz at the four corners (same runs;
+   ``doc/plot_stability.py``).
+
+mu stays above 1 at every frequency. Its least value sits at the 0.1 GHz end, where mu is only
+1/\|S22\| of the nearly lossless output network. Above the band it has two sharp peaks between
+11 and 15 GHz, and it falls toward 1 again at 50 GHz, the end of the sweep.
+
+.. figure:: group_delay.png
+
+   Group delay of S21 from 3 to 10 GHz at the four corners (same runs;
+   ``doc/plot_group_delay.py``).
+
+The group delay lies between 90 and 126 ps, and is flattest at ``fast``.
+
+Output power and efficiency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: power_sweep.png
+
+   Gain and PAE (both supplies) against output power at 6 GHz, at ``tt`` and ``slow``, from
+   one-tone transients at twelve drives after the trim search (``psweep`` bench, run by
+   ``make datasheet-plots`` on commit c1a8be8, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Small-signal gain (dB)
+     - Output P1dB (dBm)
+     - PAE at 8 dBm (%)
+     - Peak PAE (%)
+     - Saturated output (dBm)
+   * - tt
+     - 12.33
+     - 11.35
+     - 7.28
+     - 20.1
+     - 13.2
+   * - slow
+     - 11.21
+     - 10.46
+     - 7.75
+     - 16.7
+     - 11.9
+
+Each drive runs 3 ns, and the supply current is read over the last ten periods. The DC power
+rises from 79.3 mW at small signal to 92.5 mW at +2 dBm in (``tt``), then falls to 85.0 mW at
++6 dBm in, where the output also dips slightly.
+Bias time constants longer than a few nanoseconds are not covered by a 3 ns run, so the points
+beyond P1dB should be read with that in mind.
+
+Calibration
+~~~~~~~~~~~
+
+.. figure:: calibration.png
+
+   The whole IP with its logic at ``tt``: reset release at 1 us, the search from the MSB,
+   CAL_DONE after 48 cycles, and the cell current settling (``system`` bench, CI RUN;
+   ``doc/plot_calibration.py``).
+
+.. figure:: codes.png
+
+   Cell current against code at the four corners on the transistors, with the model's fitted
+   line (``model`` bench, CI RUN; ``doc/plot_codes.py``).
+
+.. figure:: icq_spread.png
+
+   Cell current over the 20 mismatch samples of CI at ``tt``, untrimmed (reset code) and
+   calibrated (``icq`` bench, CI RUN; ``doc/plot_icq_spread.py``).
+
+ICQ_TEXT
+
+Linearity on the model
+~~~~~~~~~~~~~~~~~~~~~~
+
+The output 1 dB compression point and the two-tone OIP3 come from the Verilog-A model with
+each corner's fitted parameters, because a transistor sweep is too long for CI. They were run
+once by ``make -j4 model-fits``, ``make p1db`` and ``make oip3`` (``model/sweeps.py``) on commit
+c1a8be8. The OIP3 sweep drives two tones 10 MHz apart at -30, -25 and -20 dBm each (available
+from the source) and extrapolates the output-referred third-order intercept. A point fails
+when the third-order products do not grow with a slope within 0.3 of 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Frequency (GHz)
+     - Output P1dB (dBm)
+     - OIP3 (dBm)
+     - Slope of the products
+     - OIP3 result
+   * - tt
+     - 3
+     - 11.28
+     - 25.53
+     - 3.22
+     - pass
+   * - tt
+     - 6
+     - 11.29
+     - 25.41
+     - 3.19
+     - pass
+   * - tt
+     - 10
+     - 11.29
+     - 25.24
+     - 3.11
+     - pass
+   * - slow
+     - 3
+     - 10.38
+     - 25.83
+     - 3.26
+     - pass
+   * - slow
+     - 6
+     - 10.38
+     - 25.50
+     - 3.14
+     - pass
+   * - slow
+     - 10
+     - 10.37
+     - 25.48
+     - 3.15
+     - pass
+   * - slow_cold
+     - 3
+     - 10.80
+     - 32.88
+     - 3.99
+     - fail
+   * - slow_cold
+     - 6
+     - 10.80
+     - 31.93
+     - 3.75
+     - fail
+   * - slow_cold
+     - 10
+     - 10.81
+     - 31.69
+     - 3.71
+     - fail
+   * - fast
+     - 3
+     - 11.74
+     - 26.94
+     - 3.19
+     - pass
+   * - fast
+     - 6
+     - 11.74
+     - 26.86
+     - 3.24
+     - pass
+   * - fast
+     - 10
+     - 11.74
+     - 26.74
+     - 3.23
+     - pass
+
+The OIP3 figures at ``slow_cold`` fail. There the transistors compress late and then sharply,
+so the fitted soft limit is weak (397 mA against 157 to 187 mA at the other corners), and the
+model's third-order products grow with a slope near 4. Three compression levels cannot separate
+the cubic term from the saturation, and a transistor two-tone run was not made. The model's
+compression law acts on the output current and its ports are resistive, so its P1dB is the same
+at every frequency. The transistors' own P1dB at 6 GHz, from the ``psweep`` bench, is given
+above.
+
+Calibration over all 32 codes on the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make cal32`` runs the RTL search through d_cosim against the model at each corner, with the
+model's cell current per LSB set in turn so that each of the 32 codes is the right answer.
+The current per LSB is chosen so that the comparator trips halfway between the wanted code and
+the next one up. Run once on commit c1a8be8 (after ``make -j4 model-fits``), all 128 cases
+(32 codes at four corners) ended on the wanted code with CAL_DONE at cycle 48, and the cell
+current then lay between 24.07 and 24.13 mA. The record is ``build/model/cal32.txt``.
+
+The model
+---------
+
+``model/dpa_amp.va`` is a behavioural model of ``dpa_top`` with the same ports in the same
+order, compiled by ``make model`` (OpenVAF) into ``build/model/dpa_amp.osdi``. It holds:
+
+* the gain, a high-pass corner and a complex pole pair, as internal nodes;
+* resistive input and output ports;
+* an output current limited by a soft cubic law and then a sharper saturation;
+* the cell and supply currents against the code on d4..d0 and the current into IREF;
+* the comparator's decision, tracked while CLK is high and held while it is low, and the
+  ``vcc_ok`` flag.
+
+The ``model`` bench (``benches/model.py``) fits it at every corner from three short runs of the
+extracted core with the lines and bias: the S-parameters after the trim search, three drives of
+a 6 GHz tone, and a DC sweep of the 32 codes. Gain and band shape are fitted from 1 to 14 GHz
+with 5 to 7 GHz left out, so the comparison at 6 GHz (row ``model_s21``) tests the model's
+shape. The row ``model_dac_lsb`` holds the fitted LSB to 1 % of the reset code's current.
+
+.. include:: model_parameters.rst
+
+To use the model in a system simulation, load the compiled file and take the card of the
+corner from a ``model`` bench run (``dpa_amp.model`` in the bench's folder, for example
+``build/model/fit/tt.run/spec/model/tt/dpa_amp.model`` after ``make model-fits``)::
+
+    .control
+    pre_osdi build/model/dpa_amp.osdi
+    .endc
+    .include dpa_amp.model
+    namp rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_amp_fit
+
+Place ``dpa_cal`` beside it through d_cosim exactly as for ``dpa_top`` (``benches/system.sp``).
+The model has no reverse transmission and no noise, and its RF path does not depend on the
+code or the temperature.
+
+Calibration logic
+-----------------
+
+``dpa_cal`` is 5 code bits, a 4-bit cycle counter, a two-flop ``vcc_ok`` synchroniser and a
+three-state controller. The ``logic`` bench (``benches/logic.py``) runs two Icarus testbenches.
+``benches/dpa_cal_tb.sv`` closes the loop through a behavioural bias model (I = a (86 + code),
+a settling pole and a comparator with offset) for 322 calibrations, over targets across and
+beyond the code range, reset mid-search, ``vcc_ok`` held low and the hold after CAL_DONE.
+``benches/dpa_cal_reset_tb.sv`` asserts reset from unknown inputs and fails on any x or z
+output. The ``flow`` bench (``flow/flow.py``) takes ``dpa_cal`` through the kit's stock
+OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, times
+the routed design one corner at a time with a 5 % derate, and runs the kit's KLayout DRC on
+the GDS. The figures are in the table above.
+
+Two behaviours to note: ``vcc_ok`` is sampled only before the search, so a drop during the
+search neither holds nor restarts it, and RST_N has no release synchroniser, so it must be
+released in step with CLK.
+
+Layout
+------
+
+.. figure:: core_layout.png
+
+   The drawn core, 324 by 150 um (``make layout-plot``). The line-side ports are on the top
+   edge.
+
+The core holds the four cells with their Ca, the replica among the cells with dummies at the
+row ends, the mirror reference beside the replica and the CB divider. ``signoff/core.toml``
+checks it in the kit's DRC deck and LVS and extracts it. The lines, inductors, DAC, comparator
+and ``vcc_ok`` detector are not drawn. The notes on the layout describe the floorplan and the
+extracted wiring.
+
+Not covered
+-----------
+
+* Noise. ngspice's devices are silent in transient and no noise figure was simulated.
+* A transistor two-tone run. OIP3 is from the model only.
+* Layout of the lines, inductors, DAC, comparator, ``vcc_ok`` detector and logic placement
+  beside the core. Those blocks are simulated as schematics with estimated wire loads.
+* A power-down mode.

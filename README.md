@@ -77,6 +77,7 @@ The rows after the locked ones are this project's own:
 | `ratings_base_current`, `ratings_vcb_peak` | at 8 dBm output, 3 and 6 GHz, no device's mean base current reverses and Vcb stays under BVCBO |
 | `icq_cal_vcc_ramp` | calibration with VCC ramping from zero after reset release |
 | `iref_loop_margin` | phase margin of the DAC's regulated IREF input |
+| `model_dac_lsb` | the LSB of the cell current against code, from the model's fit, at most 1 % of the reset code's current |
 
 The calibration's error split, with two further mismatch draws run outside CI, is described
 in "Calibration accuracy under mismatch" (doc/), and the ratings, start-up and loop benches in
@@ -89,16 +90,22 @@ The drawn core, 324 by 150 um (`make layout-plot`, which renders `build/gds/dpa_
 The line-side ports (in, ce, em, out of each cell) are on the top edge. "dpa core layout"
 (doc/) describes the floorplan and the extracted wiring.
 
-![S-parameters and mu at the four corners](doc/sparams.png)
+The datasheet ("dpa datasheet", doc/) gives the ports, the operating conditions, every figure
+with its least, typical and greatest value, the plots (S-parameters, mu, group delay, gain and
+PAE against output power, calibration, current against code, mismatch spread), the linearity
+and 32-code calibration records on the model, the model's fitted parameters per corner and how
+to use the model.
 
-S21, S22 and S11 of the calibrated amplifier with the extracted core at the four corners, and mu from 0.1 to 50 GHz
-(sp bench, same CI run; `python3 doc/plot_sparams.py build/signoff/dpa/spec/sp doc/sparams.png`).
+## Model, logic and flow
 
-![Calibration at the typical corner](doc/calibration.png)
-
-The whole IP at `tt` in the system bench (same CI run): reset release at 1 us, the search from
-the MSB, CAL_DONE after 48 cycles, and the cell current settling at 24.07 mA
-(`python3 doc/plot_calibration.py build/signoff/dpa/spec/system/tt doc/calibration.png`).
+`model/dpa_amp.va` is a Verilog-A model of `dpa_top`, with the same ports, compiled by OpenVAF.
+At every corner the `model` bench fits it from short runs of the extracted core (S-parameters,
+a three-drive compression run, the current against code), then simulates it and prints
+`s21_err_db` at 6 GHz, where the fit left a gap. The `logic` bench runs the calibration logic's
+self-checking testbench (the search against a behavioural bias loop) and its reset test in
+Icarus. The `flow` bench takes the logic through the kit's stock OpenROAD flow
+(OpenROAD-flow-scripts in `$FLOW_HOME`, ihp-sg13g2) and times it at the slow and fast Liberty
+corners with a 5 % derate.
 
 ## Running it
 
@@ -115,8 +122,20 @@ The tests, as CI runs them (build the logic, the measurement tests, then the who
 The block benches (cell, lines, amplifier with bench bias, bias and DAC, comparator, logic
 with the comparator) run at every corner with `make -j8 blocks`. CI does not run them.
 
+Other targets, none of them run by CI:
+
+| Target | What it does |
+|---|---|
+| `make model` | compiles the Verilog-A model into build/model/dpa_amp.osdi |
+| `make logic`, `make flow` | the logic benches and the OpenROAD flow, as CI's benches run them |
+| `make -j4 model-fits` | the model bench at the four corners, leaving each corner's parameters in build/model/fit |
+| `make p1db`, `make oip3`, `make cal32` | the P1dB and two-tone OIP3 sweeps and the 32-code calibration record on the model |
+| `make datasheet-plots` | the benches behind the datasheet's plots, then the plots |
+| `make split`, `make -j8 crossings` | the calibration error split and the crossings |
+
 `signoff` is a tool this project needs; it is installed on the machine and is not part of the
-repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+repository. So are ngspice, Verilator, OpenVAF, Icarus Verilog, Magic, Netgen, KLayout, Yosys,
+OpenROAD with OpenROAD-flow-scripts, and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending`.
 
 ## Ports of dpa_top
@@ -143,10 +162,12 @@ and CAL_DONE. The benches place it beside `dpa_top` through d_cosim.
 | spice/ | one subcircuit a file: dpa_ind, dpa_lines, dpa_cascode, dpa_replica, dpa_bias, dpa_core, dpa_dac, dpa_comp, dpa_vccok, dpa_top |
 | layout/ | the klayout.db script that draws dpa_core |
 | rtl/ | the calibration logic and its d_cosim wrapper |
-| benches/ | ngspice decks and their post scripts |
-| dpa_measure/ | measurements on ngspice output: S-parameters and mu, tone power, compression, PAE, cycle counts |
+| model/ | the Verilog-A model and its sweeps |
+| flow/ | the OpenROAD flow's configuration, constraints and the flow bench |
+| benches/ | ngspice decks and their post scripts, the model bench, the logic testbenches and their bench |
+| dpa_measure/ | measurements on ngspice output: S-parameters and mu, group delay, tone power, compression, PAE, intermodulation, the model's fit, cycle counts |
 | signoff/ | the sign-off configurations (dpa.toml, core.toml for the drawn core, crossings.toml outside CI), the locked limits and the list of open items |
-| doc/ | design notes, the design review, the plots in this page and the scripts that make them |
+| doc/ | the datasheet, design notes, the design review, the plots and the scripts that make them |
 | tests/ | tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
 
 The Python packages are listed in requirements.txt. CI (`.ci/run`) installs them and runs
