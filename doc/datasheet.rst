@@ -8,7 +8,7 @@ line, so the amplifier needs no output termination and gives more than 10 dB of 
 approximation on a 5-bit bias DAC sets the cells to 24 mA against an external 50 uA reference,
 within 6 % at every corner and over mismatch.
 
-Every figure on this page names its run. CI RUN is CI's ``make check`` on commit CI_COMMIT
+Every figure on this page names its run. CI RUN is CI's ``make check`` on commit 0210d5b
 (``.ci/run`` on a clean clone), which runs ``signoff run signoff/core.toml`` and ``signoff run
 signoff/dpa.toml``. In that run the drawn core (``dpa_core``) is simulated from its extraction
 (capacitance only) and the lines, DAC, comparator and ``vcc_ok`` detector as schematics. Runs
@@ -232,7 +232,10 @@ Calibration
    Cell current over the 20 mismatch samples of CI at ``tt``, untrimmed (reset code) and
    calibrated (``icq`` bench, CI RUN; ``doc/plot_icq_spread.py``).
 
-ICQ_TEXT
+Over the 20 samples the untrimmed current spreads 1.87 % (sigma, 23.66 to 25.27 mA) and the
+calibrated current 1.32 % (23.45 to 24.47 mA, mean 24.01 mA), with final codes from 10 to 17.
+What remains after calibration is mostly the replica against the cells and the DAC's tgt copy
+of IREF. The design notes give the split.
 
 Linearity on the model
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -382,16 +385,18 @@ code or the temperature.
 Calibration logic
 -----------------
 
-``dpa_cal`` is 5 code bits, a 4-bit cycle counter, a two-flop ``vcc_ok`` synchroniser and a
-three-state controller. The ``logic`` bench (``benches/logic.py``) runs two Icarus testbenches.
-``benches/dpa_cal_tb.sv`` closes the loop through a behavioural bias model (I = a (86 + code),
+``dpa_cal`` holds the code and the trial bit (5 bits each), a 4-bit cycle counter, a two-flop
+``vcc_ok`` synchroniser and a three-state controller. The ``logic`` bench (``benches/logic.py``)
+runs two Icarus testbenches. ``benches/dpa_cal_tb.sv`` closes the loop through a behavioural bias model (I = a (86 + code),
 a settling pole and a comparator with offset) for 322 calibrations, over targets across and
 beyond the code range, reset mid-search, ``vcc_ok`` held low and the hold after CAL_DONE.
 ``benches/dpa_cal_reset_tb.sv`` asserts reset from unknown inputs and fails on any x or z
 output. The ``flow`` bench (``flow/flow.py``) takes ``dpa_cal`` through the kit's stock
 OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, times
 the routed design one corner at a time with a 5 % derate, and runs the kit's KLayout DRC on
-the GDS. The figures are in the table above.
+the GDS without its density rules, since fill comes at the top level. The platform has only
+nominal extraction rules, so the wiring's RC is scaled by 1.11 at the slow corner and 0.89 at
+the fast one. The figures are in the table above.
 
 Two behaviours to note: ``vcc_ok`` is sampled only before the search, so a drop during the
 search neither holds nor restarts it, and RST_N has no release synchroniser, so it must be

@@ -88,7 +88,7 @@ def table(rows, values):
         if bench not in SOURCES:
             raise BadRun(f"row {name}: no source known for bench {bench}")
         least, typ, greatest = summary(values[name])
-        samples = f", {spec['samples']} samples" if "samples" in spec else ""
+        samples = f", {spec['samples']} mismatch samples" if "samples" in spec and "sample" not in spec.get("about", "") else ""
         lines.append([spec.get("about", name) + samples, limit_text(spec), number(least),
                       number(typ), number(greatest), spec.get("unit", ""), SOURCES[bench]])
     return lines

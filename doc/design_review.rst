@@ -92,7 +92,7 @@ on the schematic. The V entries, from the review of the first whole circuit, nam
      - margin
      - Short three-level compression run, and faults aimed at short benches.
      - CI wall time of ``signoff run``
-     - CI RUN: make check 317 s on 8 cores, 38 CPU-minutes, with no model, faults or flow yet
+     - CI RUN: make check 317 s on 8 cores, 38 CPU-minutes, with no model, faults or flow yet; CI's make check on commit 0210d5b, with the model at four corners, the logic and flow benches and all four faults: 1081 s on 8 cores (the faults 436 s of it)
    * - S1
      - Rows that the specification holds on extracted cells are judged on the schematic core, so a loss from wiring would pass unseen.
      - blocks release

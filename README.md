@@ -25,18 +25,24 @@ power-up it calibrates its own quiescent current: a successive-approximation sea
 
 ## Results
 
-These figures come from CI's `make check` on commit 980de78 (`.ci/run` on a clean clone with an
-empty HOME, 2026-12-20), which runs `signoff run signoff/core.toml` and then `signoff run
-signoff/dpa.toml`. `make check` took 618 s of wall time on 8 cores. The rows that stand
-open, and why, are listed in `signoff/pending`.
+These figures come from CI's `make check` on commit 0210d5b (`.ci/run` on a clean clone with an
+empty HOME, 2026-12-21), which runs `signoff run signoff/core.toml` and then `signoff run
+signoff/dpa.toml`. Both end in SIGNOFF PASS, and `signoff/pending` lists nothing. `make check`
+took 1081 s of wall time on 8 cores. All three planted faults of `signoff/dpa.toml` and the
+layout fault of `signoff/core.toml` were caught.
+
+`signoff run signoff/dpa.toml --release` was tried once, on the same commit in the clean clone
+after that CI run. It ended in SIGNOFF PASS with the release bars (report.json gives
+`"release": true`), with every figure equal to the CI run's and the three faults caught.
 
 The core (`dpa_core`: the four cells with Ca, the replica, the mirror reference and the CB
 divider) is drawn by `layout/dpa_core.py`. `signoff/core.toml` passes it through DRC in the
 kit's deck, LVS and extraction (capacitance only), and holds the cells' current to eight
-times the replica's at every corner (0.9986 to 0.9998 against 0.97 to 1.03 in the row `cell_to_replica`; `signoff/core.toml` ends in SIGNOFF PASS). Every bench of `signoff/dpa.toml` that holds the
-core runs its extraction, with the schematic lines, DAC, comparator and `vcc_ok`. The Netlist
-column says which for each row, since signoff's own status calls a run "on the schematic" while any
-block is still a schematic.
+times the replica's at every corner (0.9986 to 0.9998 against 0.97 to 1.03 in the row
+`cell_to_replica`). Every bench of `signoff/dpa.toml` that holds the core runs its extraction,
+with the schematic lines, DAC, comparator and `vcc_ok`. The Netlist column says which for each
+row, since signoff's own status calls a run "on the schematic" while any block is still a
+schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -47,14 +53,14 @@ block is still a schematic.
 | Total cell quiescent current after calibration, DC bench, 20 mismatch samples | at least 22.56, at most 25.44 | 23.452 | mA | tt sample 13 | 23.452 | 24.474 | extracted core | met on the schematic |
 | Calibration cycles of the 10 MHz clock after reset release | at most 64 | 48 | cycles | tt | 48 | 48 | extracted core | met on the schematic |
 | DC power from both supplies after calibration | at most 150 | 79.183 | mW | tt | 79.183 | 79.183 | extracted core | met on the schematic |
-| Model S21 against the extracted cells at 6 GHz, absolute difference | at most 1 |  | dB |  |  |  | | not measured |
+| Model S21 against the extracted cells at 6 GHz, absolute difference | at most 1 | 0.30161 | dB | tt | 0.14778 | 0.30161 | model against extracted core | met on the schematic |
 | Whole IP with its logic: power-up, calibration, then 6 GHz gain, typical | at least 8 | 12.279 | dB | tt | 12.279 | 12.279 | extracted core | met on the schematic |
 | Whole IP with its logic: power-up, calibration, then 6 GHz gain | at least 8 | 11.161 | dB | slow | 11.161 | 13.636 | extracted core | met on the schematic |
 | Edwards-Sinsky mu, least from 0.1 to 50 GHz, calibrated bias | at least 1 | 1.0081 |  | fast | 1.0081 | 1.0121 | extracted core | met on the schematic |
-| Calibration logic: self-checking bench and reset test failures | at most 0 |  |  |  |  |  | | not measured |
-| Calibration logic after the OpenROAD flow: setup slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | | not measured |
-| Calibration logic after the OpenROAD flow: hold slack at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | | not measured |
-| Calibration logic after the OpenROAD flow: routing and DRC violations | at most 0 |  |  |  |  |  | | not measured |
+| Calibration logic: self-checking bench and reset test failures | at most 0 | 0 |  | tt | 0 | 0 | RTL | met |
+| Calibration logic after the OpenROAD flow: setup slack at the slow corner, 5 % derate | at least 0 | 78.587 | ns | tt | 78.587 | 78.587 | routed logic | met |
+| Calibration logic after the OpenROAD flow: hold slack at the fast corner, 5 % derate | at least 0 | 0.1288 | ns | tt | 0.1288 | 0.1288 | routed logic | met |
+| Calibration logic after the OpenROAD flow: routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | routed logic | met |
 | Total cell quiescent current before calibration (reset code) | no limit | 24.543 | mA | tt | 22.745 | 25.62 | extracted core | measured on the schematic (stretch) |
 | Total cell quiescent current before calibration, 20 mismatch samples | no limit | 25.113 | mA | tt sample 1 | 23.663 | 25.266 | extracted core | measured on the schematic (stretch) |
 | S11, greatest from 3 to 10 GHz, extracted cells | at most -10 | -13.563 | dB | tt | -13.563 | -13.563 | extracted core | met on the schematic (stretch) |
@@ -66,6 +72,7 @@ block is still a schematic.
 | Largest peak Vcb of the CE and CB devices of cells 1 and 4 at 8 dBm output and 3 and 6 GHz, against the BVCBO minimum | at most 3.8 | 1.3209 | V | fast | 1.3209 | 1.3209 | extracted core | met on the schematic |
 | Total cell quiescent current after calibration, VCC ramped from zero after reset release, whole IP on transistors | at least 22.56, at most 25.44 | 24.139 | mA | fast | 23.982 | 24.139 | extracted core | met on the schematic |
 | Phase margin of the DAC's regulated IREF input loop, least of codes 0, 16 and 31 | at least 45 | 64.98 | deg | fast | 64.98 | 78.06 | schematic (DAC and bias) | met |
+| LSB of the cell current against code, from the model's fit, as a share of the reset code's current | at most 1 | 0.96648 | % | slow_cold | 0.95756 | 0.96648 | model against extracted core | met on the schematic |
 
 The rows after the locked ones are this project's own:
 
