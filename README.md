@@ -29,7 +29,9 @@ These figures come from CI's `make check` on commit 0210d5b (`.ci/run` on a clea
 empty HOME, 2026-12-21), which runs `signoff run signoff/core.toml` and then `signoff run
 signoff/dpa.toml`. Both end in SIGNOFF PASS, and `signoff/pending` lists nothing. `make check`
 took 1081 s of wall time on 8 cores. All three planted faults of `signoff/dpa.toml` and the
-layout fault of `signoff/core.toml` were caught.
+layout fault of `signoff/core.toml` were caught. A second clean-clone run on e98c4a7, which
+added the datasheet's tables, also exited 0 with both verdicts SIGNOFF PASS and the same
+figures (`make check` 905 s).
 
 `signoff run signoff/dpa.toml --release` was tried once, on the same commit in the clean clone
 after that CI run. It ended in SIGNOFF PASS with the release bars (report.json gives
