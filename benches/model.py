@@ -11,7 +11,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from dpa_measure import compression, model_fit, sparams, tone, wrdata  # noqa: E402
+from dpa_measure import compression, model_fit, sparams, spice, wrdata  # noqa: E402
+from dpa_measure.spice import run  # noqa: E402
 
 BENCHES = ROOT / "benches"
 OSDI = ROOT / "build" / "model" / "dpa_amp.osdi"
@@ -21,10 +22,7 @@ TARGET_DBM = 8.0
 # -15, -2 and +2 dBm available, as in the compression bench
 DRIVES = (0.1125, 0.5034, 0.7962)
 SWEEP = "sp lin 381 1g 20g"
-ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
-                    r"Unable to open input file|Message: .*(failed to|cannot open|mismatched)|"
-                    r"^Too (few|many) parameters for subcircuit|measure .* failed", re.M)
+
 
 
 class BenchError(RuntimeError):
@@ -45,24 +43,6 @@ def top_body(probe_replica=False):
             raise BenchError("the core's replica node is not where the bench expects it")
         body = body.replace(".ends dpa_top", "vreplica rep_core rep 0\n.ends dpa_top")
     return body
-
-
-def run(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    messages = folder / f"{name}.err"
-    # stderr goes to its own file, because ngspice's notes there can land inside a printed row
-    with log.open("w") as stream, messages.open("w") as errors:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, env=env, stdout=stream,
-                              stderr=errors, timeout=1800)
-    output = log.read_text()
-    found = ERRORS.search(output) or ERRORS.search(messages.read_text())
-    if done.returncode != 0 or found:
-        reason = found[0].strip() if found else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed in {name}: {reason}; see {log}")
-    return output
 
 
 def echoed(output, key):
@@ -106,19 +86,13 @@ def transistor_deck(title, body, probe_replica=False):
 
 
 def model_deck(title, card, body):
-    header = os.environ["SIGNOFF_HEADER"]
     return "\n".join([
         title,
-        f".include {header}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
         card,
         f".include {BENCHES}/supplies.inc",
-        "iiref 0 iref 50u",
-        "rleak iref 0 1meg",
-        "cleak iref 0 0.2p",
-        "vclk clk_source 0 pulse(0 {vddl} 50n 0.5n 0.5n 49.5n 100n)",
-        "rclk clk_source clk 50",
+        spice.MODEL_SURROUNDINGS,
         f".include {BENCHES}/codes.inc",
-        "nmodel rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_amp_fit",
         body,
         ".end",
     ]) + "\n"
@@ -144,46 +118,15 @@ save v(rfout) v(rf_source) v(cmp) v(vddl_source)
     f"alter @vrf[sin] = [ 0 {amplitude} 6g ]\ntran 3p 3n 0 3p\nwrdata {{name}}{number}.tdata v(rfout) v(rf_source)\n"
     for number, amplitude in enumerate(DRIVES, 1)) + ".endc"
 
-CODES_BODY = """rsource rfin 0 50
-rload rfout 0 50
-{instance}
-{extra}
-.control
-op
-let scratch = v(vddl_source)
-set vlogic = "$&scratch"
-set point = 0
-while $point lt 32
-  let rest = $point
-  let level4 = floor(rest / 16)
-  let rest = rest - 16 * level4
-  let level3 = floor(rest / 8)
-  let rest = rest - 8 * level3
-  let level2 = floor(rest / 4)
-  let rest = rest - 4 * level2
-  let level1 = floor(rest / 2)
-  let level0 = rest - 2 * level1
-  let level4 = level4 * $vlogic
-  let level3 = level3 * $vlogic
-  let level2 = level2 * $vlogic
-  let level1 = level1 * $vlogic
-  let level0 = level0 * $vlogic
-  alter vd4 dc = $&level4
-  alter vd3 dc = $&level3
-  alter vd2 dc = $&level2
-  alter vd1 dc = $&level1
-  alter vd0 dc = $&level0
-  op
-  {cells}
-  let ivcc = -i(vvcc)
-  let ivddl = -i(vvddl)
-  let viref = v(iref)
-  {threshold}
-  echo "codepoint $point $&cells $&replica $&ivcc $&ivddl $&viref $&threshold"
-  let scratch = $point + 1
-  set point = "$&scratch"
-end
-.endc"""
+def codes_body(instance, extra, cells, threshold, vddl):
+    """Sets each of the 32 codes on the code sources and prints the currents at its operating point."""
+    lines = ["rsource rfin 0 50", "rload rfout 0 50", instance, extra, ".control"]
+    for code in range(32):
+        lines += [f"alter vd{bit} dc = {vddl * (code >> bit & 1)}" for bit in range(4, -1, -1)]
+        lines += ["op", cells, "let ivcc = -i(vvcc)", "let ivddl = -i(vvddl)", "let viref = v(iref)", threshold,
+                  f'echo "codepoint {code} $&cells $&replica $&ivcc $&ivddl $&viref $&threshold"']
+    return "\n".join(lines + [".endc"])
+
 
 # The comparator flips when the drop across its target resistor equals the replica's own drop,
 # so the replica current at the flip is read from the two drops without a latch decision.
@@ -195,11 +138,11 @@ TRANSISTOR = "xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_
 # measurements
 
 def tone_levels(folder, name):
-    inputs, outputs = [], []
+    levels = []
     for number in range(1, len(DRIVES) + 1):
-        time, (output, source) = wrdata.read(folder / f"{name}{number}.tdata", 2)
-        inputs.append(tone.available_dbm(tone.amplitude(time, source, FREQUENCY, PERIODS)))
-        outputs.append(tone.power_dbm(tone.amplitude(time, output, FREQUENCY, PERIODS)))
+        time, waves = wrdata.read(folder / f"{name}{number}.tdata", 2)
+        levels.append(compression.drive_levels(time, *waves, FREQUENCY, PERIODS))
+    inputs, outputs = zip(*levels)
     return np.array(inputs), np.array(outputs)
 
 
@@ -209,17 +152,11 @@ def code_sweep(output):
     return codes, cells, replica, vcc_current, vddl_current, iref_pin, threshold
 
 
-def model_card(parameters):
-    names = ["gain_db", "highpass_ghz", "pole_ghz", "pole_q", "input_ohm", "input_ff", "output_ohm",
-             "output_ff", "compression_soft_ma", "compression_isat_ma", "compression_smoothness", "icq_unit_ma", "icq_fixed_lsb",
-             "vcc_per_cell", "vcc_fixed_ma", "vddl_ma", "replica_ratio", "threshold_ratio"]
-    return ".model dpa_amp_fit dpa_amp\n" + "\n".join(f"+ {name}={parameters[name]:.8g}" for name in names)
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     spice_init(folder)
+    vddl = float(os.environ["SIGNOFF_VDDL"])
     figures = {}
 
     # transistor runs: S-parameters, compression and the code sweep
@@ -234,9 +171,8 @@ def main():
 
     output = run(folder, "codes_cells", transistor_deck(
         "model codes: cell current against code, extracted core",
-        CODES_BODY.format(instance=TRANSISTOR, extra=f".include {BENCHES}/cells.inc",
-                          cells="cellcurrent\n  let replica = -i(v.xtop.vreplica)",
-                          threshold=THRESHOLD),
+        codes_body(TRANSISTOR, f".include {BENCHES}/cells.inc", "cellcurrent\nlet replica = -i(v.xtop.vreplica)",
+                   THRESHOLD, vddl),
         probe_replica=True))
     sweep = code_sweep(output)
 
@@ -251,15 +187,15 @@ def main():
     parameters.update(model_fit.fit_compression(cells_in, cells_out, load))
     parameters.update(model_fit.bias_fit(*sweep))
     (folder / "dpa_amp.model").write_text(
-        f"* dpa_amp parameters fitted at {os.environ['SIGNOFF_CORNER']} by benches/model.py\n" + model_card(parameters) + "\n")
+        f"* dpa_amp parameters fitted at {os.environ['SIGNOFF_CORNER']} by benches/model.py\n" + spice.model_card(parameters) + "\n")
     corner = {"corner": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
-              "vddl": float(os.environ["SIGNOFF_VDDL"]), "temp": float(os.environ["SIGNOFF_TEMP"])}
+              "vddl": vddl, "temp": float(os.environ["SIGNOFF_TEMP"])}
     (folder / "parameters.json").write_text(json.dumps(corner | parameters, indent=1) + "\n")
     np.savetxt(folder / "codes.csv", np.array(sweep).T, delimiter=",",
                header="code,cells_a,replica_a,vcc_a,vddl_a,iref_pin_a,threshold_a", comments="")
 
     # the model at the same corner
-    card = model_card(parameters)
+    card = spice.model_card(parameters)
     output = run(folder, "sp_model", model_deck("model sp: dpa_amp", card,
                                                 SP_BODY.format(instance="", name="model")))
     figures["model_code"] = echoed(output, "code")
@@ -268,8 +204,8 @@ def main():
                                                 COMPRESSION_BODY.format(instance="", name="model")))
     model_in, model_out = tone_levels(folder, "model")
     # the model's own sweep is read for its VCC current only
-    output = run(folder, "codes_model", model_deck("model codes: dpa_amp", card, CODES_BODY.format(
-        instance="", extra="", cells="let cells = 0\n  let replica = 0", threshold="let threshold = 0")))
+    output = run(folder, "codes_model", model_deck("model codes: dpa_amp", card, codes_body(
+        "", "", "let cells = 0\nlet replica = 0", "let threshold = 0", vddl)))
     model_sweep = code_sweep(output)
 
     # figures

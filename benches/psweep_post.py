@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from dpa_measure import sweep, wrdata  # noqa: E402
+from dpa_measure import compression, wrdata  # noqa: E402
 
 DRIVES_DBM = range(-16, 7, 2)
 FREQUENCY = 6e9
@@ -17,22 +17,22 @@ def read(folder, vcc, vddl):
     points = []
     for drive in DRIVES_DBM:
         time, (output, source, vcc_current, vddl_current) = wrdata.read(folder / f"drive{drive}.tdata", 4)
-        points.append(sweep.drive_point(time, output, source, vcc_current, vddl_current, vcc, vddl, FREQUENCY, PERIODS))
+        points.append(compression.drive_point(time, output, source, vcc_current, vddl_current, vcc, vddl, FREQUENCY, PERIODS))
     return [list(column) for column in zip(*points)]
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     inputs, outputs, supplies = read(folder, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDL"]))
-    efficiency = sweep.pae_pct(inputs, outputs, supplies)
+    efficiency = compression.pae_pct(outputs, inputs, supplies)
     for number, (pin, pout, pdc, pae) in enumerate(zip(inputs, outputs, supplies, efficiency), 1):
         print(f"pin{number}_dbm = {pin:.4f}")
         print(f"pout{number}_dbm = {pout:.4f}")
         print(f"pdc{number}_mw = {1e3 * pdc:.3f}")
         print(f"pae{number}_pct = {pae:.3f}")
     print(f"gain_ss_db = {outputs[0] - inputs[0]:.4f}")
-    print(f"op1db_dbm = {sweep.output_at_compression(inputs, outputs, 1.0):.3f}")
-    print(f"pae_8dbm_pct = {sweep.at_output(8.0, inputs, outputs, efficiency):.3f}")
+    print(f"op1db_dbm = {compression.output_at_compression(inputs, outputs, 1.0):.3f}")
+    print(f"pae_8dbm_pct = {compression.at_output(8.0, inputs, outputs, efficiency):.3f}")
     print(f"pae_peak_pct = {max(efficiency):.3f}")
 
 

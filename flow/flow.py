@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """dpa_cal through ORFS on ihp-sg13g2: slack at the slow and fast corners, and violations."""
 
-import math
 import os
 import re
 import shutil
@@ -12,6 +11,10 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from dpa_measure import figures  # noqa: E402
+from dpa_measure.wrdata import BadData  # noqa: E402
+
 FLOW = ROOT / "flow"
 WORK = ROOT / "build" / "flow"
 CORES = 2
@@ -20,6 +23,8 @@ CORES = 2
 FLOW_LIMIT_S = 40 * 60
 TIMING_LIMIT_S = 10 * 60
 DRC_LIMIT_S = 30 * 60
+
+SLACKS = ["setup_slack_ns", "hold_slack_ns"]
 
 # Liberty corner and RC scale of each timing run
 CORNERS = {
@@ -34,25 +39,15 @@ class FlowError(Exception):
 
 # report parsing
 
-def parse_figures(text, names):
-    """name = number lines of a results file, each name exactly once."""
-    values = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if not match or match.group(1) not in names:
-            continue
-        name, value = match.groups()
-        if name in values:
-            raise FlowError(f"{name} is given twice")
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise FlowError(f"{name} = {value} is not a number")
-        if not math.isfinite(values[name]) or abs(values[name]) > 1e6:
-            raise FlowError(f"{name} = {value}: no path was timed")
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise FlowError(f"no figure for {', '.join(missing)}")
+def slack_figures(path):
+    """Setup and hold slack that the timing script wrote, each once and from timed paths."""
+    try:
+        values = figures.read(path, SLACKS)
+    except BadData as error:
+        raise FlowError(str(error))
+    untimed = [name for name, value in values.items() if abs(value) > 1e6]
+    if untimed:
+        raise FlowError(f"{', '.join(untimed)} in {path}: no path was timed")
     return values
 
 
@@ -128,7 +123,7 @@ def run_flow(flow_home):
 def run_timing(flow_home, results, corner):
     library, scale = CORNERS[corner]
     platform = flow_home / "platforms" / "ihp-sg13g2"
-    figures = WORK / f"timing_{corner}.txt"
+    results_file = WORK / f"timing_{corner}.txt"
     env = dict(os.environ,
                FLOW_CORNER=corner,
                FLOW_ODB=str(results / "6_final.odb"),
@@ -137,12 +132,12 @@ def run_timing(flow_home, results, corner):
                FLOW_RCX_RULES=str(platform / "rcx_patterns.rules"),
                FLOW_RC_SCALE=str(scale),
                FLOW_SPEF=str(WORK / f"timing_{corner}.spef"),
-               FLOW_RESULTS=str(figures))
+               FLOW_RESULTS=str(results_file))
     for path in ("FLOW_ODB", "FLOW_LIB", "FLOW_RCX_RULES"):
         need(Path(env[path]))
     run_logged([tool("openroad"), "-no_init", "-exit", FLOW / "timing.tcl"],
                WORK / f"timing_{corner}.log", TIMING_LIMIT_S, env=env)
-    return parse_figures(read(figures), ["setup_slack_ns", "hold_slack_ns"])
+    return slack_figures(results_file)
 
 
 def run_drc(pdk_root, gds):

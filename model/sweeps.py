@@ -3,8 +3,6 @@
 import argparse
 import json
 import math
-import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,7 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from dpa_measure import linearity, sweep, tone, wrdata  # noqa: E402
+from dpa_measure import compression, linearity, logic, spice, wave, wrdata  # noqa: E402
 from dpa_measure.wrdata import BadData  # noqa: E402
 
 FREQUENCIES_GHZ = (3, 6, 10)
@@ -24,11 +22,7 @@ SPACING = 10e6
 TWO_TONE_DBM = (-30.0, -25.0, -20.0)
 ONE_TONE_DBM = tuple(np.arange(-20.0, 12.5, 1.0))
 SLOPE_TOLERANCE = 0.3
-ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-                    r"Timestep too small|no such command|Unable to open input file|^Undefined parameter", re.M)
-MODEL_NAMES = ("gain_db", "highpass_ghz", "pole_ghz", "pole_q", "input_ohm", "input_ff", "output_ohm", "output_ff",
-               "compression_soft_ma", "compression_isat_ma", "compression_smoothness", "icq_unit_ma", "icq_fixed_lsb", "vcc_per_cell",
-               "vcc_fixed_ma", "vddl_ma", "replica_ratio", "threshold_ratio")
+
 
 
 def source_peak(dbm):
@@ -38,27 +32,23 @@ def source_peak(dbm):
 
 def load(path):
     data = json.loads(Path(path).read_text())
-    missing = [name for name in MODEL_NAMES + ("corner", "vdd", "vddl") if name not in data]
+    missing = [name for name in spice.MODEL_NAMES + ("corner", "vdd", "vddl") if name not in data]
     if missing:
         raise BadData(f"{path} lacks {', '.join(missing)}")
     return data
 
 
-def deck(parameters, body, card_changes=None):
-    values = {name: parameters[name] for name in MODEL_NAMES} | (card_changes or {})
-    card = ".model dpa_amp_fit dpa_amp\n" + "\n".join(f"+ {name}={values[name]:.8g}" for name in MODEL_NAMES)
+def deck(parameters, body, card_changes=None, code_sources=True):
+    """The model at a corner with its card, supplies and surroundings; the code sources hold the
+    reset code unless the logic drives the code."""
     return "\n".join([
         f"dpa_amp sweep at {parameters['corner']}",
         f".param vdd={parameters['vdd']} vddl={parameters['vddl']}",
         ".option reltol=1e-6 abstol=1e-15 vntol=1e-9",
-        card,
+        spice.model_card(parameters | (card_changes or {})),
         f".include {ROOT}/benches/supplies.inc",
-        "iiref 0 iref 50u",
-        "rleak iref 0 1meg",
-        "cleak iref 0 0.2p",
-        "vclk clk_source 0 pulse(0 {vddl} 50n 0.5n 0.5n 49.5n 100n)",
-        "rclk clk_source clk 50",
-        "nmodel rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_amp_fit",
+        spice.MODEL_SURROUNDINGS,
+        f".include {ROOT}/benches/codes.inc" if code_sources else "",
         body,
         ".end",
     ]) + "\n"
@@ -67,23 +57,7 @@ def deck(parameters, body, card_changes=None):
 def simulate(folder, name, text, osdi):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {osdi}\n")
-    (folder / f"{name}.sp").write_text(text)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    with (folder / f"{name}.log").open("w") as stream, (folder / f"{name}.err").open("w") as errors:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
-                              stdout=stream, stderr=errors, timeout=1800)
-    output = (folder / f"{name}.log").read_text()
-    found = ERRORS.search(output) or ERRORS.search((folder / f"{name}.err").read_text())
-    if done.returncode != 0 or found:
-        raise BadData(f"ngspice failed in {folder / name}: {found[0].strip() if found else done.returncode}")
-    return output
-
-
-CODES = """vd4 d4 0 dc {vddl}
-vd3 d3 0 dc 0
-vd2 d2 0 dc 0
-vd1 d1 0 dc 0
-vd0 d0 0 dc 0"""
+    return spice.run(folder, name, text)
 
 
 def oip3(parameters, folder, osdi):
@@ -95,8 +69,7 @@ def oip3(parameters, folder, osdi):
             f"alter @vrf1[sin] = [ 0 {source_peak(dbm)} {low} ]\nalter @vrf2[sin] = [ 0 {source_peak(dbm)} {high} ]\n"
             f"tran {1 / (32 * high)} {span + 5e-9} 0 {1 / (32 * high)}\nwrdata drive{k}.tdata v(rfout)\n"
             for k, dbm in enumerate(TWO_TONE_DBM))
-        body = f"""{CODES}
-vrf1 s1 0 sin(0 0 {low})
+        body = f"""vrf1 s1 0 sin(0 0 {low})
 vrf2 s2 s1 sin(0 0 {high})
 rrf s2 rfin 50
 rload rfout 0 50
@@ -123,20 +96,19 @@ def p1db(parameters, folder, osdi):
         runs = "".join(f"alter @vrf[sin] = [ 0 {source_peak(dbm)} {frequency} ]\n"
                        f"tran 2p {periods / frequency + 3e-9} 0 {1 / (40 * frequency)}\n"
                        f"wrdata drive{k}.tdata v(rfout) v(rf_source)\n" for k, dbm in enumerate(ONE_TONE_DBM))
-        body = f"""{CODES}
-vrf rf_source 0 sin(0 0 {frequency})
+        body = f"""vrf rf_source 0 sin(0 0 {frequency})
 rrf rf_source rfin 50
 rload rfout 0 50
 .control
 {runs}.endc"""
         simulate(folder, f"p1db_{ghz}g", deck(parameters, body), osdi)
-        inputs, outputs = [], []
+        levels = []
         for k in range(len(ONE_TONE_DBM)):
-            time, (output, source) = wrdata.read(folder / f"drive{k}.tdata", 2)
-            inputs.append(tone.available_dbm(tone.amplitude(time, source, frequency, periods)))
-            outputs.append(tone.power_dbm(tone.amplitude(time, output, frequency, periods)))
+            time, waves = wrdata.read(folder / f"drive{k}.tdata", 2)
+            levels.append(compression.drive_levels(time, *waves, frequency, periods))
+        inputs, outputs = zip(*levels)
         gain = outputs[0] - inputs[0]
-        rows.append((ghz, sweep.output_at_compression(inputs, outputs), gain))
+        rows.append((ghz, compression.output_at_compression(inputs, outputs), gain))
     return rows
 
 
@@ -172,25 +144,19 @@ rd0 d0_drive d0 1k
 cdone cal_done 0 10f
 .control
 tran 1n 8u 0 1n
-let half = v(vddl_source)[0] / 2
-meas tran tdone when v(cal_done)=0.6*v(vddl_source)[0] rise=1
-let final = 16*(v(d4) gt half) + 8*(v(d3) gt half) + 4*(v(d2) gt half) + 2*(v(d1) gt half) + (v(d0) gt half)
-let final_code = final[length(final) - 1]
-let cycles = floor((tdone - 50n)/100n) - floor((1u - 50n)/100n)
-let supply = -i(vvcc)
-let icq = supply[length(supply) - 1]
-echo "final_code = $&final_code"
-echo "cal_cycles = $&cycles"
-echo "ivcc_a = $&icq"
+wrdata calibration.tdata v(clk) v(rst_n) v(cal_done) v(d4) v(d3) v(d2) v(d1) v(d0)
 .endc"""
-        output = simulate(folder, f"cal_{code}", deck(parameters, body, {"icq_unit_ma": target_unit}), osdi)
-        found = {}
-        for key in ("final_code", "cal_cycles", "ivcc_a"):
-            match = re.findall(rf"^{key} = (\S+)\s*$", output, re.M)
-            found[key] = float(match[-1]) if match else float("nan")
-        cells = target_unit * (fixed + found["final_code"]) if math.isfinite(found["final_code"]) else math.nan
-        passed = found["final_code"] == code and found["cal_cycles"] == expected_cycles()
-        rows.append((code, target_unit, found["final_code"], found["cal_cycles"], cells, passed))
+        simulate(folder, f"cal_{code}", deck(parameters, body, {"icq_unit_ma": target_unit}, code_sources=False), osdi)
+        time, (clock, reset_n, done, *bits) = wrdata.read(folder / "calibration.tdata", 8)
+        level = parameters["vddl"] / 2
+        try:
+            cycles = logic.cycles_to_done(time, clock, reset_n, done, level)
+            final = wave.code_at(time, bits, time[-1], level)
+        except BadData:
+            cycles = final = math.nan
+        cells = target_unit * (fixed + final)
+        passed = final == code and cycles == expected_cycles()
+        rows.append((code, target_unit, final, cycles, cells, passed))
     return rows
 
 

@@ -9,12 +9,12 @@ flow_bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(flow_bench)
 
 FlowError = flow_bench.FlowError
-NAMES = ["setup_slack_ns", "hold_slack_ns"]
 
 
-def test_slack_figures_keep_their_sign():
-    text = "corner = fast\nsetup_slack_ns = 78.5872\nhold_slack_ns = -0.1288\n"
-    assert flow_bench.parse_figures(text, NAMES) == {"setup_slack_ns": 78.5872, "hold_slack_ns": -0.1288}
+def test_slack_figures_keep_their_sign(tmp_path):
+    path = tmp_path / "timing.txt"
+    path.write_text("corner = fast\nsetup_slack_ns = 78.5872\nhold_slack_ns = -0.1288\n")
+    assert flow_bench.slack_figures(path) == {"setup_slack_ns": 78.5872, "hold_slack_ns": -0.1288}
 
 
 @pytest.mark.parametrize("text", [
@@ -25,9 +25,13 @@ def test_slack_figures_keep_their_sign():
     "setup_slack_ns = 1e+30\nhold_slack_ns = 0.1\n",
     "",
 ])
-def test_missing_garbled_or_untimed_slack(text):
+def test_missing_garbled_or_untimed_slack(tmp_path, text):
+    path = tmp_path / "timing.txt"
+    path.write_text(text)
     with pytest.raises(FlowError):
-        flow_bench.parse_figures(text, NAMES)
+        flow_bench.slack_figures(path)
+    with pytest.raises(FlowError):
+        flow_bench.slack_figures(tmp_path / "absent.txt")
 
 
 def marker(kind, layer):

@@ -1,0 +1,25 @@
+import pytest
+
+from dpa_measure import spice
+from dpa_measure.wrdata import BadData
+
+
+def test_a_deck_that_runs_gives_its_output(tmp_path):
+    output = spice.run(tmp_path, "divider", "divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 3k\n.control\nop\n"
+                                            "print v(b)\n.endc\n.end\n", timeout=60)
+    assert "v(b) = 1.500000e+00" in output
+
+
+def test_a_deck_with_an_error_fails(tmp_path):
+    with pytest.raises(BadData):
+        spice.run(tmp_path, "broken", "broken\nx1 a 0 nosuchcell\n.control\nop\n.endc\n.end\n", timeout=60)
+
+
+def test_model_card_in_parameter_order():
+    values = {name: float(number) for number, name in enumerate(spice.MODEL_NAMES)}
+    lines = spice.model_card(values).splitlines()
+    assert lines[0] == ".model dpa_amp_fit dpa_amp"
+    assert lines[1] == "+ gain_db=0" and lines[-1] == f"+ threshold_ratio={len(spice.MODEL_NAMES) - 1}"
+    del values["pole_q"]
+    with pytest.raises(KeyError):
+        spice.model_card(values)

@@ -174,7 +174,7 @@ and CAL_DONE. The benches place it beside `dpa_top` through d_cosim.
 | model/ | the Verilog-A model and its sweeps |
 | flow/ | the OpenROAD flow's configuration, constraints and the flow bench |
 | benches/ | ngspice decks and their post scripts, the model bench, the logic testbenches and their bench |
-| dpa_measure/ | measurements on ngspice output: S-parameters and mu, group delay, tone power, compression, PAE, intermodulation, the model's fit, cycle counts |
+| dpa_measure/ | measurements on ngspice output (S-parameters and mu, group delay, tone power, compression, P1dB, PAE, intermodulation, the model's fit, cycle counts) and the ngspice runs of the model bench and sweeps |
 | signoff/ | the sign-off configurations (dpa.toml, core.toml for the drawn core, crossings.toml outside CI), the locked limits and the list of open items |
 | doc/ | the datasheet, design notes, the design review, the plots and the scripts that make them |
 | tests/ | tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
