@@ -31,7 +31,8 @@ signoff/dpa.toml`. Both end in SIGNOFF PASS, and `signoff/pending` lists nothing
 took 1081 s of wall time on 8 cores. All three planted faults of `signoff/dpa.toml` and the
 layout fault of `signoff/core.toml` were caught. A second clean-clone run on e98c4a7, which
 added the datasheet's tables, also exited 0 with both verdicts SIGNOFF PASS and the same
-figures (`make check` 905 s).
+figures (`make check` 905 s). So did a third on c8913fc, which merged the one-tone measurements
+and the model's ngspice runs into one place each (`make check` 833 s, figures unchanged).
 
 `signoff run signoff/dpa.toml --release` was tried once, on the same commit in the clean clone
 after that CI run. It ended in SIGNOFF PASS with the release bars (report.json gives
