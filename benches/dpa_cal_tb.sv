@@ -16,6 +16,12 @@ module dpa_cal_tb;
     localparam real TOLERANCE_LSB = 0.01;
 
     localparam int DONE_LIMIT = 64;
+
+    // Designed search length from the release (or from vcc_ok rising): two synchroniser
+    // flops, one wait cycle and five bits of nine clocks. A shorter search reads the latch
+    // before the bias has settled, which the behavioural loop here only partly shows, so
+    // the count is checked exactly.
+    localparam int DESIGNED_CYCLES = 2 + 1 + 5 * 9;
     localparam int WATCHDOG_CYCLES = 200000;
 
     logic       clk = 1'b0;
@@ -120,6 +126,8 @@ module dpa_cal_tb;
         end
         if (done !== 1'b1)
             fail($sformatf("CAL_DONE not high within %0d cycles", DONE_LIMIT));
+        else if (cycles != DESIGNED_CYCLES)
+            fail($sformatf("CAL_DONE after %0d cycles, designed for %0d", cycles, DESIGNED_CYCLES));
         if (cycles > longest)
             longest = cycles;
     endtask

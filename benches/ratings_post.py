@@ -1,4 +1,4 @@
-"""Peak Vce and Vcb and mean base currents of cells 1 and 4, from the ratings bench's records."""
+"""Peak Vce and Vcb and mean base currents of cells 1 and 4 against their quiescent ones, from the ratings bench's records."""
 
 import os
 import sys
@@ -43,11 +43,15 @@ def base_currents(vectors, cell):
     return ce, cb
 
 
-ce, cb = base_currents(quiescent, 1)
-print(f"ib_quiescent_ce_ua = {1e6 * ce[0]:.4f}")
-print(f"ib_quiescent_cb_ua = {1e6 * cb[0]:.4f}")
+quiescents = {}
+for cell in CELLS:
+    for kind, current in zip(("ce", "cb"), base_currents(quiescent, cell)):
+        if current[0] <= 0:
+            raise BadData(f"the quiescent base current of cell {cell}'s {kind.upper()} devices is not positive")
+        print(f"ib_quiescent_{kind}{cell}_ua = {1e6 * current[0]:.4f}")
+        quiescents[kind, cell] = current[0]
 
-vce_peaks, vcb_peaks, means = [], [], []
+vce_peaks, vcb_peaks, means, ratios = [], [], [], []
 for ghz in (3, 6):
     vectors = rawfile.read(folder / f"ratings_{ghz}g.raw")
     time = vectors["time"]
@@ -78,7 +82,9 @@ for ghz in (3, 6):
             mean = wave.average(time, current, time[-1] - PERIODS / frequency, time[-1])
             print(f"ib_mean_{kind}{cell}_{ghz}g_ua = {1e6 * mean:.4f}")
             means.append(mean)
+            ratios.append(mean / quiescents[kind, cell])
 
 print(f"vce_peak_max_v = {max(vce_peaks):.4f}")
 print(f"vcb_peak_max_v = {max(vcb_peaks):.4f}")
 print(f"ib_mean_min_ua = {1e6 * min(means):.4f}")
+print(f"ib_ratio_min = {min(ratios):.4f}")

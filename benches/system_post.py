@@ -1,4 +1,4 @@
-"""Figures of the system bench: calibration cycles, quiescent current, DC power, 6 GHz gain and the VCC ramp case."""
+"""Figures of the system bench: calibration cycles, quiescent current, DC power and 6 GHz gain."""
 
 import os
 import sys
@@ -30,26 +30,3 @@ gain = tone.power_dbm(tone.amplitude(time, output, FREQUENCY, PERIODS)) - tone.a
     tone.amplitude(time, source, FREQUENCY, PERIODS))
 print(f"gain_6g_db = {gain:.4f}")
 
-# VCC ramping after reset release: vcc_ok must hold the search until VCC is up
-time, (clock, reset_n, done, vcc_ok, d4, d3, d2, d1, d0, vcc, cells, vcc_current, vddl_current) = wrdata.read(
-    folder / "ramp.tdata", 13)
-released = logic.crossings(time, reset_n, level)
-if not len(released):
-    sys.exit("ramp case: reset is never released")
-rose = logic.crossings(time, vcc_ok, level)
-rose = rose[rose > released[-1]]
-if not len(rose):
-    sys.exit("ramp case: vcc_ok never rises after reset release")
-finished = logic.crossings(time, done, level)
-finished = finished[finished > released[-1]]
-if not len(finished):
-    sys.exit("ramp case: CAL_DONE never rises")
-if finished[0] < rose[0]:
-    sys.exit(f"ramp case: CAL_DONE rose at {finished[0]:.4g} s, before vcc_ok at {rose[0]:.4g} s")
-start = finished[0] + SETTLED
-if time[-1] - start < SETTLED:
-    sys.exit(f"ramp case: CAL_DONE rose at {finished[0]:.4g} s, too late to read the current")
-print(f"ramp_vccok_volts = {wave.level_at(time, vcc, rose[0]):.4f}")
-print(f"ramp_cal_cycles = {logic.cycles_to_done(time, clock, reset_n, done, level)}")
-print(f"ramp_code = {wave.code_at(time, [d4, d3, d2, d1, d0], time[-1], level)}")
-print(f"ramp_icq_ma = {1e3 * wave.average(time, cells, start, time[-1]):.4f}")

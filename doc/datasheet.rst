@@ -32,7 +32,7 @@ Block diagram
 
   IREF --> [DAC, 5 bit] --> [mirror, CB divider] --> cell and replica bases
   CLK, RST_N --> [dpa_cal: SAR] <-- [comparator: preamp, level shift, StrongARM] <-- replica vs IREF
-                  | code[4:0] to the DAC, CAL_DONE out; vcc_ok holds the search
+                  | code[4:0] to the DAC, CAL_DONE out; vcc_ok lets the search start
 
 Ports
 -----

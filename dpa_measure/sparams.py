@@ -5,12 +5,15 @@ from pathlib import Path
 import numpy as np
 import skrf
 
+from .group_delay import in_band
 from .wrdata import BadData, read
 
 BAND = (3e9, 10e9)
 STABILITY_BAND = (0.1e9, 50e9)
 # above the low edge, where mu is only 1/|S22| of the nearly lossless output network
 INNER_STABILITY_BAND = (0.5e9, 50e9)
+# where the amplifier has gain enough for an oscillation to matter
+GAIN_FLOOR_DB = -20
 
 
 def network(frequency, s11, s21, s12, s22):
@@ -66,13 +69,21 @@ def db_at(net, row, column, frequency):
 
 
 def figures(net):
-    """The sp bench's figures: worst S21, S22 and S11 over the band, S21 at 6 GHz, and the least mu
-    over the whole sweep and above 0.5 GHz."""
+    """The sp bench's figures: worst S21, S22 and S11 over the band, S21 at 6 GHz, the spread of
+    S21's group delay over the band, and the least mu over the whole sweep, above 0.5 GHz and
+    where S21 is above -20 dB."""
     band = _within(net, *BAND)
     wide = _within(net, *STABILITY_BAND)
     inner = _within(net, *INNER_STABILITY_BAND)
     stability = mu(net)
+    gain = wide & (net.s_db[:, 1, 0] > GAIN_FLOOR_DB)
+    if not gain.any():
+        raise BadData(f"S21 is nowhere above {GAIN_FLOOR_DB} dB")
+    _, delay = in_band(net.f, net.s[:, 1, 0], *BAND)
     return {
+        "gd_var_ps": float(1e12 * (delay.max() - delay.min())),
+        "mu_gain_min": float(stability[gain].min()),
+        "mu_gain_min_ghz": float(net.f[gain][np.argmin(stability[gain])] / 1e9),
         "s21_min_db": float(net.s_db[band, 1, 0].min()),
         "s22_max_db": float(net.s_db[band, 1, 1].max()),
         "s11_max_db": float(net.s_db[band, 0, 0].max()),

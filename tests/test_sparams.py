@@ -82,3 +82,34 @@ def test_inner_mu_skips_the_low_edge(dip_ghz):
     else:
         assert found["mu_inner_min"] == pytest.approx(10 ** (6 / 20) / 1.6, rel=1e-6)
         assert found["mu_inner_min_ghz"] == pytest.approx(16, abs=0.15)
+
+
+@pytest.mark.parametrize("slope", [2e-21, -2e-21])
+def test_group_delay_spread_over_the_band(slope):
+    # delay 30 ps plus slope x f: 14 ps from 3 to 10 GHz whichever way it tilts
+    phase = -2 * np.pi * (30e-12 * FREQUENCY + slope * FREQUENCY ** 2 / 2)
+    s21 = 2 * np.exp(1j * phase)
+    net = sparams.network(FREQUENCY, 0 * s21, s21, 0.01 + 0 * s21, 0 * s21)
+    assert sparams.figures(net)["gd_var_ps"] == pytest.approx(14, abs=0.2)
+
+
+@pytest.mark.parametrize("dip_ghz", [0.3, 16.0])
+def test_gain_mu_skips_where_there_is_no_gain(dip_ghz):
+    # 6 dB of gain above 1 GHz, -30 dB below; S12 raised near the dip pulls mu down there
+    s21 = np.where(FREQUENCY > 1e9, 2.0, 10 ** (-30 / 20)) + 0j
+    s12 = np.full_like(s21, 0.1)
+    s12[np.abs(FREQUENCY - dip_ghz * 1e9) < 0.15e9] = 0.4
+    net = sparams.network(FREQUENCY, 0 * s21, s21, s12, 0 * s21)
+    found = sparams.figures(net)
+    if dip_ghz < 1:
+        assert found["mu_gain_min"] == pytest.approx(1 / 0.2)
+    else:
+        assert found["mu_gain_min"] == pytest.approx(1 / 0.8)
+        assert found["mu_gain_min_ghz"] == pytest.approx(16, abs=0.15)
+
+
+def test_no_gain_anywhere():
+    s21 = np.full(len(FREQUENCY), 0.01 + 0j)
+    net = sparams.network(FREQUENCY, 0 * s21, s21, s21, 0 * s21)
+    with pytest.raises(BadData):
+        sparams.figures(net)

@@ -1,0 +1,51 @@
+* Trim search in one transient. VCC ramps up from an operating point with VCC at zero, the
+* clock keeps the latch deciding, and the run stops every 0.5 us to read the decision
+* and alter the code. No operating point is solved with VCC up, because at low VCC and under
+* some mismatch samples vcc_ok sits at its trip and the operating point hangs or falls back
+* to ngspice's own transient. The deck supplies vlevel (VCC's level), the ramp on it, and
+* $trimvolts, the VCC of the search, and saves v(level), v(vddl_source) and v(cmp). VCC
+* returns to the corner's level after the last bit.
+.control
+op
+let scratch = v(vddl_source)
+set vlogic = "$&scratch"
+let scratch = v(level)
+set supply = "$&scratch"
+alter vlevel dc = $trimvolts
+set trimcode = 16
+set trial = 16
+.include setcode.inc
+
+* first decision 1 us after VCC is up, then one every 0.5 us, each 30 ns after a clock
+* edge; the bias settles to 0.05 LSB in 0.3 us
+set decide = 1.58e-6
+stop when time > $decide
+tran 1n 4.6u 0 5n
+while 1
+  let decision = v(cmp)[length(v(cmp)) - 1]
+  let scratch = $trimcode
+  if decision gt $vlogic / 2
+    let scratch = $trimcode - $trial
+  end
+  let half = $trial / 2
+  if half ge 1
+    let scratch = scratch + half
+  end
+  set trimcode = "$&scratch"
+  set trial = "$&half"
+.include setcode.inc
+  delete all
+  if $trial lt 1
+    break
+  end
+  let scratch = $decide + 0.5e-6
+  set decide = "$&scratch"
+  stop when time > $decide
+  resume
+end
+echo "code = $trimcode"
+
+* corner's VCC with the code frozen, settled by 4.3 us
+alter vlevel dc = $supply
+resume
+.endc

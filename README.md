@@ -20,7 +20,7 @@ power-up it calibrates its own quiescent current: a successive-approximation sea
 
   IREF --> [dac 5 bit] --> [mirror, divider] --> cell and replica bases
   CLK, RST_N --> [cal logic: SAR] <-- [comparator: preamp, level shift, StrongARM] <-- replica vs IREF
-                  | code[4:0] to dac, CAL_DONE out; vcc_ok (dpa_vccok) holds the search
+                  | code[4:0] to dac, CAL_DONE out; vcc_ok (dpa_vccok) lets the search start
 ```
 
 ## Results
