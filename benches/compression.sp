@@ -1,6 +1,6 @@
 compression: one-tone 6 GHz transients at three drives, calibrated amplifier
 .include ../spice/dpa_top.sp
-.include supplies.inc
+.include supplies_ramp.inc
 .include top.inc
 .include codes.inc
 
@@ -12,23 +12,23 @@ rload rfout 0 50
 xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
 
 .control
-save v(rfout) v(rf_source) i(vvcc) i(vvddl) v(cmp) v(vddl_source)
+save v(rfout) v(rf_source) i(bvcc) i(vvddl) v(cmp) v(vddl_source) v(level)
 .endc
 
-.include trim.inc
+.include trim_tran.inc
 
 .control
 * -15, -2 and +2 dBm available from the source
 alter @vrf[sin] = [ 0 0.1125 6g ]
 tran 3p 3n 0 3p
-wrdata drive1.tdata v(rfout) v(rf_source) i(vvcc) i(vvddl)
+wrdata drive1.tdata v(rfout) v(rf_source) i(bvcc) i(vvddl)
 
 alter @vrf[sin] = [ 0 0.5034 6g ]
 tran 3p 3n 0 3p
-wrdata drive2.tdata v(rfout) v(rf_source) i(vvcc) i(vvddl)
+wrdata drive2.tdata v(rfout) v(rf_source) i(bvcc) i(vvddl)
 
 alter @vrf[sin] = [ 0 0.7962 6g ]
 tran 3p 3n 0 3p
-wrdata drive3.tdata v(rfout) v(rf_source) i(vvcc) i(vvddl)
+wrdata drive3.tdata v(rfout) v(rf_source) i(bvcc) i(vvddl)
 .endc
 .end

@@ -2,16 +2,18 @@
 * clock keeps the latch deciding, and the run stops every 0.5 us to read the decision
 * and alter the code. No operating point is solved with VCC up, because at low VCC and under
 * some mismatch samples vcc_ok sits at its trip and the operating point hangs or falls back
-* to ngspice's own transient. The deck supplies vlevel (VCC's level), the ramp on it, and
-* $trimvolts, the VCC of the search, and saves v(level), v(vddl_source) and v(cmp). VCC
-* returns to the corner's level after the last bit.
+* to ngspice's own transient. The deck takes its supplies from supplies_ramp.inc, saves
+* v(level), v(vddl_source) and v(cmp), and may set $trimvolts, a VCC for the search other
+* than the corner's. VCC returns to the corner's level after the last bit.
 .control
 op
 let scratch = v(vddl_source)
 set vlogic = "$&scratch"
 let scratch = v(level)
 set supply = "$&scratch"
-alter vlevel dc = $trimvolts
+if $?trimvolts
+  alter vlevel dc = $trimvolts
+end
 set trimcode = 16
 set trial = 16
 .include setcode.inc
@@ -45,7 +47,8 @@ while 1
 end
 echo "code = $trimcode"
 
-* corner's VCC with the code frozen, settled by 4.3 us
+* corner's VCC with the code frozen, settled by 4.3 us; later analyses start with VCC up
 alter vlevel dc = $supply
 resume
+alter vramp dc = 1
 .endc

@@ -250,12 +250,24 @@ The low-supply search hung on some mismatch samples
    voltages), which would have timed out CI's mismatch row. Moving bcb's operating-point
    guess with the supply (by alterparam and reset) did not help sample 9, so the cause is
    not found. 2.38 V is within the mismatch spread of the ``vcc_ok`` trip, so a comparator
-   at its threshold is one suspect. The low-supply case now runs in its own testbench
-   (``icq_low``) at the four corners without mismatch, where its row is held, and the
-   ``icq`` testbench that runs the mismatch samples stops after the code-16 check.
+   at its threshold is one suspect. The low-supply case moved to its own testbench
+   (``icq_low``), at first at the four corners only.
+
+   The hang is the simulator's, and the search needs no operating point with VCC up.
+   ``icq_low`` now solves one operating point with VCC at zero, ramps VCC to 2.38 V in a
+   transient, and runs the whole search in that transient (``benches/trim_tran.inc``). The
+   clock keeps the latch deciding, and the run stops every 0.5 us (``stop when time``), reads
+   the decision, alters the code sources and resumes, which keeps the mismatch sample. After
+   the last bit VCC returns to the corner's level through a 0.1 us filter, and the current is
+   averaged from 4.3 to 4.6 us. The bias settles to 0.05 LSB in 0.3 us after a code step (the
+   ``vcc_ramp`` run at slow_cold). One run takes about 2 minutes, and the row
+   ``icq_cal_low_supply_mismatch`` holds the case over the 20 samples. Sample 9 ends on code
+   15 at 24.56 mA and sample 13 on code 16 at 23.66 mA, 23.62 to 24.71 mA over the 20 samples
+   (``signoff sim signoff/dpa.toml icq_low --corner tt --samples 20`` on b1c0ba5), and no run
+   falls back to ngspice's transient operating point.
 
 Open items
 ----------
 
 The tgt copy of IREF (0.68 %) is now the second largest part of the calibrated error, after
-the cells against the replica. A low-supply trim under mismatch is not run (see above).
+the cells against the replica.

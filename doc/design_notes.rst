@@ -265,6 +265,13 @@ Operating points of the trim search failed or fell back to a transient one
    at slow_cold still converges only by the transient fallback (signoff notes it). The search
    ends on code 14 there, the code that ``sp``, ``icq`` and ``system`` reach at that corner.
 
+The VCC ramp case made the system bench too long for a loaded machine
+   The two whole-IP transients of ``system`` (7 us, then 12 us with VCC ramping) ran in one
+   deck, and on a machine loaded to twice its cores the run passed the 30-minute limit. The
+   ramp case is now its own bench, ``vcc_ramp``, and both decks take the logic's d_cosim
+   instance and its output drive from ``benches/logic.inc``. ``vcc_ramp`` took 7.0 minutes at
+   slow_cold on b1c0ba5, with the machine otherwise loaded to about six runs.
+
 The sp sweep missed the band edge
    A logarithmic sweep from 0.1 to 50 GHz ends short of 50 GHz, so the S-parameter reader
    refused the file. The sweep is linear in 0.1 GHz steps.
