@@ -10,10 +10,16 @@ imref vcc mref dc {10 * (86 + 16) * 50u / 64}
 * collector line at DC: choke and Lc1..Lc4 as their series metal resistance (0.4 ohm/nH)
 vcells vcc choke 0
 rchoke choke nout 4
-rlc4 out4 nout 0.36
-rlc3 out3 out4 0.48
-rlc2 out2 out3 0.72
-rlc1 out1 out2 1.4
+rlc4 line4 nout 0.36
+rlc3 line3 line4 0.48
+rlc2 line2 line3 0.72
+rlc1 line1 line2 1.4
+
+* each cell's current
+vcell1 line1 out1 0
+vcell2 line2 out2 0
+vcell3 line3 out3 0
+vcell4 line4 out4 0
 
 * La, 0.6 nH
 rla1 ce1 em1 0.24
@@ -41,6 +47,19 @@ let cells_ma = 1000 * i(vcells)
 let replica_ma = 1000 * i(vreplica)
 let cell_to_replica = i(vcells) / (8 * i(vreplica))
 print cells_ma replica_ma cell_to_replica
+
+* spread of the four cells about their mean
+let cell1_ma = 1000 * i(vcell1)
+let cell2_ma = 1000 * i(vcell2)
+let cell3_ma = 1000 * i(vcell3)
+let cell4_ma = 1000 * i(vcell4)
+let each = vector(4)
+let each[0] = cell1_ma
+let each[1] = cell2_ma
+let each[2] = cell3_ma
+let each[3] = cell4_ma
+let cell_spread_pct = vecmax(100 * abs(each / mean(each) - 1))
+print cell1_ma cell2_ma cell3_ma cell4_ma cell_spread_pct
 .endc
 
 .end

@@ -48,11 +48,21 @@ CE_TRACK = (4.3, 5.9)
 # CE rows: one device of every dpa_ce in each, with the lower row's tracks relative to its origin
 CE_ROWS = [0.0, -24.0]
 CE_TRACK_LOWER = (5.7, 7.3)
-MID_TRACK_LOWER = (6.3, 7.3)
+MID_TRACK_LOWER = CE_TRACK_LOWER
 REFERENCE_TRACK_LOWER = (4.3, 5.3)
 BB_TRACK = (-6.1, -5.3)
 REFB_TRACK = (-4.9, -4.1)
-GND_RAIL = (-16.2, -13.5)
+GND_RAIL = (-16.2, -13.5)         # ptap and tie stack of each column
+
+# ground return: rails under both CE rows, straps between them, drops to a TopMetal2 bus
+GND_BAND = (-16.2, -12.2)         # Metal5 rail of each row
+GND_BAND_LOWER_METALS = (-15.8, -12.3)   # Metal2 and Metal3 beside it, clear of the next ce track
+GND_CHANNELS = (4, 5, 6)          # columns of a cell whose right channel holds a row-to-row strap
+GND_CHANNEL_WIDTH = 3.0           # Metal5 and TopMetal1
+DROP = (41.0, 55.0)               # each cell's drop, from the cell's first column
+GND_BUS = 16.0                    # TopMetal2 bus height along the bottom edge
+REPLICA_DROP = 9.0                # narrower than a cell's, for the replica's smaller current
+OUTPUT_STRAP = 3.5                # ce, em and out straps, for 6.4 mA at 2 mA/um
 
 # band below the CE rows
 AUX_LINE = -43.7
@@ -69,11 +79,12 @@ layout.technology_name = "sg13g2"
 layout.dbu = 0.001
 top = layout.create_cell("dpa_core")
 
-METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
+METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
 LAYERS = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0),
-          "TM1": (126, 0)}
-VIAS = {"M1": (19, 0), "M2": (29, 0), "M3": (49, 0), "M4": (66, 0), "M5": (125, 0)}
-PINS = {"M3": (30, 2), "M4": (50, 2), "M5": (67, 2), "TM1": (126, 2)}
+          "TM1": (126, 0), "TM2": (134, 0)}
+VIAS = {"M1": (19, 0), "M2": (29, 0), "M3": (49, 0), "M4": (66, 0), "M5": (125, 0),
+        "TM1": (133, 0)}
+PINS = {"M3": (30, 2), "M4": (50, 2), "M5": (67, 2), "TM1": (126, 2), "TM2": (134, 2)}
 TEXTS = {"M2": (10, 25)}
 
 
@@ -91,7 +102,9 @@ def rect(name, x1, y1, x2, y2):
 
 
 def via_array(lower, x1, y1, x2, y2):
-    if lower == "M5":
+    if lower == "TM1":
+        size, space, margin = 0.9, 1.06, 0.5
+    elif lower == "M5":
         size, space, margin = 0.42, 0.42, 0.42
     else:
         size, space, margin = 0.19, 0.29, 0.055
@@ -246,6 +259,14 @@ def cb_device(x):
     stack(x - 2.9, CBB_TRACK[0] + 0.1, x - 2.1, CBB_TRACK[1] - 0.1, "M1", "M3")
 
 
+def cb_dummy(x):
+    """CB-row dummy, every terminal to ground down a Metal5 strap to the upper rail."""
+    npn(x, Y_CB)
+    rect("M1", x - 2.9, Y_CB - 1.25, x + 0.98, Y_CB + 1.26)
+    stack(x - 2.9, Y_CB - 1.25, x - 1.4, Y_CB + 1.26, "M1", "M5")
+    rect("M5", x - 2.9, GND_BAND[1], x - 1.4, Y_CB + 1.26)
+
+
 for x, (kind, number) in zip(column_x, columns):
     for row in CE_ROWS:
         if kind == "dummy":
@@ -263,15 +284,46 @@ for x, (kind, number) in zip(column_x, columns):
             ce_device(x, row, ce_track(row), shifted(BB_TRACK, row))
     if kind in ("replica", "cell"):
         cb_device(x)
+    else:
+        cb_dummy(x)
 
-# ground: a rail under each row's emitter resistors, a rail along the bottom, joined at both ends
+# ground rails: Metal5 with Metal2 and Metal3 under it, joined at every column's tie stack
 for row in CE_ROWS:
-    rect("M5", 0.0, GND_RAIL[0] + row, X_RIGHT, GND_RAIL[1] + row)
+    rect("M5", 0.0, GND_BAND[0] + row, X_RIGHT, GND_BAND[1] + row)
+    for name in ("M2", "M3"):
+        rect(name, 0.0, GND_BAND_LOWER_METALS[0] + row, X_RIGHT, GND_BAND_LOWER_METALS[1] + row)
 rect("M5", 0.0, GND_BOTTOM[0], X_RIGHT, GND_BOTTOM[1])
-rect("M5", 0.0, GND_BOTTOM[0], 4.0, GND_RAIL[1])
-rect("M5", X_RIGHT - 4.0, GND_BOTTOM[0], X_RIGHT, GND_RAIL[1])
-pin("M5", "gnd", 0.0, CHAIN_Y - 14.0, 4.0, CHAIN_Y - 10.0)
-ground_bottom = GND_RAIL[0] + CE_ROWS[-1]
+rect("M5", 0.0, GND_BOTTOM[0], 4.0, GND_BAND[1])
+rect("M5", X_RIGHT - 4.0, GND_BOTTOM[0], X_RIGHT, GND_BAND[1])
+ground_top = GND_BAND[1] + CE_ROWS[0]
+ground_bottom = GND_BAND[0] + CE_ROWS[-1]
+lower_rail = (GND_BAND[0] + CE_ROWS[-1], GND_BAND[1] + CE_ROWS[-1])
+
+
+def row_strap(x, drop_below):
+    """Metal5 and TopMetal1 strap in the channel right of column x, from rail to rail.
+
+    Over a drop, the drop's own TopVia1 array joins the strap to the lower rail."""
+    x1, x2 = x + PITCH / 2 - GND_CHANNEL_WIDTH / 2, x + PITCH / 2 + GND_CHANNEL_WIDTH / 2
+    rect("M5", x1, ground_bottom, x2, ground_top)
+    rect("TM1", x1, ground_bottom, x2, ground_top)
+    for row in CE_ROWS:
+        if row == CE_ROWS[-1] and drop_below[0] < x2 and x1 < drop_below[1]:
+            continue
+        via_array("M5", x1, GND_BAND[0] + row, x2, GND_BAND[1] + row)
+
+
+def drop(x1, x2):
+    """Metal5, TopMetal1 and TopMetal2 from the lower rail down to the bus."""
+    for name in ("M5", "TM1", "TM2"):
+        rect(name, x1, Y_BOTTOM, x2, lower_rail[1])
+    for y1, y2 in [lower_rail, (Y_BOTTOM, Y_BOTTOM + GND_BUS)]:
+        via_array("M5", x1, y1, x2, y2)
+        via_array("TM1", x1, y1, x2, y2)
+
+
+# bus along the bottom edge
+rect("TM2", 0.0, Y_BOTTOM, X_RIGHT, Y_BOTTOM + GND_BUS)
 
 # bias rails
 rect("M3", 0.0, MREF_RAIL - 0.5, X_LAST + 4.0, MREF_RAIL + 0.5)
@@ -293,7 +345,7 @@ for k in range(1, CELLS + 1):
     # output straps to the top edge, in port order after in
     for net, index, track in [("ce", 2, CE_TRACK), ("em", 4, EM_TRACK), ("out", 5, OUT_TRACK)]:
         y_from = ce_track(CE_ROWS[-1])[0] + 0.2 if net == "ce" else track[0] + 0.2
-        x1, x2 = channel(xs[index], 3.0, y_from, Y_TOP)
+        x1, x2 = channel(xs[index], OUTPUT_STRAP, y_from, Y_TOP)
         stack(x1, track[0] + 0.2, x2, track[1] - 0.2, "M3", "M4")
         if net == "ce":
             for row in CE_ROWS[1:]:
@@ -338,6 +390,12 @@ for k in range(1, CELLS + 1):
     rect("TM1", first + 31.1, AUX_LINE - 4.8, first + 39.14, AUX_LINE - 3.0)
     cmim(first + 35.0, AUX_LINE - 7.5, C_CA)
     rect("M5", first + 35.0, AUX_LINE - 2.4, first + 39.5, ground_bottom)
+
+    # ground: row-to-row straps and the cell's own drop to the bus
+    cell_drop = (first + DROP[0], first + DROP[1])
+    for index in GND_CHANNELS:
+        row_strap(xs[index], cell_drop)
+    drop(*cell_drop)
 
 # one CE emitter of cells 1 and 4 named for probing
 for k in (1, CELLS):
@@ -390,6 +448,12 @@ lower, upper = rppd_hanging(right_first + 6.2, AUX_LINE, R_REPLICA_FEED_CE)
 via_array("M1", *upper)
 stack(lower[0], lower[1] - 0.2, lower[2], lower[3], "M1", "M3")
 
+# replica ground: straps in its channels, a drop centred on the reference
+replica_drop = (x_ref - REPLICA_DROP / 2, x_ref + REPLICA_DROP / 2)
+for x in xr:
+    row_strap(x, replica_drop)
+drop(*replica_drop)
+
 # mirror reference: collectors on mref, bases on refb through the feed chain
 chain = [rppd(x_ref - 4.5 + 2.0 * i, CHAIN_Y, R_CHAIN) for i in range(FEED_CHAIN)]
 x1, x2 = channel(x_ref - PITCH, 1.5, chain[0][1][1], CE_TRACK[1] - 0.2)
@@ -437,14 +501,22 @@ via_array("M1", x_d2 - 2.6, DIODE_Y - 0.4, x_d2 - 2.0, DIODE_Y + 0.4)
 stack(x_d2 - 0.9, DIODE_Y - 0.75, x_d2 + 0.9, DIODE_Y + 0.75, "M2", "M5")
 rect("M5", x_d2 - 0.9, GND_BOTTOM[1], x_d2 + 0.9, DIODE_Y + 0.75)
 
-# mref and bcb decoupling along the bottom, top plates fed on TopMetal1
-for rail, x_cap in [(MREF_RAIL, group("cell", CELLS // 2)[0]),
-                    (BCB_RAIL, group("cell", CELLS // 2 + 1)[0])]:
-    cmim(x_cap + 10.0, BIAS_CAP_Y, C_BIAS)
-    stack(x_cap + 47.0, rail - 0.5, x_cap + 49.5, rail + 0.5, "M3", "M5")
-    via_array("M5", x_cap + 47.0, rail - 0.9, x_cap + 49.5, rail + 0.9)
-    rect("M5", x_cap + 47.0, rail - 0.9, x_cap + 49.5, rail + 0.9)
-    rect("TM1", x_cap + 47.0, BIAS_CAP_Y + 20.0, x_cap + 49.5, rail + 0.9)
+# mref and bcb decoupling along the bottom, between two cells' drops, top plates fed on TopMetal1
+for rail, k in [(MREF_RAIL, 1), (BCB_RAIL, CELLS - 1)]:
+    x_cap = (group("cell", k)[0] + DROP[1] + group("cell", k + 1)[0] + DROP[0] - C_BIAS) / 2
+    cmim(x_cap, BIAS_CAP_Y, C_BIAS)
+    stack(x_cap + 0.5, rail - 0.5, x_cap + 3.0, rail + 0.5, "M3", "M5")
+    via_array("M5", x_cap + 0.5, rail - 0.9, x_cap + 3.0, rail + 0.9)
+    rect("M5", x_cap + 0.5, rail - 0.9, x_cap + 3.0, rail + 0.9)
+    rect("TM1", x_cap + 0.5, BIAS_CAP_Y + 20.0, x_cap + 3.0, rail + 0.9)
+
+# ground pins along the bottom edge, one under each drop
+# The extraction lands ground at the first gnd pin only, so the replica's comes first and the
+# core bench sees the worst of one landing.
+pin("TM2", "gnd", replica_drop[0], Y_BOTTOM, replica_drop[1], Y_BOTTOM + 2.0)
+for k in range(1, CELLS + 1):
+    x = group("cell", k)[0]
+    pin("TM2", "gnd", x + DROP[0], Y_BOTTOM, x + DROP[1], Y_BOTTOM + 2.0)
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)

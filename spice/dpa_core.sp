@@ -15,7 +15,8 @@ xreplica rep mref bcb gnd dpa_replica
 xbias vcc mref bcb gnd dpa_bias
 
 * dummies at the ends of the device rows, all terminals grounded
-* The layout draws one at each end of both CE rows; LVS drops the extra pair as shorted.
+* The layout draws one at each end of every row and one above the mirror reference in the CB
+* row; LVS drops the extra five as shorted.
 xdummy1 gnd gnd gnd gnd npn13G2 Nx=1
 xdummy2 gnd gnd gnd gnd npn13G2 Nx=1
 
