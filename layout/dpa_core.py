@@ -326,9 +326,8 @@ def drop(x1, x2):
 rect("TM2", 0.0, Y_BOTTOM, X_RIGHT, Y_BOTTOM + GND_BUS)
 
 # bias rails
-rect("M3", 0.0, MREF_RAIL - 0.5, X_LAST + 4.0, MREF_RAIL + 0.5)
+rect("M3", 5.0, MREF_RAIL - 0.5, X_LAST + 4.0, MREF_RAIL + 0.5)
 rect("M3", 5.0, BCB_RAIL - 0.5, X_LAST + 4.0, BCB_RAIL + 0.5)
-pin("M3", "mref", 0.0, MREF_RAIL - 0.5, 1.0, MREF_RAIL + 0.5)
 
 # gain cells
 for k in range(1, CELLS + 1):
@@ -456,7 +455,11 @@ drop(*replica_drop)
 
 # mirror reference: collectors on mref, bases on refb through the feed chain
 chain = [rppd(x_ref - 4.5 + 2.0 * i, CHAIN_Y, R_CHAIN) for i in range(FEED_CHAIN)]
-x1, x2 = channel(x_ref - PITCH, 1.5, chain[0][1][1], CE_TRACK[1] - 0.2)
+# The DAC's current enters at the bottom edge straight into the reference's strap, so the mref
+# rail carries base current only and every feed sees the reference's own potential. The
+# extraction gives wires to an npn13G2 no resistance, so the bench would not see a drop here.
+x1, x2 = channel(x_ref - PITCH, 1.5, Y_BOTTOM, CE_TRACK[1] - 0.2)
+pin("M4", "mref", x1, Y_BOTTOM, x2, Y_BOTTOM + 1.0)
 for row in CE_ROWS:
     track = CE_TRACK if row == CE_ROWS[0] else shifted(REFERENCE_TRACK_LOWER, row)
     rect("M3", x_ref - 4.9, track[0], x_ref + 1.0, track[1])
