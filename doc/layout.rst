@@ -13,10 +13,11 @@ top of the script, copied from the schematic, so they must be changed together w
 .. figure:: core_layout.png
 
    The core as drawn, rendered by ``make layout-plot`` from the GDS of ``make layout``. The
-   line-side ports are along the top, the bias and power ports on the left and bottom.
+   line-side ports are along the top, the bias, power and ground ports along the bottom.
 
 The core measures 324 um by 149.7 um (48,503 um2, dpa_core.area_um2 of
-``signoff run signoff/core.toml``).
+``signoff run signoff/core.toml`` on this branch before merge). The ground return described
+below fits inside that outline, so the area did not grow with it.
 
 Floorplan
 ---------
@@ -29,22 +30,25 @@ Along the rows, from left to right:
 ======================  ==========================================================
 Columns                 Contents
 ======================  ==========================================================
-1                       dummies (xdummy1), every terminal grounded, CE rows only
+1                       dummies (xdummy1), every terminal grounded, in all three rows
 2 to 9                  cell 1
 10 to 17                cell 2
 18, 19                  replica units 1 and 2
-20                      mirror reference (xref), CE rows only
+20                      mirror reference (xref) in the CE rows, a dummy in the CB row
 21, 22                  replica units 3 and 4
 23 to 30                cell 3
 31 to 38                cell 4
-39                      dummies (xdummy2)
+39                      dummies (xdummy2), in all three rows
 ======================  ==========================================================
 
 The replica is placed in the middle of the cells' devices, with the mirror reference between
 its two halves, so the replica and the reference see the same neighbours, the same
 orientation and the same gradients as the cells they must track. The dummies at both ends
-give the outer cell devices a neighbour on each side like every other device in a row. The
-lower row has its own pair of dummies, which LVS drops as shorted devices.
+give the outer cell devices a neighbour on each side like every other device in a row, in the
+CB row as well as in the CE rows. The CB row also has a dummy above the mirror reference, so
+the replica's CB devices have no empty slot beside them. The schematic has one dummy pair,
+and LVS drops the other five dummies as shorted devices. The replica's collector tracks are
+1.6 um wide in both CE rows, like the cells' ce tracks.
 
 Two CE rows at the old pitch keep each cell 64 um wide. A single row of 16 devices a cell
 would double the length of every track and of the core. The lower row repeats the upper one
@@ -56,7 +60,9 @@ below those the row's ground rail. The band under the lower ground rail holds ea
 25 ohm base stopper, its two feed resistors and Ca with its series resistor, all directly
 below the cell they serve. The mref and bcb rails run the full width of the core there. The
 feed chain of the mirror reference, the CB divider and its two diodes sit below the replica.
-The two 2.4 pF decoupling capacitors of mref and bcb fill the bottom of the core.
+The ground drops of the cells and the replica run from the lower ground rail to the bottom
+edge, and the two 2.4 pF decoupling capacitors of mref and bcb sit between the drops of cells
+1 and 2 and of cells 3 and 4.
 
 Ports
 -----
@@ -68,14 +74,17 @@ Ports                             Layer      Place
 ================================  =========  ===============================================
 in1 ... in4                       TopMetal1  top edge, facing the lines, in cell order
 ce1, em1, out1 ... out4           Metal4     top edge, facing the lines, in cell order
-mref                              Metal3     left edge, end of the mref rail
-gnd                               Metal5     left edge, on the ground ring
+mref                              Metal4     bottom edge, below the mirror reference
+gnd                               TopMetal2  bottom edge, five pins, one under each drop
 rep                               Metal4     bottom edge, below the replica
 vcc                               TopMetal1  bottom edge, below the divider
 ================================  =========  ===============================================
 
 Each cell's four ports come out within the cell's own width, in the order in, ce, em, out,
-so the lines can land on the core without crossing over one another.
+so the lines can land on the core without crossing over one another. The ground grid of the
+level above should land on all five gnd pins. The DAC's current must enter at the mref pin,
+which sits at the foot of the mirror reference's own strap. The mref rail then carries base
+current only, and every feed resistor sees the reference's potential.
 
 Two inner nets carry text labels on Metal2, so that a testbench can probe them on the
 extracted core:
@@ -107,69 +116,213 @@ sits 2 um from em. The ce track of the upper row is 2.4 um from em. Each in port
 stopper to the top edge on TopMetal1, which crosses the Metal3 output tracks from far above,
 so the feedback from ce, em and out into in stays near 0.3 fF each.
 
-Ground is on Metal5 (a rail under each row of emitter resistors and one along the bottom,
-joined at both ends), and vcc reaches the divider on TopMetal1, so no supply crosses the RF
-tracks on a lower metal.
+Ground return
+-------------
 
-Wires are sized by the kit's average current densities (1 mA/um on Metal1, 2 mA/um on
-Metal2 to Metal4, 0.4 mA per via). Each collector and emitter strap is 1 um wide with six or more cuts per
-via level, against 0.375 mA in operation. Note that this does not carry the device's ICMAX of
-3.5 mA on Metal1. The ce tracks are 1.6 um wide for the 3 mA of one row. The em and out tracks
-and the straps to the top edge are 3 um wide, so the 6 mA of a cell stays under 2 mA/um.
+All 26 mA of the emitter current leaves through the ground, so its wiring sets how well the
+cells and the replica match. Each CE device's emitter resistor ends on the row's ground rail
+through its own tie stack (Metal1 to Metal5). From there the current goes down to the bottom
+edge and never far along a row:
+
+- Each row has a ground rail 4 um wide on Metal5, with Metal2 and Metal3 rails 3.5 um wide
+  under it. The tie stack of every column joins the three layers.
+- Row-to-row straps, 3 um wide on Metal5 and TopMetal1, join the upper rail to the lower
+  one in the channels right of columns 5, 6 and 7 of each cell and right of each replica
+  column. They avoid the channels of the bb and cbb straps and the TopMetal1 of ``in``.
+- Each cell has a drop 14 um wide on Metal5, TopMetal1 and TopMetal2, from the lower rail to
+  the bottom edge, placed 41 um to 55 um right of the cell's first column, where the band
+  below the rows is free.
+- The replica and the mirror reference share one drop, centred on the reference. It is
+  9 um wide where a cell's is 14 um, in proportion to its current (about 4 mA against 6 mA),
+  so it drops the same voltage as a cell's drop, and the replica and the reference return at
+  the cells' mean potential.
+- A TopMetal2 bus, 16 um high, runs along the bottom edge and joins all five drops, and a
+  Metal5 rail under it also collects the decoupling capacitors' bottom plates and the
+  divider's diodes. Five gnd pins on TopMetal2 lie on that edge, one under each drop.
+
+The extraction (Magic with wire resistance, see below) ties the ``gnd`` port to one pin only,
+the first in the GDS. A second pin at the other end of the core changed no figure, and
+``joined`` changed nothing either. The script therefore writes the replica's pin first, so
+the core bench sees the whole return landing at the middle of the bus, and the cells
+furthest from it return through up to 140 um of bus. That is the worst case. A ground grid
+that lands on every pin only brings the cells closer together.
+
+The constants ``GND_BAND``, ``GND_CHANNELS``, ``GND_CHANNEL_WIDTH``, ``DROP``,
+``REPLICA_DROP`` and ``GND_BUS`` at the top of the script set the return. If the replica's
+or a cell's current changes, the replica's drop must be scaled with the ratio of the two
+currents.
+
+Current density
+---------------
+
+Every rail, strap and track that carries the cells' current is sized to the kit's maximum
+current densities, from the "SG13G2 Process Specification" (Rev. 1.2), section 2.15
+"Maximum Current Densities". The figures there hold for 11 years at 105 C (its note A.v),
+so we use them unchanged at the specification's 85 C. They are 1 mA/um on Metal1, 2 mA/um
+on Metal2 to Metal5 (lines wider than 0.3 um), 15 mA/um on TopMetal1, 16 mA/um on
+TopMetal2, 0.4 mA per cut of Via1 to Via4, 1.4 mA per TopVia1 and 10 mA per TopVia2, and
+1.2 mA/um in rppd (section 2.8).
+
+The currents are the calibrated maximum, 25.44 mA in the four cells (6.36 mA a cell, 0.40 mA
+a CE device, 0.80 mA a CB device), 3.18 mA in the replica and 0.91 mA in the reference at
+code 31. Where a path is on more than one metal, the density is worked out as if the whole
+current ran in the lowest of them, which is the worst case. Only the Metal5 rail under the
+bus is given its real share, because it runs beside a TopMetal2 bus of about thirty times
+its conductance.
+
+=====================================  ================  =========  ============  ======
+Path                                   Metal, width      Current    Density       Limit
+                                                         (mA)       (mA/um)       (mA/um)
+=====================================  ================  =========  ============  ======
+Emitter resistor to its tie stack      Metal1, 3.96 um   0.40       0.10          1
+Tie stack, each via level              16 cuts           0.40       0.025 a cut   0.4
+Row rail, worst segment (lower row)    Metal5, 4.0 um    3.1        0.78          2
+Row-to-row strap                       Metal5, 3.0 um    1.1        0.35          2
+Cell drop                              Metal5, 14 um     6.36       0.45          2
+Cell drop, TopVia1 and TopVia2 ends    64 and 14 cuts    6.36       0.10, 0.45    1.4, 10
+                                                                    a cut
+Replica and reference drop             Metal5, 9 um      4.09       0.45          2
+TopMetal2 bus, worst segment           TopMetal2, 16 um  12.7       0.80          16
+Metal5 rail under the bus              Metal5, 4.0 um    0.4        0.10          2
+gnd pin under a drop                   TopMetal2, 14 um  6.36       0.45          16
+gnd pin, all current at one pin        TopMetal2, 9 um   30.6       3.4           16
+CE collector strap                     Metal1, 1.0 um    0.40       0.40          1
+ce track, worst segment                Metal3, 1.6 um    2.0        1.25          2
+ce strap to the top edge               Metal4, 3.5 um    6.36       1.82          2
+CB emitter strap                       Metal2, 1.0 um    0.80       0.80          2
+em track, worst segment                Metal3, 3.0 um    4.0        1.33          2
+em strap to the top edge               Metal4, 3.5 um    6.36       1.82          2
+CB collector strap                     Metal1, 1.0 um    0.80       0.80          1
+out track, worst segment               Metal3, 3.0 um    4.0        1.33          2
+out strap to the top edge              Metal4, 3.5 um    6.36       1.82          2
+rep strap to the bottom edge           Metal4, 2.0 um    3.18       1.59          2
+mref strap to the reference            Metal4, 1.5 um    0.91       0.61          2
+vcc to the divider                     TopMetal1, 1.7 um about 1.1  0.65          15
+Divider's upper resistor               rppd, 2.0 um      about 1.1  0.55          1.2
+=====================================  ================  =========  ============  ======
+
+The worst entries are the ce, em and out straps at 1.82 mA/um, 9 % under the limit, which is
+why they are 3.5 um wide. The rest of the return runs at less than half its limit. The row
+rails' worst segment is where the lower rail carries the lower row's first five columns and
+one strap's share of the upper row into a cell's drop. The bus's worst segment is the one
+next to the replica's pin, carrying cells 3 and 4 when ground lands at that pin alone. The
+divider's current is estimated from the schematic's values at the fast corner. The last pin
+row is the extraction's single landing (cells, replica, reference and divider at the
+replica's pin), which a ground grid on all five pins spreads out.
 
 Extracted wiring capacitance
 ----------------------------
 
-The totals below sum every wiring capacitor on the net in ``build/extracted/dpa_core.spice``,
-written by ``signoff extract signoff/core.toml dpa_core``. The whole core has 1,016.6 fF of
-wiring (dpa_core.wiring_fF of ``signoff run signoff/core.toml``).
+The totals below sum every wiring capacitor on the net in the capacitance-only extraction
+that ``signoff/dpa.toml`` simulates (the ``sp`` bench at tt on this branch before merge). Each
+row is the mean of the four cells, which agree within 0.15 fF. The whole core has 1,122.9 fF
+of wiring (dpa_core.wiring_fF of ``signoff run signoff/core.toml``).
 
 ====================  ===========  ==============
 Net                   Total (fF)   To ground (fF)
 ====================  ===========  ==============
-in1..4                11.4         8.4
-xcell1..4_bb          39.4         23.9
-xcell1..4_cbb         22.8         13.3
-ce1..4                37.1         27.0
-em1..4                23.0         10.9
-out1..4               17.6         13.1
-mref                  48.9         39.7
-bcb                   36.8         32.6
-rep                   23.2         19.7
+in1..4                11.8         8.9
+xcell1..4_bb          41.3         25.7
+xcell1..4_cbb         24.3         14.7
+ce1..4                41.3         30.7
+em1..4                23.5         10.9
+out1..4               17.9         13.1
+mref                  69.8         60.3
+bcb                   50.5         46.3
+rep                   26.8         23.3
 ====================  ===========  ==============
 
-The four cells agree within 0.15 fF on every net. Most of the rest of bb is coupling to the
-emitters (10.4 fF), where its track crosses their straps. The emitters follow the base through the
-degeneration, so this costs less than the same capacitance to ground. The cbb net couples 6.5 fF to em. The coupling from in to ce, em and out is 0.39,
-0.35 and 0.30 fF, and from bb to ce 1.3 fF, where the ce strap crosses the upper base track.
-The out figure is close to half of the 44 fF that the collector line places at the node of
-cell 1, so the line's node capacitors must be re-centred on the extracted core.
+Most of the rest of bb is coupling to the emitters, where its track crosses their straps. The
+emitters follow the base through the degeneration, so this costs less than the same
+capacitance to ground. The coupling from in to ce, em and out stays near 0.3 fF each. The
+return added 4.2 fF to ce, 1.9 fF to bb and 1.5 fF to cbb, from the row-to-row straps over
+the lower row's tracks, the Metal2 and Metal3 rails beside the lower ce track and the wider
+ce strap. The amplifier's S-parameters moved by 0.02 to 0.04 dB (see below), so the lines
+were not re-centred.
+
+Extraction with wire resistance
+-------------------------------
+
+``signoff/core.toml`` extracts the core with ``parasitics = "rc"``, so the core bench sees
+the DC drops in the ground return. A capacitance-only extraction has the schematic's DC,
+and it showed the cells 0.1 % from eight times the replica while the old return (one
+2.7 um Metal5 rail a row to one pin at the left edge) held them 4 % apart.
+
+``signoff/dpa.toml`` keeps ``parasitics = "c"`` for the core. Its benches are RF benches
+(S-parameters, compression, ratings under drive) and transients of the whole IP, and a
+resistive extraction multiplies the netlist. The extracted core grows from 223 nodes and
+1,029 capacitors to 743 nodes, 6,426 resistors and 2,347 capacitors, and the ``sp`` bench at
+tt took 1,201 s of wall time with it against 55 s with the capacitance-only netlist, on this
+branch before merge with the machine shared. That is over a third of the 30-minute limit
+for the shortest bench, and the transients would be far longer. The same rc run gave S21 at
+least 11.76 dB at tt against 11.99 dB on the capacitance-only netlist, so the wiring's
+resistance costs about 0.2 dB, which the 10.38 dB at slow covers with room to spare.
+
+Magic gives no resistance to a wire that ends on an npn13G2. The reference's collectors
+therefore sit on the mref port itself in the extraction, wherever the pin is. While the mref
+pin sat at the left edge, the DAC's 0.8 mA ran 157 um along the 1 um Metal3 rail to the
+reference, about 14 ohm and 11 mV, which would have raised cells 1 and 2 by about 6 % and
+3 % in silicon while the bench saw nothing. That estimate is by hand, from the sheet
+resistance and the degeneration. The mref pin now feeds the reference's own strap from the
+bottom edge, so the rail carries base current only.
 
 Checks
 ------
 
-``signoff run signoff/core.toml`` gives (the README names the CI run):
+``signoff run signoff/core.toml -j 3`` on this branch before merge ended in SIGNOFF PASS
+after 166 s of wall time:
 
 ===============  ======================================================================
 Check            Result
 ===============  ======================================================================
 drc              no violation in the kit's KLayout deck (density and antenna rules not run)
 lvs              222 devices and 20 ports match
-pex              1,016.6 fF of wiring, capacitance only
-cell_to_replica  0.9986 to 0.9998 at tt, slow, slow_cold and fast (limits 0.97 to 1.03)
-fault            the layout fault is caught by lvs
+pex              1,122.9 fF of wiring, with wire resistance
+cell_to_replica  0.9990 to 0.9993 at tt, slow, slow_cold and fast (limits 0.97 to 1.03)
+cell_spread      0.07 % to 0.20 % (limit 2 %)
+faults           both layout faults caught
 ===============  ======================================================================
 
-The row comes from ``benches/core.sp``, which feeds mref with the DAC's code-16 current
+=================  ===============  =============  ===============
+Corner             cell_to_replica  cell_spread    Cells (mA)
+=================  ===============  =============  ===============
+tt                 0.99920          0.075 %        24.48
+slow               0.99926          0.196 %        22.69
+slow_cold          0.99918          0.069 %        24.42
+fast               0.99904          0.090 %        25.54
+=================  ===============  =============  ===============
+
+At tt the four cells draw 6.122, 6.125, 6.117 and 6.118 mA, and the replica 3.063 mA.
+
+The rows come from ``benches/core.sp``, which feeds mref with the DAC's code-16 current
 (102 units of IREF/64, mirrored 1:10, so 0.797 mA), returns the cells' current through the
 choke and the collector line's series resistance and takes the replica current through the
-comparator's 120 ohm sense resistor. It prints the cells' total current against eight times the replica's.
-At slow the cells draw 22.7 mA and the replica 2.84 mA.
+comparator's 120 ohm sense resistor. A zero-volt source between each cell's out port and
+its node of the line reads that cell's current. The bench prints the cells' total against
+eight times the replica's, each cell's current, and ``cell_spread_pct``, the largest
+departure of one cell from the mean of the four, in percent. It is one operating point and
+runs in about 30 s a corner.
 
-The planted fault (``tests/faults/layout_replica_emitter.patch``) adds a Metal2 bridge between
-the emitter straps of the upper-row devices in the first two replica columns, so both emitter
-resistors end on one shared emitter node. DRC stays clean and LVS fails, with one npn13G2 and
-one rppd fewer in the layout after parallel devices are merged.
+Both faults are layout patches that ``make -B layout`` applies to a copy of the script:
+
+============================  ================================================================
+Fault                         What it does, and what catches it
+============================  ================================================================
+layout_replica_emitter        a Metal2 bridge between the emitter straps of the upper-row
+                              devices in the first two replica columns, so both emitter
+                              resistors end on one emitter node; LVS fails, with one npn13G2
+                              and one rppd fewer in the layout after parallel devices merge
+layout_shared_ground_line     cell 4's emitter resistors return through one 1 um Metal1 line
+                              under each CE row, tied down at the cell's last column only;
+                              LVS matches, and cell_spread reads 2.45 % to 3.41 % at the four
+                              corners
+============================  ================================================================
+
+The return has no single strap whose loss the core bench can see. With cell 4's drop left
+out, with its drop and row-to-row straps left out, or with the whole TopMetal2 bus left out,
+the spread stayed under 0.6 % and the ratio within 0.8 % of one, since the rails and the
+other drops carry the current around the gap. The fault therefore puts a narrow wire in
+series with one cell's return, which is what a careless tie-down would do.
 
 Problems met
 ------------
@@ -204,3 +357,38 @@ runs on to the strap.
 The planted fault no longer applied after the rows were rewritten, and the fault check
 reported an error instead of a catch. The patch is now made against the two-row script and
 bridges the upper-row devices only.
+
+Failures met redrawing the return
+---------------------------------
+
+With wire resistance extracted, the old return read 1.0396 in ``cell_to_replica`` at tt and
+cells of 7.01, 6.41, 5.97 and 6.01 mA. Each CE row had one 2.7 um Metal5 rail, about 12 ohm
+end to end, into one 4 um pin at the left edge, so the rails rose 40 to 78 mV along the
+row and the replica and reference sat about 7 mV above the cells' mean. The rails and the
+4 um strap to the pin also ran at 4.1 and 5.4 mA/um, twice the kit's limit. The return was
+redrawn as described above.
+
+In the first build of the new return the replica's gnd pin was given its corners in the
+wrong order, so one TopMetal2 shape ran from -121 um to 166 um in both directions. LVS
+matched, but the area grew to 128,080 um2 and DRC flagged a TopMetal2 wider than 30 um
+without slits. The corners are now in the order ``pin`` expects.
+
+Where a row-to-row strap lies over a drop, the strap's TopVia1 array and the drop's array
+fell on two grids and overlapped, which broke TV1.a and TV1.b. A strap over a drop now
+leaves the vias to the drop.
+
+The first CB-row dummies had their via stack over the kit's npn13G2 cell, whose own Via1
+and Metal2 it collided with (V1.a, V1.b, V1.b1, M2.c1). The stack moved beside the device,
+and then 0.3 um further out to clear the device's Metal2 by 0.21 um (M2.b).
+
+A second gnd pin changed no figure of the core bench. Magic's resistance extraction ties the
+port to the first pin in the GDS only (``joined`` did not change that), so the replica's pin
+is written first, as described under the ground return.
+
+The first faults tried (cell 4's drop left out, then also its row-to-row straps, then the
+TopMetal2 bus left out) moved the spread by less than 0.6 % and could not be caught by any
+row. The planted fault is now a narrow shared return line in one cell.
+
+The mref rail's drop of about 11 mV was found while reading why the extraction showed none.
+The extraction gives no resistance to wires that end on an npn13G2, so the bench could not
+see it, and the mref pin was moved to the reference's strap.
