@@ -412,9 +412,12 @@ Layout
 
 The core holds the four cells with their Ca, the replica among the cells with dummies at the
 row ends, the mirror reference beside the replica and the CB divider. ``signoff/core.toml``
-checks it in the kit's DRC deck and LVS and extracts it. The lines, inductors, DAC, comparator
-and ``vcc_ok`` detector are not drawn. The notes on the layout describe the floorplan and the
-extracted wiring.
+checks it in the kit's DRC deck and LVS and extracts it, with wire resistance for its DC
+ratios. Ground leaves the core on five TopMetal2 pins along the bottom edge, one under each
+cell and one under the replica, and the ground grid above should land on all of them. The
+DAC's current must enter at the mref pin on the bottom edge, below the mirror reference. The
+lines, inductors, DAC, comparator and ``vcc_ok`` detector are not drawn. The notes on the
+layout describe the floorplan, the ground return and the extracted wiring.
 
 Not covered
 -----------

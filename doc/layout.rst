@@ -133,9 +133,9 @@ edge and never far along a row:
   the bottom edge, placed 41 um to 55 um right of the cell's first column, where the band
   below the rows is free.
 - The replica and the mirror reference share one drop, centred on the reference. It is
-  9 um wide where a cell's is 14 um, in proportion to its current (about 4 mA against 6 mA),
-  so it drops the same voltage as a cell's drop, and the replica and the reference return at
-  the cells' mean potential.
+  8.75 um wide where a cell's is 14 um, in proportion to their five CE units against a
+  cell's eight (about 4 mA against 6 mA), so it drops the same voltage as a cell's drop, and
+  the replica and the reference return at the cells' mean potential.
 - A TopMetal2 bus, 16 um high, runs along the bottom edge and joins all five drops, and a
   Metal5 rail under it also collects the decoupling capacitors' bottom plates and the
   divider's diodes. Five gnd pins on TopMetal2 lie on that edge, one under each drop.
@@ -148,9 +148,8 @@ furthest from it return through up to 140 um of bus. That is the worst case. A g
 that lands on every pin only brings the cells closer together.
 
 The constants ``GND_BAND``, ``GND_CHANNELS``, ``GND_CHANNEL_WIDTH``, ``DROP``,
-``REPLICA_DROP`` and ``GND_BUS`` at the top of the script set the return. If the replica's
-or a cell's current changes, the replica's drop must be scaled with the ratio of the two
-currents.
+``GND_BUS`` at the top of the script set the return. ``REPLICA_DROP`` follows from the device
+counts, so it scales if the replica or a cell changes size.
 
 Current density
 ---------------
@@ -181,11 +180,11 @@ Row-to-row strap                       Metal5, 3.0 um    1.1        0.35        
 Cell drop                              Metal5, 14 um     6.36       0.45          2
 Cell drop, TopVia1 and TopVia2 ends    64 and 14 cuts    6.36       0.10, 0.45    1.4, 10
                                                                     a cut
-Replica and reference drop             Metal5, 9 um      4.09       0.45          2
+Replica and reference drop             Metal5, 8.75 um   4.09       0.47          2
 TopMetal2 bus, worst segment           TopMetal2, 16 um  12.7       0.80          16
 Metal5 rail under the bus              Metal5, 4.0 um    0.4        0.10          2
 gnd pin under a drop                   TopMetal2, 14 um  6.36       0.45          16
-gnd pin, all current at one pin        TopMetal2, 9 um   30.6       3.4           16
+gnd pin, all current at one pin        TopMetal2, 8.75   30.6       3.5           16
 CE collector strap                     Metal1, 1.0 um    0.40       0.40          1
 ce track, worst segment                Metal3, 1.6 um    2.0        1.25          2
 ce strap to the top edge               Metal4, 3.5 um    6.36       1.82          2
@@ -392,3 +391,9 @@ row. The planted fault is now a narrow shared return line in one cell.
 The mref rail's drop of about 11 mV was found while reading why the extraction showed none.
 The extraction gives no resistance to wires that end on an npn13G2, so the bench could not
 see it, and the mref pin was moved to the reference's strap.
+
+The first full sign-off after the mref pin moved failed with an error on the replica-emitter
+fault: its layout build stopped inside the kit's PCell library, which writes its modules
+under fixed names in the temp folder and deletes them again, and the two faults' builds ran
+at the same time. The script now gives each build a temp folder of its own, and nine builds
+at once then completed.

@@ -1,6 +1,7 @@
 # dpa_core layout: gain cells, replica, mirror reference and CB divider on SG13G2
 import os
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -29,6 +30,11 @@ OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/dpa_core.gds"
 KLAYOUT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path.append(os.path.join(KLAYOUT, "python"))
 sys.path.append(os.path.join(KLAYOUT, "python", "pycell4klayout-api", "source", "python"))
+# The kit's PCell library writes its modules under fixed names in the temp folder and deletes
+# them again, so two builds at once (the sign-off's faults) break each other. Each build gets
+# a temp folder of its own.
+PCELL_TEMP = tempfile.TemporaryDirectory(prefix="dpa_core_pcells_")
+tempfile.tempdir = PCELL_TEMP.name
 import pya  # noqa: E402,F401
 import sg13g2_pycell_lib  # noqa: E402,F401
 
@@ -61,7 +67,8 @@ GND_CHANNELS = (4, 5, 6)          # columns of a cell whose right channel holds 
 GND_CHANNEL_WIDTH = 3.0           # Metal5 and TopMetal1
 DROP = (41.0, 55.0)               # each cell's drop, from the cell's first column
 GND_BUS = 16.0                    # TopMetal2 bus height along the bottom edge
-REPLICA_DROP = 9.0                # narrower than a cell's, for the replica's smaller current
+# the replica and reference drop as wide as their units' share of a cell's, so it drops as much
+REPLICA_DROP = (DROP[1] - DROP[0]) * (REPLICA_DEVICES + 1) / CELL_DEVICES
 OUTPUT_STRAP = 3.5                # ce, em and out straps, for 6.4 mA at 2 mA/um
 
 # band below the CE rows
