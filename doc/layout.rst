@@ -169,36 +169,35 @@ current ran in the lowest of them, which is the worst case. Only the Metal5 rail
 bus is given its real share, because it runs beside a TopMetal2 bus of about thirty times
 its conductance.
 
-=====================================  ================  =========  ============  ======
-Path                                   Metal, width      Current    Density       Limit
-                                                         (mA)       (mA/um)       (mA/um)
-=====================================  ================  =========  ============  ======
-Emitter resistor to its tie stack      Metal1, 3.96 um   0.40       0.10          1
-Tie stack, each via level              16 cuts           0.40       0.025 a cut   0.4
-Row rail, worst segment (lower row)    Metal5, 4.0 um    3.1        0.78          2
-Row-to-row strap                       Metal5, 3.0 um    1.1        0.35          2
-Cell drop                              Metal5, 14 um     6.36       0.45          2
-Cell drop, TopVia1 and TopVia2 ends    64 and 14 cuts    6.36       0.10, 0.45    1.4, 10
-                                                                    a cut
-Replica and reference drop             Metal5, 8.75 um   4.09       0.47          2
-TopMetal2 bus, worst segment           TopMetal2, 16 um  12.7       0.80          16
-Metal5 rail under the bus              Metal5, 4.0 um    0.4        0.10          2
-gnd pin under a drop                   TopMetal2, 14 um  6.36       0.45          16
-gnd pin, all current at one pin        TopMetal2, 8.75   30.6       3.5           16
-CE collector strap                     Metal1, 1.0 um    0.40       0.40          1
-ce track, worst segment                Metal3, 1.6 um    2.0        1.25          2
-ce strap to the top edge               Metal4, 3.5 um    6.36       1.82          2
-CB emitter strap                       Metal2, 1.0 um    0.80       0.80          2
-em track, worst segment                Metal3, 3.0 um    4.0        1.33          2
-em strap to the top edge               Metal4, 3.5 um    6.36       1.82          2
-CB collector strap                     Metal1, 1.0 um    0.80       0.80          1
-out track, worst segment               Metal3, 3.0 um    4.0        1.33          2
-out strap to the top edge              Metal4, 3.5 um    6.36       1.82          2
-rep strap to the bottom edge           Metal4, 2.0 um    3.18       1.59          2
-mref strap to the reference            Metal4, 1.5 um    0.91       0.61          2
-vcc to the divider                     TopMetal1, 1.7 um about 1.1  0.65          15
-Divider's upper resistor               rppd, 2.0 um      about 1.1  0.55          1.2
-=====================================  ================  =========  ============  ======
+===================================  ==================  ============  ===============  =============
+Path                                 Metal, width        Current (mA)  Density (mA/um)  Limit (mA/um)
+===================================  ==================  ============  ===============  =============
+Emitter resistor to its tie stack    Metal1, 3.96 um     0.40          0.10             1
+Tie stack, each via level            16 cuts             0.40          0.025 a cut      0.4 a cut
+Row rail, worst segment (lower row)  Metal5, 4.0 um      3.1           0.78             2
+Row-to-row strap                     Metal5, 3.0 um      1.1           0.35             2
+Cell drop                            Metal5, 14 um       6.36          0.45             2
+Cell drop, TopVia1 ends              64 cuts             6.36          0.10 a cut       1.4 a cut
+Cell drop, TopVia2 ends              14 cuts             6.36          0.45 a cut       10 a cut
+Replica and reference drop           Metal5, 8.75 um     4.09          0.47             2
+TopMetal2 bus, worst segment         TopMetal2, 16 um    12.7          0.80             16
+Metal5 rail under the bus            Metal5, 4.0 um      0.4           0.10             2
+gnd pin under a cell's drop          TopMetal2, 14 um    6.36          0.45             16
+gnd pin, all current at one pin      TopMetal2, 8.75 um  30.6          3.5              16
+CE collector strap                   Metal1, 1.0 um      0.40          0.40             1
+ce track, worst segment              Metal3, 1.6 um      2.0           1.25             2
+ce strap to the top edge             Metal4, 3.5 um      6.36          1.82             2
+CB emitter strap                     Metal2, 1.0 um      0.80          0.80             2
+em track, worst segment              Metal3, 3.0 um      4.0           1.33             2
+em strap to the top edge             Metal4, 3.5 um      6.36          1.82             2
+CB collector strap                   Metal1, 1.0 um      0.80          0.80             1
+out track, worst segment             Metal3, 3.0 um      4.0           1.33             2
+out strap to the top edge            Metal4, 3.5 um      6.36          1.82             2
+rep strap to the bottom edge         Metal4, 2.0 um      3.18          1.59             2
+mref strap to the reference          Metal4, 1.5 um      0.91          0.61             2
+vcc to the divider                   TopMetal1, 1.7 um   about 1.1     0.65             15
+Divider's upper resistor             rppd, 2.0 um        about 1.1     0.55             1.2
+===================================  ==================  ============  ===============  =============
 
 The worst entries are the ce, em and out straps at 1.82 mA/um, 9 % under the limit, which is
 why they are 3.5 um wide. The rest of the return runs at less than half its limit. The row
