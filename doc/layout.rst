@@ -213,7 +213,7 @@ Extracted wiring capacitance
 
 The totals below sum every wiring capacitor on the net in the capacitance-only extraction
 that ``signoff/dpa.toml`` simulates (the ``sp`` bench at tt on this branch before merge). Each
-row is the mean of the four cells, which agree within 0.15 fF. The whole core has 1,122.9 fF
+row is the mean of the four cells, which agree within 0.15 fF. The whole core has 1,135.3 fF
 of wiring (dpa_core.wiring_fF of ``signoff run signoff/core.toml``).
 
 ====================  ===========  ==============
@@ -225,7 +225,7 @@ xcell1..4_cbb         24.3         14.7
 ce1..4                41.3         30.7
 em1..4                23.5         10.9
 out1..4               17.9         13.1
-mref                  69.8         60.3
+mref                  82.2         72.7
 bcb                   50.5         46.3
 rep                   26.8         23.3
 ====================  ===========  ==============
@@ -235,8 +235,19 @@ emitters follow the base through the degeneration, so this costs less than the s
 capacitance to ground. The coupling from in to ce, em and out stays near 0.3 fF each. The
 return added 4.2 fF to ce, 1.9 fF to bb and 1.5 fF to cbb, from the row-to-row straps over
 the lower row's tracks, the Metal2 and Metal3 rails beside the lower ce track and the wider
-ce strap. The amplifier's S-parameters moved by 0.02 to 0.04 dB (see below), so the lines
-were not re-centred.
+ce strap. The amplifier's figures barely moved, so the lines were not re-centred. The
+``sp`` and ``icq`` benches of ``signoff/dpa.toml`` (capacitance only, one run each, on this
+branch before merge) gave:
+
+========================================  ==============  ==============
+Figure                                    Old return      New return
+========================================  ==============  ==============
+S21 least, 3 to 10 GHz, tt                12.011 dB       11.994 dB
+S21 least, 3 to 10 GHz, slow              10.401 dB       10.382 dB
+S22 greatest, 3 to 10 GHz, tt             -9.346 dB       -9.316 dB
+S22 greatest, 3 to 10 GHz, slow           -8.301 dB       -8.265 dB
+Calibrated cell current, tt (code)        24.071 mA (14)  24.071 mA (14)
+========================================  ==============  ==============
 
 Extraction with wire resistance
 -------------------------------
@@ -248,12 +259,12 @@ and it showed the cells 0.1 % from eight times the replica while the old return 
 
 ``signoff/dpa.toml`` keeps ``parasitics = "c"`` for the core. Its benches are RF benches
 (S-parameters, compression, ratings under drive) and transients of the whole IP, and a
-resistive extraction multiplies the netlist. The extracted core grows from 223 nodes and
-1,029 capacitors to 743 nodes, 6,426 resistors and 2,347 capacitors, and the ``sp`` bench at
-tt took 1,201 s of wall time with it against 55 s with the capacitance-only netlist, on this
-branch before merge with the machine shared. That is over a third of the 30-minute limit
-for the shortest bench, and the transients would be far longer. The same rc run gave S21 at
-least 11.76 dB at tt against 11.99 dB on the capacitance-only netlist, so the wiring's
+resistive extraction multiplies the netlist. The extracted core grows from 223 nodes and 1,029
+capacitors to about 740 nodes, 5,700 to 6,400 resistors and 2,300 capacitors, and the ``sp``
+bench at tt took 1,201 s of wall time with it against 55 s with the capacitance-only netlist,
+on this branch before merge with the machine shared. That is over a third of the 30-minute
+limit for the shortest bench, and the transients would be far longer. The same rc run gave S21
+at least 11.76 dB at tt against 11.99 dB on the capacitance-only netlist, so the wiring's
 resistance costs about 0.2 dB, which the 10.38 dB at slow covers with room to spare.
 
 Magic gives no resistance to a wire that ends on an npn13G2. The reference's collectors
@@ -268,29 +279,31 @@ Checks
 ------
 
 ``signoff run signoff/core.toml -j 3`` on this branch before merge ended in SIGNOFF PASS
-after 166 s of wall time:
+after 140 s of wall time:
 
 ===============  ======================================================================
 Check            Result
 ===============  ======================================================================
 drc              no violation in the kit's KLayout deck (density and antenna rules not run)
 lvs              222 devices and 20 ports match
-pex              1,122.9 fF of wiring, with wire resistance
-cell_to_replica  0.9990 to 0.9993 at tt, slow, slow_cold and fast (limits 0.97 to 1.03)
-cell_spread      0.07 % to 0.20 % (limit 2 %)
+pex              1,135.3 fF of wiring, with wire resistance
+cell_to_replica  0.9973 to 0.9988 at tt, slow, slow_cold and fast (limits 0.97 to 1.03)
+cell_spread      0.12 % to 0.14 % (limit 2 %)
 faults           both layout faults caught
 ===============  ======================================================================
 
 =================  ===============  =============  ===============
 Corner             cell_to_replica  cell_spread    Cells (mA)
 =================  ===============  =============  ===============
-tt                 0.99920          0.075 %        24.48
-slow               0.99926          0.196 %        22.69
-slow_cold          0.99918          0.069 %        24.42
-fast               0.99904          0.090 %        25.54
+tt                 0.99827          0.129 %        24.45
+slow               0.99734          0.129 %        22.63
+slow_cold          0.99833          0.122 %        24.39
+fast               0.99876          0.139 %        25.53
 =================  ===============  =============  ===============
 
-At tt the four cells draw 6.122, 6.125, 6.117 and 6.118 mA, and the replica 3.063 mA.
+At tt the four cells draw 6.104, 6.115, 6.114 and 6.116 mA, and the replica 3.061 mA. Cell 1
+sits lowest at every corner because its feed is the furthest along the mref rail from the
+reference's strap, and the cells' base currents flow out along that rail.
 
 The rows come from ``benches/core.sp``, which feeds mref with the DAC's code-16 current
 (102 units of IREF/64, mirrored 1:10, so 0.797 mA), returns the cells' current through the
@@ -312,7 +325,7 @@ layout_replica_emitter        a Metal2 bridge between the emitter straps of the 
                               and one rppd fewer in the layout after parallel devices merge
 layout_shared_ground_line     cell 4's emitter resistors return through one 1 um Metal1 line
                               under each CE row, tied down at the cell's last column only;
-                              LVS matches, and cell_spread reads 2.45 % to 3.41 % at the four
+                              LVS matches, and cell_spread reads 2.26 % to 3.38 % at the four
                               corners
 ============================  ================================================================
 
