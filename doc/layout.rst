@@ -119,8 +119,8 @@ so the feedback from ce, em and out into in stays near 0.3 fF each.
 Ground return
 -------------
 
-All 26 mA of the emitter current leaves through the ground, so its wiring sets how well the
-cells and the replica match. Each CE device's emitter resistor ends on the row's ground rail
+About 28 mA of emitter current (cells, replica and reference) leaves through the ground, so
+its wiring sets how well the cells and the replica match. Each CE device's emitter resistor ends on the row's ground rail
 through its own tie stack (Metal1 to Metal5). From there the current goes down to the bottom
 edge and never far along a row:
 
@@ -147,7 +147,7 @@ the core bench sees the whole return landing at the middle of the bus, and the c
 furthest from it return through up to 140 um of bus. That is the worst case. A ground grid
 that lands on every pin only brings the cells closer together.
 
-The constants ``GND_BAND``, ``GND_CHANNELS``, ``GND_CHANNEL_WIDTH``, ``DROP``,
+The constants ``GND_BAND``, ``GND_CHANNELS``, ``GND_CHANNEL_WIDTH``, ``DROP`` and
 ``GND_BUS`` at the top of the script set the return. ``REPLICA_DROP`` follows from the device
 counts, so it scales if the replica or a cell changes size.
 
