@@ -22,7 +22,11 @@ R_CHAIN = (1.0, 4.0)              # xrf1 to xrf8
 R_DIVIDER_TOP = (2.0, 3.6)
 R_DIVIDER_BOTTOM = (2.0, 4.3)
 C_CA = 4.5                        # xca, square side in um
-C_BIAS = 40.0                     # xcmref and xcbcb
+C_MREF = 52.0                     # xcmref
+C_BCB = 40.0                      # xcbcb
+MOS_CASCODE = (160.0, 1.0, 16)    # xmc, HV NMOS w and l in um, and gates
+MOS_HELPER = (160.0, 1.0, 16)     # xmh
+R_BLEED = (2.0, 29.0)             # xrbl
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/dpa_core.gds"
 
@@ -73,13 +77,19 @@ OUTPUT_STRAP = 3.5                # ce, em and out straps, for 6.4 mA at 2 mA/um
 
 # band below the CE rows
 AUX_LINE = -43.7
-MREF_RAIL = -48.26
+BCE_RAIL = -48.26
 BCB_RAIL = -55.26
 CHAIN_Y = -63.2
 DIODE_Y = -67.2
 BIAS_CAP_Y = -117.2
 GND_BOTTOM = (-121.2, -117.2)
 Y_BOTTOM = -121.2
+
+# mirror reference's helper and cascode, stacked under the replica's drop
+HELPER_Y = -77.0                  # bottom of each device's fingers
+CASCODE_Y = -91.0
+MREF_RUN = -61.5                  # mref from the devices to its capacitor at the left end
+X_BLEED = 174.0
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
@@ -88,11 +98,11 @@ top = layout.create_cell("dpa_core")
 
 METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
 LAYERS = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0),
-          "TM1": (126, 0), "TM2": (134, 0)}
+          "TM1": (126, 0), "TM2": (134, 0), "poly": (5, 0), "contact": (6, 0)}
 VIAS = {"M1": (19, 0), "M2": (29, 0), "M3": (49, 0), "M4": (66, 0), "M5": (125, 0),
         "TM1": (133, 0)}
 PINS = {"M3": (30, 2), "M4": (50, 2), "M5": (67, 2), "TM1": (126, 2), "TM2": (134, 2)}
-TEXTS = {"M2": (10, 25)}
+TEXTS = {"M2": (10, 25), "M3": (30, 25)}
 
 
 def um(value):
@@ -181,9 +191,65 @@ def cmim(x, y, side):
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(um(x), um(y)))))
 
 
-def ptap(x, y):
-    cell = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "1u"})
+def ptap(x, y, width=1.0, length=1.0):
+    cell = layout.create_cell("ptap1", "SG13_dev", {"w": f"{width}u", "l": f"{length}u"})
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(um(x), um(y)))))
+
+
+def shapes_x(cell, name):
+    """Sorted x spans of a device cell's shapes on one layer, in um from its origin."""
+    spans = []
+    shapes = cell.begin_shapes_rec(layer(name))
+    while not shapes.at_end():
+        box = shapes.shape().dbbox().transformed(shapes.dtrans())
+        spans.append((box.left, box.right))
+        shapes.next()
+    return sorted(spans)
+
+
+def nmos(centre, y, size, gate_above):
+    """HV NMOS centred on x = centre, fingers vertical from y.
+
+    The source strips are joined on Metal2 and Metal3 over the upper half of the fingers and the
+    drain strips over the lower half, and the gates by a poly bar above or below the fingers.
+    Returns the x span, the source and drain bands and the gate bar's Metal1."""
+    width, length, gates = size
+    cell = layout.create_cell("nmosHV", "SG13_dev",
+                              {"w": f"{width}u", "l": f"{length}u", "ng": str(gates)})
+    strips = [(a + b) / 2 for a, b in shapes_x(cell, "M1")]
+    fingers = shapes_x(cell, "poly")
+    assert len(strips) == gates + 1 and len(fingers) == gates
+    x = round(centre - (strips[0] + strips[-1]) / 2, 2)
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(um(x), um(y)))))
+    finger = width / gates
+    left, right = x + strips[0] - 0.15, x + strips[-1] + 0.15
+    source = (y + finger / 2 + 0.3, y + finger - 0.2)
+    drain = (y + 0.2, y + finger / 2 - 0.3)
+
+    # strips widened for Via1, sources up and drains down
+    for i, strip in enumerate(strips):
+        rect("M1", x + strip - 0.15, y, x + strip + 0.15, y + finger)
+        band = source if i % 2 == 0 else drain
+        via_array("M1", x + strip - 0.15, band[0], x + strip + 0.15, band[1])
+    for band in (source, drain):
+        rect("M2", left, band[0], right, band[1])
+        rect("M3", left, band[0], right, band[1])
+        via_array("M2", left, band[0], right, band[1])
+
+    # gate bar, one contact a finger
+    if gate_above:
+        reach, bar = (y + finger, y + finger + 1.0), (y + finger + 0.4, y + finger + 1.0)
+    else:
+        reach, bar = (y - 1.0, y), (y - 1.0, y - 0.4)
+    middle = (bar[0] + bar[1]) / 2
+    for a, b in fingers:
+        rect("poly", x + a, reach[0], x + b, reach[1])
+        centre_x = x + (a + b) / 2
+        rect("contact", centre_x - 0.08, middle - 0.08, centre_x + 0.08, middle + 0.08)
+    rect("poly", x + fingers[0][0], bar[0], x + fingers[-1][1], bar[1])
+    gate = (left - 0.5, middle - 0.2, right + 0.5, middle + 0.2)
+    rect("M1", *gate)
+    return (left, right), source, drain, gate
 
 
 def channel(x, width, y1, y2):
@@ -332,9 +398,11 @@ def drop(x1, x2):
 # bus along the bottom edge
 rect("TM2", 0.0, Y_BOTTOM, X_RIGHT, Y_BOTTOM + GND_BUS)
 
-# bias rails
-rect("M3", 5.0, MREF_RAIL - 0.5, X_LAST + 4.0, MREF_RAIL + 0.5)
+# bias rails, named for probing
+rect("M3", 5.0, BCE_RAIL - 0.5, X_LAST + 4.0, BCE_RAIL + 0.5)
 rect("M3", 5.0, BCB_RAIL - 0.5, X_LAST + 4.0, BCB_RAIL + 0.5)
+label("M3", "bce", X_FIRST, BCE_RAIL)
+label("M3", "bcb", X_FIRST, BCB_RAIL)
 
 # gain cells
 for k in range(1, CELLS + 1):
@@ -460,20 +528,15 @@ for x in xr:
     row_strap(x, replica_drop)
 drop(*replica_drop)
 
-# mirror reference: collectors on mref, bases on refb through the feed chain
+# mirror reference: collectors down their own strap to the cascode, bases on refb through the
+# feed chain from bce
 chain = [rppd(x_ref - 4.5 + 2.0 * i, CHAIN_Y, R_CHAIN) for i in range(FEED_CHAIN)]
-# The DAC's current enters at the bottom edge straight into the reference's strap, so the mref
-# rail carries base current only and every feed sees the reference's own potential. The
-# extraction gives wires to an npn13G2 no resistance, so the bench would not see a drop here.
-x1, x2 = channel(x_ref - PITCH, 1.5, Y_BOTTOM, CE_TRACK[1] - 0.2)
-pin("M4", "mref", x1, Y_BOTTOM, x2, Y_BOTTOM + 1.0)
+refc = (x_ref - PITCH / 2 - 0.75, x_ref - PITCH / 2 + 0.75)
 for row in CE_ROWS:
     track = CE_TRACK if row == CE_ROWS[0] else shifted(REFERENCE_TRACK_LOWER, row)
     rect("M3", x_ref - 4.9, track[0], x_ref + 1.0, track[1])
-    stack(x1, track[0] + 0.1, x2, track[1] - 0.1, "M3", "M4")
+    stack(refc[0], track[0] + 0.1, refc[1], track[1] - 0.1, "M3", "M4")
     rect("M3", x_ref - 3.0, REFB_TRACK[0] + row, x_ref + 4.9, REFB_TRACK[1] + row)
-stack(x1, MREF_RAIL - 0.5, x2, MREF_RAIL + 0.5, "M3", "M4")
-stack(*chain[0][1], "M1", "M4")
 for i in range(FEED_CHAIN - 1):
     end = 0 if i % 2 == 0 else 1
     a, b = chain[i][end], chain[i + 1][end]
@@ -484,6 +547,59 @@ for row in CE_ROWS:
     stack(x1, REFB_TRACK[0] + row + 0.05, x2, REFB_TRACK[1] + row - 0.05, "M3", "M4")
 rect("M4", x1, last_end[1] - 0.3, last_end[2], last_end[3] + 0.3)
 stack(*last_end, "M1", "M4")
+
+# cascode and beta helper, centred under the reference's strap, with a substrate tie between
+# The DAC's current enters at the bottom edge straight into the cascode's drains, and the
+# reference's own current leaves its collectors on a strap of its own, so the bce rail carries
+# base current only. The helper joins that rail near the middle of the four cells' feeds.
+strap_centre = (refc[0] + refc[1]) / 2
+cascode_span, refc_band, mref_band, bcb_bar = nmos(strap_centre, CASCODE_Y, MOS_CASCODE, False)
+helper_span, bce_band, vcc_band, mref_bar = nmos(strap_centre, HELPER_Y, MOS_HELPER, True)
+finger = MOS_CASCODE[0] / MOS_CASCODE[2]
+tie_y = (HELPER_Y + CASCODE_Y + finger) / 2
+ptap(strap_centre - 10.0, tie_y - 0.3, 20.0, 0.6)
+stack(x_ref - 2.0, tie_y - 0.7, x_ref + 2.0, tie_y + 0.7, "M1", "M5")
+
+# refc above the cascode, mref from the pin below it
+rect("M4", refc[0], refc_band[0] + 0.1, refc[1], CE_TRACK[1] - 0.2)
+stack(refc[0], refc_band[0] + 0.1, refc[1], refc_band[1] - 0.1, "M3", "M4")
+rect("M4", refc[0], Y_BOTTOM, refc[1], mref_band[1] - 0.1)
+stack(refc[0], mref_band[0] + 0.1, refc[1], mref_band[1] - 0.1, "M3", "M4")
+pin("M4", "mref", refc[0], Y_BOTTOM, refc[1], Y_BOTTOM + 1.0)
+
+# mref on to the helper's gate and the run to its capacitor
+mref_strap = (strap_centre - 4.5, strap_centre - 3.5)
+rect("M4", mref_strap[0], mref_band[0] + 0.1, mref_strap[1], MREF_RUN + 0.5)
+stack(mref_strap[0], mref_band[0] + 0.1, mref_strap[1], mref_band[1] - 0.1, "M3", "M4")
+stack(mref_strap[0], mref_bar[1], mref_strap[1], mref_bar[3], "M1", "M4")
+stack(mref_strap[0], MREF_RUN - 0.5, mref_strap[1], MREF_RUN + 0.5, "M3", "M4")
+
+# cascode gate up to the bcb rail
+bcb_strap = (cascode_span[0] - 2.5, cascode_span[0] - 1.5)
+rect("M1", bcb_strap[0], bcb_bar[1], bcb_bar[0], bcb_bar[3])
+stack(bcb_strap[0], bcb_bar[1], bcb_strap[1], bcb_bar[3], "M1", "M4")
+rect("M4", bcb_strap[0], bcb_bar[1], bcb_strap[1], BCB_RAIL + 0.5)
+stack(bcb_strap[0], BCB_RAIL - 0.5, bcb_strap[1], BCB_RAIL + 0.5, "M3", "M4")
+
+# helper's sources up to the bce rail, which the feed chain joins on its way
+bce_strap = channel(x_ref - 2 * PITCH, 1.0, bce_band[0] + 0.1, BCE_RAIL + 0.5)
+stack(bce_strap[0], bce_band[0] + 0.1, bce_strap[1], bce_band[1] - 0.1, "M3", "M4")
+stack(bce_strap[0], BCE_RAIL - 0.5, bce_strap[1], BCE_RAIL + 0.5, "M3", "M4")
+top_end = chain[0][1]
+stack(*top_end, "M1", "M2")
+rect("M2", bce_strap[0], top_end[1] - 0.05, top_end[2], top_end[3] + 0.05)
+stack(bce_strap[0], top_end[1] - 0.05, bce_strap[1], top_end[3] + 0.05, "M2", "M4")
+
+# bleed from the helper's sources straight to the ground rail under the bus, off the bce rail
+lower, upper = rppd(X_BLEED, bce_band[1] - 0.55 - R_BLEED[1], R_BLEED)
+rect("M3", helper_span[1], bce_band[0], upper[2], bce_band[1])
+stack(*upper, "M1", "M3")
+stack(*lower, "M1", "M5")
+rect("M5", lower[0], GND_BOTTOM[1], lower[2], lower[3])
+
+# helper's drains to vcc
+rect("M3", helper_span[1], vcc_band[0], x_ref + 17.6, vcc_band[1])
+stack(x_ref + 15.9, vcc_band[0], x_ref + 17.6, vcc_band[1], "M3", "TM1")
 
 # CB divider from vcc, with two diodes in the lower leg
 lower, upper = rppd_hanging(x_ref + 16.0, BCB_RAIL, R_DIVIDER_TOP)
@@ -511,14 +627,25 @@ via_array("M1", x_d2 - 2.6, DIODE_Y - 0.4, x_d2 - 2.0, DIODE_Y + 0.4)
 stack(x_d2 - 0.9, DIODE_Y - 0.75, x_d2 + 0.9, DIODE_Y + 0.75, "M2", "M5")
 rect("M5", x_d2 - 0.9, GND_BOTTOM[1], x_d2 + 0.9, DIODE_Y + 0.75)
 
-# mref and bcb decoupling along the bottom, between two cells' drops, top plates fed on TopMetal1
-for rail, k in [(MREF_RAIL, 1), (BCB_RAIL, CELLS - 1)]:
-    x_cap = (group("cell", k)[0] + DROP[1] + group("cell", k + 1)[0] + DROP[0] - C_BIAS) / 2
-    cmim(x_cap, BIAS_CAP_Y, C_BIAS)
-    stack(x_cap + 0.5, rail - 0.5, x_cap + 3.0, rail + 0.5, "M3", "M5")
-    via_array("M5", x_cap + 0.5, rail - 0.9, x_cap + 3.0, rail + 0.9)
-    rect("M5", x_cap + 0.5, rail - 0.9, x_cap + 3.0, rail + 0.9)
-    rect("TM1", x_cap + 0.5, BIAS_CAP_Y + 20.0, x_cap + 3.0, rail + 0.9)
+# mref and bcb decoupling, top plates fed on TopMetal1 from above
+def bias_cap(x_cap, side, rail, tap):
+    cmim(x_cap, BIAS_CAP_Y, side)
+    stack(tap, rail - 0.5, tap + 2.5, rail + 0.5, "M3", "M5")
+    via_array("M5", tap, rail - 0.9, tap + 2.5, rail + 0.9)
+    rect("M5", tap, rail - 0.9, tap + 2.5, rail + 0.9)
+    rect("TM1", tap, BIAS_CAP_Y + 20.0, tap + 2.5, rail + 0.9)
+
+
+# bcb's between the drops of cells 3 and 4
+x_cap = (group("cell", CELLS - 1)[0] + DROP[1] + group("cell", CELLS)[0] + DROP[0] - C_BCB) / 2
+bias_cap(x_cap, C_BCB, BCB_RAIL, x_cap + 0.5)
+
+# mref's is too wide for the gap between two drops, so it sits left of cell 1's drop
+# Its Metal5 plate overhangs by 0.6 um and needs 0.6 um more from the wide edge rail and drop.
+x_cap = 4.0 + 1.3
+assert x_cap + C_MREF + 1.2 <= group("cell", 1)[0] + DROP[0]
+bias_cap(x_cap, C_MREF, MREF_RUN, x_cap + C_MREF - 3.5)
+rect("M3", x_cap + C_MREF - 3.5, MREF_RUN - 0.5, mref_strap[1], MREF_RUN + 0.5)
 
 # ground pins along the bottom edge, one under each drop
 # The extraction lands ground at the first gnd pin only, so the replica's comes first and the
