@@ -2,11 +2,11 @@ dpa core layout
 ===============
 
 The drawn core (``dpa_core``) holds the four gain cells with their Ca capacitors, the replica,
-the mirror reference with its feed chain, and the CB base divider. The lines and their
+the mirror reference with its feed chain, cascode and beta helper, and the CB base divider. The lines and their
 inductors are not drawn. They sit beside the core, on its top edge. The layout is built by
 ``layout/dpa_core.py`` (``make layout`` writes ``build/gds/dpa_core.gds``), a plain klayout.db
-script that places the kit's npn13G2 cell from ``sg13g2_pr.gds`` and the kit's rppd, cmim and
-ptap1 PCells and draws the wiring between them. Device counts and sizes are constants at the
+script that places the kit's npn13G2 cell from ``sg13g2_pr.gds`` and the kit's rppd, cmim,
+ptap1 and nmosHV PCells and draws the wiring between them. Device counts and sizes are constants at the
 top of the script, copied from the schematic, so they must be changed together with
 ``spice/dpa_cascode.sp``, ``dpa_replica.sp`` and ``dpa_bias.sp``.
 
@@ -16,8 +16,9 @@ top of the script, copied from the schematic, so they must be changed together w
    line-side ports are along the top, the bias, power and ground ports along the bottom.
 
 The core measures 324 um by 149.7 um (48,503 um2, dpa_core.area_um2 of
-``signoff run signoff/core.toml`` on this branch before merge). The ground return described
-below fits inside that outline, so the area did not grow with it.
+``signoff run signoff/core.toml`` on this branch before merge). The ground return, the mirror's
+cascode and beta helper and the larger mref capacitor all fit inside that outline, so the area
+did not grow with them.
 
 Floorplan
 ---------
@@ -58,11 +59,55 @@ two rows.
 Below each CE device sits its own 4 um by 4.2 um emitter resistor and a substrate tie, and
 below those the row's ground rail. The band under the lower ground rail holds each cell's
 25 ohm base stopper, its two feed resistors and Ca with its series resistor, all directly
-below the cell they serve. The mref and bcb rails run the full width of the core there. The
-feed chain of the mirror reference, the CB divider and its two diodes sit below the replica.
-The ground drops of the cells and the replica run from the lower ground rail to the bottom
-edge, and the two 2.4 pF decoupling capacitors of mref and bcb sit between the drops of cells
-1 and 2 and of cells 3 and 4.
+below the cell they serve. The bce and bcb rails run the full width of the core there. The
+feed chain of the mirror reference, its cascode and beta helper, the CB divider and its two
+diodes sit below the replica. The ground drops of the cells and the replica run from the lower
+ground rail to the bottom edge. The 2.4 pF bcb capacitor (40 by 40 um) sits between the drops
+of cells 3 and 4. The 4.1 pF mref capacitor (52 by 52 um) is wider than the 50 um between two
+drops, so it sits at the left end, left of cell 1's drop, and a Metal3 run (``MREF_RUN``)
+between the bcb rail and the capacitor brings mref to it from the middle.
+
+Mirror cascode and beta helper
+------------------------------
+
+The two HV NMOS devices (``xmc`` and ``xmh``, each 160/1 um in 16 fingers of 10 um) sit one
+above the other, centred under the reference's collector strap and below its feed chain, with
+a 20 um substrate tie between them that reaches the replica's drop on Metal5. Each device's
+sources are joined on Metal2 and Metal3 over the upper half of its fingers and its drains over
+the lower half, and a poly bar joins its gates on the side away from the tie.
+
+==========  =====================  ==========================================================
+Device      Place                  Wiring
+==========  =====================  ==========================================================
+xmc         lower (CASCODE_Y)      sources to refc (the reference's strap, from above),
+                                   drains to mref (the pin's strap, from below), gate bar
+                                   below the fingers to bcb on a Metal4 strap at its left
+xmh         upper (HELPER_Y)       sources to bce on a Metal4 strap in the channel right of
+                                   replica column 1, drains to the vcc TopMetal1, gate bar
+                                   above the fingers to mref
+xrbl        right of xmh           top end on xmh's sources, bottom end down Metal5 to the
+                                   ground rail under the bus
+==========  =====================  ==========================================================
+
+The reference's Metal4 strap keeps its place in the channel left of the reference, but it is
+now cut at the cascode. Above the cut it carries the reference's collector current (refc) down
+from both CE rows. Below the cut the mref pin, still at the bottom edge under the same strap,
+feeds the cascode's drains, so the DAC's current reaches the reference through the cascode and
+runs on no other wire. A second Metal4 strap 4 um to its left takes mref on to the helper's
+gate bar and to the run to the mref capacitor. It carries no DC.
+
+The helper's source strap joins the bce rail 150 um from the core's left edge, close to the
+middle of the four cells' feed resistors (32.5 to 264.5 um from that edge, mean 148.5 um).
+The first resistor of the reference's feed chain joins that strap on Metal2. The bleed takes
+its current straight from the helper's sources to ground, so the strap and the rail carry
+only the base current of the cells, the replica and the reference. At the core bench's
+operating points (code 16, on this branch before merge, read with zero-volt sources added to
+a copy of its netlist) the bleed draws 0.22 to 0.29 mA and the bases 0.01 to 0.10 mA over the
+four corners.
+
+The devices lie below the bias rails, between the drops of cells 2 and 3 and more than 20 um
+from the nearest in track (in3). No ce, em or out strap comes below the ground rails. The mref
+run passes 14 um below the lower end of in2's track and crosses no RF track.
 
 Ports
 -----
@@ -83,22 +128,24 @@ vcc                               TopMetal1  bottom edge, below the divider
 Each cell's four ports come out within the cell's own width, in the order in, ce, em, out,
 so the lines can land on the core without crossing over one another. The ground grid of the
 level above should land on all five gnd pins. The DAC's current must enter at the mref pin,
-which sits at the foot of the mirror reference's own strap. The mref rail then carries base
-current only, and every feed resistor sees the reference's potential.
+which feeds the cascode's drains directly.
 
-Two inner nets carry text labels on Metal2, so that a testbench can probe them on the
-extracted core:
+Four inner nets carry text labels, so that a testbench can probe them on the extracted core:
 
-=================  ==========================================  ===========================
-Label              Net                                         Probe in a testbench
-=================  ==========================================  ===========================
-xcell1/xce1/e1     emitter of the upper CE device, column 2    ``v(xdut.xcell1.xce1.e1)``
-xcell4/xce1/e1     emitter of the upper CE device, column 31   ``v(xdut.xcell4.xce1.e1)``
-=================  ==========================================  ===========================
+=================  ==========  ==========================================  ===========================
+Label              Layer       Net                                         Probe in a testbench
+=================  ==========  ==========================================  ===========================
+xcell1/xce1/e1     Metal2      emitter of the upper CE device, column 2    ``v(xdut.xcell1.xce1.e1)``
+xcell4/xce1/e1     Metal2      emitter of the upper CE device, column 31   ``v(xdut.xcell4.xce1.e1)``
+bce                Metal3      the bce rail, at its left end               ``v(xdut.bce)``
+bcb                Metal3      the bcb rail, at its left end               ``v(xdut.bcb)``
+=================  ==========  ==========================================  ===========================
 
-In ``build/extracted/dpa_core.spice`` they appear as ``xcell1_xce1_e1`` and
-``xcell4_xce1_e1``. The labels use the text datatype (10/25), so they name the net without
-making it a port. The other emitter nodes are interchangeable, and LVS names them at random.
+In ``build/extracted/dpa_core.spice`` they appear as ``xcell1_xce1_e1``, ``xcell4_xce1_e1``,
+``bce`` and ``bcb``. The whole-IP benches probe the last two as ``v(xtop.xcore.bce)`` and
+``v(xtop.xcore.bcb)``. The labels use the text datatype (10/25 and 30/25), so they name the
+net without making it a port. The other emitter nodes are interchangeable, and LVS names them
+at random.
 
 Wiring
 ------
@@ -137,8 +184,8 @@ edge and never far along a row:
   cell's eight (about 4 mA against 6 mA), so it drops the same voltage as a cell's drop, and
   the replica and the reference return at the cells' mean potential.
 - A TopMetal2 bus, 16 um high, runs along the bottom edge and joins all five drops, and a
-  Metal5 rail under it also collects the decoupling capacitors' bottom plates and the
-  divider's diodes. Five gnd pins on TopMetal2 lie on that edge, one under each drop.
+  Metal5 rail under it also collects the decoupling capacitors' bottom plates, the
+  divider's diodes and the bleed. Five gnd pins on TopMetal2 lie on that edge, one under each drop.
 
 The extraction (Magic with wire resistance, see below) ties the ``gnd`` port to one pin only,
 the first in the GDS. A second pin at the other end of the core changed no figure, and
@@ -163,8 +210,10 @@ TopMetal2, 0.4 mA per cut of Via1 to Via4, 1.4 mA per TopVia1 and 10 mA per TopV
 1.2 mA/um in rppd (section 2.8).
 
 The currents are the calibrated maximum, 25.44 mA in the four cells (6.36 mA a cell, 0.40 mA
-a CE device, 0.80 mA a CB device), 3.18 mA in the replica and 0.91 mA in the reference at
-code 31. Where a path is on more than one metal, the density is worked out as if the whole
+a CE device, 0.80 mA a CB device), 3.18 mA in the replica and 0.88 mA in the reference at
+code 31 (the DAC's 8:77 output mirror). The bleed and the helper are taken at the core bench's
+greatest values over the corners, 0.29 mA and 0.32 mA at code 16, with the base current's
+share raised in proportion to code 31. Where a path is on more than one metal, the density is worked out as if the whole
 current ran in the lowest of them, which is the worst case. Only the Metal5 rail under the
 bus is given its real share, because it runs beside a TopMetal2 bus of about thirty times
 its conductance.
@@ -179,9 +228,10 @@ Row-to-row strap                     Metal5, 3.0 um      1.1           0.35     
 Cell drop                            Metal5, 14 um       6.36          0.45             2
 Cell drop, TopVia1 ends              64 cuts             6.36          0.10 a cut       1.4 a cut
 Cell drop, TopVia2 ends              14 cuts             6.36          0.45 a cut       10 a cut
-Replica and reference drop           Metal5, 8.75 um     4.09          0.47             2
+Replica and reference drop           Metal5, 8.75 um     4.06          0.46             2
 TopMetal2 bus, worst segment         TopMetal2, 16 um    12.7          0.80             16
 Metal5 rail under the bus            Metal5, 4.0 um      0.4           0.10             2
+Same, bleed and divider to a drop    Metal5, 4.0 um      1.8           0.45             2
 gnd pin under a cell's drop          TopMetal2, 14 um    6.36          0.45             16
 gnd pin, all current at one pin      TopMetal2, 8.75 um  30.6          3.5              16
 CE collector strap                   Metal1, 1.0 um      0.40          0.40             1
@@ -194,8 +244,19 @@ CB collector strap                   Metal1, 1.0 um      0.80          0.80     
 out track, worst segment             Metal3, 3.0 um      4.0           1.33             2
 out strap to the top edge            Metal4, 3.5 um      6.36          1.82             2
 rep strap to the bottom edge         Metal4, 2.0 um      3.18          1.59             2
-mref strap to the reference          Metal4, 1.5 um      0.91          0.61             2
-vcc to the divider                   TopMetal1, 1.7 um   about 1.1     0.65             15
+mref strap from the pin to xmc       Metal4, 1.5 um      0.88          0.59             2
+xmc's bands to either strap, Via3    27 cuts             0.88          0.033 a cut      0.4 a cut
+xmc's source and drain bands         Metal2, 4.5 um      0.88          0.20             2
+xmc's source or drain strip          Metal1, 0.3 um      0.11          0.37             1
+xmc's strip to its band, Via1        9 cuts              0.11          0.012 a cut      0.4 a cut
+refc strap from the reference        Metal4, 1.5 um      0.88          0.59             2
+xmh's drain band to vcc              Metal3, 4.5 um      0.34          0.08             2
+xmh's drain band to vcc, TopVia1     4 cuts              0.34          0.085 a cut      1.4 a cut
+xmh's source band to the bleed       Metal3, 4.5 um      0.29          0.064            2
+Bleed                                rppd, 2.0 um        0.29          0.15             1.2
+Bleed to the ground rail             Metal5, 1.96 um     0.29          0.15             2
+bce strap from xmh to the rail       Metal4, 1.0 um      0.11          0.11             2
+vcc to the divider and xmh           TopMetal1, 1.7 um   about 1.45    0.85             15
 Divider's upper resistor             rppd, 2.0 um        about 1.1     0.55             1.2
 ===================================  ==================  ============  ===============  =============
 
@@ -204,31 +265,42 @@ why they are 3.5 um wide. The rest of the return runs at less than half its limi
 rails' worst segment is where the lower rail carries the lower row's first five columns and
 one strap's share of the upper row into a cell's drop. The bus's worst segment is the one
 next to the replica's pin, carrying cells 3 and 4 when ground lands at that pin alone. The
-divider's current is estimated from the schematic's values at the fast corner. The last pin
-row is the extraction's single landing (cells, replica, reference and divider at the
-replica's pin), which a ground grid on all five pins spreads out.
+divider's current is estimated from the schematic's values at the fast corner. The row for
+the rail under the bus beside a drop adds the bleed and the whole divider to the rail's share
+of the bus, as if both ran to the replica's drop on Metal5 alone. An inner strip of xmc serves
+two fingers, so it carries twice an outer strip's current. The last pin row is the
+extraction's single landing (cells, replica, reference and divider at the replica's pin),
+which a ground grid on all five pins spreads out.
 
 Extracted wiring capacitance
 ----------------------------
 
 The totals below sum every wiring capacitor on the net in the capacitance-only extraction
 that ``signoff/dpa.toml`` simulates (the ``sp`` bench at tt on this branch before merge). Each
-row is the mean of the four cells, which agree within 0.15 fF. The whole core has 1,135.3 fF
+row is the mean of the four cells, which agree within 0.15 fF. The whole core has 1,279.6 fF
 of wiring (dpa_core.wiring_fF of ``signoff run signoff/core.toml``).
 
 ====================  ===========  ==============
 Net                   Total (fF)   To ground (fF)
 ====================  ===========  ==============
 in1..4                11.8         8.9
-xcell1..4_bb          41.3         25.7
+xcell1..4_bb          41.2         25.8
 xcell1..4_cbb         24.3         14.7
 ce1..4                41.3         30.7
-em1..4                23.5         10.9
+em1..4                23.4         11.0
 out1..4               17.9         13.1
-mref                  82.2         72.7
-bcb                   50.5         46.3
-rep                   26.8         23.3
+mref                  107.0        66.4
+bce                   60.9         30.8
+bcb                   88.5         66.0
+xbias_refc            50.2         22.2
+rep                   27.7         22.2
 ====================  ===========  ==============
+
+The cascode and the helper moved no cell row by more than 0.1 fF. Most of the 144 fF they
+added sits on the bias nodes: mref gained the helper's gate bar, the cascode's drain band and
+the run to its capacitor at the left end, bcb the cascode's gate bar and strap, and refc is the
+reference's strap with the cascode's source band. Each of mref and bcb carries a capacitor of
+several pF, so their wiring does not matter.
 
 Most of the rest of bb is coupling to the emitters, where its track crosses their straps. The
 emitters follow the base through the degeneration, so this costs less than the same
@@ -239,15 +311,21 @@ ce strap. The amplifier's figures barely moved, so the lines were not re-centred
 ``sp`` and ``icq`` benches of ``signoff/dpa.toml`` (capacitance only, one run each, on this
 branch before merge) gave:
 
-========================================  ==============  ==============
-Figure                                    Old return      New return
-========================================  ==============  ==============
-S21 least, 3 to 10 GHz, tt                12.011 dB       11.994 dB
-S21 least, 3 to 10 GHz, slow              10.401 dB       10.382 dB
-S22 greatest, 3 to 10 GHz, tt             -9.346 dB       -9.316 dB
-S22 greatest, 3 to 10 GHz, slow           -8.301 dB       -8.265 dB
-Calibrated cell current, tt (code)        24.071 mA (14)  24.071 mA (14)
-========================================  ==============  ==============
+========================================  ==============  ==============  ==================
+Figure                                    Old return      New return      Cascode and helper
+========================================  ==============  ==============  ==================
+S21 least, 3 to 10 GHz, tt                12.011 dB       11.994 dB       11.904 dB
+S21 least, 3 to 10 GHz, slow              10.401 dB       10.382 dB       10.301 dB
+S22 greatest, 3 to 10 GHz, tt             -9.346 dB       -9.316 dB       -9.430 dB
+S22 greatest, 3 to 10 GHz, slow           -8.301 dB       -8.265 dB       -8.339 dB
+Calibrated cell current, tt (code)        24.071 mA (14)  24.071 mA (14)  23.910 mA (13)
+========================================  ==============  ==============  ==================
+
+The last column comes from ``signoff sim signoff/dpa.toml sp --corner slow`` (and ``--corner
+tt``) and ``signoff sim signoff/dpa.toml icq --corner tt --samples 0``, one run each with
+``-j 1`` on this branch before merge, with the new mirror in the schematic of the bias and the
+DAC as well as in the layout. The calibration now settles one code lower at tt, and S21 at
+slow lost 0.08 dB, which leaves 2.3 dB to the specification's 8 dB.
 
 Extraction with wire resistance
 -------------------------------
@@ -267,27 +345,28 @@ limit for the shortest bench, and the transients would be far longer. The same r
 at least 11.76 dB at tt against 11.99 dB on the capacitance-only netlist, so the wiring's
 resistance costs about 0.2 dB, which the 10.38 dB at slow covers with room to spare.
 
-Magic gives no resistance to a wire that ends on an npn13G2. The reference's collectors
-therefore sit on the mref port itself in the extraction, wherever the pin is. While the mref
-pin sat at the left edge, the DAC's 0.8 mA ran 157 um along the 1 um Metal3 rail to the
-reference, about 14 ohm and 11 mV, which would have raised cells 1 and 2 by about 6 % and
-3 % in silicon while the bench saw nothing. That estimate is by hand, from the sheet
-resistance and the degeneration. The mref pin now feeds the reference's own strap from the
-bottom edge, so the rail carries base current only.
+Magic gives no resistance to a wire that ends on an npn13G2. While the mref pin sat at the
+left edge and the reference's collectors were on mref, the DAC's 0.8 mA ran 157 um along the
+1 um Metal3 rail to the reference, about 14 ohm and 11 mV, which would have raised cells 1 and
+2 by about 6 % and 3 % in silicon while the bench saw nothing. That estimate is by hand, from
+the sheet resistance and the degeneration. The mref pin was then moved under the reference's
+own strap. The cascode now sits on that strap, and the rail that feeds the bases is bce, which
+carries base current only. A drop along the refc strap only moves the reference's Vce, which
+the cascode sets.
 
 Checks
 ------
 
 ``signoff run signoff/core.toml -j 3`` on this branch before merge ended in SIGNOFF PASS
-after 140 s of wall time:
+after 250 s of wall time:
 
 ===============  ======================================================================
 Check            Result
 ===============  ======================================================================
 drc              no violation in the kit's KLayout deck (density and antenna rules not run)
-lvs              222 devices and 20 ports match
-pex              1,135.3 fF of wiring, with wire resistance
-cell_to_replica  0.9973 to 0.9988 at tt, slow, slow_cold and fast (limits 0.97 to 1.03)
+lvs              225 devices and 20 ports match
+pex              1,279.6 fF and 6,254 resistors of wiring
+cell_to_replica  0.9973 to 0.9986 at tt, slow, slow_cold and fast (limits 0.97 to 1.03)
 cell_spread      0.12 % to 0.14 % (limit 2 %)
 faults           both layout faults caught
 ===============  ======================================================================
@@ -295,18 +374,22 @@ faults           both layout faults caught
 =================  ===============  =============  ===============
 Corner             cell_to_replica  cell_spread    Cells (mA)
 =================  ===============  =============  ===============
-tt                 0.99827          0.129 %        24.45
-slow               0.99734          0.129 %        22.63
-slow_cold          0.99833          0.122 %        24.39
-fast               0.99876          0.139 %        25.53
+tt                 0.99816          0.125 %        24.62
+slow               0.99731          0.117 %        24.47
+slow_cold          0.99823          0.118 %        24.58
+fast               0.99858          0.140 %        24.71
 =================  ===============  =============  ===============
 
-At tt the four cells draw 6.104, 6.115, 6.114 and 6.116 mA, and the replica 3.061 mA. Cell 1
-sits lowest at every corner because its feed is the furthest along the mref rail from the
-reference's strap, and the cells' base currents flow out along that rail.
+At tt the four cells draw 6.147, 6.158, 6.156 and 6.157 mA, and the replica 3.083 mA. With the
+cascode and helper the cells' total at a fixed code moves only 1.0 % across the corners, where
+it moved 12 % before (22.63 to 25.53 mA). Cell 1 sits lowest at every corner, 0.16 to 0.19 %
+under the mean of the other three. The earlier notes put this down to its feed being the
+furthest along the rail from where mref joined it. The helper now joins the rail near the
+middle of the four feeds, and the offset at tt only went from 0.18 % to 0.17 %, so the rail is
+not its main cause. The cause has not been isolated.
 
 The rows come from ``benches/core.sp``, which feeds mref with the DAC's code-16 current
-(102 units of IREF/64, mirrored 1:10, so 0.797 mA), returns the cells' current through the
+(102 units of IREF/64, mirrored 8:77, so 0.767 mA), returns the cells' current through the
 choke and the collector line's series resistance and takes the replica current through the
 comparator's 120 ohm sense resistor. A zero-volt source between each cell's out port and
 its node of the line reads that cell's current. The bench prints the cells' total against
@@ -325,7 +408,7 @@ layout_replica_emitter        a Metal2 bridge between the emitter straps of the 
                               and one rppd fewer in the layout after parallel devices merge
 layout_shared_ground_line     cell 4's emitter resistors return through one 1 um Metal1 line
                               under each CE row, tied down at the cell's last column only;
-                              LVS matches, and cell_spread reads 2.26 % to 3.38 % at the four
+                              LVS matches, and cell_spread reads 2.29 % to 3.37 % at the four
                               corners
 ============================  ================================================================
 
@@ -409,3 +492,15 @@ fault: its layout build stopped inside the kit's PCell library, which writes its
 under fixed names in the temp folder and deletes them again, and the two faults' builds ran
 at the same time. The script now gives each build a temp folder of its own, and nine builds
 at once then completed.
+
+Failures met drawing the cascode and helper
+-------------------------------------------
+
+The mref capacitor grew from 40 to 52 um a side, and the gap between two cells' drops, where
+it sat, is 50 um. It moved to the left end of the core, where 55 um are free between the edge
+rail and cell 1's drop, and mref reaches it on a Metal3 run.
+
+The first DRC run then flagged M5.f at the capacitor's left edge. Its Metal5 plate overhangs
+the MIM by 0.6 um and stood 0.4 um from the 4 um Metal5 edge rail, where a line wider than
+5 um needs 0.6 um over a parallel run longer than 10 um. The capacitor moved 0.3 um to the
+right, which leaves 0.7 um to the edge rail and 1.1 um to the drop.

@@ -38,11 +38,12 @@ and the model's ngspice runs into one place each (`make check` 833 s, figures un
 after that CI run. It ended in SIGNOFF PASS with the release bars (report.json gives
 `"release": true`), with every figure equal to the CI run's and the three faults caught.
 
-The core (`dpa_core`: the four cells with Ca, the replica, the mirror reference and the CB
-divider) is drawn by `layout/dpa_core.py`. `signoff/core.toml` passes it through DRC in the
-kit's deck, LVS and extraction with wire resistance, so the DC drops of the ground return
-count. It holds the cells' current to eight times the replica's at every corner (0.9973 to
-0.9988 against 0.97 to 1.03 in the row `cell_to_replica`) and each cell to within 2 % of the
+The core (`dpa_core`: the four cells with Ca, the replica, the mirror reference with its
+cascode and beta helper, and the CB divider) is drawn by `layout/dpa_core.py`.
+`signoff/core.toml` passes it through DRC in the kit's deck, LVS and extraction with wire
+resistance, so the DC drops of the ground return count. It holds the cells' current to eight
+times the replica's at every corner (0.9973 to 0.9986 against 0.97 to 1.03 in the row
+`cell_to_replica`) and each cell to within 2 % of the
 four cells' mean (0.12 to 0.14 % in the row `cell_spread`), in `signoff run
 signoff/core.toml` on this branch before merge. Every bench of `signoff/dpa.toml` that holds
 the core runs its capacitance-only extraction,
