@@ -9,8 +9,10 @@ from .wrdata import BadData
 def tone_peaks(time, voltage, frequencies, span, samples=None):
     """Complex peak amplitudes of several tones over the last `span` seconds of a record.
 
-    Every tone must make a whole number of periods in the span. The record is resampled
-    on an even grid first, because ngspice steps unevenly.
+    Every tone must make a whole number of periods in the span, and any two must lie two or
+    more bins (1/span) apart. The record is resampled on an even grid first, because ngspice
+    steps unevenly. A Hann window keeps a fundamental whose level still drifts after the drive
+    is switched on out of a product's bin, which the plain transform does not.
     """
     time, voltage = np.asarray(time, float), np.asarray(voltage, float)
     frequencies = np.asarray(frequencies, float)
@@ -21,10 +23,15 @@ def tone_peaks(time, voltage, frequencies, span, samples=None):
     cycles = frequencies * span
     if np.any(np.abs(cycles - np.round(cycles)) > 1e-6):
         raise BadData("a tone does not make a whole number of periods in the span")
+    bins = np.round(cycles)
+    if np.any(np.abs(bins[:, None] - bins[None, :])[~np.eye(len(bins), dtype=bool)] < 2):
+        raise BadData("two tones lie less than two bins apart, so the window would mix them")
     count = samples or int(8 * np.max(cycles)) + 16
     grid = time[-1] - span + np.arange(count) * (span / count)
     samples = np.interp(grid, time, voltage)
-    return np.array([2 * np.mean(samples * np.exp(-2j * np.pi * f * (grid - grid[0]))) for f in frequencies])
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    return np.array([2 * np.sum(window * samples * np.exp(-2j * np.pi * f * (grid - grid[0]))) / np.sum(window)
+                     for f in frequencies])
 
 
 def intermodulation_dbm(time, voltage, low, high, span, resistance=50.0):
@@ -35,6 +42,19 @@ def intermodulation_dbm(time, voltage, low, high, span, resistance=50.0):
     fundamental = 0.5 * (power_dbm(peaks[0], resistance) + power_dbm(peaks[1], resistance))
     third = max(power_dbm(peaks[2], resistance), power_dbm(peaks[3], resistance))
     return fundamental, third
+
+
+def two_tone_levels(time, output, source, low, high, span, resistance=50.0):
+    """Available input power of each tone, output power of each fundamental and of the worse
+    third-order product (all dBm) of one two-tone drive.
+
+    source is the open-circuit voltage of the two tones in series behind the 50 ohm source
+    resistance. Both input and output figures are means of the two tones.
+    """
+    sources = tone_peaks(time, source, [low, high], span)
+    available = 0.5 * sum(power_dbm(peak / 2, resistance) for peak in sources)
+    fundamental, third = intermodulation_dbm(time, output, low, high, span, resistance)
+    return available, fundamental, third
 
 
 def intercept_dbm(input_dbm, fundamental_dbm, third_dbm):

@@ -23,6 +23,23 @@ def test_tone_peaks_known_amplitudes():
     assert abs(peaks[2]) < 1e-4
 
 
+def test_settling_tone_stays_out_of_a_product_two_bins_away():
+    # a tone that starts 3 % low and settles within the first few percent of the span, and a
+    # product 80 dB below it; a plain transform reads the product 13 dB high
+    time = np.linspace(0, SPAN, 200001)
+    level = 1 - 0.03 * np.exp(-time / (SPAN / 50))
+    voltage = level * np.cos(2 * np.pi * LOW * time) + 1e-4 * np.cos(2 * np.pi * (2 * LOW - HIGH) * time)
+    peaks = linearity.tone_peaks(time, voltage, [LOW, 2 * LOW - HIGH], SPAN)
+    assert abs(peaks[0]) == pytest.approx(1.0, rel=1e-3)
+    assert 20 * np.log10(abs(peaks[1]) / 1e-4) == pytest.approx(0.0, abs=1.0)
+
+
+def test_tones_one_bin_apart_are_refused():
+    time = np.linspace(0, SPAN, 100001)
+    with pytest.raises(BadData):
+        linearity.tone_peaks(time, np.cos(2 * np.pi * LOW * time), [LOW, LOW + 1 / SPAN], SPAN)
+
+
 def test_cubic_law_intercept():
     # y = x - c x^3 with two tones of peak a: IM3 peak 3/4 c a^3, so the intercept peak is sqrt(4 / (3 c))
     cubic = 0.5
@@ -52,3 +69,25 @@ def test_tones_must_fit_the_span():
         linearity.intermodulation_dbm(time, voltage, 5.9951e9, HIGH, SPAN)
     with pytest.raises(BadData):
         linearity.intermodulation_dbm(time, voltage, HIGH, LOW, SPAN)
+
+
+def test_two_tone_levels_known_drive_and_products():
+    # 0.2 V open circuit per tone behind 50 ohm is -10 dBm available; 0.5 V peak out is 3.98 dBm
+    time = np.linspace(0, SPAN, 200001)
+    source = 0.2 * (np.cos(2 * np.pi * LOW * time) + np.cos(2 * np.pi * HIGH * time))
+    output = (0.5 * np.cos(2 * np.pi * LOW * time) + 0.5 * np.cos(2 * np.pi * HIGH * time)
+              + 0.005 * np.cos(2 * np.pi * (2 * HIGH - LOW) * time) + 0.001 * np.cos(2 * np.pi * (2 * LOW - HIGH) * time))
+    available, fundamental, third = linearity.two_tone_levels(time, output, source, LOW, HIGH, SPAN)
+    assert available == pytest.approx(-10.0, abs=0.01)
+    assert fundamental == pytest.approx(3.98, abs=0.01)
+    # the worse product, on either side
+    assert third == pytest.approx(fundamental - 40, abs=0.01)
+    swapped = (0.5 * np.cos(2 * np.pi * LOW * time) + 0.5 * np.cos(2 * np.pi * HIGH * time)
+               + 0.001 * np.cos(2 * np.pi * (2 * HIGH - LOW) * time) + 0.005 * np.cos(2 * np.pi * (2 * LOW - HIGH) * time))
+    assert linearity.two_tone_levels(time, swapped, source, LOW, HIGH, SPAN)[2] == pytest.approx(third, abs=0.01)
+
+
+def test_two_tone_levels_refuse_a_short_record():
+    time = np.linspace(0, SPAN / 2, 1001)
+    with pytest.raises(BadData):
+        linearity.two_tone_levels(time, np.cos(time), np.cos(time), LOW, HIGH, SPAN)
