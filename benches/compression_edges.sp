@@ -1,0 +1,32 @@
+compression_edges: one-tone 3 and 10 GHz transients near 8 dBm output, calibrated amplifier
+.include ../spice/dpa_top.sp
+.include supplies.inc
+.include top.inc
+.include codes.inc
+
+* 50 ohm source and load; the source is silent during the trim search
+vrf rf_source 0 sin(0 0 3g)
+rrf rf_source rfin 50
+rload rfout 0 50
+
+xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
+
+.control
+save v(rfout) v(rf_source) v(cmp) v(vddl_source)
+.endc
+
+.include trim.inc
+
+* drives in dBm available from the 50 ohm source, listed again in the post script
+.control
+foreach ghz 3 10
+  foreach drive -15 -4 -2 0
+    let peak = 2 * sqrt(100 * 1e-3 * 10 ^ ($drive / 10))
+    let hertz = $ghz * 1e9
+    alter @vrf[sin] = [ 0 $&peak $&hertz ]
+    tran 3p 3n 0 3p
+    wrdata drive{$ghz}g{$drive}.tdata v(rfout) v(rf_source)
+  end
+end
+.endc
+.end

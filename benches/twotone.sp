@@ -1,0 +1,33 @@
+twotone: equal tones at 5.8 and 6.2 GHz at three drives well below P1dB, calibrated amplifier
+.include ../spice/dpa_top.sp
+.include supplies.inc
+.include top.inc
+.include codes.inc
+
+* two tones in series behind 50 ohm, silent during the trim search
+vrf1 rf_low 0 sin(0 0 5.8g)
+vrf2 rf_source rf_low sin(0 0 6.2g)
+rrf rf_source rfin 50
+rload rfout 0 50
+
+xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
+
+.control
+save v(rfout) v(rf_source) v(cmp) v(vddl_source)
+.endc
+
+.include trim.inc
+
+* available dBm of each tone, listed again in the post script
+* The tones repeat every 5 ns, which is the window read after 1 ns of settling. Each tran
+* makes a new plot, so the peak is worked out again before each alter.
+.control
+foreach drive -24 -19 -14
+  let peak = 2 * sqrt(100 * 1e-3 * 10 ^ ($drive / 10))
+  alter @vrf1[sin] = [ 0 $&peak 5.8g ]
+  alter @vrf2[sin] = [ 0 $&peak 6.2g ]
+  tran 3p 6n 0 3p
+  wrdata drive{$drive}.tdata v(rfout) v(rf_source)
+end
+.endc
+.end
