@@ -93,8 +93,10 @@ $(BUILD)/model/dpa_amp.osdi: model/dpa_amp.va
 	mkdir -p $(BUILD)/model
 	openvaf $< -o $@
 
-# each corner's parameters come from one run of the model bench
-model-fits: $(MODEL_FITS)
+# each corner's parameters come from one run of the model bench and one of model_linearity
+MODEL_LINEARITY_FITS := $(MODEL_FITS:parameters.json=linearity.json)
+
+model-fits: $(MODEL_FITS) $(MODEL_LINEARITY_FITS)
 
 $(BUILD)/model/fit/%/parameters.json: $(BUILD)/model/dpa_amp.osdi $(BUILD)/gds/dpa_core.gds
 	mkdir -p $(BUILD)/model/fit
@@ -102,8 +104,14 @@ $(BUILD)/model/fit/%/parameters.json: $(BUILD)/model/dpa_amp.osdi $(BUILD)/gds/d
 	mkdir -p $(@D)
 	cp $(BUILD)/model/fit/$*.run/spec/model/$*/parameters.json $(BUILD)/model/fit/$*.run/spec/model/$*/codes.csv $(@D)/
 
+$(BUILD)/model/fit/%/linearity.json: $(BUILD)/model/dpa_amp.osdi $(BUILD)/gds/dpa_core.gds
+	mkdir -p $(BUILD)/model/fit
+	signoff sim signoff/dpa.toml model_linearity --corner $* -j 1 --out $(BUILD)/model/fit/$*.linearity > $(BUILD)/model/fit/$*.linearity.txt
+	mkdir -p $(@D)
+	cp $(BUILD)/model/fit/$*.linearity/spec/model_linearity/$*/parameters.json $@
+
 # sweeps on the model; a sweep with failures still leaves its record
-oip3 p1db cal32: $(MODEL_FITS) $(BUILD)/model/dpa_amp.osdi
+oip3 p1db cal32: $(MODEL_FITS) $(MODEL_LINEARITY_FITS) $(BUILD)/model/dpa_amp.osdi
 	$(PYTHON) model/sweeps.py $@ $(MODEL_FITS) --record $(BUILD)/model/$@.txt
 
 cal32: rtl

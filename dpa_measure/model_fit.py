@@ -113,46 +113,105 @@ def law_fundamental(amplitude, soft, isat, smoothness=COMPRESSION_SMOOTHNESS, po
     return 2 * np.mean(wave * np.cos(phase)[None, :], axis=1)
 
 
-def fit_compression(input_dbm, output_dbm, load_ohm):
-    """Soft and saturation currents (mA) of the compression law from a one-tone drive sweep.
+def compression_scale(frequency, pole_ghz):
+    """Share of the output current at which the model's limiters act at a frequency.
 
-    The weakest drive is taken as linear. load_ohm is the magnitude of the impedance that the
-    model's output current sees (its output port in parallel with 50 ohm) at the tone.
+    The limiters sit between a zero and a pole at pole_ghz, so at frequency f they see the
+    output current divided by the pole's magnitude there.
     """
-    input_dbm, output_dbm = np.asarray(input_dbm, float), np.asarray(output_dbm, float)
-    _finite("fit_compression", input_dbm, output_dbm)
-    if len(input_dbm) != len(output_dbm) or len(input_dbm) < 3:
-        raise BadData("fit_compression needs three or more drives, each with an output")
-    if load_ohm <= 0:
-        raise BadData("fit_compression: the load must be positive")
-    order = np.argsort(input_dbm)
-    input_dbm, output_dbm = input_dbm[order], output_dbm[order]
-    if np.any(np.diff(output_dbm) <= 0):
-        raise BadData("fit_compression: the output does not rise with the drive")
-    measured = (output_dbm[0] - input_dbm[0]) - (output_dbm - input_dbm)
-    if measured[-1] <= 0.01:
-        raise BadData("fit_compression: the strongest drive does not compress")
-    linear_watts = 1e-3 * 10 ** ((output_dbm[0] + input_dbm - input_dbm[0]) / 10)
-    linear_current = np.sqrt(2 * Z0 * linear_watts) / load_ohm
+    return 1 / np.sqrt(1 + (np.asarray(frequency, float) / (1e9 * pole_ghz)) ** 2)
+
+
+def law_two_tone(amplitude, soft, isat, smoothness=COMPRESSION_SMOOTHNESS, points=64):
+    """Peaks of one fundamental and of one third-order product when two equal tones, each of
+    this peak amplitude, pass the compression law."""
+    phase = 2 * np.pi * np.arange(points) / points
+    first, second = np.meshgrid(phase, phase, indexing="ij")
+    amplitude = np.atleast_1d(np.asarray(amplitude, float))
+    wave = compression_law(amplitude[:, None, None] * (np.cos(first) + np.cos(second))[None], soft, isat, smoothness)
+    fundamental = 2 * np.mean(wave * np.cos(first)[None], axis=(1, 2))
+    third = 2 * np.mean(wave * np.cos(2 * first - second)[None], axis=(1, 2))
+    return fundamental, np.abs(third)
+
+
+def _currents(output_dbm, load_ohm):
+    return np.sqrt(2 * Z0 * 1e-3 * 10 ** (np.asarray(output_dbm, float) / 10)) / load_ohm
+
+
+def fit_linearity(one_tone, two_tone, load_ohm):
+    """Third-order term, saturation and frequency law of the compression from transistor runs.
+
+    one_tone is a list of (frequency, input dBm, output dBm) drive sweeps, each with its weakest
+    drive small-signal, at two or more frequencies. two_tone is (frequency, fundamental dBm,
+    third-order dBm) of equal-tone drives, output power per tone. load_ohm(frequency) is the
+    magnitude of the impedance that the model's output current sees. Returns the model's
+    compression parameters, with the soft limit set mainly by the third-order products and the
+    saturation and pole by the one-tone compression.
+    """
+    sweeps = []
+    for frequency, input_dbm, output_dbm in one_tone:
+        input_dbm, output_dbm = np.asarray(input_dbm, float), np.asarray(output_dbm, float)
+        _finite("fit_linearity", input_dbm, output_dbm)
+        if len(input_dbm) != len(output_dbm) or len(input_dbm) < 3:
+            raise BadData("fit_linearity: a one-tone sweep needs three or more drives, each with an output")
+        order = np.argsort(input_dbm)
+        input_dbm, output_dbm = input_dbm[order], output_dbm[order]
+        if np.any(np.diff(output_dbm) <= 0):
+            raise BadData("fit_linearity: a one-tone output does not rise with the drive")
+        measured = (output_dbm[0] - input_dbm[0]) - (output_dbm - input_dbm)
+        linear = _currents(output_dbm[0] + input_dbm - input_dbm[0], load_ohm(frequency))
+        sweeps.append((frequency, linear, measured))
+    if len({frequency for frequency, _, _ in sweeps}) < 2:
+        raise BadData("fit_linearity: the one-tone sweeps need two or more frequencies")
+    if max(measured[-1] for _, _, measured in sweeps) <= 0.01:
+        raise BadData("fit_linearity: no one-tone drive compresses")
+    tone_frequency, fundamental_dbm, third_dbm = two_tone
+    fundamental_dbm, third_dbm = np.asarray(fundamental_dbm, float), np.asarray(third_dbm, float)
+    _finite("fit_linearity", fundamental_dbm, third_dbm)
+    if len(fundamental_dbm) != len(third_dbm) or len(fundamental_dbm) < 2:
+        raise BadData("fit_linearity: the two-tone run needs two or more drives, each with both products")
+    if np.any(third_dbm >= fundamental_dbm):
+        raise BadData("fit_linearity: a third-order product is not below its fundamental")
+    tone_currents = _currents(fundamental_dbm, load_ohm(tone_frequency))
+    measured_dbc = third_dbm - fundamental_dbm
+
+    def unpack(x):
+        return math.exp(x[0]), math.exp(x[1]), math.exp(x[2])
 
     def residual(x):
-        # the weakest drive's own small compression moves every linear current up by as much
-        soft, isat = math.exp(x[0]), math.exp(x[1])
-        weakest = linear_current[0] / law_fundamental(linear_current[0], soft, isat)[0]
-        current = linear_current * weakest
-        found = 20 * np.log10(current / law_fundamental(current, soft, isat))
-        return found - found[0] - measured
+        soft, isat, pole_ghz = unpack(x)
+        found = []
+        for frequency, linear, measured in sweeps:
+            scale = compression_scale(frequency, pole_ghz)
+            weakest = linear[0] / law_fundamental(linear[0], soft * scale, isat * scale)[0]
+            current = linear * weakest
+            drop = 20 * np.log10(current / law_fundamental(current, soft * scale, isat * scale))
+            found.append(drop - drop[0] - measured)
+        # The law's input is set so that its fundamental meets the measured one; one
+        # correction step is enough this far below compression.
+        scale = compression_scale(tone_frequency, pole_ghz)
+        fundamental, _ = law_two_tone(tone_currents, soft * scale, isat * scale)
+        drive = tone_currents * tone_currents / fundamental
+        fundamental, third = law_two_tone(drive, soft * scale, isat * scale)
+        # dBc residuals are scaled by a third, since the products move three times as fast
+        found.append((20 * np.log10(third / fundamental) - measured_dbc) / 3)
+        return np.concatenate(found)
 
-    start = [math.log(3 * linear_current[-1]), math.log(linear_current[-1])]
-    bounds = ([math.log(1e-3), math.log(1e-3)], [math.log(10.0), math.log(1.0)])
+    largest = max(linear[-1] for _, linear, _ in sweeps)
+    start = [math.log(3 * largest), math.log(largest), math.log(30.0)]
+    bounds = ([math.log(1e-3), math.log(1e-3), math.log(3.0)], [math.log(10.0), math.log(1.0), math.log(1000.0)])
     result = optimize.least_squares(residual, start, bounds=bounds, x_scale="jac", xtol=1e-12, ftol=1e-12, gtol=1e-12)
     if not result.success:
-        raise BadData(f"fit_compression: the fit did not converge ({result.message})")
+        raise BadData(f"fit_linearity: the fit did not converge ({result.message})")
+    soft, isat, pole_ghz = unpack(result.x)
+    count = sum(len(measured) for _, _, measured in sweeps)
     return {
-        "compression_soft_ma": 1e3 * math.exp(result.x[0]),
-        "compression_isat_ma": 1e3 * math.exp(result.x[1]),
+        "compression_soft_ma": 1e3 * soft,
+        "compression_isat_ma": 1e3 * isat,
         "compression_smoothness": COMPRESSION_SMOOTHNESS,
-        "compression_fit_rms_db": float(np.sqrt(np.mean(result.fun ** 2))),
+        "compression_pole_ghz": pole_ghz,
+        "compression_fit_rms_db": float(np.sqrt(np.mean(result.fun[:count] ** 2))),
+        "im3_fit_rms_db": float(3 * np.sqrt(np.mean(result.fun[count:] ** 2))),
     }
 
 

@@ -14,7 +14,7 @@ ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulatio
 
 # the model's parameters, in the order of its card
 MODEL_NAMES = ("gain_db", "highpass_ghz", "pole_ghz", "pole_q", "input_ohm", "input_ff", "output_ohm", "output_ff",
-               "compression_soft_ma", "compression_isat_ma", "compression_smoothness", "icq_unit_ma", "icq_fixed_lsb",
+               "compression_soft_ma", "compression_isat_ma", "compression_smoothness", "compression_pole_ghz", "icq_unit_ma", "icq_fixed_lsb",
                "vcc_per_cell", "vcc_fixed_ma", "vddl_ma", "replica_ratio", "threshold_ratio")
 
 # IREF with its source's own leakage, the clock through 50 ohm, and the model in dpa_top's place
@@ -26,8 +26,9 @@ rclk clk_source clk 50
 nmodel rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_amp_fit"""
 
 
-def model_card(parameters):
-    return ".model dpa_amp_fit dpa_amp\n" + "\n".join(f"+ {name}={parameters[name]:.8g}" for name in MODEL_NAMES)
+def model_card(parameters, names=MODEL_NAMES):
+    """The model's card with these parameters; a name left out of names keeps the model's default."""
+    return ".model dpa_amp_fit dpa_amp\n" + "\n".join(f"+ {name}={parameters[name]:.8g}" for name in names)
 
 
 def run(folder, name, text, timeout=1800):

@@ -6,7 +6,7 @@
 module dpa_amp(rfin, rfout, vcc, vddl, iref, clk, cmp, vcc_ok, d4, d3, d2, d1, d0, gnd);
     inout rfin, rfout, vcc, vddl, iref, clk, cmp, vcc_ok, d4, d3, d2, d1, d0, gnd;
     electrical rfin, rfout, vcc, vddl, iref, clk, cmp, vcc_ok, d4, d3, d2, d1, d0, gnd;
-    electrical highpassed, shaped, slope, held;
+    electrical highpassed, shaped, slope, held, lead, limited, lagged;
 
     // gain and band shape
     parameter real gain_db = 11 from (-inf:inf);
@@ -24,6 +24,9 @@ module dpa_amp(rfin, rfout, vcc, vddl, iref, clk, cmp, vcc_ok, d4, d3, d2, d1, d
     parameter real compression_soft_ma = 150 from (0:inf);
     parameter real compression_isat_ma = 60 from (0:inf);
     parameter real compression_smoothness = 2 from [0.5:20];
+    // The limiters sit between a zero and a pole at compression_pole_ghz, which cancel at small
+    // signal, so the output compresses earlier as the frequency rises, as the cells do.
+    parameter real compression_pole_ghz = 1000 from (0:inf);
 
     // quiescent current against code, per 50 uA into IREF
     parameter real icq_unit_ma = 0.235 from (0:inf);
@@ -45,7 +48,7 @@ module dpa_amp(rfin, rfout, vcc, vddl, iref, clk, cmp, vcc_ok, d4, d3, d2, d1, d
     parameter real vcc_on_v = 1.5 from (0:inf);
     parameter real output_drive_ohm = 100 from (0:inf);
 
-    real tau_hp, tau_pole, gm, on, drive, soft, current, isat, p;
+    real tau_hp, tau_pole, tau_compression, gm, on, drive, soft, current, isat, p;
     real iref_pin, code, cells, replica, threshold, decision, track;
 
     analog function real logic_level;
@@ -57,6 +60,7 @@ module dpa_amp(rfin, rfout, vcc, vddl, iref, clk, cmp, vcc_ok, d4, d3, d2, d1, d
     analog begin
         tau_hp = 1 / (`M_TWO_PI * highpass_ghz * 1e9);
         tau_pole = 1 / (`M_TWO_PI * pole_ghz * 1e9);
+        tau_compression = 1 / (`M_TWO_PI * compression_pole_ghz * 1e9);
         gm = pow(10, gain_db / 20) / 25;
         isat = 1e-3 * compression_isat_ma;
         p = 2 * compression_smoothness;
@@ -72,10 +76,14 @@ module dpa_amp(rfin, rfout, vcc, vddl, iref, clk, cmp, vcc_ok, d4, d3, d2, d1, d
         I(shaped) <+ V(shaped) - V(highpassed) + V(slope) / pole_q + ddt(tau_pole * V(slope));
 
         // output current with compression, and output match
-        drive = gm * on * V(shaped);
+        // The zero, the limited current and its pole are nodes in mA, held by 1 S.
+        I(lead) <+ V(lead) - V(shaped) - ddt(tau_compression * V(shaped));
+        drive = gm * on * V(lead);
         soft = drive / sqrt(1 + pow(drive / (1e-3 * compression_soft_ma), 2));
         current = soft / pow(1 + pow(abs(soft) / isat, p), 1 / p);
-        I(rfout, gnd) <+ -current;
+        I(limited) <+ V(limited) - 1e3 * current;
+        I(lagged) <+ V(lagged) + ddt(tau_compression * V(lagged)) - V(limited);
+        I(rfout, gnd) <+ -1e-3 * V(lagged);
         I(rfout, gnd) <+ V(rfout, gnd) / output_ohm + ddt(1e-15 * output_ff * V(rfout, gnd));
 
         // bias: IREF pin, DAC code, cell, replica and supply currents

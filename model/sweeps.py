@@ -31,7 +31,14 @@ def source_peak(dbm):
 
 
 def load(path):
-    data = json.loads(Path(path).read_text())
+    """A corner's parameters: the model bench's, with the compression of the model_linearity
+    bench's linearity.json beside them."""
+    path = Path(path)
+    data = json.loads(path.read_text())
+    linearity_fit = json.loads((path.parent / "linearity.json").read_text())
+    if linearity_fit.get("corner") != data.get("corner"):
+        raise BadData(f"{path.parent / 'linearity.json'} is of another corner")
+    data |= {name: value for name, value in linearity_fit.items() if name.startswith("compression_")}
     missing = [name for name in spice.MODEL_NAMES + ("corner", "vdd", "vddl") if name not in data]
     if missing:
         raise BadData(f"{path} lacks {', '.join(missing)}")
@@ -163,7 +170,8 @@ wrdata calibration.tdata v(clk) v(rst_n) v(cal_done) v(d4) v(d3) v(d2) v(d1) v(d
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("sweep", choices=["oip3", "p1db", "cal32"])
-    parser.add_argument("parameters", nargs="+", help="parameters.json of the model bench, one a corner")
+    parser.add_argument("parameters", nargs="+", help="parameters.json of the model bench, one a corner, "
+                        "with linearity.json of the model_linearity bench beside it")
     parser.add_argument("--osdi", default=str(ROOT / "build/model/dpa_amp.osdi"))
     parser.add_argument("--cosim", default=str(ROOT / "build/dpa_cal_cosim.so"))
     parser.add_argument("--work", default=str(ROOT / "build/model/sweeps"))

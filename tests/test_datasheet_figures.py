@@ -1,4 +1,5 @@
 import importlib.util
+import json
 from pathlib import Path
 
 import pytest
@@ -63,13 +64,27 @@ def test_parameter_table_keeps_corner_order(tmp_path):
 
 
 def test_parameter_file_missing_or_garbled(tmp_path):
+    model, linearity = tmp_path / "model" / "tt", tmp_path / "model_linearity" / "tt"
+    model.mkdir(parents=True)
+    linearity.mkdir(parents=True)
     with pytest.raises(FileNotFoundError):
-        parameters.read_corner(tmp_path)
-    (tmp_path / "parameters.json").write_text('{"gain_db": 12')
+        parameters.read_corner(model)
+    (model / "parameters.json").write_text('{"gain_db": 12')
     with pytest.raises(parameters.BadRun):
-        parameters.read_corner(tmp_path)
+        parameters.read_corner(model)
     values = {name: 1.0 for name in parameters.PARAMETERS}
-    values["pole_q"] = "high"
-    (tmp_path / "parameters.json").write_text(__import__("json").dumps(values))
+    small_signal = {name: value for name, value in values.items() if not name.startswith("compression_")}
+    (model / "parameters.json").write_text(json.dumps(small_signal))
+    # the compression parameters are the model_linearity bench's
+    with pytest.raises(FileNotFoundError):
+        parameters.read_corner(model)
+    (linearity / "parameters.json").write_text(json.dumps({"compression_soft_ma": 150.0}))
     with pytest.raises(parameters.BadRun):
-        parameters.read_corner(tmp_path)
+        parameters.read_corner(model)
+    (linearity / "parameters.json").write_text(json.dumps({"compression_soft_ma": 150.0, "compression_isat_ma": 60.0,
+                                                           "compression_pole_ghz": 20.0}))
+    assert parameters.read_corner(model)["compression_pole_ghz"] == 20.0
+    small_signal["pole_q"] = "high"
+    (model / "parameters.json").write_text(json.dumps(small_signal))
+    with pytest.raises(parameters.BadRun):
+        parameters.read_corner(model)

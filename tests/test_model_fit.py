@@ -65,24 +65,66 @@ def test_soft_stage_is_cubic():
     assert x - model_fit.compression_law(x, 0.05, 10.0) == pytest.approx(x ** 3 / (2 * 0.05 ** 2), rel=0.01)
 
 
-def test_compression_fit_recovers_the_law():
-    load = 25.0
+def test_two_tone_law_is_cubic_at_small_drive():
+    # x - x^3 / (2 s^2) with two tones of peak a: each product has peak 3 a^3 / (8 s^2)
+    amplitude, soft = 1e-3, 0.05
+    fundamental, third = model_fit.law_two_tone(amplitude, soft, 10.0)
+    assert third[0] == pytest.approx(3 * amplitude ** 3 / (8 * soft ** 2), rel=0.01)
+    assert fundamental[0] == pytest.approx(amplitude, rel=1e-3)
+    # twice the drive, eight times the product
+    assert model_fit.law_two_tone(2 * amplitude, soft, 10.0)[1][0] == pytest.approx(8 * third[0], rel=0.01)
+
+
+def test_compression_scale_of_the_pole():
+    assert model_fit.compression_scale(10e9, 10.0) == pytest.approx(1 / math.sqrt(2))
+    assert model_fit.compression_scale(1e6, 10.0) == pytest.approx(1.0, abs=1e-6)
+
+
+LOAD = 25.0
+SOFT, ISAT, POLE = 0.15, 0.06, 20.0
+
+
+def one_tone(frequency, gain_db=12.0):
     input_dbm = np.array([-15.0, -2.0, 2.0])
-    linear_current = np.sqrt(2 * 50 * 1e-3 * 10 ** ((input_dbm + 12) / 10)) / load
-    compressed = model_fit.law_fundamental(linear_current, 0.15, 0.06)
-    output_dbm = 10 * np.log10((compressed * load) ** 2 / 100 / 1e-3)
-    fitted = model_fit.fit_compression(input_dbm, output_dbm, load)
-    assert fitted["compression_soft_ma"] == pytest.approx(150.0, rel=0.02)
-    assert fitted["compression_isat_ma"] == pytest.approx(60.0, rel=0.02)
+    linear = np.sqrt(2 * 50 * 1e-3 * 10 ** ((input_dbm + gain_db) / 10)) / LOAD
+    scale = model_fit.compression_scale(frequency, POLE)
+    compressed = model_fit.law_fundamental(linear / scale, SOFT, ISAT) * scale
+    return frequency, input_dbm, 10 * np.log10((compressed * LOAD) ** 2 / 100 / 1e-3)
 
 
-def test_compression_fit_refuses_a_falling_output_or_no_compression():
+def two_tone(frequency, output_dbm=(-8.0, -3.0)):
+    scale = model_fit.compression_scale(frequency, POLE)
+    current = np.sqrt(2 * 50 * 1e-3 * 10 ** (np.array(output_dbm) / 10)) / LOAD
+    fundamental, third = model_fit.law_two_tone(current / scale, SOFT, ISAT)
+    power = lambda peak: 10 * np.log10((peak * scale * LOAD) ** 2 / 100 / 1e-3)
+    return frequency, power(fundamental), power(third)
+
+
+def test_linearity_fit_recovers_the_law():
+    fitted = model_fit.fit_linearity([one_tone(6e9), one_tone(10e9)], two_tone(6e9), lambda frequency: LOAD)
+    assert fitted["compression_soft_ma"] == pytest.approx(150.0, rel=0.03)
+    assert fitted["compression_isat_ma"] == pytest.approx(60.0, rel=0.03)
+    assert fitted["compression_pole_ghz"] == pytest.approx(20.0, rel=0.1)
+    assert fitted["im3_fit_rms_db"] < 0.1
+
+
+def test_linearity_fit_in_either_order_of_the_sweeps():
+    first = model_fit.fit_linearity([one_tone(10e9), one_tone(6e9)], two_tone(6e9), lambda frequency: LOAD)
+    second = model_fit.fit_linearity([one_tone(6e9), one_tone(10e9)], two_tone(6e9), lambda frequency: LOAD)
+    assert first["compression_pole_ghz"] == pytest.approx(second["compression_pole_ghz"], rel=1e-3)
+
+
+def test_linearity_fit_refuses_one_frequency_a_falling_output_and_nan():
+    load = lambda frequency: LOAD
     with pytest.raises(BadData):
-        model_fit.fit_compression([-15, -2, 2], [-3, 10, 9], 25.0)
+        model_fit.fit_linearity([one_tone(6e9), one_tone(6e9)], two_tone(6e9), load)
+    frequency, inputs, outputs = one_tone(10e9)
     with pytest.raises(BadData):
-        model_fit.fit_compression([-15, -2, 2], [-3, 10, 14], 25.0)
+        model_fit.fit_linearity([one_tone(6e9), (frequency, inputs, outputs[::-1])], two_tone(6e9), load)
+    frequency, fundamentals, thirds = two_tone(6e9)
+    thirds[0] = np.nan
     with pytest.raises(BadData):
-        model_fit.fit_compression([-15, -2], [-3, 10], 25.0)
+        model_fit.fit_linearity([one_tone(6e9), one_tone(10e9)], (frequency, fundamentals, thirds), load)
 
 
 def test_code_line_known_fixed_part():

@@ -23,3 +23,13 @@ def test_model_card_in_parameter_order():
     del values["pole_q"]
     with pytest.raises(KeyError):
         spice.model_card(values)
+
+
+def test_model_card_with_fewer_names_keeps_the_rest_out():
+    values = {name: 1.0 for name in spice.MODEL_NAMES if not name.startswith("compression_")}
+    names = tuple(values)
+    card = spice.model_card(values, names)
+    assert "compression" not in card
+    assert card.count("\n+ ") == len(names)
+    with pytest.raises(KeyError):
+        spice.model_card(values)
