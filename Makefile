@@ -93,16 +93,24 @@ $(BUILD)/model/dpa_amp.osdi: model/dpa_amp.va
 	mkdir -p $(BUILD)/model
 	openvaf $< -o $@
 
-# each corner's parameters come from one run of the model bench and one of model_linearity
+# each corner's parameters come from one run each of the model, model_codes and model_linearity benches
+MODEL_BIAS_FITS := $(MODEL_FITS:parameters.json=bias.json)
 MODEL_LINEARITY_FITS := $(MODEL_FITS:parameters.json=linearity.json)
 
-model-fits: $(MODEL_FITS) $(MODEL_LINEARITY_FITS)
+model-fits: $(MODEL_FITS) $(MODEL_BIAS_FITS) $(MODEL_LINEARITY_FITS)
 
 $(BUILD)/model/fit/%/parameters.json: $(BUILD)/model/dpa_amp.osdi $(BUILD)/gds/dpa_core.gds
 	mkdir -p $(BUILD)/model/fit
 	signoff sim signoff/dpa.toml model --corner $* -j 1 --out $(BUILD)/model/fit/$*.run > $(BUILD)/model/fit/$*.txt
 	mkdir -p $(@D)
-	cp $(BUILD)/model/fit/$*.run/spec/model/$*/parameters.json $(BUILD)/model/fit/$*.run/spec/model/$*/codes.csv $(@D)/
+	cp $(BUILD)/model/fit/$*.run/spec/model/$*/parameters.json $@
+
+$(BUILD)/model/fit/%/bias.json: $(BUILD)/model/dpa_amp.osdi $(BUILD)/gds/dpa_core.gds
+	mkdir -p $(BUILD)/model/fit
+	signoff sim signoff/dpa.toml model_codes --corner $* -j 1 --out $(BUILD)/model/fit/$*.codes > $(BUILD)/model/fit/$*.codes.txt
+	mkdir -p $(@D)
+	cp $(BUILD)/model/fit/$*.codes/spec/model_codes/$*/codes.csv $(@D)/
+	cp $(BUILD)/model/fit/$*.codes/spec/model_codes/$*/parameters.json $@
 
 $(BUILD)/model/fit/%/linearity.json: $(BUILD)/model/dpa_amp.osdi $(BUILD)/gds/dpa_core.gds
 	mkdir -p $(BUILD)/model/fit
@@ -111,13 +119,13 @@ $(BUILD)/model/fit/%/linearity.json: $(BUILD)/model/dpa_amp.osdi $(BUILD)/gds/dp
 	cp $(BUILD)/model/fit/$*.linearity/spec/model_linearity/$*/parameters.json $@
 
 # sweeps on the model; a sweep with failures still leaves its record
-oip3 p1db cal32: $(MODEL_FITS) $(MODEL_LINEARITY_FITS) $(BUILD)/model/dpa_amp.osdi
+oip3 p1db cal32: $(MODEL_FITS) $(MODEL_BIAS_FITS) $(MODEL_LINEARITY_FITS) $(BUILD)/model/dpa_amp.osdi
 	$(PYTHON) model/sweeps.py $@ $(MODEL_FITS) --record $(BUILD)/model/$@.txt
 
 cal32: rtl
 
 # cell current against code at every corner, with the model's fitted lines
-codes-plot: $(MODEL_FITS)
+codes-plot: $(MODEL_BIAS_FITS)
 	$(PYTHON) doc/plot_codes.py doc/codes.png $(dir $(MODEL_FITS))
 
 # the calibration logic: RTL benches and the OpenROAD flow (flow/)

@@ -2,7 +2,8 @@
 
 Usage: python3 doc/model_parameters.py RUN_NAME OUTPUT.rst build/signoff/dpa/spec/model
 
-The compression parameters come from the model_linearity bench's folders beside the model bench's.
+The bias and compression parameters come from the model_codes and model_linearity benches' folders
+beside the model bench's.
 """
 
 import json
@@ -39,17 +40,18 @@ class BadRun(Exception):
 def read_corner(folder):
     folder = Path(folder)
     data = {}
-    for path in (folder / "parameters.json", folder.parent.parent / "model_linearity" / folder.name / "parameters.json"):
+    for bench in ("model", "model_codes", "model_linearity"):
+        path = folder.parent.parent / bench / folder.name / "parameters.json"
         try:
             data |= json.loads(path.read_text())
         except json.JSONDecodeError as error:
             raise BadRun(f"{path}: {error}")
     missing = [name for name in PARAMETERS if name not in data]
     if missing:
-        raise BadRun(f"{path}: no {', '.join(missing)}")
+        raise BadRun(f"{folder.name}: no {', '.join(missing)}")
     for name in PARAMETERS:
         if not isinstance(data[name], (int, float)) or not math.isfinite(data[name]):
-            raise BadRun(f"{path}: {name} is not a number")
+            raise BadRun(f"{folder.name}: {name} is not a number")
     return data
 
 

@@ -1,7 +1,7 @@
 """Cell current against DAC code at each corner, transistors and the model's fitted line.
 
 Usage: python3 doc/plot_codes.py doc/codes.png build/model/fit/tt build/model/fit/slow ...
-Each folder holds the model bench's codes.csv and parameters.json.
+Each folder holds the model_codes bench's codes.csv and its parameters as bias.json.
 """
 
 import json
@@ -23,7 +23,7 @@ WINDOW_MA = (22.56, 25.44)
 def read(folder):
     try:
         table = np.genfromtxt(folder / "codes.csv", delimiter=",", names=True)
-        parameters = json.loads((folder / "parameters.json").read_text())
+        parameters = json.loads((folder / "bias.json").read_text())
     except (OSError, ValueError) as error:
         raise BadData(f"{folder}: {error}") from None
     if table.size != 32 or not np.all(np.isfinite(table["cells_a"])):

@@ -31,14 +31,15 @@ def source_peak(dbm):
 
 
 def load(path):
-    """A corner's parameters: the model bench's, with the compression of the model_linearity
-    bench's linearity.json beside them."""
+    """A corner's parameters: the model bench's, with the bias of the model_codes bench's
+    bias.json and the compression of the model_linearity bench's linearity.json beside them."""
     path = Path(path)
     data = json.loads(path.read_text())
-    linearity_fit = json.loads((path.parent / "linearity.json").read_text())
-    if linearity_fit.get("corner") != data.get("corner"):
-        raise BadData(f"{path.parent / 'linearity.json'} is of another corner")
-    data |= {name: value for name, value in linearity_fit.items() if name.startswith("compression_")}
+    for name in ("bias.json", "linearity.json"):
+        part = json.loads((path.parent / name).read_text())
+        if part.get("corner") != data.get("corner"):
+            raise BadData(f"{path.parent / name} is of another corner")
+        data |= {key: value for key, value in part.items() if key in spice.MODEL_NAMES}
     missing = [name for name in spice.MODEL_NAMES + ("corner", "vdd", "vddl") if name not in data]
     if missing:
         raise BadData(f"{path} lacks {', '.join(missing)}")
@@ -171,7 +172,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("sweep", choices=["oip3", "p1db", "cal32"])
     parser.add_argument("parameters", nargs="+", help="parameters.json of the model bench, one a corner, "
-                        "with linearity.json of the model_linearity bench beside it")
+                        "with bias.json and linearity.json of the other model benches beside it")
     parser.add_argument("--osdi", default=str(ROOT / "build/model/dpa_amp.osdi"))
     parser.add_argument("--cosim", default=str(ROOT / "build/dpa_cal_cosim.so"))
     parser.add_argument("--work", default=str(ROOT / "build/model/sweeps"))

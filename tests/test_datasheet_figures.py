@@ -64,26 +64,30 @@ def test_parameter_table_keeps_corner_order(tmp_path):
 
 
 def test_parameter_file_missing_or_garbled(tmp_path):
-    model, linearity = tmp_path / "model" / "tt", tmp_path / "model_linearity" / "tt"
-    model.mkdir(parents=True)
-    linearity.mkdir(parents=True)
+    model, codes, linearity = (tmp_path / bench / "tt" for bench in ("model", "model_codes", "model_linearity"))
+    for folder in (model, codes, linearity):
+        folder.mkdir(parents=True)
     with pytest.raises(FileNotFoundError):
         parameters.read_corner(model)
     (model / "parameters.json").write_text('{"gain_db": 12')
     with pytest.raises(parameters.BadRun):
         parameters.read_corner(model)
+
+    # each bench gives its own part
     values = {name: 1.0 for name in parameters.PARAMETERS}
-    small_signal = {name: value for name, value in values.items() if not name.startswith("compression_")}
+    bias = {name: value for name, value in values.items() if name.startswith(("icq_", "vcc_", "vddl_", "replica_", "threshold_"))}
+    limits = {name: value for name, value in values.items() if name.startswith("compression_")}
+    small_signal = {name: value for name, value in values.items() if name not in bias and name not in limits}
     (model / "parameters.json").write_text(json.dumps(small_signal))
-    # the compression parameters are the model_linearity bench's
     with pytest.raises(FileNotFoundError):
         parameters.read_corner(model)
+    (codes / "parameters.json").write_text(json.dumps(bias))
     (linearity / "parameters.json").write_text(json.dumps({"compression_soft_ma": 150.0}))
     with pytest.raises(parameters.BadRun):
         parameters.read_corner(model)
-    (linearity / "parameters.json").write_text(json.dumps({"compression_soft_ma": 150.0, "compression_isat_ma": 60.0,
-                                                           "compression_pole_ghz": 20.0}))
-    assert parameters.read_corner(model)["compression_pole_ghz"] == 20.0
+    (linearity / "parameters.json").write_text(json.dumps(dict(limits, compression_pole_ghz=20.0)))
+    found = parameters.read_corner(model)
+    assert found["compression_pole_ghz"] == 20.0 and found["icq_fixed_lsb"] == 1.0 and found["gain_db"] == 1.0
     small_signal["pole_q"] = "high"
     (model / "parameters.json").write_text(json.dumps(small_signal))
     with pytest.raises(parameters.BadRun):
