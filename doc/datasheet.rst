@@ -209,7 +209,11 @@ Output power and efficiency
 
 Each drive runs 3 ns, and the supply current is read over the last ten periods. The DC power
 rises from 79.3 mW at small signal to 92.5 mW at +2 dBm in (``tt``), then falls to 85.0 mW at
-+6 dBm in, where the output also dips slightly.
++6 dBm in. Past saturation the output power falls as the drive rises, so the gain curve
+against drive is not monotonic there. At ``tt`` the output peaks at 13.20 dBm with +4 dBm in
+and is 13.18 dBm with +6 dBm in (``psweep`` bench run again on this branch before merge, with
+the same figures as the run above). The sweep ends at +6 dBm in, so it does not show how far
+the output falls at stronger drive.
 Bias time constants longer than a few nanoseconds are not covered by a 3 ns run, so the points
 beyond P1dB should be read with that in mind.
 
@@ -237,15 +241,62 @@ calibrated current 1.32 % (23.45 to 24.47 mA, mean 24.01 mA), with final codes f
 What remains after calibration is mostly the replica against the cells and the DAC's tgt copy
 of IREF. The design notes give the split.
 
-Linearity on the model
-~~~~~~~~~~~~~~~~~~~~~~
+Linearity
+~~~~~~~~~
 
-The output 1 dB compression point and the two-tone OIP3 come from the Verilog-A model with
-each corner's fitted parameters, because a transistor sweep is too long for CI. They were run
-once by ``make -j4 model-fits``, ``make p1db`` and ``make oip3`` (``model/sweeps.py``) on commit
-c1a8be8. The OIP3 sweep drives two tones 10 MHz apart at -30, -25 and -20 dBm each (available
-from the source) and extrapolates the output-referred third-order intercept. A point fails
-when the third-order products do not grow with a slope within 0.3 of 3.
+On the transistors, the two-tone intercept and the compression at the band edges come from the
+calibrated amplifier with the extracted core. The ``twotone`` bench drives equal tones at 5.8
+and 6.2 GHz at -24, -19 and -14 dBm available each and extrapolates the output-referred
+intercept from all three drives. The slopes of the third-order products between neighbouring
+drives show that they grow as the cube of the drive, so the extrapolation holds. The
+``compression_edges`` bench gives the compression at 8 dBm output at 3 and 10 GHz, with drives
+2 dB apart around that output. These figures come from one ``signoff sim`` run of each bench
+and corner on this branch before merge (row ``oip3``, printed at every corner, and row
+``compression_edges``, held to 1 dB at both slow corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OIP3 at 6 GHz (dBm)
+     - Slopes of the products
+     - Compression at 8 dBm, 3 GHz (dB)
+     - Compression at 8 dBm, 10 GHz (dB)
+   * - tt
+     - 22.89
+     - 3.01, 3.08
+     - not run
+     - not run
+   * - slow
+     - 21.81
+     - 2.96, 3.07
+     - 0.35
+     - 0.45
+   * - slow_cold
+     - 23.15
+     - 3.10, 3.13
+     - 0.26
+     - 0.33
+   * - fast
+     - 23.79
+     - 3.02, 3.11
+     - not run
+     - not run
+
+Compression grows toward the top of the band, from 0.35 dB at 3 GHz to 0.45 dB at 10 GHz at
+``slow``. The 6 GHz figure of the specification's row is in the table of figures above. It is
+read from three drives, which put it a few hundredths of a dB high.
+
+On the model, the output P1dB and the two-tone OIP3 at 3, 6 and 10 GHz come from the
+Verilog-A model with each corner's fitted parameters. These are model figures. They were run
+once by ``make -j2 model-fits``, ``make p1db`` and ``make oip3`` (``model/sweeps.py``) on this
+branch before merge, and the records are ``build/model/p1db.txt`` and ``build/model/oip3.txt``.
+The model's third-order term is fitted to a transistor two-tone run at 5.6 and 6.4 GHz, and its
+limiters sit between a zero and a pole fitted to one-tone drives at 6 and 10 GHz, so its
+compression comes earlier as the frequency rises (the ``model_linearity`` bench). The OIP3
+sweep drives two tones 10 MHz apart at -30, -25 and -20 dBm each and extrapolates the
+output-referred intercept. A point fails when the third-order products do not grow with a
+slope within 0.3 of 3.
 
 .. list-table::
    :header-rows: 1
@@ -258,84 +309,84 @@ when the third-order products do not grow with a slope within 0.3 of 3.
      - OIP3 result
    * - tt
      - 3
-     - 11.28
-     - 25.53
-     - 3.22
+     - 11.54
+     - 23.19
+     - 3.04
      - pass
    * - tt
      - 6
-     - 11.29
-     - 25.41
-     - 3.19
+     - 11.06
+     - 22.68
+     - 3.04
      - pass
    * - tt
      - 10
-     - 11.29
-     - 25.24
-     - 3.11
+     - 10.13
+     - 21.70
+     - 3.05
      - pass
    * - slow
      - 3
-     - 10.38
-     - 25.83
-     - 3.26
+     - 10.63
+     - 22.05
+     - 3.07
      - pass
    * - slow
      - 6
-     - 10.38
-     - 25.50
-     - 3.14
+     - 10.14
+     - 21.45
+     - 3.04
      - pass
    * - slow
      - 10
-     - 10.37
-     - 25.48
-     - 3.15
+     - 9.13
+     - 20.37
+     - 3.02
      - pass
    * - slow_cold
      - 3
-     - 10.80
-     - 32.88
-     - 3.99
-     - fail
+     - 11.17
+     - 23.49
+     - 3.06
+     - pass
    * - slow_cold
      - 6
-     - 10.80
-     - 31.93
-     - 3.75
-     - fail
+     - 10.59
+     - 22.79
+     - 3.04
+     - pass
    * - slow_cold
      - 10
-     - 10.81
-     - 31.69
-     - 3.71
-     - fail
+     - 9.49
+     - 21.69
+     - 3.08
+     - pass
    * - fast
      - 3
-     - 11.74
-     - 26.94
-     - 3.19
+     - 12.11
+     - 24.53
+     - 3.03
      - pass
    * - fast
      - 6
-     - 11.74
-     - 26.86
-     - 3.24
+     - 11.55
+     - 23.93
+     - 3.08
      - pass
    * - fast
      - 10
-     - 11.74
-     - 26.74
-     - 3.23
+     - 10.48
+     - 22.73
+     - 3.09
      - pass
 
-The OIP3 figures at ``slow_cold`` fail. There the transistors compress late and then sharply,
-so the fitted soft limit is weak (397 mA against 157 to 187 mA at the other corners), and the
-model's third-order products grow with a slope near 4. Three compression levels cannot separate
-the cubic term from the saturation, and a transistor two-tone run was not made. The model's
-compression law acts on the output current and its ports are resistive, so its P1dB is the same
-at every frequency. The transistors' own P1dB at 6 GHz, from the ``psweep`` bench, is given
-above.
+The model's OIP3 at 6 GHz lies within 0.4 dB of the transistors' at every corner (22.68
+against 22.89 dBm at ``tt``, 22.79 against 23.15 dBm at ``slow_cold``), and the row
+``model_oip3`` holds it to 1 dB at ``tt`` at 5.8 and 6.2 GHz. Its P1dB falls by 1.4 to 1.7 dB
+from 3 to 10 GHz, and it sits 0.3 dB below the transistors' at 6 GHz (11.06 against 11.35 dBm
+at ``tt``), because with its third-order term set by the products the model compresses a
+little more than the cells at moderate drive. Use the model for system runs and the
+transistor figures above for margins.
 
 Calibration over all 32 codes on the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

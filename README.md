@@ -88,6 +88,9 @@ The rows after the locked ones are this project's own:
 | `icq_cal_vcc_ramp` | calibration with VCC ramping from zero after reset release |
 | `iref_loop_margin` | phase margin of the DAC's regulated IREF input |
 | `model_dac_lsb` | the LSB of the cell current against code, from the model's fit, at most 1 % of the reset code's current |
+| `compression_edges` | compression at 8 dBm output at 3 and 10 GHz, at both slow corners, at most 1 dB |
+| `oip3`, `oip3_slope` | the two-tone OIP3 at 5.8 and 6.2 GHz on the transistors and the slope of its products (printed) |
+| `model_oip3` | the model's OIP3 against the cells' at 5.8 and 6.2 GHz, within 1 dB at `tt` |
 
 The calibration's error split, with two further mismatch draws run outside CI, is described
 in "Calibration accuracy under mismatch" (doc/), and the ratings, start-up and loop benches in
@@ -109,9 +112,11 @@ to use the model.
 ## Model, logic and flow
 
 `model/dpa_amp.va` is a Verilog-A model of `dpa_top`, with the same ports, compiled by OpenVAF.
-At every corner the `model` bench fits it from short runs of the extracted core (S-parameters,
-a three-drive compression run, the current against code), then simulates it and prints
-`s21_err_db` at 6 GHz, where the fit left a gap. The `logic` bench runs the calibration logic's
+At every corner three benches fit it, each from its own short runs of the extracted core.
+`model` fits the gain and band shape to the S-parameters and prints `s21_err_db` at 6 GHz, where
+the fit left a gap. `model_codes` fits the bias to the current against code. `model_linearity`
+fits the compression and the third-order term to one- and two-tone drives, and prints the
+model's OIP3 against the cells' at tones the fit did not use. The `logic` bench runs the calibration logic's
 self-checking testbench (the search against a behavioural bias loop) and its reset test in
 Icarus. The `flow` bench takes the logic through the kit's stock OpenROAD flow
 (OpenROAD-flow-scripts in `$FLOW_HOME`, ihp-sg13g2) and times it at the slow and fast Liberty
@@ -138,7 +143,7 @@ Other targets, none of them run by CI:
 |---|---|
 | `make model` | compiles the Verilog-A model into build/model/dpa_amp.osdi |
 | `make logic`, `make flow` | the logic benches and the OpenROAD flow, as CI's benches run them |
-| `make -j4 model-fits` | the model bench at the four corners, leaving each corner's parameters in build/model/fit |
+| `make -j4 model-fits` | the three model benches at the four corners, leaving each corner's parameters in build/model/fit |
 | `make p1db`, `make oip3`, `make cal32` | the P1dB and two-tone OIP3 sweeps and the 32-code calibration record on the model |
 | `make datasheet-plots` | the benches behind the datasheet's plots, then the plots |
 | `make split`, `make -j8 crossings` | the calibration error split and the crossings |
