@@ -321,3 +321,123 @@ Icarus reported false unknowns
 ``wrdata drive$drive.tdata`` wrote no file
    ngspice reads ``$drive.tdata`` as one variable name. The power-sweep bench writes
    ``drive{$drive}.tdata``.
+
+Linearity on the transistors and in the model
+---------------------------------------------
+
+Two benches measure linearity on the calibrated amplifier with the extracted core. ``twotone``
+drives two equal tones at 5.8 and 6.2 GHz, at -24, -19 and -14 dBm available each, and reads
+the fundamentals and the third-order products (5.4 and 6.6 GHz) over the last 5 ns of a 6 ns
+run. The OIP3 is extrapolated from all three drives with lines of slope 1 and 3, and the bench
+prints the products' slope between neighbouring drives, so that a reader can see the
+extrapolation holds. ``compression_edges`` runs one tone at 3 and 10 GHz at -15, -4, -2 and
+0 dBm and interpolates the gain at 8 dBm output between the two drives on either side of it.
+Both start with the trim search of the other RF benches.
+
+These figures come from ``signoff sim`` of each bench at one corner, on this branch before
+merge:
+
+=========  ==========  ====================  =================  ==================
+Corner     OIP3 (dBm)  Product slopes        Compression at     Compression at
+                                             3 GHz, 8 dBm (dB)  10 GHz, 8 dBm (dB)
+=========  ==========  ====================  =================  ==================
+tt         22.89       3.01, 3.08            not run            not run
+slow       21.81       2.96, 3.07            0.35               0.45
+slow_cold  23.15       3.10, 3.13            0.26               0.33
+fast       23.79       3.02, 3.11            not run            not run
+=========  ==========  ====================  =================  ==================
+
+The model's output current now passes its two limiters between a zero and a pole at the
+same frequency (``compression_pole_ghz``). They cancel at small signal, so S21 is unchanged,
+but a tone at frequency f meets the limiters at 1/\|P(f)\| of its output current, so the model
+compresses earlier as the frequency rises, as the cells do. The zero and pole are linear
+contributions on internal nodes, because OpenVAF compiles ``ddt`` correctly but not the
+event and delay functions.
+
+The ``model_linearity`` bench fits the soft limit (the third-order term), the saturation
+current and the pole at every corner from one transistor run: the trim search, the
+S-parameters, one tone at 6 and 10 GHz at -2 and +2 dBm, and two tones at 5.6 and 6.4 GHz at
+-24 and -14 dBm each. The small signal of each one-tone sweep is the S-parameter gain. It then
+runs the model at the same drives and compares the two OIP3 figures at 5.8 and 6.2 GHz,
+which the fit did not see (row ``model_oip3``). The ``model`` bench keeps the gain, band
+shape and ports, ``model_codes`` fits the bias, and ``make model-fits`` merges the three
+benches' parameters for the sweeps.
+
+======================================  =======  =======  =========  =======
+``model_linearity``, this branch        tt       slow     slow_cold  fast
+======================================  =======  =======  =========  =======
+OIP3 at 5.6 and 6.4 GHz, cells (dBm)    22.40    21.21    22.45      23.45
+OIP3 at 5.6 and 6.4 GHz, model (dBm)    22.23    21.17    22.32      23.31
+OIP3 at 5.8 and 6.2 GHz, cells (dBm)    22.85    21.76    23.13      23.74
+OIP3 at 5.8 and 6.2 GHz, model (dBm)    22.36    21.18    22.37      23.37
+Difference at 5.8 and 6.2 GHz (dB)      0.49     0.57     0.76       0.37
+Soft limit (mA)                         123.7    109.0    129.8      143.7
+Saturation current (mA)                 75.3     71.8     69.4       75.0
+Pole (GHz)                              15.0     14.4     13.5       13.6
+======================================  =======  =======  =========  =======
+
+The cells' OIP3 moves 0.3 to 0.7 dB with the tone spacing, which a memoryless model can't
+follow, and most of the model's error at 5.8 and 6.2 GHz is that. With its third-order term
+set by the products, the model also compresses a little more than the cells at moderate drive
+(at ``tt``, 0.69 against 0.56 dB of gain drop at -2 dBm and 6 GHz, and 0.99 against 0.67 dB at
+10 GHz), so its P1dB reads low.
+
+Each run must take a third of its bench's time limit or less. These are wall times of one
+run on one thread (``signoff sim ... -j 1``) on this branch, while the machine's load average
+was between 1 and 6 of its 8 cores:
+
+======================  ==============  ==============  ==============
+Bench                   Limit (min)     tt              slow_cold
+======================  ==============  ==============  ==============
+``twotone``             30              1 min 47 s      2 min 20 s
+``compression_edges``   30              not run         4 min 36 s
+``model``               10              0 min 44 s      1 min 2 s
+``model_codes``         30              1 min 3 s       2 min 29 s
+``model_linearity``     30              3 min 53 s      5 min 17 s
+======================  ==============  ==============  ==============
+
+``compression_edges`` took 4 min 31 s at ``slow``.
+
+Design failures met on the way
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Products read with a plain transform were off by up to 9 dB
+   The first two-tone run gave a product slope of 4.4 between -24 and -19 dBm, and the
+   product at -19 dBm moved by 4 dB when the 5 ns window was moved by 0.5 ns. The fundamentals
+   still settle after the drive is switched on, and a rectangular window leaks them into the
+   products' bins two bins away. ``tone_peaks`` now weights the record with a Hann window, and
+   refuses tones less than two bins apart. Two window positions then agree within 0.2 dB.
+
+Tones 800 MHz apart in a 1.25 ns window were unreadable
+   The products fell in the bins next to the fundamentals. Both of ``model_linearity``'s tone
+   pairs are read over 5 ns.
+
+The weakest products at 10 GHz were not cubic
+   With tones at 9.6 and 10.4 GHz at ``slow_cold``, the slope between -24 and -14 dBm was 1.97,
+   and the upper product at -24 dBm stayed near -70 dBm with 1 to 4.5 ns of settling. At 10 GHz
+   ngspice takes nine steps in ten under the 3 ps limit, while at 6 GHz it keeps to the limit.
+   The cause was not isolated (reading the record through a cubic spline changed nothing), so
+   the model's two-tone fit was moved to 5.6 and 6.4 GHz.
+
+The model bench passed a third of its time limit
+   On a loaded machine it took 4 min 5 s at ``tt`` before any two-tone run was added, against
+   its 10 minutes. Without its 6 GHz compression run, which moved to ``model_linearity``, it
+   still took 4 min 27 s at ``slow_cold`` (1.5 minutes for the trim search and S-parameters,
+   2.9 minutes for the 32 operating points of the code sweep). The code sweep and the bias fit
+   moved to a ``model_codes`` bench of its own. ``model_linearity`` runs everything after one
+   trim search in one deck, with the S-parameter ports' own 50 ohm as the source and load of
+   the transients.
+
+A drive level was lost after the first transient
+   A deck that set two sources after each ``tran`` gave "&peak: no such variable", and the
+   next runs had no drive and stopped with a timestep too small. As in the trim search, each
+   analysis makes a new plot, so the peak is worked out again before the sources are set.
+
+Three drives overstated the band-edge compression
+   At ``slow`` the drives of the ``compression`` bench (-15, -2 and +2 dBm) gave 0.38 dB at
+   3 GHz and 0.49 dB at 10 GHz, against 0.35 and 0.45 dB with drives 2 dB apart around 8 dBm
+   output. ``compression_edges`` uses the closer drives.
+
+A warning became a figure again
+   The first ``model_linearity`` run printed ``out = 20`` from scikit-rf's divide-by-zero
+   warning on the model's S12. That bench also reads the model's S21 with the warning silenced.
