@@ -1,4 +1,5 @@
 import importlib.util
+import json
 from pathlib import Path
 
 import pytest
@@ -63,13 +64,31 @@ def test_parameter_table_keeps_corner_order(tmp_path):
 
 
 def test_parameter_file_missing_or_garbled(tmp_path):
+    model, codes, linearity = (tmp_path / bench / "tt" for bench in ("model", "model_codes", "model_linearity"))
+    for folder in (model, codes, linearity):
+        folder.mkdir(parents=True)
     with pytest.raises(FileNotFoundError):
-        parameters.read_corner(tmp_path)
-    (tmp_path / "parameters.json").write_text('{"gain_db": 12')
+        parameters.read_corner(model)
+    (model / "parameters.json").write_text('{"gain_db": 12')
     with pytest.raises(parameters.BadRun):
-        parameters.read_corner(tmp_path)
+        parameters.read_corner(model)
+
+    # each bench gives its own part
     values = {name: 1.0 for name in parameters.PARAMETERS}
-    values["pole_q"] = "high"
-    (tmp_path / "parameters.json").write_text(__import__("json").dumps(values))
+    bias = {name: value for name, value in values.items() if name.startswith(("icq_", "vcc_", "vddl_", "replica_", "threshold_"))}
+    limits = {name: value for name, value in values.items() if name.startswith("compression_")}
+    small_signal = {name: value for name, value in values.items() if name not in bias and name not in limits}
+    (model / "parameters.json").write_text(json.dumps(small_signal))
+    with pytest.raises(FileNotFoundError):
+        parameters.read_corner(model)
+    (codes / "parameters.json").write_text(json.dumps(bias))
+    (linearity / "parameters.json").write_text(json.dumps({"compression_soft_ma": 150.0}))
     with pytest.raises(parameters.BadRun):
-        parameters.read_corner(tmp_path)
+        parameters.read_corner(model)
+    (linearity / "parameters.json").write_text(json.dumps(dict(limits, compression_pole_ghz=20.0)))
+    found = parameters.read_corner(model)
+    assert found["compression_pole_ghz"] == 20.0 and found["icq_fixed_lsb"] == 1.0 and found["gain_db"] == 1.0
+    small_signal["pole_q"] = "high"
+    (model / "parameters.json").write_text(json.dumps(small_signal))
+    with pytest.raises(parameters.BadRun):
+        parameters.read_corner(model)
