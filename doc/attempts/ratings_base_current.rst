@@ -62,3 +62,12 @@ peak at 1.33 V.
 What would reach 0.5 is less swing at cell 1 at 3 GHz, for example a first collector segment
 below 200 ohm, which costs gain at the top of the band, or a third device in the stack. Both
 change the amplifier's architecture, so the row stays unmet with its best figure.
+
+On the core as drawn now (commit a4feebb, with the mirror's beta helper), the row
+reads 0.073 at fast, CB devices of cell 1 at 3 GHz (``signoff sim signoff/dpa.toml ratings
+--corner fast``). The same bench was run twice more outside CI on that tree:
+
+* at fast with 85 C (``--at temp=85``): least ratio 0.258 (CB of cell 1, 3 GHz), largest peak
+  Vcb 1.39 V;
+* at fast over 20 mismatch samples (``--samples 20``): least ratio 0.038 to 0.114 over the
+  samples, so no sample reverses its base current, and largest peak Vcb 1.332 V.
