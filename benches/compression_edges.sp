@@ -1,6 +1,6 @@
 compression_edges: one-tone 3 and 10 GHz transients near 8 dBm output, calibrated amplifier
 .include ../spice/dpa_top.sp
-.include supplies.inc
+.include supplies_ramp.inc
 .include top.inc
 .include codes.inc
 
@@ -12,10 +12,10 @@ rload rfout 0 50
 xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
 
 .control
-save v(rfout) v(rf_source) v(cmp) v(vddl_source)
+save v(rfout) v(rf_source) v(cmp) v(vddl_source) v(level)
 .endc
 
-.include trim.inc
+.include trim_tran.inc
 
 * drives in dBm available from the 50 ohm source, listed again in the post script
 .control

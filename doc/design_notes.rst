@@ -272,6 +272,20 @@ The VCC ramp case made the system bench too long for a loaded machine
    instance and its output drive from ``benches/logic.inc``. ``vcc_ramp`` took 7.0 minutes at
    slow_cold on b1c0ba5, with the machine otherwise loaded to about six runs.
 
+The band-edge compression trim fell back at slow_cold
+   One decision of the ``compression_edges`` search converged only by ngspice's transient
+   operating point, as in ``compression`` before. Both benches now search in the supply-ramped
+   transient of ``benches/trim_tran.inc`` (see "Calibration accuracy under mismatch", the
+   low-supply search), and neither log shows the fallback at slow_cold. ``compression`` took
+   3.5 minutes and ``compression_edges`` 5.1 minutes there, on commit 61dc62b and later.
+
+The logic bench passed a search that was too short
+   It checked only that CAL_DONE rose within 64 cycles, so a search with seven settling clocks
+   a bit (43 cycles) or a one-flop ``vcc_ok`` synchroniser (47 cycles) found the right codes
+   and passed. Every case now checks the designed count, 2 + 1 + 5 x 9 = 48 cycles from the
+   release or from ``vcc_ok`` rising, exactly. Both short searches give 322 failures, and the
+   one-flop synchroniser is kept as the planted fault ``cal_sync_one_flop``.
+
 The sp sweep missed the band edge
    A logarithmic sweep from 0.1 to 50 GHz ends short of 50 GHz, so the S-parameter reader
    refused the file. The sweep is linear in 0.1 GHz steps.
