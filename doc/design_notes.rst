@@ -276,8 +276,8 @@ The band-edge compression trim fell back at slow_cold
    One decision of the ``compression_edges`` search converged only by ngspice's transient
    operating point, as in ``compression`` before. Both benches now search in the supply-ramped
    transient of ``benches/trim_tran.inc`` (see "Calibration accuracy under mismatch", the
-   low-supply search), and neither log shows the fallback at slow_cold. ``compression`` took
-   3.5 minutes and ``compression_edges`` 5.1 minutes there, on commit 61dc62b and later.
+   low-supply search), and neither log shows the fallback at slow_cold. There ``compression``
+   took 3.5 minutes on commit 8963a42 and ``compression_edges`` 5.1 minutes on c51a280.
 
 The logic bench passed a search that was too short
    It checked only that CAL_DONE rose within 64 cycles, so a search with seven settling clocks
