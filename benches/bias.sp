@@ -29,14 +29,14 @@ vd0 d0 0 {vddl*b0}
 xdac vcc vddl iref d4 d3 d2 d1 d0 mref tgt 0 dpa_dac
 * R_tgt and R_rep stand-ins, sized as in the comparator
 rtgt vcc tgt 7.2k
-xbias vcc mref bcb 0 dpa_bias
+xbias vcc mref bce bcb 0 dpa_bias
 xvccok vcc vddl vcc_ok 0 dpa_vccok
 
 * cells: La and choke as their DC resistance
-xc1 in1 ce1 em1 line mref bcb 0 dpa_cascode
-xc2 in2 ce2 em2 line mref bcb 0 dpa_cascode
-xc3 in3 ce3 em3 line mref bcb 0 dpa_cascode
-xc4 in4 ce4 em4 line mref bcb 0 dpa_cascode
+xc1 in1 ce1 em1 line bce bcb 0 dpa_cascode
+xc2 in2 ce2 em2 line bce bcb 0 dpa_cascode
+xc3 in3 ce3 em3 line bce bcb 0 dpa_cascode
+xc4 in4 ce4 em4 line bce bcb 0 dpa_cascode
 rla1 ce1 em1 0.5
 rla2 ce2 em2 0.5
 rla3 ce3 em3 0.5
@@ -44,11 +44,11 @@ rla4 ce4 em4 0.5
 rchoke vcc line 4
 
 * replica on its sense resistor
-xrep rep mref bcb 0 dpa_replica
+xrep rep bce bcb 0 dpa_replica
 rrep vcc rep 120
 
 * start the HBTs conducting at cold
-.nodeset v(mref)=1.05 v(bcb)=2.2 v(xdac.vb)=0.85 v(xdac.x)=0.7 v(iref)=0.12
+.nodeset v(mref)=2.0 v(bce)=0.95 v(bcb)=2.2 v(xdac.vb)=0.85 v(xdac.x)=0.7 v(iref)=0.12
 .control
 let codes = vector(5)
 let codes[0] = 0
@@ -85,7 +85,7 @@ while k lt 5
   let vce[3] = v(line) - v(em4)
   let vce[4] = v(xrep.mid) - v(xrep.xce1.e1)
   let vce[5] = v(rep) - v(xrep.mid)
-  let vce[6] = v(mref) - v(xbias.xref.e1)
+  let vce[6] = v(xbias.refc) - v(xbias.xref.e1)
   let vce[7] = v(xbias.dtop) - v(xbias.dmid)
   let vce[8] = v(xbias.dmid)
   let vce[9] = v(xvccok.c1) - v(xvccok.e1)

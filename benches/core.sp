@@ -4,8 +4,8 @@ core: cell current against eight times the replica current, mirror fed as at cod
 vvcc vcc_source 0 {vdd}
 rvcc vcc_source vcc 0.5
 
-* mirror reference from the DAC at code 16: 86 + 16 units of IREF/64, mirrored 1:10
-imref vcc mref dc {10 * (86 + 16) * 50u / 64}
+* mirror reference from the DAC at code 16: 86 + 16 units of IREF/64, mirrored 8:77
+imref vcc mref dc {77 / 8 * (86 + 16) * 50u / 64}
 
 * collector line at DC: choke and Lc1..Lc4 as their series metal resistance (0.4 ohm/nH)
 vcells vcc choke 0
@@ -33,7 +33,7 @@ vreplica sense rep 0
 
 xdut in1 in2 in3 in4 ce1 ce2 ce3 ce4 em1 em2 em3 em4 out1 out2 out3 out4 rep mref vcc 0 dpa_core
 
-.nodeset v(mref)=1.05
+.nodeset v(mref)=2.0
 
 .control
 op

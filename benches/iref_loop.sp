@@ -26,7 +26,7 @@ vd0 d0 0 0
 
 * DAC loaded by the mirror reference and the comparator's target resistor
 xdac vcc vddl iref d4 d3 d2 d1 d0 mref tgt vb xdrive xgate 0 dpa_dac_body
-xbias vcc mref bcb 0 dpa_bias
+xbias vcc mref bce bcb 0 dpa_bias
 rtgt vcc tgt 7.2k
 
 * Middlebrook probes: a series voltage and a shunt current injection, one at a time.
@@ -34,7 +34,7 @@ rtgt vcc tgt 7.2k
 vprobe xgate xdrive dc 0 ac 0
 iprobe 0 xdrive dc 0 ac 0
 
-.nodeset v(mref)=1.05 v(bcb)=2.2 v(vb)=0.85 v(xgate)=0.7 v(xdrive)=0.7 v(iref)=0.12
+.nodeset v(mref)=2.0 v(bce)=0.95 v(bcb)=2.2 v(vb)=0.85 v(xgate)=0.7 v(xdrive)=0.7 v(iref)=0.12
 
 .control
 save v(xdrive) v(xgate) i(vprobe) v(iref) v(vsupl)

@@ -29,7 +29,7 @@ set filetype = ascii
 
 * Inner nets are saved under their schematic and their extracted names. Only the one
 * that exists is kept, and the post script takes whichever it finds.
-save v(rfout) v(xtop.mref) v(xtop.xcore.bcb) v(feedce) v(feedcb)
+save v(rfout) v(xtop.xcore.bce) v(xtop.xcore.bcb) v(feedce) v(feedcb)
 foreach cell 1 4
   save v(xtop.ce{$cell}) v(xtop.em{$cell}) v(xtop.out{$cell})
   save v(xtop.xcore.xcell{$cell}.bb) v(xtop.xcore.xcell{$cell}_bb)

@@ -38,7 +38,7 @@ if not (500 < feed_ce < 2e3 and 1.5e3 < feed_cb < 5e3):
 
 
 def base_currents(vectors, cell):
-    ce = (net(vectors, "xtop.mref") - net(vectors, f"xtop.xcore.xcell{cell}.bb")) / feed_ce / CE_DEVICES
+    ce = (net(vectors, "xtop.xcore.bce") - net(vectors, f"xtop.xcore.xcell{cell}.bb")) / feed_ce / CE_DEVICES
     cb = (net(vectors, "xtop.xcore.bcb") - net(vectors, f"xtop.xcore.xcell{cell}.cbb")) / feed_cb / CB_DEVICES
     return ce, cb
 

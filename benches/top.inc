@@ -11,7 +11,7 @@ rclk clk_source clk 50
 * their values, because the trim search's operating points at slow_cold otherwise failed
 * or fell back to a transient one
 .nodeset v(xtop.xcomp.q)=0 v(xtop.xcomp.qb)={vddl}
-.nodeset v(xtop.mref)=1.05 v(xtop.xcore.bcb)={0.83*vdd} v(xtop.xdac.vb)=0.85 v(xtop.xdac.x)=0.7 v(iref)=0.12
+.nodeset v(xtop.mref)=2.0 v(xtop.xcore.bce)=0.95 v(xtop.xcore.bcb)={0.83*vdd} v(xtop.xdac.vb)=0.85 v(xtop.xdac.x)=0.7 v(iref)=0.12
 
 * a 1 Tohm shunt on every node, for the same reason
 .option rshunt=1e12

@@ -5,14 +5,14 @@
 
 .subckt dpa_core in1 in2 in3 in4 ce1 ce2 ce3 ce4 em1 em2 em3 em4 out1 out2 out3 out4 rep mref vcc gnd
 * gain cells
-xcell1 in1 ce1 em1 out1 mref bcb gnd dpa_cascode
-xcell2 in2 ce2 em2 out2 mref bcb gnd dpa_cascode
-xcell3 in3 ce3 em3 out3 mref bcb gnd dpa_cascode
-xcell4 in4 ce4 em4 out4 mref bcb gnd dpa_cascode
+xcell1 in1 ce1 em1 out1 bce bcb gnd dpa_cascode
+xcell2 in2 ce2 em2 out2 bce bcb gnd dpa_cascode
+xcell3 in3 ce3 em3 out3 bce bcb gnd dpa_cascode
+xcell4 in4 ce4 em4 out4 bce bcb gnd dpa_cascode
 
 * replica and bias
-xreplica rep mref bcb gnd dpa_replica
-xbias vcc mref bcb gnd dpa_bias
+xreplica rep bce bcb gnd dpa_replica
+xbias vcc mref bce bcb gnd dpa_bias
 
 * dummies at the ends of the device rows, all terminals grounded
 * The layout draws one at each end of both CE rows; LVS drops the extra pair as shorted.

@@ -59,9 +59,13 @@ xsw2 d2 g2 vddl vb gnd dpa_dac_switch
 xsw3 d3 g3 vddl vb gnd dpa_dac_switch
 xsw4 d4 g4 vddl vb gnd dpa_dac_switch
 
-* output mirror 1:10, 80 uA to 0.80 mA at code 16
-xmpd sum sum vcc vcc sg13_hv_pmos w=24u l=2u ng=3 as=8.1p ad=8.1p ps=50u pd=50u
-xmpo mref sum vcc vcc sg13_hv_pmos w=240u l=2u ng=30 as=81p ad=81p ps=500u pd=500u
+* output mirror 8:77, 80 uA to 0.77 mA at code 16
+* The mirror's beta helper gives the reference all of this current, where 5 % used to go to
+* the bases, so the ratio is 0.96 of 1:10 to keep code 16 near 24.6 mA. The helper also
+* lifts mref to about 2.1 V at slow_cold, so the fingers run at 10 uA for a vdsat of 0.26 V
+* against the 0.39 V left there.
+xmpd sum sum vcc vcc sg13_hv_pmos w=64u l=2u ng=8 as=21.8p ad=21.8p ps=133.4u pd=133.4u
+xmpo mref sum vcc vcc sg13_hv_pmos w=616u l=2u ng=77 as=209p ad=209p ps=1284u pd=1284u
 .ends dpa_dac_body
 
 .subckt dpa_dac_switch d g vddl vb gnd
