@@ -13,6 +13,9 @@ xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
 * extra sink on the replica's sense node, to find the comparator's trip point
 iprobe xtop.rep 0 dc 0
 
+* 20 uA step into mref for the mirror loop's settling, 0.5 ns edge
+istep 0 xtop.mref pwl(0 0 20n 0 20.5n 20u)
+
 .include cells.inc
 
 * The reference's devices are read by name, so this bench needs the core's schematic
@@ -83,6 +86,14 @@ foreach temperature 27 -40 85
     set step = "$&scratch"
   end
   alter iprobe dc = 0
+
+  * mirror loop: overshoot of the base node to the step, against its settled move
+  tran 0.05n 120n
+  meas tran base_before find v(xtop.xcore.bce) at=19n
+  meas tran base_peak max v(xtop.xcore.bce) from=20n to=120n
+  meas tran base_after find v(xtop.xcore.bce) at=119n
+  let scratch = 100 * (base_peak - base_after) / (base_after - base_before)
+  echo "base_step_overshoot_pct_$tag = $&scratch"
 
   * stage ratios, and their drift in percent against 27 C
   let ratio = $itgt / $iin

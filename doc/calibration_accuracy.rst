@@ -254,8 +254,244 @@ The low-supply search hung on some mismatch samples
    (``icq_low``) at the four corners without mismatch, where its row is held, and the
    ``icq`` testbench that runs the mismatch samples stops after the code-16 check.
 
+Drift over temperature
+----------------------
+
+The search runs once, at power-up, and the die then warms by up to 125 K while the radar
+transmits. The code stays where the search left it, so the current read later is the
+trimmed current times the drift of the chain from IREF to the cells at a fixed code. The
+trim point itself hardly moves, because R_rep and R_tgt are both rppd and the tgt sink is a
+copy of IREF, so only the chain behind the code matters.
+
+The drift testbench
+~~~~~~~~~~~~~~~~~~~
+
+``benches/drift.sp`` holds code 16 and reads each stage of the chain at 27, -40 and 85 C,
+moving the temperature with ``option temp`` inside one run, so all three readings are the
+same chip. Each stage is taken against the one before it:
+
+==================  ==============================================================
+Ratio               What it is
+==================  ==============================================================
+tgt / IREF          tgt sink current (R_tgt's chain current) against IREF
+DAC / IREF          DAC output current (the output PMOS's drain current)
+reference / DAC     the mirror reference's collector current against the DAC's
+cells / reference   total cell current against the reference's collector current
+replica / cells     replica current (the R_rep units' sum) against the cells
+trip / tgt          replica current at the comparator's trip against 60 x tgt
+==================  ==============================================================
+
+The trip point is the DC crossing of the latch inputs, found by secant steps on a current
+sink at ``rep`` as in the split testbench, without the latch decisions. The bench reads the
+reference's devices by name, so it runs on the core's schematic::
+
+   signoff sim signoff/dpa.toml drift --corner tt --samples 0 --schematic
+
+It also prints the DAC's headroom (VCC less ``mref``) and the overshoot of the base node to a
+20 uA step into ``mref``, which shows the mirror loop's settling.
+
+Cause
+~~~~~
+
+Drift in percent against 27 C at code 16, tt, no mismatch. "Before" is commit c98ba86, which
+added the bench to the earlier circuit, and "after" is this branch before merge:
+
+==================  ==========  ======  ======  ==========  ======  ======
+Ratio               Before 27C  -40 C   85 C    After 27C   -40 C   85 C
+==================  ==========  ======  ======  ==========  ======  ======
+tgt / IREF          1.0036      -0.05   +0.07   1.0036      -0.05   +0.07
+DAC / IREF          16.00       -0.05   +0.07   15.34       -0.13   +0.14
+reference / DAC     0.9529      +2.26   -1.95   1.0000      0.00    0.00
+cells / reference   32.27       0.00    +0.03   32.19       +0.04   -0.02
+replica / cells     0.12508     -0.03   +0.02   0.12508     -0.03   +0.02
+trip / tgt          1.0057      +0.02   -0.02   1.0057      +0.02   -0.02
+cells (mA)          24.54       +2.22   -1.86   24.63       -0.08   +0.11
+==================  ==========  ======  ======  ==========  ======  ======
+
+Almost all of the drift was in one stage, the reference against the DAC. The reference was
+diode connected, and the DAC's current also fed the bases of the 32 cell units, the four
+replica units and the reference itself, 74 devices in all. That share was 4.7 % at 27 C, and
+it moved with beta (2.5 % at -40 C, 6.6 % at 85 C, and 8 % to 11 % at the slow corner). The
+DAC's output mirror and the comparator's trip point move by less than 0.1 %.
+
+The fix
+~~~~~~~
+
+The bases now hang on their own node, ``bce``, driven by an HV NMOS follower from the
+reference's collector (``mref``). The follower draws no gate current, so the reference takes
+all of the DAC's current at every temperature. Its source sits about 1.1 V below ``mref``
+because of body effect, which lifts ``mref`` to about 2 V. At that Vce the reference's own
+devices went into avalanche (see the design failures), so an HV NMOS cascode with its gate on
+the CB base rail ``bcb`` now sits between ``mref`` and the reference. It holds the
+reference's collector near 1.06 V (a Vce of 0.94 V at tt, as before the change, against the
+cells' 1.23 V), and it follows ``bcb`` with the supply as the cells' CE collectors do.
+
+Removing the base share raised code 16 by 4.7 % at tt and by up to 8 % at slow, so the DAC's
+output mirror is now 8:77 (0.96 of the old 1:10). Code 16 then gives 24.46 to 24.79 mA over the
+four corners (``drift`` at each corner, 27 C and -40 C readings), against 22.47 to 25.64 mA
+before, so the code range keeps its margin at both ends. The higher ``mref`` leaves the DAC's
+output 0.39 V at slow_cold (2.55 V, -40 C), so its fingers run at 10 uA for a vdsat of 0.25 V
+(it was 0.39 V at 27 uA a finger).
+
+The mirror is now a loop through the follower, and the cells' base feeds put about 1.2 pF on
+``bce``. To keep that pole above the loop's unity gain, ``bce`` has no capacitor of its own,
+the follower runs at about 0.3 mA with a 4 kohm bleed, and the capacitor on ``mref`` grew from
+2.4 to 4.1 pF. The base node overshoots a 20 uA step into ``mref`` by 3.3 % at fast (-40 C),
+against 0.5 % for the old diode-connected reference (the same step on c98ba86) and 25 % for
+the first version of the helper.
+
+=============  ==========================================================  ===========
+Block          Device                                                      Drawn core
+=============  ==========================================================  ===========
+``dpa_bias``   new port ``bce`` (``.subckt dpa_bias vcc mref bce bcb gnd``)  yes
+``dpa_bias``   ``xref`` collector moved from ``mref`` to new net ``refc``  yes
+``dpa_bias``   new ``xmc`` sg13_hv_nmos w=160u l=1u ng=16, d ``mref``,     yes
+               g ``bcb``, s ``refc``, b ``gnd``
+``dpa_bias``   new ``xmh`` sg13_hv_nmos w=160u l=1u ng=16, d ``vcc``,      yes
+               g ``mref``, s ``bce``, b ``gnd``
+``dpa_bias``   new ``xrbl`` rppd w=2u l=29u, ``bce`` to ``gnd``             yes
+``dpa_bias``   ``xrf1`` (top of the reference's feed chain) moved from      yes
+               ``mref`` to ``bce``
+``dpa_bias``   ``xcmref`` cap_cmim 40 x 40 um to 52 x 52 um, on ``mref``    yes
+``dpa_core``   the four cells' and the replica's CE feeds moved from        yes
+               ``mref`` to ``bce``; the ports of ``dpa_core`` are unchanged
+``dpa_dac``    ``xmpd`` w=64u ng=8, ``xmpo`` w=616u ng=77 (l=2u as before)  no
+=============  ==========================================================  ===========
+
+The CB base feeds (``xrfcb``) are unchanged. The benches' operating-point guesses name
+``xtop.xcore.bce`` and ``xtop.xcore.xbias.refc``, so the drawn core must label those nets.
+Until it is redrawn with these devices, every figure of this section comes from the core's
+schematic (``--schematic``).
+
+Rows
+~~~~
+
+``benches/icq_temp.sp`` runs the trim search of the ``icq`` testbench at -40 C, reads the cell
+current there and at 85 C, then searches again from code 16 at 85 C and reads at 85 C and at
+-40 C, all in one run and without reset. It prints ``icq_cold_read_hot_ma`` and
+``icq_hot_read_cold_ma`` for the rows ``icq_cal_cold_read_hot`` and ``icq_cal_hot_read_cold``
+(22.56 to 25.44 mA), and the drift against the reading at the trim temperature for the
+stretch rows ``icq_temp_drift_cold_to_hot`` and ``icq_temp_drift_hot_to_cold`` (+-3 %). The rows
+run at ``tt`` over the 20 mismatch samples of the CI seed.
+
+From ``signoff sim signoff/dpa.toml icq_temp --corner tt --samples 20 -j 2 --schematic``:
+
+==============================  =========================  ==========================
+Figure                          Before (c98ba86, no        After (this branch)
+                                mismatch)
+==============================  =========================  ==========================
+trimmed at -40 C, read at 85 C  23.167 mA (-3.94 %)        23.479 to 24.676 mA
+trimmed at 85 C, read at -40 C  25.088 mA (+4.15 %)        23.401 to 24.570 mA
+drift, cold to hot              -3.94 %                    -0.77 to +0.81 %
+drift, hot to cold              +4.15 %                    -0.83 to +0.78 %
+==============================  =========================  ==========================
+
+The "before" column is one run without mismatch (``--samples 0``), because the 20-sample run
+of the earlier circuit was not repeated here. The design review found sample 13 of the
+same seed, trimmed cold, at 22.570 mA hot. After the fix the lowest reading is 23.401 mA
+(sample 14, trimmed hot and read cold). One run takes about 2 minutes (37.5 CPU minutes for
+the 20, two at a time on a shared machine).
+
+The trim at -40 C is the hard part for the simulator. Without guesses for ``refc`` and the
+DAC's mirror gate ``sum``, four of the 20 samples failed every fallback at one of the cold
+decisions (dynamic and true gmin stepping, source stepping and the transient operating
+point). With them every run completes, but four samples (1, 2, 11 and 13) still reach
+ngspice's transient operating point once or twice at -40 C. The decisions after it come from
+the 240 ns latch transient, which resets the latch every clock, so they do not depend on the
+state the fallback leaves.
+
+Other figures
+~~~~~~~~~~~~~
+
+Before is the tree of c98ba86, after is this branch, both with ``--schematic``:
+
+===========================================  ==============  ==============
+Figure (bench, corner)                       Before          After
+===========================================  ==============  ==============
+S21 least, dB (``sp``, slow)                 11.171          11.117
+S22 greatest, dB (``sp``, slow)              -9.022          -9.189
+mu least (``sp``, fast)                      1.0081          1.0081
+mu least above 0.5 GHz (``sp``, slow)        1.0140          1.0140
+S11 greatest, dB (``sp``, slow)              -11.335         -11.340
+IREF loop phase margin (``iref_loop``, fast)  64.98 deg      64.88 deg
+===========================================  ==============  ==============
+
+The calibration rows after the change, with ``--schematic`` on this branch (the earlier
+circuit's figures are CI's, on the extracted core, from the README of commit 1949436):
+
+=============================================  ======================  ======================
+Row (bench)                                    Before (CI, extracted)  After (schematic)
+=============================================  ======================  ======================
+``icq_cal_mismatch`` (``icq``, tt, 20 samples)  23.452 to 24.474 mA     23.440 to 24.621 mA
+``icq_untrimmed_mismatch``                      23.663 to 25.266 mA     23.657 to 25.561 mA
+calibrated, four corners (``icq``)              23.98 to 24.14 mA       23.910 to 24.005 mA
+``icq_cal_low_supply`` (``icq_low``)            24.050 to 24.386 mA     24.150 to 25.387 mA
+``cell_to_replica`` (``core``, core.toml)       0.9986 to 0.9998        0.99853 to 0.99985
+``icq_trim_repeat`` (``icq``, 20 samples)       0.00019 %               0.00020 %
+=============================================  ======================  ======================
+
+``icq_cal_low_supply`` is now 25.387 mA at slow_cold, 0.05 mA inside the window. The search
+at 2.38 V ends on code 20 there, against 14 at 2.55 V, because the helper lifts ``mref`` by
+about 1.1 V and the DAC's output PMOS is then at the edge of saturation at 2.38 V (see the
+design failures). The ``system`` bench (``icq_cal``, ``cal_cycles``, ``pdc``, the gain rows
+and ``icq_cal_vcc_ramp``), ``compression`` and ``ratings`` were not run with the new bias.
+
+Run times on a machine shared with other work, one thread a run: ``drift`` 31 to 44 s,
+``icq_temp`` about 2 minutes a run, ``icq`` with 20 samples 423 s on two cores, ``icq_low``
+at four corners 100 s on two cores.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+The follower alone took 12 % off the cells
+   With the reference's collector on ``mref`` at 1.97 V, its Vcb was about 1 V. Avalanche
+   then reversed its base current (-0.40 uA against +0.46 uA in a cell device), and
+   self-heating put it 3.3 K above the cell devices. Cells against the reference fell from
+   32.27 to 28.25. The cascode from ``bcb`` brings the reference back to the cells' Vce range.
+
+The first cascode saturated the reference
+   At w=20u the cascode's Vgs was 1.62 V with body effect, which left the reference at a Vce
+   of 0.50 V with its base-collector junction 0.34 V forward. At w=160u its Vgs is 1.18 V and
+   the reference sits at 0.94 V.
+
+The operating point at -40 C failed with the old guess for ``mref``
+   ``top.inc`` guessed 1.05 V for ``mref``, which now sits near 2 V. With the follower off
+   at that guess every HBT starts without current, and at slow_cold the drift testbench's
+   cold operating point failed gmin stepping, source stepping and the transient fallback.
+   The guesses are now 2.0 V for ``mref`` and 0.95 V for ``bce``.
+
+The first helper rang
+   With 0.6 pF on ``bce`` and a 50 uA bleed, the base node overshot a step into ``mref`` by
+   25 % at fast (-40 C), because the follower's 1/gm and the cells' feeds made a pole near the
+   loop's unity gain. Without the capacitor, and with 3.0 pF on ``mref``, it was 16 %. The
+   bleed of 0.24 mA and 4.1 pF on ``mref`` give 3.3 %.
+
+Four trim searches at -40 C failed under mismatch
+   See "Rows" above. The guesses for ``refc`` (0.83 VCC - 1.15 V) and ``sum``
+   (VCC - 1.1 V) fixed them.
+
+The low-supply trim at slow_cold moved to the window's edge
+   With the old 1:10 DAC mirror (27 uA a finger) the output had 0.37 V at slow_cold and -40 C
+   against a vdsat of 0.39 V. The 8:77 mirror at 10 uA a finger brings vdsat to 0.25 V, but at
+   2.38 V the output has only about 0.22 V, so the low-supply search still ends 6 codes high
+   (25.387 mA when read at 2.55 V). Shorter fingers (16:154 at l=1u, 5 uA each) brought it to
+   24.416 mA (code 16), but the drift testbench's first operating point at slow_cold then
+   failed every fallback, also with a better guess for ``sum``, so the 8:77 mirror stays.
+
+The drift testbench divided by zero
+   At 85 C the replica current at code 16 sat exactly at the trip point, so two secant steps
+   gave the same input and the next step divided by zero. The secant now stops when the input
+   no longer moves.
+
 Open items
 ----------
 
 The tgt copy of IREF (0.68 %) is now the second largest part of the calibrated error, after
 the cells against the replica. A low-supply trim under mismatch is not run (see above).
+
+The drawn core does not have the beta helper, the cascode and the bleed of ``dpa_bias`` yet,
+so the extracted core does not match its schematic until ``layout/dpa_core.py`` draws them
+(device list under "Drift over temperature"). Neither ``signoff/core.toml`` nor the extracted
+``signoff/dpa.toml`` benches were run with the new bias. The mirror loop through the follower
+has no row of its own, only the step in the drift testbench. The DAC's output headroom at
+2.38 V leaves ``icq_cal_low_supply`` 0.05 mA inside its window at slow_cold.

@@ -48,10 +48,15 @@ Bias and calibration
 ~~~~~~~~~~~~~~~~~~~~
 
 The DAC takes IREF into a regulated input that holds the pin near 0.12 V, copies it in units
-of IREF/64, and sets the mirror reference current to 7.8 uA x (86 + code) through a 1:10 HV
-PMOS mirror. The reference is one ``dpa_ce``, diode connected through eight cell feed
-resistors in series, so its feed drop matches a cell's and the 32:1 ratio into the cells and
-4:1 into the replica holds over beta. The replica (``dpa_replica``) is four ``dpa_ce`` (eight
+of IREF/64, and sets the mirror reference current to 7.5 uA x (86 + code) through an 8:77 HV
+PMOS mirror. The reference is one ``dpa_ce`` under an HV NMOS cascode whose gate sits on the
+CB base rail, so its Vce (0.9 V) stays near the cells' (1.2 V). An HV NMOS follower on its
+collector (``mref``) drives the base node ``bce`` of the cells, the replica and the
+reference, so the bases take nothing from the DAC's current. The reference's own base is fed
+through eight cell feed resistors in series, so its feed drop matches a cell's and the 32:1
+ratio into the cells and 4:1 into the replica holds over beta. Why the follower and the
+cascode are there is in the notes on calibration accuracy, section "Drift over temperature".
+The replica (``dpa_replica``) is four ``dpa_ce`` (eight
 instances against the cells' 64) with four CB devices and feeds scaled from the cell's, and
 it carries 3 mA when the cells carry 24 mA.
 

@@ -39,7 +39,10 @@ after that CI run. It ended in SIGNOFF PASS with the release bars (report.json g
 `"release": true`), with every figure equal to the CI run's and the three faults caught.
 
 The core (`dpa_core`: the four cells with Ca, the replica, the mirror reference and the CB
-divider) is drawn by `layout/dpa_core.py`. `signoff/core.toml` passes it through DRC in the
+divider) is drawn by `layout/dpa_core.py`. The mirror reference's beta helper and cascode, which hold the
+calibrated current over temperature ("Calibration accuracy under mismatch", doc/, section
+"Drift over temperature"), are in the schematic and not yet in the drawn core, so the figures
+above predate them. `signoff/core.toml` passes it through DRC in the
 kit's deck, LVS and extraction (capacitance only), and holds the cells' current to eight
 times the replica's at every corner (0.9986 to 0.9998 against 0.97 to 1.03 in the row
 `cell_to_replica`). Every bench of `signoff/dpa.toml` that holds the core runs its extraction,
@@ -88,6 +91,7 @@ The rows after the locked ones are this project's own:
 | `icq_cal_vcc_ramp` | calibration with VCC ramping from zero after reset release |
 | `iref_loop_margin` | phase margin of the DAC's regulated IREF input |
 | `model_dac_lsb` | the LSB of the cell current against code, from the model's fit, at most 1 % of the reset code's current |
+| `icq_cal_cold_read_hot`, `icq_cal_hot_read_cold` | over the 20 mismatch samples at `tt`, a trim search at -40 C read at 85 C, and at 85 C read at -40 C; stretch rows `icq_temp_drift_cold_to_hot` and `icq_temp_drift_hot_to_cold` hold the change to +-3 % |
 
 The calibration's error split, with two further mismatch draws run outside CI, is described
 in "Calibration accuracy under mismatch" (doc/), and the ratings, start-up and loop benches in
