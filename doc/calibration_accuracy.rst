@@ -340,25 +340,21 @@ the follower runs at about 0.3 mA with a 4 kohm bleed, and the capacitor on ``mr
 against 0.5 % for the old diode-connected reference (the same step on c98ba86) and 25 % for
 the first version of the helper.
 
-=============  ==========================================================  ===========
-Block          Device                                                      Drawn core
-=============  ==========================================================  ===========
-``dpa_bias``   new port ``bce`` (``.subckt dpa_bias vcc mref bce bcb gnd``)  yes
-``dpa_bias``   ``xref`` collector moved from ``mref`` to new net ``refc``  yes
-``dpa_bias``   new ``xmc`` sg13_hv_nmos w=160u l=1u ng=16, d ``mref``,     yes
-               g ``bcb``, s ``refc``, b ``gnd``
-``dpa_bias``   new ``xmh`` sg13_hv_nmos w=160u l=1u ng=16, d ``vcc``,      yes
-               g ``mref``, s ``bce``, b ``gnd``
-``dpa_bias``   new ``xrbl`` rppd w=2u l=29u, ``bce`` to ``gnd``             yes
-``dpa_bias``   ``xrf1`` (top of the reference's feed chain) moved from      yes
-               ``mref`` to ``bce``
-``dpa_bias``   ``xcmref`` cap_cmim 40 x 40 um to 52 x 52 um, on ``mref``    yes
-``dpa_core``   the four cells' and the replica's CE feeds moved from        yes
-               ``mref`` to ``bce``; the ports of ``dpa_core`` are unchanged
-``dpa_dac``    ``xmpd`` w=64u ng=8, ``xmpo`` w=616u ng=77 (l=2u as before)  no
-=============  ==========================================================  ===========
+============  ===============================================================================  ==========
+Block         Device                                                                           Drawn core
+============  ===============================================================================  ==========
+``dpa_bias``  new port ``bce``: ``.subckt dpa_bias vcc mref bce bcb gnd``                      yes
+``dpa_bias``  ``xref`` collector moved from ``mref`` to a new net ``refc``                     yes
+``dpa_bias``  new ``xmc`` sg13_hv_nmos w=160u l=1u ng=16 (d mref, g bcb, s refc, b gnd)        yes
+``dpa_bias``  new ``xmh`` sg13_hv_nmos w=160u l=1u ng=16 (d vcc, g mref, s bce, b gnd)         yes
+``dpa_bias``  new ``xrbl`` rppd w=2u l=29u from ``bce`` to ``gnd``                             yes
+``dpa_bias``  ``xrf1``, the top of the reference's feed chain, moved from ``mref`` to ``bce``  yes
+``dpa_bias``  ``xcmref`` on ``mref`` from cap_cmim 40 x 40 um to 52 x 52 um                    yes
+``dpa_core``  the cells' and the replica's CE feeds moved from ``mref`` to ``bce``             yes
+``dpa_dac``   ``xmpd`` w=64u ng=8 and ``xmpo`` w=616u ng=77, l=2u as before                    no
+============  ===============================================================================  ==========
 
-The CB base feeds (``xrfcb``) are unchanged. The benches' operating-point guesses name
+The ports of ``dpa_core`` and the CB base feeds (``xrfcb``) are unchanged. The benches' operating-point guesses name
 ``xtop.xcore.bce`` and ``xtop.xcore.xbias.refc``, so the drawn core must label those nets.
 Until it is redrawn with these devices, every figure of this section comes from the core's
 schematic (``--schematic``).
@@ -405,30 +401,32 @@ Other figures
 
 Before is the tree of c98ba86, after is this branch, both with ``--schematic``:
 
-===========================================  ==============  ==============
-Figure (bench, corner)                       Before          After
-===========================================  ==============  ==============
-S21 least, dB (``sp``, slow)                 11.171          11.117
-S22 greatest, dB (``sp``, slow)              -9.022          -9.189
-mu least (``sp``, fast)                      1.0081          1.0081
-mu least above 0.5 GHz (``sp``, slow)        1.0140          1.0140
-S11 greatest, dB (``sp``, slow)              -11.335         -11.340
-IREF loop phase margin (``iref_loop``, fast)  64.98 deg      64.88 deg
-===========================================  ==============  ==============
+============================================  =========  =========
+Figure (bench, corner)                        Before     After
+============================================  =========  =========
+S21 least, dB (``sp``, slow)                  11.171     11.117
+S22 greatest, dB (``sp``, slow)               -9.022     -9.189
+mu least (``sp``, fast)                       1.0081     1.0081
+mu least above 0.5 GHz (``sp``, slow)         1.0140     1.0140
+S11 greatest, dB (``sp``, slow)               -11.335    -11.340
+IREF loop phase margin (``iref_loop``, fast)  64.98 deg  64.88 deg
+============================================  =========  =========
 
 The calibration rows after the change, with ``--schematic`` on this branch (the earlier
 circuit's figures are CI's, on the extracted core, from the README of commit 1949436):
 
-=============================================  ======================  ======================
-Row (bench)                                    Before (CI, extracted)  After (schematic)
-=============================================  ======================  ======================
+==============================================  ======================  ===================
+Row (bench)                                     Before (CI, extracted)  After (schematic)
+==============================================  ======================  ===================
 ``icq_cal_mismatch`` (``icq``, tt, 20 samples)  23.452 to 24.474 mA     23.440 to 24.621 mA
 ``icq_untrimmed_mismatch``                      23.663 to 25.266 mA     23.657 to 25.561 mA
-calibrated, four corners (``icq``)              23.98 to 24.14 mA       23.910 to 24.005 mA
+calibrated, four corners (``icq``)              23.98 to 24.14 mA [1]   23.910 to 24.005 mA
 ``icq_cal_low_supply`` (``icq_low``)            24.050 to 24.386 mA     24.150 to 25.387 mA
 ``cell_to_replica`` (``core``, core.toml)       0.9986 to 0.9998        0.99853 to 0.99985
 ``icq_trim_repeat`` (``icq``, 20 samples)       0.00019 %               0.00020 %
-=============================================  ======================  ======================
+==============================================  ======================  ===================
+
+[1] CI's ``icq_cal`` row, from the ``system`` bench.
 
 ``icq_cal_low_supply`` is now 25.387 mA at slow_cold, 0.05 mA inside the window. The search
 at 2.38 V ends on code 20 there, against 14 at 2.55 V, because the helper lifts ``mref`` by
@@ -473,7 +471,8 @@ Four trim searches at -40 C failed under mismatch
 The low-supply trim at slow_cold moved to the window's edge
    With the old 1:10 DAC mirror (27 uA a finger) the output had 0.37 V at slow_cold and -40 C
    against a vdsat of 0.39 V. The 8:77 mirror at 10 uA a finger brings vdsat to 0.25 V, but at
-   2.38 V the output has only about 0.22 V, so the low-supply search still ends 6 codes high
+   2.38 V the output has only about 0.22 V (0.39 V at 2.55 V less the supply step), so the
+   low-supply search still ends 6 codes high
    (25.387 mA when read at 2.55 V). Shorter fingers (16:154 at l=1u, 5 uA each) brought it to
    24.416 mA (code 16), but the drift testbench's first operating point at slow_cold then
    failed every fallback, also with a better guess for ``sum``, so the 8:77 mirror stays.
