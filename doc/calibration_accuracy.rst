@@ -431,8 +431,11 @@ calibrated, four corners (``icq``)              23.98 to 24.14 mA [1]   23.910 t
 ``icq_cal_low_supply`` is now 25.387 mA at slow_cold, 0.05 mA inside the window. The search
 at 2.38 V ends on code 20 there, against 14 at 2.55 V, because the helper lifts ``mref`` by
 about 1.1 V and the DAC's output PMOS is then at the edge of saturation at 2.38 V (see the
-design failures). The ``system`` bench (``icq_cal``, ``cal_cycles``, ``pdc``, the gain rows
-and ``icq_cal_vcc_ramp``), ``compression`` and ``ratings`` were not run with the new bias.
+design failures). The ``system`` bench ran at tt only (``--schematic``, 631 s on the shared
+machine): 48 calibration cycles, code 13, 23.910 mA, 79.359 mW and 12.819 dB at 6 GHz, and
+23.910 mA in the VCC-ramp case, against CI's 48 cycles, 24.139 to 23.982 mA, 79.183 mW and
+12.279 dB on the extracted core. ``system`` at the other corners, ``compression`` and
+``ratings`` were not run with the new bias.
 
 Run times on a machine shared with other work, one thread a run: ``drift`` 31 to 44 s,
 ``icq_temp`` about 2 minutes a run, ``icq`` with 20 samples 423 s on two cores, ``icq_low``
