@@ -433,7 +433,7 @@ at 2.38 V ends on code 20 there, against 14 at 2.55 V, because the helper lifts 
 about 1.1 V and the DAC's output PMOS is then at the edge of saturation at 2.38 V (see the
 design failures). The ``system`` bench ran at tt only (``--schematic``, 631 s on the shared
 machine): 48 calibration cycles, code 13, 23.910 mA, 79.359 mW and 12.819 dB at 6 GHz, and
-23.910 mA in the VCC-ramp case, against CI's 48 cycles, 24.139 to 23.982 mA, 79.183 mW and
+23.910 mA in the VCC-ramp case, against CI's 48 cycles, 23.982 to 24.139 mA, 79.183 mW and
 12.279 dB on the extracted core. ``system`` at the other corners, ``compression`` and
 ``ratings`` were not run with the new bias.
 
