@@ -95,6 +95,7 @@ The rows after the locked ones are this project's own:
 | `compression_edges` | compression at 8 dBm output at 3 and 10 GHz, at both slow corners, at most 1 dB |
 | `oip3`, `oip3_slope` | the two-tone OIP3 at 5.8 and 6.2 GHz on the transistors and the slope of its products (printed) |
 | `model_oip3` | the model's OIP3 against the cells' at 5.8 and 6.2 GHz, within 1 dB at `tt` |
+| `icq_cal_cold_read_hot`, `icq_cal_hot_read_cold` | over the 20 mismatch samples at `tt`, a trim search at -40 C read at 85 C, and at 85 C read at -40 C; stretch rows `icq_temp_drift_cold_to_hot` and `icq_temp_drift_hot_to_cold` hold the change to +-3 % |
 
 The calibration's error split, with two further mismatch draws run outside CI, is described
 in "Calibration accuracy under mismatch" (doc/), and the ratings, start-up and loop benches in
