@@ -29,7 +29,7 @@ vd0 d0 0 {vddl*b0}
 xdac vcc vddl iref d4 d3 d2 d1 d0 mref tgt 0 dpa_dac
 * R_tgt and R_rep stand-ins, sized as in the comparator
 rtgt vcc tgt 7.2k
-xbias vcc mref bce bcb 0 dpa_bias
+xbias vcc mref bce bcb refc 0 dpa_bias
 xvccok vcc vddl vcc_ok 0 dpa_vccok
 
 * cells: La and choke as their DC resistance
@@ -85,7 +85,7 @@ while k lt 5
   let vce[3] = v(line) - v(em4)
   let vce[4] = v(xrep.mid) - v(xrep.xce1.e1)
   let vce[5] = v(rep) - v(xrep.mid)
-  let vce[6] = v(xbias.refc) - v(xbias.xref.e1)
+  let vce[6] = v(refc) - v(xbias.xref.e1)
   let vce[7] = v(xbias.dtop) - v(xbias.dmid)
   let vce[8] = v(xbias.dmid)
   let vce[9] = v(xvccok.c1) - v(xvccok.e1)

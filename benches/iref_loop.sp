@@ -26,7 +26,7 @@ vd0 d0 0 0
 
 * DAC loaded by the mirror reference and the comparator's target resistor
 xdac vcc vddl iref d4 d3 d2 d1 d0 mref tgt vb xdrive xgate 0 dpa_dac_body
-xbias vcc mref bce bcb 0 dpa_bias
+xbias vcc mref bce bcb refc 0 dpa_bias
 rtgt vcc tgt 7.2k
 
 * Middlebrook probes: a series voltage and a shunt current injection, one at a time.

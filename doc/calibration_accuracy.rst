@@ -366,10 +366,11 @@ Block         Device                                                            
 ``dpa_dac``   ``xmpd`` w=64u ng=8 and ``xmpo`` w=616u ng=77, l=2u as before                    no
 ============  ===============================================================================  ==========
 
-The ports of ``dpa_core`` and the CB base feeds (``xrfcb``) are unchanged. The benches' operating-point guesses name
-``xtop.xcore.bce`` and ``xtop.xcore.xbias.refc``, so the drawn core must label those nets.
-Until it is redrawn with these devices, every figure of this section comes from the core's
-schematic (``--schematic``).
+The ports of ``dpa_core`` and the CB base feeds (``xrfcb``) are unchanged. The benches'
+operating-point guesses name ``xtop.xcore.bce`` and ``xtop.xcore.refc``, so ``refc`` is a port
+of ``dpa_bias`` and both nets are labelled in the drawn core. The figures of this section come
+from the core's schematic (``--schematic``), run before the core was drawn with these devices.
+The README's results give the same rows on the drawn core.
 
 Rows
 ~~~~

@@ -292,7 +292,7 @@ out1..4               17.9         13.1
 mref                  107.0        66.4
 bce                   60.9         30.8
 bcb                   88.5         66.0
-xbias_refc            50.2         22.2
+refc                  50.2         22.2
 rep                   27.7         22.2
 ====================  ===========  ==============
 

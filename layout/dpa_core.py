@@ -102,7 +102,7 @@ LAYERS = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 
 VIAS = {"M1": (19, 0), "M2": (29, 0), "M3": (49, 0), "M4": (66, 0), "M5": (125, 0),
         "TM1": (133, 0)}
 PINS = {"M3": (30, 2), "M4": (50, 2), "M5": (67, 2), "TM1": (126, 2), "TM2": (134, 2)}
-TEXTS = {"M2": (10, 25), "M3": (30, 25)}
+TEXTS = {"M2": (10, 25), "M3": (30, 25), "M4": (50, 25)}
 
 
 def um(value):
@@ -562,6 +562,7 @@ stack(x_ref - 2.0, tie_y - 0.7, x_ref + 2.0, tie_y + 0.7, "M1", "M5")
 
 # refc above the cascode, mref from the pin below it
 rect("M4", refc[0], refc_band[0] + 0.1, refc[1], CE_TRACK[1] - 0.2)
+label("M4", "refc", (refc[0] + refc[1]) / 2, refc_band[1] + 1.0)
 stack(refc[0], refc_band[0] + 0.1, refc[1], refc_band[1] - 0.1, "M3", "M4")
 rect("M4", refc[0], Y_BOTTOM, refc[1], mref_band[1] - 0.1)
 stack(refc[0], mref_band[0] + 0.1, refc[1], mref_band[1] - 0.1, "M3", "M4")

@@ -1,6 +1,8 @@
 * dpa_bias: cell mirror reference and CB base divider
 
-.subckt dpa_bias vcc mref bce bcb gnd
+* refc is a port so that benches reach the reference's collector by one name in the schematic
+* and the extraction
+.subckt dpa_bias vcc mref bce bcb refc gnd
 
 * mirror reference, copied 32:1 into the cells and 4:1 into the replica
 * The base sees eight cell feeds in series, so its feed drop equals that of a cell's

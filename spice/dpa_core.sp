@@ -12,7 +12,7 @@ xcell4 in4 ce4 em4 out4 bce bcb gnd dpa_cascode
 
 * replica and bias
 xreplica rep bce bcb gnd dpa_replica
-xbias vcc mref bce bcb gnd dpa_bias
+xbias vcc mref bce bcb refc gnd dpa_bias
 
 * dummies at the ends of the device rows, all terminals grounded
 * The layout draws one at each end of every row and one above the mirror reference in the CB
