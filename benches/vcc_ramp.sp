@@ -24,7 +24,8 @@ xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
 .control
 save v(clk) v(rst_n) v(cal_done) v(vcc_ok) v(d4) v(d3) v(d2) v(d1) v(d0) v(vcc) v(xtop.xlines.nout) l.xtop.xlines.xch.lw#branch i(vvddl) v(vcc_source)
 
-tran 1n 12u 0 1n
+* no RF here, so the clock edges and not a 1 ns step set the time step
+tran 1n 12u 0 5n
 cellcurrent
 let vcc_current = (v(vcc_source) - v(vcc)) / 0.5
 wrdata ramp.tdata v(clk) v(rst_n) v(cal_done) v(vcc_ok) v(d4) v(d3) v(d2) v(d1) v(d0) v(vcc) cells vcc_current i(vvddl)
