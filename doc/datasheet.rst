@@ -8,11 +8,15 @@ line, so the amplifier needs no output termination and gives more than 10 dB of 
 approximation on a 5-bit bias DAC sets the cells to 24 mA against an external 50 uA reference,
 within 6 % at every corner and over mismatch.
 
-Every figure on this page names its run. CI RUN is CI's ``make check`` on commit 0210d5b
+Every figure on this page names its run. CI RUN is CI's ``make check`` on commit 7fdc5c9
 (``.ci/run`` on a clean clone), which runs ``signoff run signoff/core.toml`` and ``signoff run
 signoff/dpa.toml``. In that run the drawn core (``dpa_core``) is simulated from its extraction
-(capacitance only) and the lines, DAC, comparator and ``vcc_ok`` detector as schematics. Runs
-outside CI name their make target and commit.
+(capacitance only in ``signoff/dpa.toml``) and the lines, DAC, comparator and ``vcc_ok``
+detector as schematics. The figure table, the model's parameters and the plots of
+S-parameters, mu, group delay, calibration and mismatch spread come from CI RUN. Figures in
+the text that name no other run come from CI's run on commit 0210d5b, before the core's
+ground return was redrawn and the mirror got its beta helper, and may differ from CI RUN by a
+few tenths of a dB or percent. Runs outside CI name their make target and commit.
 
 Block diagram
 -------------
@@ -229,15 +233,16 @@ Calibration
 .. figure:: codes.png
 
    Cell current against code at the four corners on the transistors, with the model's fitted
-   line (``model`` bench, CI RUN; ``doc/plot_codes.py``).
+   line (``model`` bench, CI run of 0210d5b, before the beta helper; ``doc/plot_codes.py``).
 
 .. figure:: icq_spread.png
 
    Cell current over the 20 mismatch samples of CI at ``tt``, untrimmed (reset code) and
    calibrated (``icq`` bench, CI RUN; ``doc/plot_icq_spread.py``).
 
-Over the 20 samples the untrimmed current spreads 1.87 % (sigma, 23.66 to 25.27 mA) and the
-calibrated current 1.32 % (23.45 to 24.47 mA, mean 24.01 mA), with final codes from 10 to 17.
+Over the 20 samples of CI RUN the untrimmed current spreads 1.82 % (sigma, 23.89 to 25.38 mA)
+and the calibrated current 1.24 % (23.41 to 24.44 mA, mean 24.04 mA), with final codes from
+10 to 17.
 What remains after calibration is mostly the replica against the cells and the DAC's tgt copy
 of IREF. The design notes give the split.
 
@@ -406,22 +411,29 @@ order, compiled by ``make model`` (OpenVAF) into ``build/model/dpa_amp.osdi``. I
 
 * the gain, a high-pass corner and a complex pole pair, as internal nodes;
 * resistive input and output ports;
-* an output current limited by a soft cubic law and then a sharper saturation;
+* an output current limited by a soft cubic law and then a sharper saturation, placed between a
+  zero and a pole so that compression comes earlier at higher frequencies;
 * the cell and supply currents against the code on d4..d0 and the current into IREF;
 * the comparator's decision, tracked while CLK is high and held while it is low, and the
   ``vcc_ok`` flag.
 
-The ``model`` bench (``benches/model.py``) fits it at every corner from three short runs of the
-extracted core with the lines and bias: the S-parameters after the trim search, three drives of
-a 6 GHz tone, and a DC sweep of the 32 codes. Gain and band shape are fitted from 1 to 14 GHz
-with 5 to 7 GHz left out, so the comparison at 6 GHz (row ``model_s21``) tests the model's
-shape. The row ``model_dac_lsb`` holds the fitted LSB to 1 % of the reset code's current.
+Three benches fit it at every corner, each from its own short runs of the extracted core with
+the lines and bias. The ``model`` bench (``benches/model.py``) fits the gain and band shape to
+the S-parameters after the trim search, from 1 to 14 GHz with 5 to 7 GHz left out, so the
+comparison at 6 GHz (row ``model_s21``) tests the model's shape. The ``model_codes`` bench fits
+the bias to a DC sweep of the 32 codes, and the row ``model_dac_lsb`` holds the fitted LSB to
+1 % of the reset code's current. The ``model_linearity`` bench fits the compression, its pole
+and the third-order term to one-tone drives at 6 and 10 GHz and two tones at 5.6 and 6.4 GHz,
+and the row ``model_oip3`` compares the model's OIP3 with the transistors' at 5.8 and 6.2 GHz,
+which the fit did not use.
 
 .. include:: model_parameters.rst
 
-To use the model in a system simulation, load the compiled file and take the card of the
-corner from a ``model`` bench run (``dpa_amp.model`` in the bench's folder, for example
-``build/model/fit/tt.run/spec/model/tt/dpa_amp.model`` after ``make model-fits``)::
+To use the model in a system simulation, load the compiled file and build the card of the
+corner from the three benches' parameters, which ``make model-fits`` leaves in
+``build/model/fit/CORNER`` (``parameters.json``, ``bias.json`` and ``linearity.json``).
+``model/sweeps.py`` builds its cards that way. Each bench's own ``dpa_amp.model`` holds only
+the parameters that bench fits. The card is then used as below::
 
     .control
     pre_osdi build/model/dpa_amp.osdi
@@ -440,7 +452,9 @@ Calibration logic
 ``vcc_ok`` synchroniser and a three-state controller. The ``logic`` bench (``benches/logic.py``)
 runs two Icarus testbenches. ``benches/dpa_cal_tb.sv`` closes the loop through a behavioural bias model (I = a (86 + code),
 a settling pole and a comparator with offset) for 322 calibrations, over targets across and
-beyond the code range, reset mid-search, ``vcc_ok`` held low and the hold after CAL_DONE.
+beyond the code range, reset mid-search, ``vcc_ok`` held low and the hold after CAL_DONE. Every
+calibration must end exactly 48 cycles after the release (or after ``vcc_ok`` rises), so a
+search with fewer settling clocks or a synchroniser stage missing fails.
 ``benches/dpa_cal_reset_tb.sv`` asserts reset from unknown inputs and fails on any x or z
 output. The ``flow`` bench (``flow/flow.py``) takes ``dpa_cal`` through the kit's stock
 OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, times

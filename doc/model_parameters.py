@@ -37,11 +37,18 @@ class BadRun(Exception):
     pass
 
 
+# CI runs model_linearity at tt alone, where its row is held; make model-fits runs it everywhere
+LINEARITY = ("compression_soft_ma", "compression_isat_ma", "compression_pole_ghz")
+
+
 def read_corner(folder):
     folder = Path(folder)
     data = {}
     for bench in ("model", "model_codes", "model_linearity"):
         path = folder.parent.parent / bench / folder.name / "parameters.json"
+        if bench == "model_linearity" and not path.parent.exists():
+            data |= dict.fromkeys(LINEARITY)
+            continue
         try:
             data |= json.loads(path.read_text())
         except json.JSONDecodeError as error:
@@ -50,9 +57,15 @@ def read_corner(folder):
     if missing:
         raise BadRun(f"{folder.name}: no {', '.join(missing)}")
     for name in PARAMETERS:
+        if data[name] is None and name in LINEARITY:
+            continue
         if not isinstance(data[name], (int, float)) or not math.isfinite(data[name]):
             raise BadRun(f"{folder.name}: {name} is not a number")
     return data
+
+
+def cell(value):
+    return "not run" if value is None else f"{value:.4g}"
 
 
 def table(run, corners):
@@ -61,7 +74,7 @@ def table(run, corners):
              "   * - Parameter", "     - Unit"] + [f"     - {corner}" for corner in corners]
     for name, (about, unit) in PARAMETERS.items():
         lines += [f"   * - {about} (``{name}``)", f"     - {unit}"]
-        lines += [f"     - {corners[corner][name]:.4g}" for corner in corners]
+        lines += [f"     - {cell(corners[corner][name])}" for corner in corners]
     return "\n".join(lines) + "\n"
 
 

@@ -92,3 +92,19 @@ def test_parameter_file_missing_or_garbled(tmp_path):
     (model / "parameters.json").write_text(json.dumps(small_signal))
     with pytest.raises(parameters.BadRun):
         parameters.read_corner(model)
+
+
+def test_linearity_not_run_at_a_corner(tmp_path):
+    model, codes = (tmp_path / bench / "slow" for bench in ("model", "model_codes"))
+    model.mkdir(parents=True)
+    values = {name: 2.0 for name in parameters.PARAMETERS if name not in parameters.LINEARITY}
+    (model / "parameters.json").write_text(json.dumps(values))
+    with pytest.raises(FileNotFoundError):
+        parameters.read_corner(model)
+    codes.mkdir(parents=True)
+    (codes / "parameters.json").write_text("{}")
+    found = parameters.read_corner(model)
+    assert found["compression_isat_ma"] is None and found["gain_db"] == 2.0
+    text = parameters.table("a run", {"slow": found})
+    assert text.split("(``compression_isat_ma``)")[1].splitlines()[2] == "     - not run"
+    assert text.split("(``gain_db``)")[1].splitlines()[2] == "     - 2"
