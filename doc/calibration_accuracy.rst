@@ -506,5 +506,7 @@ the cells against the replica.
 
 The mirror loop through the follower has no row of its own, only the step in the drift
 testbench. The DAC's output has less headroom at 2.38 V with ``mref`` lifted by the
-follower, which moves ``icq_cal_low_supply`` up at slow_cold (see the final figures in the
-README).
+follower, so the low-supply search ends on a higher code at slow_cold, and
+``icq_cal_low_supply`` reads 25.39 mA there, 0.05 mA inside the window (CI's run of
+7fdc5c9). A 16:154 output mirror at l=1u brought it to 24.42 mA on the schematic, but the
+drift testbench's first operating point at slow_cold then failed, so the 8:77 mirror stays.

@@ -167,3 +167,77 @@ outside CI name their command.
      - ``sp`` on the extracted core at every corner
      - CI RUN 2: S21 least 10.40 dB (slow) to 13.35 dB (fast), S22 greatest -8.30 dB (slow) to -10.50 dB (fast)
 
+Review of the drawn core and the complete specification
+-------------------------------------------------------
+
+This review came after the whole specification was met. It re-extracted the core with wire
+resistance, ran the benches with decks of its own on the extracted core, and ran CI on a
+machine loaded to twice its cores, and reported W1 to W9. CI RUN 3 is CI's ``make check`` on
+commit 7fdc5c9 (``.ci/run`` on a clean clone), which runs ``signoff run signoff/core.toml``
+(core extracted with wire resistance) and ``signoff run signoff/dpa.toml`` (core extracted
+with capacitance only). Runs outside CI name their command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 20 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Figure
+   * - W1
+     - With wire resistance extracted, ``cell_to_replica`` read 1.0396 at ``tt`` and the four cells 7.01 to 5.97 mA at code 16, because one 2.7 um Metal5 rail a row carried the whole return to one pin.
+     - blocks icq_cal, icq_cal_mismatch
+     - Return redrawn: stacked Metal2, Metal3 and Metal5 rails, straps between the rows on Metal5 and TopMetal1, a drop per cell and one for the replica and reference to a TopMetal2 bus with five ``gnd`` pins. CB-row dummies, the slot beside the reference filled, the replica's collector track as wide as the cells'.
+     - ``signoff/core.toml`` with ``parasitics = "rc"``: rows ``cell_to_replica`` and ``cell_spread``; fault ``layout_shared_ground_line``
+     - CI RUN 3: cell_to_replica 0.9973 (slow) to 0.9986 (fast), cell_spread 0.12 to 0.14 %; cells at tt 6.147, 6.158, 6.156 and 6.157 mA (core bench on the branch before merge); the planted shared return line passes LVS and reads 2.29 to 3.37 % in cell_spread (core sign-off on the branch before merge)
+   * - W2
+     - The same rails ran at 4.1 to 5.4 mA/um.
+     - margin
+     - Every rail and strap sized for the process specification's current densities (section 2.15), taken at 85 C.
+     - density table in the layout notes
+     - worst entry 1.82 mA/um (ce, em and out straps, Metal4, against 2 mA/um); worst in the return 0.78 mA/um
+   * - W3
+     - At a fixed code the cells moved -0.032 %/K, so a part trimmed cold read 3.9 % low hot.
+     - margin on icq_cal
+     - The cause was the bases' share of the DAC current (4.7 % at 27 C, moving with beta), found by the ``drift`` bench. The bases now hang on an HV NMOS follower with a bleed, the reference sits under an HV NMOS cascode, and the DAC's output mirror is 8:77.
+     - rows ``icq_cal_cold_read_hot`` and ``icq_cal_hot_read_cold`` over the 20 samples, stretch rows on the drift
+     - ``drift`` bench at tt: reference against DAC +2.26 / -1.95 % at -40 / 85 C before, 0.00 after. CI RUN 3: trimmed cold and read hot 23.46 to 24.43 mA, trimmed hot and read cold 23.35 to 24.49 mA, drift -0.79 to +0.77 %
+   * - W4
+     - The low-supply trim hung on samples 9 and 13, so it ran at the corners only, and one trim decision at ``slow_cold`` fell back to ngspice's transient operating point.
+     - margin
+     - The low-supply search, ``compression`` and ``compression_edges`` search in one transient from a supply ramp (``benches/trim_tran.inc``), stopping to read each decision.
+     - rows ``icq_cal_low_supply`` and ``icq_cal_low_supply_mismatch``; the logs of the trim benches
+     - CI RUN 3: icq_cal_low_supply 24.15 to 25.39 mA (slow_cold, 0.05 mA inside), over the 20 samples 23.65 to 24.71 mA; no fallback in icq_low, compression or compression_edges. icq (slow_cold) and icq_temp (sample 5) still fall back, which stands in the pending list
+   * - W5
+     - At ``fast``, 8 dBm and 3 GHz avalanche cancelled 91 % of the CB base current of cell 1.
+     - margin
+     - None reached. Four attempts (the DC split of the divider, a stiffer CB feed, a larger absorber at node 1) trade the CE and CB devices of cell 1 against each other or make it worse, and the DC split is at the CE devices' BVCEO budget ("ratings_base_current: attempts"). The row stays pending.
+     - row ``ratings_base_current`` as the least ratio of mean to quiescent base current, at least 0.5; 85 C and 20 samples outside CI
+     - CI RUN 3: 0.073 (CB of cell 1, 3 GHz), largest peak Vcb 1.32 V; at 85 C 0.258; over 20 samples 0.038 to 0.114, so no base current reverses
+   * - W6
+     - The datasheet's OIP3 came from the model and was 2.4 dB optimistic, and compression at the band edges was not held.
+     - margin
+     - Transistor two-tone bench; the model's third-order term fitted to its own two-tone run and its compression made frequency-dependent; the datasheet quotes the transistors.
+     - stretch rows ``oip3`` and ``oip3_slope``; rows ``compression_edges`` and ``model_oip3``
+     - CI RUN 3: OIP3 21.79 (slow) to 23.72 dBm (fast), 22.80 dBm at tt, slopes 3.04 to 3.14; compression_edges 0.34 (slow_cold) to 0.46 dB (slow); model_oip3 0.46 dB at tt
+   * - W7
+     - On a loaded machine ``system`` and ``model`` passed their time limits.
+     - blocks CI on a busy machine
+     - The VCC ramp case is the bench ``vcc_ramp``; the model is fitted by three benches (``model``, ``model_codes``, ``model_linearity``).
+     - CI's per-bench times in the README
+     - CI RUN 3: make check 2910 s, over the 25 minutes aimed at (pending); longest run vcc_ramp 638 s at slow, 418 s after beb8870; system 499 s; model 123 s of its 600 s
+   * - W8
+     - The logic bench passed a search 5 or 10 cycles short and a one-flop synchroniser, and the README said ``vcc_ok`` held the search.
+     - margin
+     - Every case checks the designed 48 cycles exactly; the diagram says that ``vcc_ok`` lets the search start. The behaviour of a ``vcc_ok`` dip belongs to the power-down work and is not defined yet.
+     - ``logic`` bench; fault ``cal_sync_one_flop``
+     - CI RUN 3: logic_bench 0 failures, faults cal_trial_bit_inverted and cal_sync_one_flop caught; a settling of 7 clocks gives 322 failures (hand run on a copy)
+   * - W9
+     - Group delay and the least mu where the amplifier has gain were not printed.
+     - margin
+     - The ``sp`` bench prints both.
+     - stretch rows ``group_delay_spread`` and ``stability_gain``
+     - CI RUN 3: group-delay spread 24.7 to 38.0 ps (28.8 ps at tt); least mu where S21 is above -20 dB 1.012 (slow_cold) to 1.046, at the low band edge
