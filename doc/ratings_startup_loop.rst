@@ -82,6 +82,13 @@ the mean base current, so the base network was left as it is. The margin is thin
 larger drive, a cell that carries less than its share of current, or a base network that
 couples more of the collector swing would reverse it first.
 
+The row now holds the least ratio of mean to quiescent base current, at least 0.5, so that
+half of every probed device's base current is left under drive. With the mirror's beta helper
+(commit a4feebb) it reads 0.073 at fast and 0.258 at fast with 85 C, and 0.038 to 0.114 over
+20 mismatch samples at fast, always for the CB devices of cell 1 at 3 GHz. None of the four
+attempts recorded in "ratings_base_current: attempts" reaches 0.5, so the row stands in the
+pending list.
+
 Start-up with VCC ramping
 -------------------------
 
@@ -93,13 +100,13 @@ the search until VCC is up, and the DAC must then come out of the zero-current s
 itself. The cell current after calibration is now the row ``icq_cal_vcc_ramp``, held to the
 same 22.56 to 25.44 mA as the main case at every corner.
 
-``benches/system_post.py`` exits with an error and prints no ramp figure when reset is never
-released, when ``vcc_ok`` never rises after the release, when CAL_DONE never rises, when
-CAL_DONE rises before ``vcc_ok``, or when CAL_DONE comes too late to leave 0.3 us of settled
-current before the end of the record. The deck itself is unchanged, so the bench still takes 5
-to 6 minutes a corner, about 55 % of it in the ramp case. A faster ramp would save some of that,
-but the slow one is the case the review asked for, with all five decisions falling inside the
-ramp if the hold failed.
+The ramp case is now a bench of its own, ``vcc_ramp``, so that neither whole-IP transient
+runs long on a loaded machine. ``benches/vcc_ramp_post.py`` exits with an error and prints no
+figure when reset is never released, when ``vcc_ok`` never rises after the release, when
+CAL_DONE never rises, when CAL_DONE rises before ``vcc_ok``, or when CAL_DONE comes too late to
+leave 0.3 us of settled current before the end of the record. The ramp stays slow, because
+that is the case the review asked for, with all five decisions falling inside the ramp if the
+search started early.
 
 The figures come from ``make check`` (``signoff run signoff/dpa.toml``) on the extracted core
 with the two-device CE units; the README names the run.
@@ -175,9 +182,9 @@ Rows
 ================================  ==============================  ===========  ==========
 Row                               Figure                          Limit        Corners
 ================================  ==============================  ===========  ==========
-``ratings_base_current``          ``ratings.ib_mean_min_ua``      at least 0   fast
+``ratings_base_current``          ``ratings.ib_ratio_min``        at least 0.5 fast
 ``ratings_vcb_peak``              ``ratings.vcb_peak_max_v``      at most 3.8  fast
-``icq_cal_vcc_ramp``              ``system.ramp_icq_ma``          22.56 to     every
+``icq_cal_vcc_ramp``              ``vcc_ramp.icq_ma``             22.56 to     every
                                                                   25.44
 ``iref_loop_margin``              ``iref_loop.iref_loop_pm_deg``  at least 45  every
 ================================  ==============================  ===========  ==========
