@@ -2,7 +2,6 @@
 
 import json
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,9 +10,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from dpa_measure import sparams, spice, wrdata  # noqa: E402
+from dpa_measure import sparams, spice  # noqa: E402
 from dpa_measure.spice import run  # noqa: E402
-from model_decks import (SP_BODY, TRANSISTOR, BenchError, echoed, model_deck, small_signal_fit, spice_init,  # noqa: E402
+from model_decks import (SP_BODY, TRANSISTOR, echoed, model_deck, run_bench, small_signal_fit, spice_init,  # noqa: E402
                          transistor_deck)
 
 FREQUENCY = 6e9
@@ -59,13 +58,8 @@ def main():
     figures["s21_err_db"] = abs(model_s21 - cells_s21)
     figures["s21_band_err_db"] = float(np.max(np.abs(
         model_s21_db - network.s_db[:, 1, 0])[(network.f >= band[0]) & (network.f <= band[1])]))
-    for name, value in {**figures, **parameters}.items():
-        print(f"{name} = {value:.6g}")
+    return {**figures, **parameters}
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, wrdata.BadData, subprocess.TimeoutExpired, KeyError, OSError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "model")

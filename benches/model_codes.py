@@ -2,7 +2,6 @@
 
 import json
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,9 +10,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from dpa_measure import model_fit, spice, wrdata  # noqa: E402
+from dpa_measure import model_fit, spice  # noqa: E402
 from dpa_measure.spice import run  # noqa: E402
-from model_decks import BENCHES, TRANSISTOR, BenchError, model_deck, spice_init, transistor_deck  # noqa: E402
+from model_decks import BENCHES, TRANSISTOR, BenchError, model_deck, run_bench, spice_init, transistor_deck  # noqa: E402
 
 BIAS_NAMES = ("icq_unit_ma", "icq_fixed_lsb", "vcc_per_cell", "vcc_fixed_ma", "vddl_ma", "replica_ratio",
               "threshold_ratio")
@@ -82,13 +81,8 @@ def main():
     figures["lsb_pct"] = 100 / (fixed + 16)
     figures["range_low"] = fixed / (fixed + 16)
     figures["range_high"] = (fixed + 31) / (fixed + 16)
-    for name, value in {**figures, **parameters}.items():
-        print(f"{name} = {value:.6g}")
+    return {**figures, **parameters}
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, wrdata.BadData, subprocess.TimeoutExpired, KeyError, OSError) as error:
-        print(f"model_codes bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "model_codes")

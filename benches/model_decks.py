@@ -2,9 +2,11 @@
 
 import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
-from dpa_measure import model_fit, sparams, spice
+from dpa_measure import model_fit, sparams, spice, wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -94,3 +96,15 @@ def small_signal_fit(network):
     output_ohm, output_ff = model_fit.port_fit(network.f, network.z[:, 1, 1], sparams.BAND)
     ports = {"input_ohm": input_ohm, "input_ff": input_ff, "output_ohm": output_ohm, "output_ff": output_ff}
     return model_fit.fit_s21(network.f, network.s[:, 1, 0], ports)
+
+
+def run_bench(main, name):
+    """Runs a model bench's main, which returns its figures, and prints them as signoff reads
+    them. A failed simulation or fit exits non-zero with its reason."""
+    try:
+        figures = main()
+    except (BenchError, wrdata.BadData, subprocess.TimeoutExpired, KeyError, OSError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")

@@ -2,7 +2,6 @@
 
 import json
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from dpa_measure import linearity, model_fit, sparams, spice, tone, wrdata  # noqa: E402
 from dpa_measure.spice import run  # noqa: E402
-from model_decks import (BENCHES, SWEEP, TRANSISTOR, BenchError, echoed, model_deck, small_signal_fit,  # noqa: E402
+from model_decks import (BENCHES, SWEEP, TRANSISTOR, echoed, model_deck, run_bench, small_signal_fit,  # noqa: E402
                          spice_init, transistor_deck)
 
 # one-tone drives at two frequencies, dBm available; the small signal is the S-parameter run's
@@ -141,13 +140,8 @@ def main():
         for source, gain in (("", cells_out - cells_in), ("model_", model_out - model_in)):
             for number, drop in enumerate(gain[0] - gain[1:], 1):
                 figures[f"{source}drop{number}_{ghz}g_db"] = drop
-    for name, value in {**figures, **fitted}.items():
-        print(f"{name} = {value:.6g}")
+    return {**figures, **fitted}
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, wrdata.BadData, subprocess.TimeoutExpired, KeyError, OSError) as error:
-        print(f"model_linearity bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "model_linearity")

@@ -29,7 +29,8 @@ def drive_point(time, output, source, vcc_current, vddl_current, vcc, vddl, freq
     return input_dbm, output_dbm, float(dc_watts)
 
 
-def _sorted(input_dbm, output_dbm, *more):
+def drive_sweep(input_dbm, output_dbm, *more):
+    """Drives sorted by input power, with every column checked for length and finite values."""
     columns = [np.asarray(values, float) for values in (input_dbm, output_dbm) + more]
     if len({len(values) for values in columns}) != 1 or len(columns[0]) < 2:
         raise BadData("a sweep needs two or more drives, each with every value")
@@ -49,11 +50,7 @@ def compression_at(target_dbm, input_dbm, output_dbm):
     against output power is interpolated linearly at the target, which must lie
     inside the drives that were run.
     """
-    input_dbm, output_dbm = np.asarray(input_dbm, float), np.asarray(output_dbm, float)
-    if len(input_dbm) != len(output_dbm) or len(input_dbm) < 2:
-        raise BadData("compression needs two or more drive levels, each with an output")
-    order = np.argsort(input_dbm)
-    input_dbm, output_dbm = input_dbm[order], output_dbm[order]
+    input_dbm, output_dbm = drive_sweep(input_dbm, output_dbm)
     if np.any(np.diff(output_dbm) <= 0):
         raise BadData("the output does not rise with the drive")
     if not output_dbm[0] <= target_dbm <= output_dbm[-1]:
@@ -68,7 +65,7 @@ def output_at_compression(input_dbm, output_dbm, compression_db=1.0):
     The first crossing is taken, linear between drives. A sweep that never
     compresses that far raises.
     """
-    input_dbm, output_dbm = _sorted(input_dbm, output_dbm)
+    input_dbm, output_dbm = drive_sweep(input_dbm, output_dbm)
     drop = (output_dbm[0] - input_dbm[0]) - (output_dbm - input_dbm)
     beyond = np.nonzero(drop >= compression_db)[0]
     if len(beyond) == 0:
@@ -85,7 +82,7 @@ def at_output(target_dbm, input_dbm, output_dbm, values):
 
     The output must rise with the drive up to the target.
     """
-    input_dbm, output_dbm, values = _sorted(input_dbm, output_dbm, values)
+    input_dbm, output_dbm, values = drive_sweep(input_dbm, output_dbm, values)
     if not output_dbm[0] <= target_dbm <= output_dbm[-1]:
         raise BadData(f"{target_dbm} dBm lies outside the outputs run, {output_dbm[0]:.3g} to {output_dbm[-1]:.3g} dBm")
     k = int(np.nonzero(output_dbm >= target_dbm)[0][0])

@@ -5,6 +5,7 @@ import math
 import numpy as np
 from scipy import optimize
 
+from .compression import drive_sweep
 from .wrdata import BadData
 
 Z0 = 50.0
@@ -150,12 +151,9 @@ def fit_linearity(one_tone, two_tone, load_ohm):
     """
     sweeps = []
     for frequency, input_dbm, output_dbm in one_tone:
-        input_dbm, output_dbm = np.asarray(input_dbm, float), np.asarray(output_dbm, float)
-        _finite("fit_linearity", input_dbm, output_dbm)
-        if len(input_dbm) != len(output_dbm) or len(input_dbm) < 3:
-            raise BadData("fit_linearity: a one-tone sweep needs three or more drives, each with an output")
-        order = np.argsort(input_dbm)
-        input_dbm, output_dbm = input_dbm[order], output_dbm[order]
+        input_dbm, output_dbm = drive_sweep(input_dbm, output_dbm)
+        if len(input_dbm) < 3:
+            raise BadData("fit_linearity: a one-tone sweep needs three or more drives")
         if np.any(np.diff(output_dbm) <= 0):
             raise BadData("fit_linearity: a one-tone output does not rise with the drive")
         measured = (output_dbm[0] - input_dbm[0]) - (output_dbm - input_dbm)
