@@ -198,7 +198,7 @@ with capacitance only). Runs outside CI name their command.
      - margin
      - Every rail and strap sized for the process specification's current densities (section 2.15), taken at 85 C.
      - density table in the layout notes
-     - worst entry 1.82 mA/um (ce, em and out straps, Metal4, against 2 mA/um); worst in the return 0.78 mA/um
+     - worst entry 1.82 mA/um (ce, em and out straps, Metal4, against 2 mA/um); worst in the return 0.89 mA/um (row rail, taken on its 3.5 um Metal2)
    * - W3
      - At a fixed code the cells moved -0.032 %/K, so a part trimmed cold read 3.9 % low hot.
      - margin on icq_cal

@@ -189,10 +189,29 @@ edge and never far along a row:
 
 The extraction (Magic with wire resistance, see below) ties the ``gnd`` port to one pin only,
 the first in the GDS. A second pin at the other end of the core changed no figure, and
-``joined`` changed nothing either. The script therefore writes the replica's pin first, so
-the core bench sees the whole return landing at the middle of the bus, and the cells
-furthest from it return through up to 140 um of bus. That is the worst case. A ground grid
-that lands on every pin only brings the cells closer together.
+``joined`` changed nothing either. The script writes the replica's pin first, so the core
+bench sees the whole return landing at the middle of the bus. That landing is the kindest of
+the five, not the worst, because it sits between the replica and the cells and the bus carries
+the cells' current symmetrically to it. Landing nearer one end makes the cells on that side
+draw more:
+
+=====================================  ===========  ===============  ==================
+Ground lands at                        cell_spread  cell_to_replica  Source
+=====================================  ===========  ===============  ==================
+the replica's pin (the extraction's)   0.125 %      0.99816          core bench at tt
+cell 1's drop, 7 um above its pin      0.460 %      0.99987          core bench at tt
+cell 3's pin, 6 um from its centre     0.483 %      0.99944          core bench at tt
+cell 4's pin                           0.79 %                        linear solve
+all five pins                          0.135 %                       linear solve
+=====================================  ===========  ===============  ==================
+
+The first three rows are ``signoff sim signoff/core.toml core --corner tt`` on commit 0f9e6f9,
+the extracted netlist of that run moved in a copy so that the port lands on the named node
+through 1 mohm (``doc/ground_landing.py``). Magic's network reduction leaves no node near the
+pins of cells 2 and 4, so those landings were not run. The last two rows are the linear solve
+of the same extracted network in "Design review of the plan", section "Review of the repaired
+core". Every landing stays far inside the 2 % of the ``cell_spread`` row, so a ground grid of
+the level above may land on any of the pins, and on all five is best.
 
 The constants ``GND_BAND``, ``GND_CHANNELS``, ``GND_CHANNEL_WIDTH``, ``DROP`` and
 ``GND_BUS`` at the top of the script set the return. ``REPLICA_DROP`` follows from the device
@@ -223,7 +242,7 @@ Path                                 Metal, width        Current (mA)  Density (
 ===================================  ==================  ============  ===============  =============
 Emitter resistor to its tie stack    Metal1, 3.96 um     0.40          0.10             1
 Tie stack, each via level            16 cuts             0.40          0.025 a cut      0.4 a cut
-Row rail, worst segment (lower row)  Metal5, 4.0 um      3.1           0.78             2
+Row rail, worst segment (lower row)  Metal2, 3.5 um      3.1           0.89             2
 Row-to-row strap                     Metal5, 3.0 um      1.1           0.35             2
 Cell drop                            Metal5, 14 um       6.36          0.45             2
 Cell drop, TopVia1 ends              64 cuts             6.36          0.10 a cut       1.4 a cut
@@ -383,10 +402,14 @@ fast               0.99858          0.140 %        24.71
 At tt the four cells draw 6.147, 6.158, 6.156 and 6.157 mA, and the replica 3.083 mA. With the
 cascode and helper the cells' total at a fixed code moves only 1.0 % across the corners, where
 it moved 12 % before (22.63 to 25.53 mA). Cell 1 sits lowest at every corner, 0.16 to 0.19 %
-under the mean of the other three. The earlier notes put this down to its feed being the
-furthest along the rail from where mref joined it. The helper now joins the rail near the
-middle of the four feeds, and the offset at tt only went from 0.18 % to 0.17 %, so the rail is
-not its main cause. The cause has not been isolated.
+under the mean of the other three. The cause is its ground return. The ground ends of its
+sixteen emitter resistors sit at 2.93 mV on average, against 2.66, 2.69 and 2.65 mV for cells
+2, 3 and 4 and 2.55 mV for the replica and the reference (``doc/ground_landing.py`` on the run
+of the landing table above). With about 110 mV across the emitter resistors plus a thermal
+voltage in the device, the extra 0.25 mV costs about 0.18 % of current, which is the deficit.
+Landing the ground at cell 1's drop turns it around, and cell 1 then draws the most of the
+four. The rail was suspected earlier, but the helper now joins it near the middle of the four
+feeds, and the offset at tt only went from 0.18 % to 0.17 %.
 
 The rows come from ``benches/core.sp``, which feeds mref with the DAC's code-16 current
 (102 units of IREF/64, mirrored 8:77, so 0.767 mA), returns the cells' current through the
