@@ -77,6 +77,26 @@ foreach ghz 3 6
   end
   echo "drive_{$ghz}g_v = $drive"
   write ratings_{$ghz}g.raw
+  if $ghz eq 3
+    set sweep_drive = $drive
+    set sweep_step = $step
+    set sweep_stop = $stop
+    set sweep_start = $start
+  end
+end
+
+* 3 GHz drive raised in 0.5 dB steps past 8 dBm, for the output power at which the first
+* probed base current reverses; the post script reads each record
+set drive = $sweep_drive
+set count = 0
+repeat 8
+  let scratch = $drive * 1.0593
+  set drive = "$&scratch"
+  let scratch = $count + 1
+  set count = "$&scratch"
+  alter @vrf[sin] = [ 0 $drive 3g ]
+  tran $sweep_step $sweep_stop $sweep_start $sweep_step
+  write ratings_3g_sweep{$count}.raw
 end
 .endc
 .end

@@ -16,6 +16,7 @@ CE_DEVICES = 16
 CB_DEVICES = 8
 FEED_CURRENT = 1e-6
 CELLS = (1, 4)
+SWEEP_STEPS = 8
 
 
 def net(vectors, name):
@@ -51,6 +52,20 @@ for cell in CELLS:
         print(f"ib_quiescent_{kind}{cell}_ua = {1e6 * current[0]:.4f}")
         quiescents[kind, cell] = current[0]
 
+
+
+def mean_base_currents(vectors, frequency):
+    """Each probed device's mean base current over whole periods, and its ratio to the quiescent one.
+
+    The coupling capacitors carry no mean current, so the feed's mean drop is the base's.
+    """
+    time = vectors["time"]
+    for cell in CELLS:
+        for kind, current in zip(("ce", "cb"), base_currents(vectors, cell)):
+            mean = wave.average(time, current, time[-1] - PERIODS / frequency, time[-1])
+            yield cell, kind, mean, mean / quiescents[kind, cell]
+
+
 vce_peaks, vcb_peaks, means, ratios = [], [], [], []
 for ghz in (3, 6):
     vectors = rawfile.read(folder / f"ratings_{ghz}g.raw")
@@ -77,12 +92,28 @@ for ghz in (3, 6):
             print(f"vcb_peak_{kind}{cell}_{ghz}g_v = {value:.4f}")
             vcb_peaks.append(value)
 
-        # mean over whole periods; the coupling capacitors carry no mean current
-        for kind, current in zip(("ce", "cb"), base_currents(vectors, cell)):
-            mean = wave.average(time, current, time[-1] - PERIODS / frequency, time[-1])
-            print(f"ib_mean_{kind}{cell}_{ghz}g_ua = {1e6 * mean:.4f}")
-            means.append(mean)
-            ratios.append(mean / quiescents[kind, cell])
+    for cell, kind, mean, ratio in mean_base_currents(vectors, frequency):
+        print(f"ib_mean_{kind}{cell}_{ghz}g_ua = {1e6 * mean:.4f}")
+        means.append(mean)
+        ratios.append(ratio)
+    if ghz == 3:
+        sweep = [(pout, min(ratios))]
+
+# 3 GHz drive raised past 8 dBm in the bench's steps: the least ratio over the sweep, and
+# where the first base current reverses if one does
+for count in range(1, SWEEP_STEPS + 1):
+    vectors = rawfile.read(folder / f"ratings_3g_sweep{count}.raw")
+    pout = tone.power_dbm(tone.amplitude(vectors["time"], vectors["v(rfout)"], 3e9, PERIODS))
+    ratio = min(ratio for *_, ratio in mean_base_currents(vectors, 3e9))
+    print(f"sweep_3g_{count}_pout_dbm = {pout:.4f}")
+    print(f"sweep_3g_{count}_ib_ratio = {ratio:.4f}")
+    sweep.append((pout, ratio))
+least_pout, least_ratio = min(sweep, key=lambda point: point[1])
+print(f"ib_ratio_sweep_min = {least_ratio:.4f}")
+print(f"ib_ratio_sweep_min_pout_dbm = {least_pout:.4f}")
+print(f"sweep_3g_top_pout_dbm = {sweep[-1][0]:.4f}")
+if least_ratio < 0:
+    print(f"ib_reverse_pout_3g_dbm = {wave.first_fall_through_zero(sweep):.4f}")
 
 print(f"vce_peak_max_v = {max(vce_peaks):.4f}")
 print(f"vcb_peak_max_v = {max(vcb_peaks):.4f}")

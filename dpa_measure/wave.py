@@ -30,3 +30,20 @@ def code_at(time, bits, when, threshold):
     for bit in bits:
         code = 2 * code + (level_at(time, bit, when) > threshold)
     return code
+
+
+def first_fall_through_zero(points):
+    """Abscissa where a series of (x, y) pairs, in sweep order, first falls through zero.
+
+    Linear between the two points that straddle it. A series that starts below zero or never
+    reaches it has no such point, and is refused.
+    """
+    points = [(float(x), float(y)) for x, y in points]
+    if len(points) < 2 or not all(np.isfinite(points).ravel()):
+        raise BadData("a sweep needs two or more finite points")
+    if points[0][1] < 0:
+        raise BadData(f"the sweep is already below zero at its first point, {points[0][0]:.4g}")
+    for (x_low, y_low), (x_high, y_high) in zip(points, points[1:]):
+        if y_low >= 0 > y_high:
+            return x_low + (x_high - x_low) * y_low / (y_low - y_high)
+    raise BadData(f"the sweep does not fall through zero up to {points[-1][0]:.4g}")

@@ -40,3 +40,22 @@ def test_wrdata_real_vectors(tmp_path):
     path.write_text(" 0 1 0 5\n 1e-9 nan 1e-9 6\n")
     with pytest.raises(BadData):
         read(path, 2)
+
+
+def test_first_fall_through_zero():
+    # 0.3 at 8 and -0.1 at 9: the crossing is three quarters of the way
+    sweep = [(7.5, 0.5), (8.0, 0.3), (9.0, -0.1), (9.5, 0.2), (10.0, -0.4)]
+    assert wave.first_fall_through_zero(sweep) == pytest.approx(8.75)
+    # a rise through zero is not a fall
+    assert wave.first_fall_through_zero([(0, -0.0), (1, 1.0), (2, -1.0)]) == pytest.approx(1.5)
+
+
+def test_first_fall_through_zero_refuses_undecided_sweeps():
+    with pytest.raises(BadData):
+        wave.first_fall_through_zero([(8, 0.4), (9, 0.2), (10, 0.1)])
+    with pytest.raises(BadData):
+        wave.first_fall_through_zero([(8, -0.1), (9, -0.2)])
+    with pytest.raises(BadData):
+        wave.first_fall_through_zero([(8, 0.4)])
+    with pytest.raises(BadData):
+        wave.first_fall_through_zero([(8, 0.4), (9, float("nan"))])
