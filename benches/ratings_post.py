@@ -112,7 +112,9 @@ least_pout, least_ratio = min(sweep, key=lambda point: point[1])
 print(f"ib_ratio_sweep_min = {least_ratio:.4f}")
 print(f"ib_ratio_sweep_min_pout_dbm = {least_pout:.4f}")
 print(f"sweep_3g_top_pout_dbm = {sweep[-1][0]:.4f}")
-if least_ratio < 0:
+if sweep[0][1] < 0:
+    print("a probed base current is reversed already at 8 dBm")
+elif least_ratio < 0:
     print(f"ib_reverse_pout_3g_dbm = {wave.first_fall_through_zero(sweep):.4f}")
 
 print(f"vce_peak_max_v = {max(vce_peaks):.4f}")
