@@ -71,3 +71,102 @@ reads 0.073 at fast, CB devices of cell 1 at 3 GHz (``signoff sim signoff/dpa.to
   Vcb 1.39 V;
 * at fast over 20 mismatch samples (``--samples 20``): least ratio 0.038 to 0.114 over the
   samples, so no sample reverses its base current, and largest peak Vcb 1.332 V.
+
+Attempts on the core with the beta helper
+-----------------------------------------
+
+The four attempts above ran on the core before the beta helper and tried only the divider's
+DC split and a stiffer feed. Three more ran on today's core, commit 0f9e6f9 with the ratings
+bench's drive sweep (commit ec28e5e), each with the one change named and nothing else.
+Each ran ``signoff sim signoff/dpa.toml ratings --corner fast --schematic`` and ``signoff sim
+signoff/dpa.toml sp compression --corner slow --schematic``. Only the schematic can take a
+change to the drawn core without a redrawn layout, so the figures are the schematic's. The
+schematic core reads higher than the drawn one on this row (0.239 against 0.073 at fast), so a
+trial has to beat 0.5 on the schematic by a margin before a redraw is worth it.
+
+The sweep raises the 3 GHz drive past the 8 dBm point in eight steps of 0.5 dB and gives the
+least ratio over the sweep and the output power at which the first probed base current
+reverses, if one does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - CE, cell 1, 3 GHz
+     - CB, cell 1, 3 GHz
+     - Row (8 dBm)
+     - Least over the sweep
+     - S21 least at slow
+     - Compression at slow
+   * - schematic, unchanged
+     -
+     - 0.55 (peak Vcb 1.03 V)
+     - 0.24 (peak Vcb 1.28 V)
+     - 0.239
+     - 0.205 at 8.46 dBm, no reversal up to 11.27 dBm
+     - 11.12 dB
+     - 0.52 dB
+   * - 5
+     - Ca from 31 to 20 fF (``xca`` 3.65 um square), so the CB base follows the collector
+       further and the CE devices take more of the swing
+     - 0.26 (peak Vcb 1.11 V)
+     - 0.30 (peak Vcb 1.25 V)
+     - 0.256
+     - -0.43, CE of cell 1 reverses at 9.70 dBm
+     - 10.68 dB
+     - 0.53 dB
+   * - 6
+     - A CB base network soft at RF and stiff at DC: 300 ohm in series with an ideal 300 nH,
+       in parallel with each cell's 2.9 kohm feed, which gives 270 ohm at DC and about 1.9 kohm at
+       3 GHz. The ratings bench's copy of the feed got the same 300 ohm, so the base currents
+       are read through 270 ohm.
+     - 0.27 (peak Vcb 1.10 V)
+     - 0.23 (peak Vcb 1.27 V)
+     - 0.231
+     - -0.60, CE of cell 1 reverses at 9.55 dBm
+     - 11.04 dB
+     - 0.50 dB
+   * - 7
+     - npn13G2v CB devices (Nx=1, le=2 um) in the cells and the replica, Ca unchanged
+     - -2.11 (peak Vcb 1.52 V)
+     - 3.33 (peak Vcb 0.99 V)
+     - -2.11
+     - -2.84, CE of cell 1 reversed already at 8 dBm
+     - 9.32 dB
+     - 1.09 dB (missed)
+   * - 7b
+     - As 7, with Ca from 31 to 61 fF (``xca`` 6.4 um square), to move swing back onto the
+       npn13G2v CB devices
+     - -0.58 (peak Vcb 1.32 V)
+     - 4.44 (peak Vcb 1.12 V)
+     - -0.58
+     - -1.13, CE of cell 1 reversed already at 8 dBm
+     - 10.74 dB
+     - 1.01 dB (missed)
+
+Attempt 5 moves about 80 mV of peak Vcb from the CB to the CE devices of cell 1. The row
+rises a little at 8 dBm, because the two devices come closer, but the CE devices now lose
+base current faster with drive and reverse at 9.7 dBm, where the unchanged schematic never
+reverses up to 11.3 dBm. It also costs 0.44 dB of S21 at slow. A smaller step in Ca would land
+both devices near 0.26 at 8 dBm, still half of what the row asks.
+
+Attempt 6 is the best case of such a network, since the 300 nH is ideal and far larger than
+any spiral that fits beside a cell. It changes the row by less than 0.01. The avalanche current
+is set by the device's own Vcb, and a stiff feed only holds the base's DC, so the ratio stays
+where the swing split puts it. The reactive branch also moves some swing onto the CE devices,
+which then reverse at 9.55 dBm.
+
+Attempt 7 shows why the npn13G2v devices need more than a swap. Their larger capacitance
+pulls the CB base along with the collector, so almost all of the swing lands on the CE
+devices (peak Vce 2.36 V), whose base current reverses at 8 dBm. The npn13G2v devices
+themselves keep three to four times their quiescent base current. The gain falls 1.8 dB at
+slow and compression passes 1 dB. Doubling Ca (7b) takes 0.2 V of peak Vcb off the CE
+devices and gives back most of the gain (10.74 dB at slow), but compression stays at 1.01 dB and
+the CE devices still reverse. A Ca large enough to split the swing for the
+npn13G2v's 2.2 V BVCEO would ground the CB base at RF and cost more gain again.
+
+None of the three reaches 0.5, so none was kept. A CB device of higher breakdown with the
+swing split re-centred for it, or a third device in the stack, needs the core redrawn and the
+gain budget worked again. That is left for later work, and the row is marked out of reach
+with its best figure, the drawn core's 0.073 at fast.
