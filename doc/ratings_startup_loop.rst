@@ -107,7 +107,7 @@ Least ratio       0.073  0.047  0.087  0.209  0.421  0.660  0.700  0.743  0.748
 The least is 0.047 at 8.45 dBm, always for the CB devices of cell 1. Above that the ratio
 recovers, because at the negative peaks the CB device's collector-base junction conducts
 forward and adds base current. The CE devices of cell 1 stay between 0.74 and 0.78 over the
-sweep. The extrapolation missed this turn, so the sign holds to 11.2 dBm, past the P1dB at
+sweep. The extrapolation missed this turn, so the sign holds to 11.2 dBm at
 this corner, although the margin at 8.5 dBm is only 5 % of the quiescent base current.
 
 Start-up with VCC ramping
