@@ -10,21 +10,21 @@ rload rfout 0 50
 
 xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
 
-.include cells.inc
+* vcc_ok high, since VCC is up from the start
+* Above its trip the sense device of dpa_vccok saturates (Vce near 30 mV), and without this
+* guess every operating point at tt needed dynamic gmin stepping.
+.nodeset v(xtop.xvccok.okh)={vdd} v(xtop.xvccok.okg)=0
 
-.control
-op
-cellcurrent
-let untrimmed = cells
-set untrimmed = "$&untrimmed"
-.endc
+.include cells.inc
 
 .include trim.inc
 
+* untrimmed from the search's operating point at code 16, trimmed once the last code has settled
 .control
-op
 cellcurrent
-let trimmed = cells
+let scratch = cells[0]
+set untrimmed = "$&scratch"
+meas tran trimmed avg cells from=$trimsettled to=$trimend
 set trimmed = "$&trimmed"
 
 * code 16 again: the same chip must give the same current
