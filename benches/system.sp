@@ -19,6 +19,11 @@ rload rfout 0 50
 
 xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
 
+* vcc_ok high, since VCC is up from the start
+* Above its trip the sense device of dpa_vccok saturates (Vce near 30 mV), and without this
+* guess the operating point needed dynamic gmin stepping.
+.nodeset v(xtop.xvccok.okh)={vdd} v(xtop.xvccok.okg)=0
+
 .include cells.inc
 .include logic.inc
 
@@ -26,7 +31,9 @@ xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
 save v(clk) v(rst_n) v(cal_done) v(vcc_ok) v(d4) v(d3) v(d2) v(d1) v(d0) v(rfout) v(rf_source) v(vcc) v(xtop.xlines.nout) l.xtop.xlines.xch.lw#branch i(vvddl) v(vcc_source)
 
 * supplies up, reset low, then calibration and the tone
-tran 1n 7.004u 0 1n
+* The step is held to 5 ns, as in vcc_ramp: the clock edges and the tone set the steps, and
+* at 1 ns the flat half-cycles took a third of the run.
+tran 1n 7.004u 0 5n
 cellcurrent
 let vcc_current = (v(vcc_source) - v(vcc)) / 0.5
 wrdata system.tdata v(clk) v(rst_n) v(cal_done) v(vcc_ok) v(d4) v(d3) v(d2) v(d1) v(d0) v(rfout) v(rf_source) cells vcc_current i(vvddl)
