@@ -32,7 +32,7 @@ save v(clk) v(rst_n) v(cal_done) v(vcc_ok) v(d4) v(d3) v(d2) v(d1) v(d0) v(rfout
 
 * supplies up, reset low, then calibration and the tone
 * The step is held to 5 ns, as in vcc_ramp: the clock edges and the tone set the steps, and
-* at 1 ns the flat half-cycles took a third of the run.
+* at 1 ns the flat half-cycles took about a quarter of the run.
 tran 1n 7.004u 0 5n
 cellcurrent
 let vcc_current = (v(vcc_source) - v(vcc)) / 0.5
