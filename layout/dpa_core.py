@@ -259,12 +259,6 @@ def channel(x, width, y1, y2):
     return centre - width / 2, centre + width / 2
 
 
-# Dummies join base and emitter to ground on Metal1 and leave the collector strip open. A
-# dummy with all four terminals on one net has no bias at all, and ngspice's self-heating
-# HBT then gives NaN in the first Newton steps of every operating point.
-DUMMY_METAL_TOP = 0.3
-
-
 # column order: dummy, cells 1 and 2, replica around the reference, cells 3 and 4, dummy
 left_replica = REPLICA_DEVICES // 2
 right_replica = REPLICA_DEVICES - left_replica
@@ -339,9 +333,9 @@ def cb_device(x):
 
 
 def cb_dummy(x):
-    """CB-row dummy, base and emitter to ground down a Metal5 strap to the upper rail."""
+    """CB-row dummy, every terminal to ground down a Metal5 strap to the upper rail."""
     npn(x, Y_CB)
-    rect("M1", x - 2.9, Y_CB - 1.25, x + 0.98, Y_CB + DUMMY_METAL_TOP)
+    rect("M1", x - 2.9, Y_CB - 1.25, x + 0.98, Y_CB + 1.26)
     stack(x - 2.9, Y_CB - 1.25, x - 1.4, Y_CB + 1.26, "M1", "M5")
     rect("M5", x - 2.9, GND_BAND[1], x - 1.4, Y_CB + 1.26)
 
@@ -349,9 +343,9 @@ def cb_dummy(x):
 for x, (kind, number) in zip(column_x, columns):
     for row in CE_ROWS:
         if kind == "dummy":
-            # base and emitter to ground
+            # every terminal to ground
             npn(x, row)
-            rect("M1", x - 0.98, row - 1.25, x + 0.98, row + DUMMY_METAL_TOP)
+            rect("M1", x - 0.98, row - 1.25, x + 0.98, row + 1.26)
             ground_tie(x, row, row - 1.25, x - 0.98, x + 0.98)
         elif kind == "replica":
             collector = CE_TRACK if row == CE_ROWS[0] else shifted(MID_TRACK_LOWER, row)

@@ -14,16 +14,10 @@ xcell4 in4 ce4 em4 out4 bce bcb gnd dpa_cascode
 xreplica rep bce bcb gnd dpa_replica
 xbias vcc mref bce bcb refc gnd dpa_bias
 
-* dummies at both ends of the two CE rows and the CB row, and above the mirror reference
-* Base and emitter are grounded and the collector is left open. With all four terminals on
-* ground a dummy has no bias at all, and its self-heating node gave NaN and dynamic gmin
-* stepping in every operating point of the benches.
-xdummy1 dummy1 gnd gnd gnd npn13G2 Nx=1
-xdummy2 dummy2 gnd gnd gnd npn13G2 Nx=1
-xdummy3 dummy3 gnd gnd gnd npn13G2 Nx=1
-xdummy4 dummy4 gnd gnd gnd npn13G2 Nx=1
-xdummy5 dummy5 gnd gnd gnd npn13G2 Nx=1
-xdummy6 dummy6 gnd gnd gnd npn13G2 Nx=1
-xdummy7 dummy7 gnd gnd gnd npn13G2 Nx=1
+* dummies at the ends of the device rows, all terminals grounded
+* The layout draws one at each end of every row and one above the mirror reference in the CB
+* row; LVS drops the extra five as shorted.
+xdummy1 gnd gnd gnd gnd npn13G2 Nx=1
+xdummy2 gnd gnd gnd gnd npn13G2 Nx=1
 
 .ends dpa_core
