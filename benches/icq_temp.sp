@@ -10,11 +10,6 @@ rload rfout 0 50
 
 xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
 
-* vcc_ok high, since VCC is up from the start
-* Above its trip the sense device of dpa_vccok saturates (Vce near 30 mV), and without this
-* guess every operating point at tt needed dynamic gmin stepping.
-.nodeset v(xtop.xvccok.okh)={vdd} v(xtop.xvccok.okg)=0
-
 .include cells.inc
 
 * The temperature moves by option temp, never by reset, so both searches and all four
@@ -22,6 +17,7 @@ xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
 * top.inc, which hold the HBTs conducting at -40 C, and is solved at code 16 only: a reading
 * at another code steps to it at 20 ns with the clock held low and averages the current from
 * 1.1 us, once it has settled, to 1.4 us.
+
 * trim at -40 C
 .control
 option temp = -40

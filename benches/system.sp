@@ -19,11 +19,6 @@ rload rfout 0 50
 
 xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
 
-* vcc_ok high, since VCC is up from the start
-* Above its trip the sense device of dpa_vccok saturates (Vce near 30 mV), and without this
-* guess the operating point needed dynamic gmin stepping.
-.nodeset v(xtop.xvccok.okh)={vdd} v(xtop.xvccok.okg)=0
-
 .include cells.inc
 .include logic.inc
 

@@ -15,5 +15,10 @@ rclk clk_source clk 50
 .nodeset v(xtop.mref)=2.0 v(xtop.xcore.bce)=0.95 v(xtop.xcore.refc)={0.83*vdd - 1.15} v(xtop.xdac.xbody.sum)={vdd - 1.1}
 .nodeset v(xtop.xcore.bcb)={0.83*vdd} v(xtop.xdac.vb)=0.85 v(xtop.xdac.x)=0.7 v(iref)=0.12
 
+* vcc_ok high: above its trip the sense device of dpa_vccok saturates (Vce near 30 mV), and
+* without this guess every operating point with VCC up needed dynamic gmin stepping at tt. The
+* benches that ramp VCC from zero start against it, which costs them nothing measurable.
+.nodeset v(xtop.xvccok.okh)={vdd} v(xtop.xvccok.okg)=0
+
 * a 1 Tohm shunt on every node, for the same reason
 .option rshunt=1e12
