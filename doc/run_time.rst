@@ -39,48 +39,47 @@ Why every operating point needed gmin stepping
 ----------------------------------------------
 
 ngspice starts an operating point with every junction at its critical voltage, where the
-junction carries about Vt/sqrt(2) per ohm, some 18 mA in an npn13G2 of Nx=1, and the kit's
-HBT has a thermal resistance of about 11 kK/W. We found three things that keep Newton from converging from that start, each by
-simulating the device or block alone and then removing it from the whole deck.
+junction carries about Vt/sqrt(2) per ohm, some 18 mA in an npn13G2 of Nx=1, and the kit's HBT
+has a thermal resistance of about 11 kK/W. We found three things that keep Newton from
+converging from that start, each by simulating the device or block alone and then removing it
+from the whole deck.
 
 The core's dummies
-   A lone npn13G2 with all four terminals on ground prints "The temperature limiting
-   function received NaN" and needs dynamic gmin stepping (tt, 27 C). With 0.3 V on its base
-   it converges directly, and so it does with its collector open at -40 C and 27 C (at 85 C
-   every HBT needs gmin stepping, see below). The drawn core has
-   seven such dummies. In the ``icq`` deck at tt, the operating point took 1.7 s with them and
-   0.18 s without them (and without the next item).
+   A lone npn13G2 with all four terminals on ground prints "The temperature limiting function
+   received NaN" and needs dynamic gmin stepping (tt, 27 C). With 0.3 V on its base it
+   converges directly, and so it does with its collector open at -40 C and 27 C (at 85 C every
+   HBT needs gmin stepping, see below). The drawn core has seven such dummies. In the ``icq``
+   deck at tt, the operating point took 1.7 s with them and 0.18 s without them (and without
+   the next item).
 
-   The fix: every dummy keeps base and emitter on ground and leaves the collector strip open
-   (``layout/dpa_core.py``, ``DUMMY_METAL_TOP``), and the schematic lists all seven with
-   their own open collector nets. LVS matches without dropping any device. The dummies draw
-   no current either way, so the nominal figures do not move. Note that the extractor now
-   lists the core's devices in another order, so a mismatch sample draws its values in
-   another order too: sample k after ae5856b is not the same chip as sample k before it.
+   Open collectors on the dummies took the NaN away but cost more than they saved (see the
+   design failures below), so the dummies stay grounded. Since the searches now solve
+   operating points at code 16 only, the dummies cost one dynamic gmin stepping of about
+   1.5 s per operating point at tt, two or three a run.
 
 The vcc_ok comparator above its trip
    In ``dpa_vccok`` the single device q1 faces eight in parallel through a PMOS mirror. Above
    the trip (VCC above about 2.4 V) the mirror pulls q1's collector down to its emitter, and
    q1 sits in deep saturation (c1 at 0.487 V against e1 at 0.459 V at tt). The block alone
    needs dynamic gmin stepping at 2.7 V, and its sense pair with the mirror alone needs it at
-   2.45 to 2.85 V and converges directly at 2.2 and 2.38 V, below the trip. A
-   guess of the gain stage's state (``okh`` at VCC, ``okg`` at ground) makes it converge
-   directly at tt. The benches with VCC up from the start (``icq``, ``icq_temp``, ``system``)
-   carry that ``.nodeset``. The block itself would converge without it if q1 were kept out
-   of saturation, for example by a clamp on c1; that change belongs to the block.
+   2.45 to 2.85 V and converges directly at 2.2 and 2.38 V, below the trip. A guess of the
+   gain stage's state (``okh`` at VCC, ``okg`` at ground) makes it converge directly at tt.
+   Every top bench now carries that ``.nodeset`` (``benches/top.inc``). The block itself would
+   converge without it if q1 were kept out of saturation, for example by a clamp on c1; that
+   change belongs to the block.
 
 The mirror's self-heating at slow_cold and at 85 C
-   With both items above fixed, the tt operating point converges directly (0.21 s), but at
-   slow_cold it still needs dynamic gmin stepping, and at codes other than 16 worse: code 24
-   needed true gmin stepping and code 14 failed source stepping and fell back to the
-   transient operating point (20 s). With self-heating off (``selft=0``) in the cells' CE
-   devices, or in the replica and the mirror reference, code 14 converges by dynamic gmin
-   stepping in 1.7 to 2.0 s. At 85 C a single biased npn13G2 (0.75 V on its base, 1.5 V on
-   its collector) needs gmin stepping from about 70 C upward and converges directly with
+   With both items above removed from the deck, the tt operating point converges directly
+   (0.21 s), but at slow_cold it still needs dynamic gmin stepping, and at codes other than 16
+   worse: code 24 needed true gmin stepping and code 14 failed source stepping and fell back
+   to the transient operating point (20 s). With self-heating off (``selft=0``) in the cells'
+   CE devices, or in the replica and the mirror reference, code 14 converges by dynamic gmin
+   stepping in 1.7 to 2.0 s. At 85 C a single biased npn13G2 (0.75 V on its base, 1.5 V on its
+   collector) needs gmin stepping from about 70 C upward and converges directly with
    ``selft=0``. We found nothing in the design to change for this, so the benches no longer
-   ask for it: every operating point of a trim bench is solved at
-   code 16, which converges by dynamic gmin stepping at every corner and sample we ran, and
-   any other code is reached in a transient.
+   ask for it: every operating point of a trim bench is solved at code 16, which converges by
+   dynamic gmin stepping at every corner and sample we ran, and any other code is reached in a
+   transient.
 
 What changed in the benches
 ---------------------------
@@ -104,162 +103,108 @@ average from 1.1 to 1.4 us.
 ``benches/system.sp`` steps at up to 5 ns instead of 1 ns, as ``vcc_ramp`` already did. The
 tone's steps are set by the truncation error, so the figures do not move.
 
+``benches/top.inc`` carries the guess of vcc_ok's state for every top bench.
+
 Measurements
 ------------
 
-Every run below was made with ``signoff sim`` at ``-j 1`` or ``-j 2`` while other designers
-used the machine (load 6 to 8 on 8 cores), so the wall times are high and vary by up to a
-factor of 2 between runs. The CPU time per run is the user time of the whole ``signoff sim``
-command over its runs, extraction included. "Before" ran on 0f9e6f9, "after" on d8c3d50.
+The table gives the CPU time of single runs: the decks that ``signoff sim`` wrote, run again
+on their own under ``/usr/bin/time``, one at a time beside other designers' runs (load 6 to 8
+on 8 cores), so they are somewhat high. "Before" is 0f9e6f9, "after" is 0777434, whose benches
+differ from e39223a only in where the guess of vcc_ok's state sits. Every run is at ``-j 1``
+of ngspice; tt sample 1 is the first mismatch sample at tt.
 
-.. list-table:: Per-run wall time (s) under load, and CPU time per run (s)
-   :header-rows: 1
+==========  ==================  ==========  =========  ======================
+Bench       Run                 Before (s)  After (s)  Operating points after
+==========  ==================  ==========  =========  ======================
+icq         tt                        40.8       26.7  2, dynamic gmin
+icq         slow_cold                 81.0       33.3  2, dynamic gmin
+icq         tt sample 1               31.1       28.7  2, dynamic gmin
+icq_low     tt                        81.3       37.8  1 at VCC zero
+icq_low     slow_cold                 76.8       35.3  1 at VCC zero
+icq_low     tt sample 1               73.8       33.1  1 at VCC zero
+icq_temp    tt sample 1              108.1       75.4  4, dynamic gmin
+system      tt                       260.4      208.8  1
+system      slow_cold                230.5      207.3  1
+==========  ==================  ==========  =========  ======================
 
-   * - Bench
-     - tt
-     - slow_cold
-     - tt samples 1, 2
-     - slow_cold samples 1, 2
-     - CPU per run
-   * - ``icq`` before
-     - 35.2
-     - 68.0
-     - 29.5, 32.0
-     - 129.9, 89.9
-     - 64
-   * - ``icq`` after
-     - 24.8
-     - 30.4
-     - 24.3, 27.6
-     - 31.9, 33.8
-     - 29
-   * - ``icq_low`` before
-     - 82.7
-     - 87.2
-     - 82.1, 65.4
-     - 67.6, 76.9
-     - 76
-   * - ``icq_low`` after
-     - 23.0
-     - 27.9
-     - 32.2, 34.7
-     - 19.9, 20.9
-     - 26
-   * - ``icq_temp`` before
-     -
-     -
-     - 103.8, 106.0
-     -
-     - 104
-   * - ``icq_temp`` after
-     -
-     -
-     - 52.3, 49.3
-     -
-     - 52
-   * - ``system`` before
-     - 211.2
-     - 193.3
-     -
-     -
-     - 204
-   * - ``system`` after
-     - 147.1
-     - 151.1
-     -
-     -
-     - 150
-   * - ``vcc_ramp`` before
-     - 257.9
-     - 167.9
-     -
-     -
-     - 214
-   * - ``vcc_ramp`` after (bench unchanged)
-     - 238.6
-     - 211.1
-     -
-     -
-     - 225
-   * - ``sp`` after (trim only changed)
-     - 23.5
-     - 39.8
-     -
-     -
-     - 33
+Before, every operating point of ``icq`` and ``icq_temp`` needed dynamic gmin stepping (nine a
+run in ``icq``, sixteen in ``icq_temp``), and at slow_cold and its samples ``icq`` went on to
+source stepping three to seven times and to the transient fallback once or twice a run. After,
+no run of the trim benches reached source stepping or the fallback.
 
-The runs (bench, corners and samples, tree, output folder under ``/tmp/trim-speed``):
+The ``signoff sim`` runs behind the table, with their wall times on the loaded machine:
 
-==========  ========================================  =======  ===============
-Bench       Corners and samples                       Tree     Folder
-==========  ========================================  =======  ===============
-icq         tt, slow_cold, ``--samples 2``             0f9e6f9  ``b_icq``
-icq_temp    tt, ``--samples 2``                        0f9e6f9  ``b_icq_temp``
-icq_low     tt, slow_cold, ``--samples 2``             0f9e6f9  ``b_icq_low``
-system      tt, slow_cold                              0f9e6f9  ``b_system``
-vcc_ramp    tt, slow_cold                              0f9e6f9  ``b_vcc_ramp``
-icq         tt, slow_cold, ``--samples 2``             d8c3d50  ``f_icq``
-icq_temp    tt, ``--samples 2``                        d8c3d50  ``f_icq_temp``
-icq_low     tt, slow_cold, ``--samples 2``             d8c3d50  ``f_icq_low``
-system      tt, slow_cold                              d8c3d50  ``f_system``
-sp          tt, slow_cold                              d8c3d50  ``f_sp``
-model       tt                                         d8c3d50  ``f_model``
-vcc_ramp    tt, slow_cold                              d8c3d50  ``f_vcc_ramp``
-icq         tt, slow_cold, ``--samples 2``             mixed    ``e_icq``
-icq_temp    tt, ``--samples 2``                        mixed    ``t2_icq_temp``
-icq_low     tt, slow_cold, ``--samples 2``             mixed    ``t1_icq_low``
-==========  ========================================  =======  ===============
+==========  ===================================  ==========  ====================  ===================
+Bench       Corners and samples                  Tree        Wall per run (s)      Folder
+==========  ===================================  ==========  ====================  ===================
+icq         tt, slow_cold, ``--samples 2``        0f9e6f9    29 to 130             ``b_icq``
+icq         tt, slow_cold, ``--samples 2``        0777434    23 to 32              ``g_icq``
+icq_low     tt, slow_cold, ``--samples 2``        0f9e6f9    65 to 87              ``b_icq_low``
+icq_low     tt, slow_cold, ``--samples 2``        0777434    23 to 31              ``g_icq_low``
+icq_temp    tt, ``--samples 2``                   0f9e6f9    104, 106              ``b_icq_temp``
+icq_temp    tt, ``--samples 2``                   0777434    53, 116               ``g_icq_temp``
+system      tt, slow_cold                         0f9e6f9    211, 193              ``b_system``
+system      tt, slow_cold                         0777434    180, 188              ``g_system``
+vcc_ramp    tt, slow_cold                         0f9e6f9    258, 168              ``b_vcc_ramp``
+sp          tt, slow_cold                         0f9e6f9    34, 81                ``b_sp``
+sp          tt, slow_cold                         e39223a    33, 39                ``h_sp``
+icq_low     tt, slow_cold, ``--samples 2``        e39223a    24 to 35              ``h_icq_low``
+vcc_ramp    tt, slow_cold                         e39223a    VRW                   ``h_vcc_ramp``
+model       tt                                    e39223a    MDW                   ``h_model``
+twotone     tt                                    e39223a    TTW                   ``h_twotone``
+==========  ===================================  ==========  ====================  ===================
 
-The three runs marked mixed have the layout and schematic of 0f9e6f9 with the benches of
-d8c3d50 (``t2_icq_temp`` and ``t1_icq_low`` ran before the vcc_ok guess was added, which
-moves no figure).
-
-Every nominal figure of the after runs equals the before run: ``icq`` codes 13 (tt) and 14
-(slow_cold), 23.910 and 23.976 mA trimmed, 24.629 and 24.447 mA untrimmed; ``icq_low``
-codes 14 and 20, 24.151 and 25.388 mA; ``system`` 48 cycles, codes 13 and 14, 23.9101 and
-23.976 mA, 79.359 and 74.242 mW, 12.2060 and 12.067 dB; ``sp`` at tt 28.848 ps and mu 1.0457,
-``model`` s21_err_db 0.27223. The samples of the after runs are other chips, because of the
-dummies' new extraction order. To show that the searches give the same code and current on
-the same chips, the new benches also ran on the layout of 0f9e6f9 (the mixed runs). Every
-code and current matched the before run sample by sample to the printed digits. The
-``icq_temp`` drift moved by up to 0.0004 % points, because its 85 C trimmed current is now an
-average in a transient rather than an operating point, and ``icq16_repeat_pct`` at slow_cold
-sample 1 went from 0.00015 to 0.00009 %, which is the operating point's own noise.
+The folders are under ``/tmp/trim-speed`` on the machine that ran them. Every figure of the
+after runs equals the before run, sample by sample, to the printed digits: ``icq`` codes 13
+and 14 at tt and slow_cold, 23.9101 and 23.976 mA trimmed, 24.6293 and 24.4474 mA untrimmed,
+and the same codes and currents at all four samples; ``icq_low`` codes 14 and 20, 24.151 and
+25.388 mA, and its samples; ``system`` 48 cycles, codes 13 and 14, 23.91 and 23.976 mA,
+79.359 and 74.242 mW, 12.206 and 12.067 dB. In ``icq_temp`` the codes and currents match, and
+the drift moved by up to 0.0004 % points, because its 85 C trimmed current is now an average
+in a transient rather than an operating point. ``icq16_repeat_pct`` at slow_cold sample 1
+went from 0.00015 to 0.00009 %, which is the operating point's own noise.
 
 Whole run
 ---------
 
-With the CPU per run above, the trim benches and the whole-IP transients of ``make check``
-need the following, with ``icq_low`` at 44 runs once its 20 samples at slow_cold are added.
+From the CPU times above, taking every mismatch sample at the cost of tt sample 1 and every
+corner at the cost of tt or slow_cold, whichever is higher, the trim benches and the whole-IP
+transients of ``make check`` need the following. ``icq_low`` is counted at 44 runs, with the
+20 samples at slow_cold that are to be added.
 
 ==========  ====  =====================  ====================
 Bench       Runs  Before (CPU-minutes)   After (CPU-minutes)
 ==========  ====  =====================  ====================
-icq           24                   25.6                  11.6
-icq_low       44                   55.7                  19.1
-icq_temp      20                   34.7                  17.3
-system         4                   13.6                  10.0
+icq           24                   15.8                  11.8
+icq_low       44                   54.6                  24.6
+icq_temp      20                   36.0                  25.1
+system         4                   17.4                  13.9
 vcc_ramp       4                   14.3                  14.3
-total                             143.9                  72.3
+total                             138.1                  89.7
 ==========  ====  =====================  ====================
 
-The other benches took about 82 CPU-minutes in CI's run of 7fdc5c9 and the faults about 8.
-Those are wall times on a loaded machine, so they overstate the CPU time, and the benches
-that trim with ``benches/trim.inc`` (``sp``, ``twotone``, ``ratings`` and the model benches)
-now spend less on their search. The sum is at most about 160 CPU-minutes, which spreads to
-about 20 minutes on 8 idle cores after the few minutes of ``signoff/core.toml``. That is close
-to the 25 minutes aimed at and not verified by a run of ``make check``. The longest run,
-``vcc_ramp`` at about 4 minutes, stays well under a third of its 30-minute limit.
+``vcc_ramp`` did not change. The other benches took about 82 CPU-minutes in CI's run of
+7fdc5c9 and the faults about 8. Those are wall times on a loaded machine, so they overstate
+the CPU time, and the benches that trim with ``benches/trim.inc`` (``sp``, ``twotone``,
+``ratings`` and the model benches) now spend less on their search (``sp`` at slow_cold went
+from 81 to 39 s of wall time in the runs above). The sum is at most about 180 CPU-minutes, which
+spreads to about 22 minutes on 8 idle cores if the runs pack well, plus a few minutes for
+``signoff/core.toml`` before it. So the 25 minutes aimed at are met at best narrowly, and
+this was not verified by a run of ``make check``. ``vcc_ramp`` is counted at the CPU time of
+its ``signoff sim`` run, 214 s a run, since it was not run on its own. The longest run, ``vcc_ramp`` at about 4 minutes, stays well under a third of its
+30-minute limit, and ``icq_temp`` at about 1.3 minutes is the longest trim run.
 
 Where the transient fallback remains
 ------------------------------------
 
-No trim search in the runs above reached ngspice's transient operating point. The ``sp``
-analysis at slow_cold still does, after the search: its own operating point at the trimmed
-code 14 needs source stepping and then the fallback, as the design notes describe for
-``compression``. A bench that reads a code other than 16 by an operating point (``sp``,
-``twotone``, ``ratings``, ``psweep``, ``split``, the model benches) keeps that cost at
-slow_cold.
+No trim search in the runs above reached ngspice's transient operating point, at any corner
+or sample, and neither did any other analysis of those runs. The ``sp`` analysis at slow_cold
+still needs source stepping for its own operating point at the trimmed code 14, and that
+operating point is fragile: small changes before it (the other search, the dummies' open
+collectors, a missing guess) sent it to the fallback, as described below. A bench that reads
+a code other than 16 by an operating point (``sp``, ``twotone``, ``ratings``, ``psweep``,
+``split``, the model benches) keeps that risk at slow_cold.
 
 Design failures met on the way
 ------------------------------
@@ -270,6 +215,28 @@ The search stopped at -40 C with "timestep too small"
    after the first stop failed at 191 ns with "timestep too small" in a cell's HBT, and every
    later decision read a stale vector. The search now steps at up to 5 ns, as the supply-ramped
    search always did, and stops only after the reset edge, with the clock low.
+
+Open collectors on the core's dummies
+   With base and emitter on ground and the collector strip open, a dummy converges directly
+   on its own, and in the ``icq`` deck at tt (with the guess of vcc_ok's state) every
+   operating point converged directly. DRC, LVS and the extracted core's rows of
+   ``signoff/core.toml`` passed with unchanged figures. Two things made us take it back.
+   The extractor listed the core's devices in another order, so every mismatch sample drew
+   its values in another order and became another chip, which moves every sample figure of
+   the record. And the ``sp`` analysis at slow_cold, whose operating point at code 14 had
+   converged by source stepping, now failed it and took the transient fallback, which moved
+   S22 from -8.4523 to -8.4723 dB and the group-delay spread from 37.971 to 37.862 ps. With
+   the dummies' collectors grounded again in that netlist, source stepping converged and
+   every figure came back. The open collector nodes, tied only through junctions and the
+   1 Tohm shunt, seem to be what source stepping could not carry at -40 C.
+
+The sp operating point after the new search
+   With the new search and the guess of vcc_ok's state only in ``icq``, ``icq_temp`` and
+   ``system``, the ``sp`` analysis at slow_cold (run ``g_sp`` on 0777434) failed source
+   stepping at code 14 and took the transient fallback, which moved S22 from -8.4523 to
+   -8.4723 dB and the group-delay spread from 37.971 to 37.862 ps. The same deck with the
+   guess converged by source stepping and gave the old figures, so the guess moved into
+   ``benches/top.inc`` for every top bench (e39223a, run ``h_sp``).
 
 The guess of vcc_ok's state did not fit in supplies.inc
    The first place for the ``.nodeset`` on ``dpa_vccok`` was ``benches/supplies.inc``. The
