@@ -37,7 +37,7 @@ set trimcode = 16
 .include setcode.inc
 alter @vclk[pulse] = [ 0 $vlogic 1 0.5n 0.5n 49.5n 100n ]
 stop when time > 20n
-tran 1n 1.4u 0 20n
+tran 1n 1.4u 0 5n
 set trimcode = "$cold_code"
 .include setcode.inc
 delete all
@@ -63,7 +63,7 @@ set trimcode = 16
 .include setcode.inc
 alter @vclk[pulse] = [ 0 $vlogic 1 0.5n 0.5n 49.5n 100n ]
 stop when time > 20n
-tran 1n 1.4u 0 20n
+tran 1n 1.4u 0 5n
 set trimcode = "$hot_code"
 .include setcode.inc
 delete all
