@@ -111,8 +111,8 @@ Measurements
 The table gives the CPU time of single runs: the decks that ``signoff sim`` wrote, run again
 on their own under ``/usr/bin/time``, one at a time beside other designers' runs (load 6 to 8
 on 8 cores), so they are somewhat high. "Before" is 0f9e6f9, "after" is 0777434, whose benches
-differ from e39223a only in where the guess of vcc_ok's state sits. Every run is at ``-j 1``
-of ngspice; tt sample 1 is the first mismatch sample at tt.
+differ from e39223a only in where the guess of vcc_ok's state sits. Each run is one ngspice
+process on one thread, and tt sample 1 is the first mismatch sample at tt.
 
 ==========  ==================  ==========  =========  ======================
 Bench       Run                 Before (s)  After (s)  Operating points after
@@ -120,12 +120,12 @@ Bench       Run                 Before (s)  After (s)  Operating points after
 icq         tt                        40.8       26.7  2, dynamic gmin
 icq         slow_cold                 81.0       33.3  2, dynamic gmin
 icq         tt sample 1               31.1       28.7  2, dynamic gmin
-icq_low     tt                        81.3       37.8  1 at VCC zero
-icq_low     slow_cold                 76.8       35.3  1 at VCC zero
-icq_low     tt sample 1               73.8       33.1  1 at VCC zero
+icq_low     tt                        81.3       37.8  1 at VCC zero, gmin
+icq_low     slow_cold                 76.8       35.3  1 at VCC zero, gmin
+icq_low     tt sample 1               73.8       33.1  1 at VCC zero, gmin
 icq_temp    tt sample 1              108.1       75.4  4, dynamic gmin
-system      tt                       260.4      208.8  1
-system      slow_cold                230.5      207.3  1
+system      tt                       260.4      208.8  1, dynamic gmin
+system      slow_cold                230.5      207.3  1, dynamic gmin
 ==========  ==================  ==========  =========  ======================
 
 Before, every operating point of ``icq`` and ``icq_temp`` needed dynamic gmin stepping (nine a
@@ -150,8 +150,8 @@ vcc_ramp    tt, slow_cold                         0f9e6f9    258, 168           
 sp          tt, slow_cold                         0f9e6f9    34, 81                ``b_sp``
 sp          tt, slow_cold                         e39223a    33, 39                ``h_sp``
 icq_low     tt, slow_cold, ``--samples 2``        e39223a    24 to 35              ``h_icq_low``
-vcc_ramp    tt, slow_cold                         e39223a    VRW                   ``h_vcc_ramp``
-model       tt                                    e39223a    MDW                   ``h_model``
+vcc_ramp    tt, slow_cold                         e39223a    226, 215              ``h_vcc_ramp``
+model       tt                                    e39223a    33 (whole bench)      ``h_model``
 twotone     tt                                    e39223a    TTW                   ``h_twotone``
 ==========  ===================================  ==========  ====================  ===================
 
