@@ -77,9 +77,9 @@ The mirror's self-heating at slow_cold and at 85 C
    stepping in 1.7 to 2.0 s. At 85 C a single biased npn13G2 (0.75 V on its base, 1.5 V on its
    collector) needs gmin stepping from about 70 C upward and converges directly with
    ``selft=0``. We found nothing in the design to change for this, so the benches no longer
-   ask for it: every operating point of a trim bench is solved at code 16, which converges by
-   dynamic gmin stepping at every corner and sample we ran, and any other code is reached in a
-   transient.
+   ask for it: every operating point of a trim bench is solved at code 16, and any other code
+   is reached in a transient. Code 16 converges by dynamic gmin stepping at every corner and
+   sample we ran but one, ``icq_temp`` sample 5 at -40 C (see below).
 
 What changed in the benches
 ---------------------------
@@ -111,7 +111,8 @@ Measurements
 The table gives the CPU time of single runs: the decks that ``signoff sim`` wrote, run again
 on their own under ``/usr/bin/time``, one at a time beside other designers' runs (load 6 to 8
 on 8 cores), so they are somewhat high. "Before" is 0f9e6f9, "after" is 0777434, whose benches
-differ from e39223a only in where the guess of vcc_ok's state sits. Each run is one ngspice
+differ from e39223a only in where the guess of vcc_ok's state sits, and c976c2b for
+``icq_temp``, whose readings step at up to 5 ns. Each run is one ngspice
 process on one thread, and tt sample 1 is the first mismatch sample at tt.
 
 ==========  ==================  ==========  =========  ======================
@@ -123,7 +124,8 @@ icq         tt sample 1               31.1       28.7  2, dynamic gmin
 icq_low     tt                        81.3       37.8  1 at VCC zero, gmin
 icq_low     slow_cold                 76.8       35.3  1 at VCC zero, gmin
 icq_low     tt sample 1               73.8       33.1  1 at VCC zero, gmin
-icq_temp    tt sample 1              108.1       75.4  4, dynamic gmin
+icq_temp    tt sample 1              108.1       73.3  4, dynamic gmin
+icq_temp    tt sample 3              105.3       84.3  4, dynamic gmin
 system      tt                       260.4      208.8  1, dynamic gmin
 system      slow_cold                230.5      207.3  1, dynamic gmin
 ==========  ==================  ==========  =========  ======================
@@ -131,7 +133,9 @@ system      slow_cold                230.5      207.3  1, dynamic gmin
 Before, every operating point of ``icq`` and ``icq_temp`` needed dynamic gmin stepping (nine a
 run in ``icq``, sixteen in ``icq_temp``), and at slow_cold and its samples ``icq`` went on to
 source stepping three to seven times and to the transient fallback once or twice a run. After,
-no run of the trim benches reached source stepping or the fallback.
+no run of the trim benches reached source stepping or the fallback but ``icq_temp`` sample 5.
+The two ``icq_temp`` sample 3 runs ran side by side, so they saw the same load; ``icq_temp``
+is the bench that gained least, because at 85 C every transient point costs twice as much.
 
 The ``signoff sim`` runs behind the table, with their wall times on the loaded machine:
 
@@ -144,6 +148,8 @@ icq_low     tt, slow_cold, ``--samples 2``        0f9e6f9    65 to 87           
 icq_low     tt, slow_cold, ``--samples 2``        0777434    23 to 31              ``g_icq_low``
 icq_temp    tt, ``--samples 2``                   0f9e6f9    104, 106              ``b_icq_temp``
 icq_temp    tt, ``--samples 2``                   0777434    53, 116               ``g_icq_temp``
+icq_temp    tt, ``--samples 5``                   0f9e6f9    81 to 95              ``b5_icq_temp``
+icq_temp    tt, ``--samples 5``                   c976c2b    72 to 138             ``k_icq_temp``
 system      tt, slow_cold                         0f9e6f9    211, 193              ``b_system``
 system      tt, slow_cold                         0777434    180, 188              ``g_system``
 vcc_ramp    tt, slow_cold                         0f9e6f9    258, 168              ``b_vcc_ramp``
@@ -152,18 +158,20 @@ sp          tt, slow_cold                         e39223a    33, 39             
 icq_low     tt, slow_cold, ``--samples 2``        e39223a    24 to 35              ``h_icq_low``
 vcc_ramp    tt, slow_cold                         e39223a    226, 215              ``h_vcc_ramp``
 model       tt                                    e39223a    33 (whole bench)      ``h_model``
-twotone     tt                                    e39223a    TTW                   ``h_twotone``
+twotone     tt                                    e39223a    79                    ``h_twotone``
 ==========  ===================================  ==========  ====================  ===================
 
 The folders are under ``/tmp/trim-speed`` on the machine that ran them. Every figure of the
 after runs equals the before run, sample by sample, to the printed digits: ``icq`` codes 13
 and 14 at tt and slow_cold, 23.9101 and 23.976 mA trimmed, 24.6293 and 24.4474 mA untrimmed,
 and the same codes and currents at all four samples; ``icq_low`` codes 14 and 20, 24.151 and
-25.388 mA, and its samples; ``system`` 48 cycles, codes 13 and 14, 23.91 and 23.976 mA,
-79.359 and 74.242 mW, 12.206 and 12.067 dB. In ``icq_temp`` the codes and currents match, and
-the drift moved by up to 0.0004 % points, because its 85 C trimmed current is now an average
-in a transient rather than an operating point. ``icq16_repeat_pct`` at slow_cold sample 1
-went from 0.00015 to 0.00009 %, which is the operating point's own noise.
+25.388 mA, and its samples; ``system`` 48 cycles, codes 13 and 14, 23.91 and 23.976 mA, 79.359
+and 74.242 mW, 12.206 and 12.067 dB; and ``sp`` and ``vcc_ramp`` at both corners. ``model``
+and ``twotone`` at tt match CI's record of 7fdc5c9 (s21_err_db 0.27223, OIP3 22.798 dBm with a
+slope of 3.0537). In ``icq_temp`` the codes and currents match, and the drift moved by up to
+0.0004 % points, because its 85 C trimmed current is now an average in a transient rather than
+an operating point. ``icq16_repeat_pct`` at slow_cold sample 1 went from 0.00015 to 0.00009 %,
+which is the operating point's own noise.
 
 Whole run
 ---------
@@ -178,10 +186,10 @@ Bench       Runs  Before (CPU-minutes)   After (CPU-minutes)
 ==========  ====  =====================  ====================
 icq           24                   15.8                  11.8
 icq_low       44                   54.6                  24.6
-icq_temp      20                   36.0                  25.1
+icq_temp      20                   35.6                  26.3
 system         4                   17.4                  13.9
 vcc_ramp       4                   14.3                  14.3
-total                             138.1                  89.7
+total                             137.7                  90.9
 ==========  ====  =====================  ====================
 
 ``vcc_ramp`` did not change. The other benches took about 82 CPU-minutes in CI's run of
@@ -198,13 +206,21 @@ its ``signoff sim`` run, 214 s a run, since it was not run on its own. The longe
 Where the transient fallback remains
 ------------------------------------
 
-No trim search in the runs above reached ngspice's transient operating point, at any corner
-or sample, and neither did any other analysis of those runs. The ``sp`` analysis at slow_cold
+Apart from ``icq_temp`` sample 5 (below), no trim search in the runs above reached ngspice's
+transient operating point, at any corner or sample, and neither did any other analysis of
+those runs. The ``sp`` analysis at slow_cold
 still needs source stepping for its own operating point at the trimmed code 14, and that
 operating point is fragile: small changes before it (the other search, the dummies' open
 collectors, a missing guess) sent it to the fallback, as described below. A bench that reads
 a code other than 16 by an operating point (``sp``, ``twotone``, ``ratings``, ``psweep``,
 ``split``, the model benches) keeps that risk at slow_cold.
+
+``icq_temp`` sample 5 at -40 C is the one case where the operating point at code 16 itself
+fails dynamic and true gmin stepping and source stepping, both before the cold search and
+before the cold reading, and ngspice takes its transient operating point. The old bench fell
+back at the same point. Its figures are the same as the old bench's (codes 16 and 16,
+24.2104 and 24.1681 mA, drifts -0.174718 and 0.175024 %), so we leave it, and signoff's
+note on the fallback will stay for that sample.
 
 Design failures met on the way
 ------------------------------
