@@ -11,6 +11,11 @@ rload rfout 0 50
 
 xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
 
+* Step from the tone read, 40 points a period. A run at half the step sets step_divider=2
+* (signoff sim --at step_divider=2).
+.param step_divider=1
+.csparam step_divider={step_divider}
+
 .control
 save v(rfout) v(rf_source) v(cmp) v(vddl_source) v(level)
 .endc
@@ -23,8 +28,9 @@ foreach ghz 3 10
   foreach drive -15 -4 -2 0
     let peak = 2 * sqrt(100 * 1e-3 * 10 ^ ($drive / 10))
     let hertz = $ghz * 1e9
+    let step = 1 / (step_divider * 40 * hertz)
     alter @vrf[sin] = [ 0 $&peak $&hertz ]
-    tran 3p 3n 0 3p
+    tran $&step 3n 0 $&step
     wrdata drive{$ghz}g{$drive}.tdata v(rfout) v(rf_source)
   end
 end

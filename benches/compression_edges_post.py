@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from dpa_measure import compression, wrdata  # noqa: E402
+from dpa_measure import compression, linearity, wrdata  # noqa: E402
 
 TARGET_DBM = 8.0
 # The drives near 8 dBm out are 2 dB apart, because three drives from -15 to +2 dBm
@@ -15,13 +15,15 @@ DRIVES_DBM = (-15, -4, -2, 0)
 PERIODS = {3: 5, 10: 16}
 
 folder = Path(os.environ["SIGNOFF_DIR"])
-found = {}
+found, steps = {}, []
 for ghz, periods in PERIODS.items():
     levels = []
     for drive in DRIVES_DBM:
         time, waves = wrdata.read(folder / f"drive{ghz}g{drive}.tdata", 2)
+        steps.append(linearity.held_step(time, periods / (ghz * 1e9), ghz * 1e9, linearity.TONE_POINTS))
         levels.append(compression.drive_levels(time, *waves, ghz * 1e9, periods))
     inputs, outputs = zip(*levels)
+    print(f"step_{ghz}g_ps = {1e12 * max(steps[-len(DRIVES_DBM):]):.4f}")
     for number, pout in enumerate(outputs, 1):
         print(f"pout{number}_{ghz}g_dbm = {pout:.4f}")
     print(f"gain_ss_{ghz}g_db = {outputs[0] - inputs[0]:.4f}")

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from dpa_measure import compression, wrdata  # noqa: E402
+from dpa_measure import compression, linearity, wrdata  # noqa: E402
 
 DRIVES_DBM = range(-16, 7, 2)
 FREQUENCY = 6e9
@@ -17,6 +17,7 @@ def read(folder, vcc, vddl):
     points = []
     for drive in DRIVES_DBM:
         time, (output, source, vcc_current, vddl_current) = wrdata.read(folder / f"drive{drive}.tdata", 4)
+        linearity.held_step(time, PERIODS / FREQUENCY, FREQUENCY, linearity.TONE_POINTS)
         points.append(compression.drive_point(time, output, source, vcc_current, vddl_current, vcc, vddl, FREQUENCY, PERIODS))
     return [list(column) for column in zip(*points)]
 

@@ -12,6 +12,11 @@ rload rfout 0 50
 
 xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
 
+* Step from the highest product read, 80 points a period of 2f2 - f1 = 6.6 GHz. A run at
+* half the step sets step_divider=2 (signoff sim --at step_divider=2).
+.param step_divider=1
+.csparam step={1 / (step_divider * 80 * 6.6e9)}
+
 .control
 save v(rfout) v(rf_source) v(cmp) v(vddl_source)
 .endc
@@ -26,7 +31,7 @@ foreach drive -24 -19 -14
   let peak = 2 * sqrt(100 * 1e-3 * 10 ^ ($drive / 10))
   alter @vrf1[sin] = [ 0 $&peak 5.8g ]
   alter @vrf2[sin] = [ 0 $&peak 6.2g ]
-  tran 3p 6n 0 3p
+  tran $&step 6n 0 $&step
   wrdata drive{$drive}.tdata v(rfout) v(rf_source)
 end
 .endc

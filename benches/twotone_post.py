@@ -14,11 +14,13 @@ LOW, HIGH = 5.8e9, 6.2e9
 SPAN = 5e-9
 
 folder = Path(os.environ["SIGNOFF_DIR"])
-levels = []
+levels, steps = [], []
 for drive in DRIVES_DBM:
     time, (output, source) = wrdata.read(folder / f"drive{drive}.tdata", 2)
+    steps.append(linearity.held_step(time, SPAN, 2 * HIGH - LOW, even=True))
     levels.append(linearity.two_tone_levels(time, output, source, LOW, HIGH, SPAN))
 inputs, fundamentals, thirds = (np.array(column) for column in zip(*levels))
+print(f"step_ps = {1e12 * max(steps):.4f}")
 for number, (pin, fundamental, third) in enumerate(levels, 1):
     print(f"pin{number}_dbm = {pin:.4f}")
     print(f"pout{number}_dbm = {fundamental:.4f}")

@@ -1,9 +1,50 @@
-"""Two-tone intercept and one-dB compression point from drive sweeps."""
+"""Two-tone intercept from drive sweeps, and the transient step that the readings need."""
 
 import numpy as np
 
 from .tone import power_dbm
 from .wrdata import BadData
+
+# Points per period of the highest frequency read. Third-order products 60 to 70 dB under
+# their tones need 80, so that ngspice holds the step and the figure stays within 0.05 dB of a
+# run at half the step. A one-tone reading of a fundamental moved 0.01 dB from 33 to 80 points.
+PRODUCT_POINTS = 80
+TONE_POINTS = 40
+# share of the steps that ngspice may shorten below the cap inside the window read
+SHORTENED_SHARE = 0.02
+
+
+def step_for(highest, points=PRODUCT_POINTS):
+    """Transient step (s) for a record whose highest frequency read is highest (Hz)."""
+    if not highest > 0 or not points > 0:
+        raise BadData("the highest frequency and the points per period must be positive")
+    return 1 / (points * highest)
+
+
+def held_step(time, span, highest, points=PRODUCT_POINTS, even=False):
+    """Largest step (s) of the last span seconds of a transient, checked against the highest frequency read.
+
+    The step must be no coarser than step_for(highest, points). With even, ngspice must also have
+    held the step at its cap: where its own error control shortens the steps, they come out
+    uneven, which at 9 GHz raised the floor of empty bins from -113 to -82 dBm, above weak
+    third-order products. A one-tone reading of a fundamental does not need that.
+    """
+    time = np.asarray(time, float)
+    if len(time) < 4 or not np.all(np.isfinite(time)):
+        raise BadData("the record's time is too short or not finite")
+    steps = np.diff(time[time >= time[-1] - span * (1 + 1e-9)])
+    if len(steps) < 3 or np.any(steps <= 0):
+        raise BadData("the record's time does not rise over the span read")
+    largest = float(steps.max())
+    limit = step_for(highest, points)
+    if largest > limit * (1 + 1e-6):
+        raise BadData(f"the step is {largest * 1e12:.4g} ps, coarser than {limit * 1e12:.4g} ps "
+                      f"({points} points a period at {highest / 1e9:.4g} GHz)")
+    shortened = float(np.mean(steps < 0.99 * largest))
+    if even and shortened > SHORTENED_SHARE:
+        raise BadData(f"ngspice shortened {100 * shortened:.3g} % of the steps below {largest * 1e12:.4g} ps, "
+                      "so its error control and not the cap set them")
+    return largest
 
 
 def tone_peaks(time, voltage, frequencies, span, samples=None):

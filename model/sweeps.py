@@ -24,7 +24,6 @@ ONE_TONE_DBM = tuple(np.arange(-20.0, 12.5, 1.0))
 SLOPE_TOLERANCE = 0.3
 
 
-
 def source_peak(dbm):
     """Open-circuit peak of a 50 ohm source with this available power."""
     return math.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
@@ -73,9 +72,10 @@ def oip3(parameters, folder, osdi):
     for ghz in FREQUENCIES_GHZ:
         low, high = ghz * 1e9 - SPACING / 2, ghz * 1e9 + SPACING / 2
         span = 2 / SPACING
+        step = linearity.step_for(2 * high - low)
         runs = "".join(
             f"alter @vrf1[sin] = [ 0 {source_peak(dbm)} {low} ]\nalter @vrf2[sin] = [ 0 {source_peak(dbm)} {high} ]\n"
-            f"tran {1 / (32 * high)} {span + 5e-9} 0 {1 / (32 * high)}\nwrdata drive{k}.tdata v(rfout)\n"
+            f"tran {step:.6g} {span + 5e-9} 0 {step:.6g}\nwrdata drive{k}.tdata v(rfout)\n"
             for k, dbm in enumerate(TWO_TONE_DBM))
         body = f"""vrf1 s1 0 sin(0 0 {low})
 vrf2 s2 s1 sin(0 0 {high})
@@ -88,6 +88,7 @@ rload rfout 0 50
         fundamentals, thirds = [], []
         for k in range(len(TWO_TONE_DBM)):
             time, (output,) = wrdata.read(folder / f"drive{k}.tdata", 1)
+            linearity.held_step(time, span, 2 * high - low)
             fundamental, third = linearity.intermodulation_dbm(time, output, low, high, span)
             fundamentals.append(fundamental)
             thirds.append(third)
@@ -101,8 +102,9 @@ def p1db(parameters, folder, osdi):
     for ghz in FREQUENCIES_GHZ:
         frequency = ghz * 1e9
         periods = 10 * ghz
+        step = linearity.step_for(frequency, linearity.TONE_POINTS)
         runs = "".join(f"alter @vrf[sin] = [ 0 {source_peak(dbm)} {frequency} ]\n"
-                       f"tran 2p {periods / frequency + 3e-9} 0 {1 / (40 * frequency)}\n"
+                       f"tran {step:.6g} {periods / frequency + 3e-9} 0 {step:.6g}\n"
                        f"wrdata drive{k}.tdata v(rfout) v(rf_source)\n" for k, dbm in enumerate(ONE_TONE_DBM))
         body = f"""vrf rf_source 0 sin(0 0 {frequency})
 rrf rf_source rfin 50

@@ -91,3 +91,72 @@ def test_two_tone_levels_refuse_a_short_record():
     time = np.linspace(0, SPAN / 2, 1001)
     with pytest.raises(BadData):
         linearity.two_tone_levels(time, np.cos(time), np.cos(time), LOW, HIGH, SPAN)
+
+
+def stepped(step, length=6e-9, shortened=()):
+    """Times of a transient at a fixed step, with some steps cut in two as ngspice's error control does."""
+    time = list(np.arange(0, length + step / 2, step))
+    for k in shortened:
+        time.append(time[k] + step / 3)
+    return np.sort(time)
+
+
+def test_step_for_the_highest_product():
+    # 2f2 - f1 = 6.6 GHz at 80 points a period
+    assert linearity.step_for(6.6e9) == pytest.approx(1.8939e-12, rel=1e-4)
+    assert linearity.step_for(6.6e9, 160) == pytest.approx(linearity.step_for(6.6e9) / 2)
+
+
+def test_held_step_accepts_the_step_and_a_finer_one():
+    step = linearity.step_for(9.6e9)
+    assert linearity.held_step(stepped(step), 5e-9, 9.6e9, even=True) == pytest.approx(step, rel=1e-6)
+    assert linearity.held_step(stepped(step / 2), 5e-9, 9.6e9, even=True) == pytest.approx(step / 2, rel=1e-6)
+
+
+def test_held_step_refuses_a_coarse_step():
+    # the 3 ps step at tones of 8.8 and 9.2 GHz is 35 points a period of 9.6 GHz
+    with pytest.raises(BadData):
+        linearity.held_step(stepped(3e-12), 5e-9, 9.6e9)
+    # the step of the low product read for the high one
+    with pytest.raises(BadData):
+        linearity.held_step(stepped(linearity.step_for(5.4e9)), 5e-9, 6.6e9)
+
+
+def test_held_step_refuses_uneven_steps_only_when_asked():
+    step = linearity.step_for(9.6e9)
+    uneven = stepped(step, shortened=range(1000, 4000, 20))
+    assert linearity.held_step(uneven, 5e-9, 9.6e9) == pytest.approx(step, rel=1e-6)
+    with pytest.raises(BadData):
+        linearity.held_step(uneven, 5e-9, 9.6e9, even=True)
+    # a few short steps, as at the end of a run, are taken
+    assert linearity.held_step(stepped(step, shortened=(4000,)), 5e-9, 9.6e9, even=True) == pytest.approx(step, rel=1e-6)
+
+
+def test_held_step_refuses_a_garbled_record():
+    step = linearity.step_for(6.6e9)
+    time = stepped(step)
+    with pytest.raises(BadData):
+        linearity.held_step(time[::-1], 5e-9, 6.6e9)
+    time[-10] = np.nan
+    with pytest.raises(BadData):
+        linearity.held_step(time, 5e-9, 6.6e9)
+    with pytest.raises(BadData):
+        linearity.held_step(stepped(step)[:3], 5e-9, 6.6e9)
+    with pytest.raises(BadData):
+        linearity.step_for(0.0)
+
+
+def test_intercept_read_at_the_step_of_9_ghz():
+    # a cubic law sampled at 80 points a period of 2f2 - f1, read over the last 5 ns of 6 ns
+    low, high, cubic = 8.8e9, 9.2e9, 0.5
+    time = stepped(linearity.step_for(2 * high - low))
+    drives, fundamentals, thirds = [], [], []
+    for amplitude in (0.01, 0.03):
+        x = amplitude * (np.cos(2 * np.pi * low * time) + np.cos(2 * np.pi * high * time))
+        fundamental, third = linearity.intermodulation_dbm(time, x - cubic * x ** 3, low, high, 5e-9)
+        drives.append(10 * np.log10(amplitude ** 2 / 100 / 1e-3))
+        fundamentals.append(fundamental)
+        thirds.append(third)
+    intercept, slope = linearity.intercept_dbm(drives, fundamentals, thirds)
+    assert intercept == pytest.approx(10 * np.log10((4 / (3 * cubic)) / 100 / 1e-3), abs=0.02)
+    assert slope == pytest.approx(3.0, abs=0.01)
