@@ -1,4 +1,4 @@
-"""Fit of the dpa_amp model's compression and third-order term from short runs of the amplifier, and its OIP3 against them."""
+"""Fit of the dpa_amp model's compression and third-order term from short runs of the amplifier, and its OIP3 against them across the band."""
 
 import json
 import os
@@ -15,19 +15,26 @@ from dpa_measure.spice import run  # noqa: E402
 from model_decks import (BENCHES, SWEEP, TRANSISTOR, echoed, model_deck, run_bench, small_signal_fit,  # noqa: E402
                          spice_init, transistor_deck)
 
-# one-tone drives at two frequencies, dBm available; the small signal is the S-parameter run's
+# one tone at two frequencies, dBm available, read over its last 1.5 ns; the small signal is
+# the S-parameter run's
 ONE_TONE_GHZ = (6, 10)
-ONE_TONE_DBM = (-2.0, 2.0)
+ONE_TONE_DBM = 2.0
 ONE_TONE_WINDOW = 1.5e-9
-# Equal tones, dBm available each, both pairs read over 5 ns. The fit's tones are 800 MHz apart
-# and the check's are those of the twotone bench, 400 MHz apart. The weakest products at 10 GHz
-# were not cubic at slow_cold, so no pair is placed there.
-FIT_TONES, FIT_SPAN = (5.6e9, 6.4e9), 5e-9
-CHECK_TONES, CHECK_SPAN = (5.8e9, 6.2e9), 5e-9
+# Equal tones 400 MHz apart, dBm available each, read over 5 ns after 1 ns. The fit's pairs lie
+# at both ends of the band and the check's near 4, 6 and 9 GHz, with the same spacing, because
+# the cells' intercept at 6 GHz fell 0.9 dB with the tones 800 MHz apart.
+FIT_PAIRS = ((3.0e9, 3.4e9), (9.8e9, 10.2e9))
+CHECK_PAIRS = ((3.8e9, 4.2e9), (5.8e9, 6.2e9), (8.8e9, 9.2e9))
 TWO_TONE_DBM = (-24.0, -14.0)
+SPAN = 5e-9
 SETTLING = 1e-9
 # the model's runs need a finer tolerance than the transistors' to resolve products 60 dB down
 MODEL_OPTIONS = ".option reltol=1e-6 abstol=1e-15 vntol=1e-9"
+
+
+def step_divider():
+    """1, or 2 for a run at half the step (signoff sim --at step_divider=2)."""
+    return float(os.environ.get("SIGNOFF_STEP_DIVIDER", 1))
 
 
 def source_peak(dbm):
@@ -35,16 +42,25 @@ def source_peak(dbm):
     return 2 * np.sqrt(100 * 1e-3 * 10 ** (dbm / 10))
 
 
+def pair_name(kind, low, high):
+    return f"{kind}{round((low + high) / 2e8)}"
+
+
 def runs():
-    """(file name, first tone, second tone, peak of each, record length) of every transient."""
+    """(file name, first tone, second tone, peak of each, record length, step) of every transient.
+
+    The step is taken from the highest frequency read, the tone or 2f2 - f1.
+    """
     found = []
     for ghz in ONE_TONE_GHZ:
-        for number, dbm in enumerate(ONE_TONE_DBM, 1):
-            found.append((f"tone{ghz}g{number}", ghz * 1e9, ghz * 1e9, source_peak(dbm), 0.0, SETTLING + ONE_TONE_WINDOW))
-    for name, (low, high), span in (("fit", FIT_TONES, FIT_SPAN), ("check", CHECK_TONES, CHECK_SPAN)):
-        for number, dbm in enumerate(TWO_TONE_DBM, 1):
-            peak = source_peak(dbm)
-            found.append((f"{name}{number}", low, high, peak, peak, SETTLING + span))
+        step = linearity.step_for(ghz * 1e9, linearity.TONE_POINTS) / step_divider()
+        found.append((f"tone{ghz}g", ghz * 1e9, ghz * 1e9, source_peak(ONE_TONE_DBM), 0.0, SETTLING + ONE_TONE_WINDOW, step))
+    for kind, pairs in (("fit", FIT_PAIRS), ("check", CHECK_PAIRS)):
+        for low, high in pairs:
+            step = linearity.step_for(2 * high - low) / step_divider()
+            for number, dbm in enumerate(TWO_TONE_DBM, 1):
+                peak = source_peak(dbm)
+                found.append((f"{pair_name(kind, low, high)}_{number}", low, high, peak, peak, SETTLING + SPAN, step))
     return found
 
 
@@ -57,38 +73,49 @@ def body(instance, prefix):
     lines = ["vp1 rf_low 0 dc 0 ac 1 portnum 1 z0 50 sin(0 0 6g)", "vrf2 rfin rf_low dc 0 sin(0 0 6g)",
              "vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50", instance, f".include {BENCHES}/trim.inc", ".control",
              SWEEP, f"wrdata {prefix}.sdata S_1_1 S_2_1 S_1_2 S_2_2", "save v(rfout)"]
-    for name, low, high, first, second, length in runs():
+    for name, low, high, first, second, length, step in runs():
         lines += [f"alter @vp1[sin] = [ 0 {first:.8g} {low:.8g} ]", f"alter @vrf2[sin] = [ 0 {second:.8g} {high:.8g} ]",
-                  f"tran 3p {length:.8g} 0 3p", f"wrdata {prefix}_{name}.tdata v(rfout)"]
+                  f"tran {step:.6g} {length:.8g} 0 {step:.6g}", f"wrdata {prefix}_{name}.tdata v(rfout)"]
     return "\n".join(lines + [".endc"])
 
 
-def read_runs(folder, prefix):
+def read_pairs(folder, prefix, kind, pairs, even):
+    """{(low, high): (inputs, fundamentals, thirds)} of each pair's drives, with the largest step read."""
+    found, largest = {}, 0.0
+    for low, high in pairs:
+        levels = []
+        for number in range(1, len(TWO_TONE_DBM) + 1):
+            time, (output,) = wrdata.read(folder / f"{prefix}_{pair_name(kind, low, high)}_{number}.tdata", 1)
+            step = linearity.held_step(time, SPAN, 2 * high - low, even=even)
+            largest = max(largest, step)
+            levels.append(linearity.intermodulation_dbm(time, output, low, high, SPAN))
+        fundamentals, thirds = (np.array(column) for column in zip(*levels))
+        found[low, high] = (np.array(TWO_TONE_DBM), fundamentals, thirds)
+    return found, largest
+
+
+def read_runs(folder, prefix, even):
     """S-parameters, one-tone sweeps as (frequency, inputs, outputs) with the small signal as their
-    weakest drive, and two-tone drives as (inputs, fundamentals, thirds)."""
+    weakest drive, two-tone drives of the fit's and the check's pairs, and the largest step read.
+
+    With even, the two-tone records must have been stepped at their cap. The model's runs are
+    not held to that, because their finer tolerance shortens the steps on its own.
+    """
     network = sparams.read_network(folder / f"{prefix}.sdata")
-    one_tone = []
+    one_tone, largest = [], 0.0
     for ghz in ONE_TONE_GHZ:
-        # A drive 30 dB under the weakest, at the S-parameter gain. The model has no reverse
+        # A drive 30 dB under the one run, at the S-parameter gain. The model has no reverse
         # path, so its S12 has no dB value, and the warning would land in the log as a figure.
         with np.errstate(divide="ignore"):
             gain = sparams.db_at(network, 1, 0, ghz * 1e9)
-        inputs, outputs = [ONE_TONE_DBM[0] - 30], [ONE_TONE_DBM[0] - 30 + gain]
-        for number, dbm in enumerate(ONE_TONE_DBM, 1):
-            time, (output,) = wrdata.read(folder / f"{prefix}_tone{ghz}g{number}.tdata", 1)
-            periods = round(ONE_TONE_WINDOW * ghz * 1e9)
-            inputs.append(dbm)
-            outputs.append(tone.power_dbm(tone.amplitude(time, output, ghz * 1e9, periods)))
-        one_tone.append((ghz * 1e9, np.array(inputs), np.array(outputs)))
-    two_tone = {}
-    for name, (low, high), span in (("fit", FIT_TONES, FIT_SPAN), ("check", CHECK_TONES, CHECK_SPAN)):
-        levels = []
-        for number in range(1, len(TWO_TONE_DBM) + 1):
-            time, (output,) = wrdata.read(folder / f"{prefix}_{name}{number}.tdata", 1)
-            levels.append(linearity.intermodulation_dbm(time, output, low, high, span))
-        fundamentals, thirds = (np.array(column) for column in zip(*levels))
-        two_tone[name] = (np.array(TWO_TONE_DBM), fundamentals, thirds)
-    return network, one_tone, two_tone
+        time, (output,) = wrdata.read(folder / f"{prefix}_tone{ghz}g.tdata", 1)
+        largest = max(largest, linearity.held_step(time, ONE_TONE_WINDOW, ghz * 1e9, linearity.TONE_POINTS))
+        periods = round(ONE_TONE_WINDOW * ghz * 1e9)
+        outputs = [ONE_TONE_DBM - 30 + gain, tone.power_dbm(tone.amplitude(time, output, ghz * 1e9, periods))]
+        one_tone.append((ghz * 1e9, np.array([ONE_TONE_DBM - 30, ONE_TONE_DBM]), np.array(outputs)))
+    fit, fit_step = read_pairs(folder, prefix, "fit", FIT_PAIRS, even)
+    check, check_step = read_pairs(folder, prefix, "check", CHECK_PAIRS, even)
+    return network, one_tone, fit, check, max(largest, fit_step, check_step)
 
 
 def main():
@@ -101,17 +128,18 @@ def main():
     output = run(folder, "tones_cells", transistor_deck("model_linearity: calibrated amplifier, extracted core",
                                                         body(TRANSISTOR, "cells")))
     figures["code"] = echoed(output, "code")
-    network, cells_one, cells_two = read_runs(folder, "cells")
+    network, cells_one, cells_fit, cells_check, figures["step_ps"] = read_runs(folder, "cells", True)
+    figures["step_ps"] *= 1e12
 
-    # fit: the small-signal part, then the compression from the one-tone drives and the fit's tones
+    # fit: the small-signal part, then the compression from the one-tone drives and the fit's pairs
     parameters = small_signal_fit(network)
 
     def load_ohm(frequency):
         omega = 2 * np.pi * frequency
         return abs(1 / (1 / parameters["output_ohm"] + 1j * omega * parameters["output_ff"] * 1e-15 + 1 / model_fit.Z0))
 
-    _, fit_fundamentals, fit_thirds = cells_two["fit"]
-    parameters.update(model_fit.fit_linearity(cells_one, (np.mean(FIT_TONES), fit_fundamentals, fit_thirds), load_ohm))
+    pairs = [((low + high) / 2, fundamentals, thirds) for (low, high), (_, fundamentals, thirds) in cells_fit.items()]
+    parameters.update(model_fit.fit_linearity(cells_one, pairs, load_ohm))
     fitted = {name: parameters[name] for name in spice.MODEL_NAMES if name.startswith("compression_")}
     corner = {"corner": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
               "vddl": float(os.environ["SIGNOFF_VDDL"]), "temp": float(os.environ["SIGNOFF_TEMP"])}
@@ -124,22 +152,29 @@ def main():
     (folder / "dpa_amp.model").write_text(
         f"* dpa_amp parameters fitted at {corner['corner']} by benches/model_linearity.py\n" + card + "\n")
     run(folder, "tones_model", model_deck("model_linearity: dpa_amp", card, body("", "model"), MODEL_OPTIONS))
-    _, model_one, model_two = read_runs(folder, "model")
+    _, model_one, model_fit_pairs, model_check, _ = read_runs(folder, "model", False)
 
-    # figures: OIP3 where the fit looked and where it did not, and the gain drop at each drive
-    for name in ("fit", "check"):
-        prefix = "" if name == "check" else "fit_"
-        for source, found in (("", cells_two[name]), ("model_", model_two[name])):
-            intercept, slope = linearity.intercept_dbm(*found)
-            figures[f"{source}{prefix}oip3_dbm"] = intercept
-            figures[f"{source}{prefix}im3_slope"] = slope
-    figures["oip3_err_db"] = abs(figures["model_oip3_dbm"] - figures["oip3_dbm"])
-    figures["oip3_fit_err_db"] = abs(figures["model_fit_oip3_dbm"] - figures["fit_oip3_dbm"])
+    # figures: OIP3 at the fit's pairs and at the check's, which the fit did not see
+    errors = []
+    for kind, cells, model in (("fit_", cells_fit, model_fit_pairs), ("", cells_check, model_check)):
+        for (low, high), found in cells.items():
+            ghz = f"{round((low + high) / 2e8) / 10:g}".replace(".", "p")
+            intercepts = {}
+            for source, drives in (("", found), ("model_", model[low, high])):
+                intercept, slope = linearity.intercept_dbm(*drives)
+                intercepts[source] = intercept
+                figures[f"{source}{kind}oip3_{ghz}g_dbm"] = intercept
+                figures[f"{source}{kind}im3_slope_{ghz}g"] = slope
+            figures[f"{kind}oip3_err_{ghz}g_db"] = intercepts["model_"] - intercepts[""]
+            if not kind:
+                errors.append(abs(intercepts["model_"] - intercepts[""]))
+    figures["oip3_err_db"] = max(errors)
+
+    # gain drop at the one-tone drive
     for (frequency, cells_in, cells_out), (_, model_in, model_out) in zip(cells_one, model_one):
         ghz = round(frequency / 1e9)
         for source, gain in (("", cells_out - cells_in), ("model_", model_out - model_in)):
-            for number, drop in enumerate(gain[0] - gain[1:], 1):
-                figures[f"{source}drop{number}_{ghz}g_db"] = drop
+            figures[f"{source}drop_{ghz}g_db"] = gain[0] - gain[1]
     return {**figures, **fitted}
 
 

@@ -139,39 +139,65 @@ def _currents(output_dbm, load_ohm):
     return np.sqrt(2 * Z0 * 1e-3 * 10 ** (np.asarray(output_dbm, float) / 10)) / load_ohm
 
 
+def _two_tone_sweeps(two_tone, load_ohm):
+    """Output current per tone and measured dBc of each equal-tone run, checked."""
+    found = []
+    for frequency, fundamental_dbm, third_dbm in two_tone:
+        fundamental_dbm, third_dbm = np.atleast_1d(np.asarray(fundamental_dbm, float)), np.atleast_1d(np.asarray(third_dbm, float))
+        _finite("fit_linearity", fundamental_dbm, third_dbm)
+        if len(fundamental_dbm) != len(third_dbm):
+            raise BadData("fit_linearity: a two-tone drive lacks its fundamental or its product")
+        if np.any(third_dbm >= fundamental_dbm):
+            raise BadData("fit_linearity: a third-order product is not below its fundamental")
+        found.append((frequency, _currents(fundamental_dbm, load_ohm(frequency)), third_dbm - fundamental_dbm))
+    if len({frequency for frequency, _, _ in found}) < 2:
+        raise BadData("fit_linearity: the two-tone runs need two or more frequencies")
+    return found
+
+
+def law_intermodulation_dbc(tone_current, frequency, soft, isat, pole_ghz):
+    """Third-order product against the fundamental (dBc) of the model at frequency, for equal
+    tones of this output current each.
+
+    The law's input is set so that its fundamental meets the current; one correction step is
+    enough this far below compression.
+    """
+    scale = compression_scale(frequency, pole_ghz)
+    tone_current = np.atleast_1d(np.asarray(tone_current, float))
+    fundamental, _ = law_two_tone(tone_current, soft * scale, isat * scale)
+    drive = tone_current * tone_current / fundamental
+    fundamental, third = law_two_tone(drive, soft * scale, isat * scale)
+    return 20 * np.log10(third / fundamental)
+
+
 def fit_linearity(one_tone, two_tone, load_ohm):
     """Third-order term, saturation and frequency law of the compression from transistor runs.
 
     one_tone is a list of (frequency, input dBm, output dBm) drive sweeps, each with its weakest
-    drive small-signal, at two or more frequencies. two_tone is (frequency, fundamental dBm,
-    third-order dBm) of equal-tone drives, output power per tone. load_ohm(frequency) is the
-    magnitude of the impedance that the model's output current sees. Returns the model's
-    compression parameters, with the soft limit set mainly by the third-order products and the
-    saturation and pole by the one-tone compression.
+    drive small-signal, at two or more frequencies. two_tone is a list of (frequency,
+    fundamental dBm, third-order dBm) of equal-tone drives, output power per tone, at two or
+    more frequencies across the band. load_ohm(frequency) is the magnitude of the impedance
+    that the model's output current sees. Returns the model's compression parameters.
+
+    The soft limit and the pole are set mainly by the products across the band, whose dBc
+    residuals are halved so that each counts as the intercept it moves, and the saturation by
+    the one-tone compression.
     """
     sweeps = []
     for frequency, input_dbm, output_dbm in one_tone:
         input_dbm, output_dbm = drive_sweep(input_dbm, output_dbm)
-        if len(input_dbm) < 3:
-            raise BadData("fit_linearity: a one-tone sweep needs three or more drives")
+        if len(input_dbm) < 2:
+            raise BadData("fit_linearity: a one-tone sweep needs two or more drives")
         if np.any(np.diff(output_dbm) <= 0):
             raise BadData("fit_linearity: a one-tone output does not rise with the drive")
         measured = (output_dbm[0] - input_dbm[0]) - (output_dbm - input_dbm)
         linear = _currents(output_dbm[0] + input_dbm - input_dbm[0], load_ohm(frequency))
         sweeps.append((frequency, linear, measured))
-    if len({frequency for frequency, _, _ in sweeps}) < 2:
-        raise BadData("fit_linearity: the one-tone sweeps need two or more frequencies")
+    if not sweeps:
+        raise BadData("fit_linearity: there is no one-tone sweep")
     if max(measured[-1] for _, _, measured in sweeps) <= 0.01:
         raise BadData("fit_linearity: no one-tone drive compresses")
-    tone_frequency, fundamental_dbm, third_dbm = two_tone
-    fundamental_dbm, third_dbm = np.asarray(fundamental_dbm, float), np.asarray(third_dbm, float)
-    _finite("fit_linearity", fundamental_dbm, third_dbm)
-    if len(fundamental_dbm) != len(third_dbm) or len(fundamental_dbm) < 2:
-        raise BadData("fit_linearity: the two-tone run needs two or more drives, each with both products")
-    if np.any(third_dbm >= fundamental_dbm):
-        raise BadData("fit_linearity: a third-order product is not below its fundamental")
-    tone_currents = _currents(fundamental_dbm, load_ohm(tone_frequency))
-    measured_dbc = third_dbm - fundamental_dbm
+    tones = _two_tone_sweeps(two_tone, load_ohm)
 
     def unpack(x):
         return math.exp(x[0]), math.exp(x[1]), math.exp(x[2])
@@ -184,15 +210,9 @@ def fit_linearity(one_tone, two_tone, load_ohm):
             weakest = linear[0] / law_fundamental(linear[0], soft * scale, isat * scale)[0]
             current = linear * weakest
             drop = 20 * np.log10(current / law_fundamental(current, soft * scale, isat * scale))
-            found.append(drop - drop[0] - measured)
-        # The law's input is set so that its fundamental meets the measured one; one
-        # correction step is enough this far below compression.
-        scale = compression_scale(tone_frequency, pole_ghz)
-        fundamental, _ = law_two_tone(tone_currents, soft * scale, isat * scale)
-        drive = tone_currents * tone_currents / fundamental
-        fundamental, third = law_two_tone(drive, soft * scale, isat * scale)
-        # dBc residuals are scaled by a third, since the products move three times as fast
-        found.append((20 * np.log10(third / fundamental) - measured_dbc) / 3)
+            found.append(drop[1:] - drop[0] - measured[1:])
+        for frequency, currents, measured_dbc in tones:
+            found.append((law_intermodulation_dbc(currents, frequency, soft, isat, pole_ghz) - measured_dbc) / 2)
         return np.concatenate(found)
 
     largest = max(linear[-1] for _, linear, _ in sweeps)
@@ -202,14 +222,14 @@ def fit_linearity(one_tone, two_tone, load_ohm):
     if not result.success:
         raise BadData(f"fit_linearity: the fit did not converge ({result.message})")
     soft, isat, pole_ghz = unpack(result.x)
-    count = sum(len(measured) for _, _, measured in sweeps)
+    count = sum(len(measured) - 1 for _, _, measured in sweeps)
     return {
         "compression_soft_ma": 1e3 * soft,
         "compression_isat_ma": 1e3 * isat,
         "compression_smoothness": COMPRESSION_SMOOTHNESS,
         "compression_pole_ghz": pole_ghz,
         "compression_fit_rms_db": float(np.sqrt(np.mean(result.fun[:count] ** 2))),
-        "im3_fit_rms_db": float(3 * np.sqrt(np.mean(result.fun[count:] ** 2))),
+        "oip3_fit_rms_db": float(np.sqrt(np.mean(result.fun[count:] ** 2))),
     }
 
 

@@ -100,31 +100,54 @@ def two_tone(frequency, output_dbm=(-8.0, -3.0)):
     return frequency, power(fundamental), power(third)
 
 
+def across_band():
+    return [two_tone(3.2e9), two_tone(10e9)]
+
+
 def test_linearity_fit_recovers_the_law():
-    fitted = model_fit.fit_linearity([one_tone(6e9), one_tone(10e9)], two_tone(6e9), lambda frequency: LOAD)
+    fitted = model_fit.fit_linearity([one_tone(6e9), one_tone(10e9)], across_band(), lambda frequency: LOAD)
     assert fitted["compression_soft_ma"] == pytest.approx(150.0, rel=0.03)
     assert fitted["compression_isat_ma"] == pytest.approx(60.0, rel=0.03)
     assert fitted["compression_pole_ghz"] == pytest.approx(20.0, rel=0.1)
-    assert fitted["im3_fit_rms_db"] < 0.1
+    assert fitted["oip3_fit_rms_db"] < 0.05
+
+
+def test_linearity_fit_takes_the_pole_from_the_products():
+    # One-tone drives at one frequency say nothing of the pole, so the two-tone runs at
+    # both ends of the band must set it.
+    fitted = model_fit.fit_linearity([one_tone(6e9)], across_band(), lambda frequency: LOAD)
+    assert fitted["compression_pole_ghz"] == pytest.approx(20.0, rel=0.1)
+
+
+def test_law_intercept_falls_with_the_pole():
+    # two equal tones far below compression: the product is 3 a^3 / (8 s^2) of the law's input,
+    # and the pole lowers the soft limit by the scale, so the dBc rises by twice its dB
+    current = 1e-3
+    low = model_fit.law_intermodulation_dbc(current, 1e6, SOFT, ISAT, POLE)[0]
+    high = model_fit.law_intermodulation_dbc(current, 20e9, SOFT, ISAT, POLE)[0]
+    assert low == pytest.approx(20 * math.log10(3 * current ** 2 / (8 * SOFT ** 2)), abs=0.05)
+    assert high - low == pytest.approx(20 * math.log10(2), abs=0.05)
 
 
 def test_linearity_fit_in_either_order_of_the_sweeps():
-    first = model_fit.fit_linearity([one_tone(10e9), one_tone(6e9)], two_tone(6e9), lambda frequency: LOAD)
-    second = model_fit.fit_linearity([one_tone(6e9), one_tone(10e9)], two_tone(6e9), lambda frequency: LOAD)
+    first = model_fit.fit_linearity([one_tone(10e9), one_tone(6e9)], across_band()[::-1], lambda frequency: LOAD)
+    second = model_fit.fit_linearity([one_tone(6e9), one_tone(10e9)], across_band(), lambda frequency: LOAD)
     assert first["compression_pole_ghz"] == pytest.approx(second["compression_pole_ghz"], rel=1e-3)
 
 
 def test_linearity_fit_refuses_one_frequency_a_falling_output_and_nan():
     load = lambda frequency: LOAD
     with pytest.raises(BadData):
-        model_fit.fit_linearity([one_tone(6e9), one_tone(6e9)], two_tone(6e9), load)
+        model_fit.fit_linearity([one_tone(6e9), one_tone(10e9)], [two_tone(6e9), two_tone(6e9)], load)
     frequency, inputs, outputs = one_tone(10e9)
     with pytest.raises(BadData):
-        model_fit.fit_linearity([one_tone(6e9), (frequency, inputs, outputs[::-1])], two_tone(6e9), load)
-    frequency, fundamentals, thirds = two_tone(6e9)
+        model_fit.fit_linearity([one_tone(6e9), (frequency, inputs, outputs[::-1])], across_band(), load)
+    frequency, fundamentals, thirds = two_tone(10e9)
     thirds[0] = np.nan
     with pytest.raises(BadData):
-        model_fit.fit_linearity([one_tone(6e9), one_tone(10e9)], (frequency, fundamentals, thirds), load)
+        model_fit.fit_linearity([one_tone(6e9), one_tone(10e9)], [two_tone(3.2e9), (frequency, fundamentals, thirds)], load)
+    with pytest.raises(BadData):
+        model_fit.fit_linearity([one_tone(6e9), one_tone(10e9)], [two_tone(3.2e9), (frequency, fundamentals, thirds[:1])], load)
 
 
 def test_code_line_known_fixed_part():
