@@ -15,9 +15,10 @@ from dpa_measure.spice import run  # noqa: E402
 from model_decks import (BENCHES, SWEEP, TRANSISTOR, echoed, model_deck, run_bench, small_signal_fit,  # noqa: E402
                          spice_init, transistor_deck)
 
-# one tone at two frequencies, dBm available, read over its last 1.5 ns; the small signal is
-# the S-parameter run's
-ONE_TONE_GHZ = (6, 10)
+# One tone, dBm available, read over its last 1.5 ns; the small signal is the S-parameter run's.
+# A second tone at 6 GHz moved the model's OIP3 at the check's pairs by 0.01 dB in a trial fit
+# on the tt runs, and its strong drive costs half a minute, so it was left out.
+ONE_TONE_GHZ = (10,)
 ONE_TONE_DBM = 2.0
 ONE_TONE_WINDOW = 1.5e-9
 # Equal tones 400 MHz apart, dBm available each, read over 5 ns after 1 ns. The fit's pairs lie
@@ -75,7 +76,7 @@ def body(instance, prefix):
              SWEEP, f"wrdata {prefix}.sdata S_1_1 S_2_1 S_1_2 S_2_2", "save v(rfout)"]
     for name, low, high, first, second, length, step in runs():
         lines += [f"alter @vp1[sin] = [ 0 {first:.8g} {low:.8g} ]", f"alter @vrf2[sin] = [ 0 {second:.8g} {high:.8g} ]",
-                  f"tran {step:.6g} {length:.8g} 0 {step:.6g}", f"wrdata {prefix}_{name}.tdata v(rfout)"]
+                  f"tran {step:.10g} {length:.8g} 0 {step:.10g}", f"wrdata {prefix}_{name}.tdata v(rfout)"]
     return "\n".join(lines + [".endc"])
 
 

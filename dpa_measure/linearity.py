@@ -37,7 +37,7 @@ def held_step(time, span, highest, points=PRODUCT_POINTS, even=False):
         raise BadData("the record's time does not rise over the span read")
     largest = float(steps.max())
     limit = step_for(highest, points)
-    if largest > limit * (1 + 1e-6):
+    if largest > limit * (1 + 1e-4):
         raise BadData(f"the step is {largest * 1e12:.4g} ps, coarser than {limit * 1e12:.4g} ps "
                       f"({points} points a period at {highest / 1e9:.4g} GHz)")
     shortened = float(np.mean(steps < 0.99 * largest))

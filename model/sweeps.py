@@ -75,7 +75,7 @@ def oip3(parameters, folder, osdi):
         step = linearity.step_for(2 * high - low)
         runs = "".join(
             f"alter @vrf1[sin] = [ 0 {source_peak(dbm)} {low} ]\nalter @vrf2[sin] = [ 0 {source_peak(dbm)} {high} ]\n"
-            f"tran {step:.6g} {span + 5e-9} 0 {step:.6g}\nwrdata drive{k}.tdata v(rfout)\n"
+            f"tran {step:.10g} {span + 5e-9} 0 {step:.10g}\nwrdata drive{k}.tdata v(rfout)\n"
             for k, dbm in enumerate(TWO_TONE_DBM))
         body = f"""vrf1 s1 0 sin(0 0 {low})
 vrf2 s2 s1 sin(0 0 {high})
@@ -104,7 +104,7 @@ def p1db(parameters, folder, osdi):
         periods = 10 * ghz
         step = linearity.step_for(frequency, linearity.TONE_POINTS)
         runs = "".join(f"alter @vrf[sin] = [ 0 {source_peak(dbm)} {frequency} ]\n"
-                       f"tran {step:.6g} {periods / frequency + 3e-9} 0 {step:.6g}\n"
+                       f"tran {step:.10g} {periods / frequency + 3e-9} 0 {step:.10g}\n"
                        f"wrdata drive{k}.tdata v(rfout) v(rf_source)\n" for k, dbm in enumerate(ONE_TONE_DBM))
         body = f"""vrf rf_source 0 sin(0 0 {frequency})
 rrf rf_source rfin 50
