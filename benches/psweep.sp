@@ -13,7 +13,7 @@ xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
 
 * step from the tone read, 40 points a period of 6 GHz
 .param step_divider=1
-.csparam step={1 / (step_divider * 40 * 6e9)}
+.csparam step_divider={step_divider}
 
 .control
 save v(rfout) v(rf_source) i(vvcc) i(vvddl) v(cmp) v(vddl_source)
@@ -26,6 +26,7 @@ save v(rfout) v(rf_source) i(vvcc) i(vvddl) v(cmp) v(vddl_source)
 foreach drive -16 -14 -12 -10 -8 -6 -4 -2 0 2 4 6
   let peak = 2 * sqrt(100 * 1e-3 * 10 ^ ($drive / 10))
   alter @vrf[sin] = [ 0 $&peak 6g ]
+  let step = 1 / (step_divider * 40 * 6e9)
   tran $&step 3n 0 $&step
   wrdata drive{$drive}.tdata v(rfout) v(rf_source) i(vvcc) i(vvddl)
 end
