@@ -21,12 +21,14 @@ from model_decks import (BENCHES, SWEEP, TRANSISTOR, echoed, model_deck, run_ben
 ONE_TONE_GHZ = (10,)
 ONE_TONE_DBM = 2.0
 ONE_TONE_WINDOW = 1.5e-9
-# Equal tones 400 MHz apart, dBm available each, read over 5 ns after 1 ns. The fit's pairs lie
-# at both ends of the band and the check's near 4, 6 and 9 GHz, with the same spacing, because
-# the cells' intercept at 6 GHz fell 0.9 dB with the tones 800 MHz apart.
+# Equal tones 400 MHz apart at -19 dBm available each, read over 5 ns after 1 ns. The fit's pairs
+# lie at both ends of the band and the check's near 4, 6 and 9 GHz, with the same spacing,
+# because the cells' intercept at 6 GHz fell 0.9 dB with the tones 800 MHz apart. One drive in
+# the middle of the twotone bench's range serves both, and the intercept of a pair is read
+# from it alone, for the model as for the cells.
 FIT_PAIRS = ((3.0e9, 3.4e9), (9.8e9, 10.2e9))
 CHECK_PAIRS = ((3.8e9, 4.2e9), (5.8e9, 6.2e9), (8.8e9, 9.2e9))
-TWO_TONE_DBM = (-24.0, -14.0)
+TWO_TONE_DBM = -19.0
 SPAN = 5e-9
 SETTLING = 1e-9
 # the model's runs need a finer tolerance than the transistors' to resolve products 60 dB down
@@ -59,9 +61,8 @@ def runs():
     for kind, pairs in (("fit", FIT_PAIRS), ("check", CHECK_PAIRS)):
         for low, high in pairs:
             step = linearity.step_for(2 * high - low) / step_divider()
-            for number, dbm in enumerate(TWO_TONE_DBM, 1):
-                peak = source_peak(dbm)
-                found.append((f"{pair_name(kind, low, high)}_{number}", low, high, peak, peak, SETTLING + SPAN, step))
+            peak = source_peak(TWO_TONE_DBM)
+            found.append((pair_name(kind, low, high), low, high, peak, peak, SETTLING + SPAN, step))
     return found
 
 
@@ -81,17 +82,12 @@ def body(instance, prefix):
 
 
 def read_pairs(folder, prefix, kind, pairs, even):
-    """{(low, high): (inputs, fundamentals, thirds)} of each pair's drives, with the largest step read."""
+    """{(low, high): (fundamental, third)} of each pair in dBm per tone, with the largest step read."""
     found, largest = {}, 0.0
     for low, high in pairs:
-        levels = []
-        for number in range(1, len(TWO_TONE_DBM) + 1):
-            time, (output,) = wrdata.read(folder / f"{prefix}_{pair_name(kind, low, high)}_{number}.tdata", 1)
-            step = linearity.held_step(time, SPAN, 2 * high - low, even=even)
-            largest = max(largest, step)
-            levels.append(linearity.intermodulation_dbm(time, output, low, high, SPAN))
-        fundamentals, thirds = (np.array(column) for column in zip(*levels))
-        found[low, high] = (np.array(TWO_TONE_DBM), fundamentals, thirds)
+        time, (output,) = wrdata.read(folder / f"{prefix}_{pair_name(kind, low, high)}.tdata", 1)
+        largest = max(largest, linearity.held_step(time, SPAN, 2 * high - low, even=even))
+        found[low, high] = linearity.intermodulation_dbm(time, output, low, high, SPAN)
     return found, largest
 
 
@@ -139,7 +135,7 @@ def main():
         omega = 2 * np.pi * frequency
         return abs(1 / (1 / parameters["output_ohm"] + 1j * omega * parameters["output_ff"] * 1e-15 + 1 / model_fit.Z0))
 
-    pairs = [((low + high) / 2, fundamentals, thirds) for (low, high), (_, fundamentals, thirds) in cells_fit.items()]
+    pairs = [((low + high) / 2, fundamental, third) for (low, high), (fundamental, third) in cells_fit.items()]
     parameters.update(model_fit.fit_linearity(cells_one, pairs, load_ohm))
     fitted = {name: parameters[name] for name in spice.MODEL_NAMES if name.startswith("compression_")}
     corner = {"corner": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
@@ -161,11 +157,10 @@ def main():
         for (low, high), found in cells.items():
             ghz = f"{round((low + high) / 2e8) / 10:g}".replace(".", "p")
             intercepts = {}
-            for source, drives in (("", found), ("model_", model[low, high])):
-                intercept, slope = linearity.intercept_dbm(*drives)
-                intercepts[source] = intercept
-                figures[f"{source}{kind}oip3_{ghz}g_dbm"] = intercept
-                figures[f"{source}{kind}im3_slope_{ghz}g"] = slope
+            for source, levels in (("", found), ("model_", model[low, high])):
+                intercepts[source] = linearity.intercept_at_drive(*levels)
+                figures[f"{source}{kind}oip3_{ghz}g_dbm"] = intercepts[source]
+                figures[f"{source}{kind}im3_{ghz}g_dbc"] = levels[1] - levels[0]
             figures[f"{kind}oip3_err_{ghz}g_db"] = intercepts["model_"] - intercepts[""]
             if not kind:
                 errors.append(abs(intercepts["model_"] - intercepts[""]))

@@ -115,3 +115,17 @@ def intercept_dbm(input_dbm, fundamental_dbm, third_dbm):
     offset = np.mean(third_dbm - 3 * input_dbm)
     slope = float(np.polyfit(input_dbm, third_dbm, 1)[0])
     return float(gain + (gain - offset) / 2), slope
+
+
+def intercept_at_drive(fundamental_dbm, third_dbm):
+    """Output third-order intercept (dBm) from one drive's fundamental and product, each per tone.
+
+    It is the intercept of lines of slope 1 and 3 through that drive, so it needs products
+    that grow as the cube of the drive there.
+    """
+    fundamental_dbm, third_dbm = float(fundamental_dbm), float(third_dbm)
+    if not np.isfinite(fundamental_dbm) or not np.isfinite(third_dbm):
+        raise BadData("a fundamental or a product is not finite")
+    if third_dbm >= fundamental_dbm:
+        raise BadData("the product is not below its fundamental")
+    return fundamental_dbm + (fundamental_dbm - third_dbm) / 2

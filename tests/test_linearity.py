@@ -160,3 +160,16 @@ def test_intercept_read_at_the_step_of_9_ghz():
     intercept, slope = linearity.intercept_dbm(drives, fundamentals, thirds)
     assert intercept == pytest.approx(10 * np.log10((4 / (3 * cubic)) / 100 / 1e-3), abs=0.02)
     assert slope == pytest.approx(3.0, abs=0.01)
+
+
+def test_intercept_at_one_drive():
+    # a fundamental of -7 dBm and a product 60 dB under it put the intercept 30 dB above it
+    assert linearity.intercept_at_drive(-7.0, -67.0) == pytest.approx(23.0)
+    # the same cubic law read at one drive and over two gives one intercept
+    drives, fundamentals, thirds = [-20.0, -10.0], np.array([-8.0, 2.0]), np.array([-70.0, -40.0])
+    assert linearity.intercept_at_drive(fundamentals[0], thirds[0]) == pytest.approx(
+        linearity.intercept_dbm(drives, fundamentals, thirds)[0])
+    with pytest.raises(BadData):
+        linearity.intercept_at_drive(-67.0, -7.0)
+    with pytest.raises(BadData):
+        linearity.intercept_at_drive(float("nan"), -67.0)
