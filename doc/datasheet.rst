@@ -255,9 +255,12 @@ and 6.2 GHz at -24, -19 and -14 dBm available each and extrapolates the output-r
 intercept from all three drives. The slopes of the third-order products between neighbouring
 drives show that they grow as the cube of the drive, so the extrapolation holds. The
 ``compression_edges`` bench gives the compression at 8 dBm output at 3 and 10 GHz, with drives
-2 dB apart around that output. These figures come from one ``signoff sim`` run of each bench
-and corner on this branch before merge (row ``oip3``, printed at every corner, and row
-``compression_edges``, held to 1 dB at both slow corners).
+2 dB apart around that output. Each transient steps at 80 points a period of the highest
+product read (2f2 - f1), or at 40 points a period of the tone where only the tone is read, and
+each figure moved by 0.02 dB or less in a run at half the step. These figures come from one
+``signoff sim`` run of each bench and corner on commit 5064315, or on cb28bb8, which holds the
+same benches (row ``oip3``, printed at every corner, and row ``compression_edges``, held to
+1 dB at both slow corners).
 
 .. list-table::
    :header-rows: 1
@@ -269,39 +272,44 @@ and corner on this branch before merge (row ``oip3``, printed at every corner, a
      - Compression at 8 dBm, 10 GHz (dB)
    * - tt
      - 22.89
-     - 3.01, 3.08
+     - 3.12, 3.07
      - not run
      - not run
    * - slow
-     - 21.81
-     - 2.96, 3.07
-     - 0.35
-     - 0.45
+     - 21.86
+     - 3.06, 3.07
+     - 0.34
+     - 0.47
    * - slow_cold
      - 23.15
-     - 3.10, 3.13
-     - 0.26
-     - 0.33
+     - 3.16, 3.12
+     - 0.25
+     - 0.34
    * - fast
-     - 23.79
-     - 3.02, 3.11
+     - 23.82
+     - 3.06, 3.12
      - not run
      - not run
 
-Compression grows toward the top of the band, from 0.35 dB at 3 GHz to 0.45 dB at 10 GHz at
+Compression grows toward the top of the band, from 0.34 dB at 3 GHz to 0.47 dB at 10 GHz at
 ``slow``. The 6 GHz figure of the specification's row is in the table of figures above. It is
 read from three drives, which put it a few hundredths of a dB high.
 
+The ``model_linearity`` bench also reads the cells' OIP3 across the band, from equal tones
+400 MHz apart at -19 dBm each, on commit 5064315. At ``tt`` it is 23.52, 23.47, 22.86, 23.03
+and 22.86 dBm at 3.2, 4, 6, 9 and 10 GHz, so the intercept holds within 0.7 dB across the band.
+These one-drive readings carry about 0.15 dB of step error (the design notes give the runs),
+so the ``twotone`` figure is the one to quote at 6 GHz.
+
 On the model, the output P1dB and the two-tone OIP3 at 3, 6 and 10 GHz come from the
 Verilog-A model with each corner's fitted parameters. These are model figures. They were run
-once by ``make -j2 model-fits``, ``make p1db`` and ``make oip3`` (``model/sweeps.py``) on this
-branch before merge, and the records are ``build/model/p1db.txt`` and ``build/model/oip3.txt``.
-The model's third-order term is fitted to a transistor two-tone run at 5.6 and 6.4 GHz, and its
-limiters sit between a zero and a pole fitted to one-tone drives at 6 and 10 GHz, so its
-compression comes earlier as the frequency rises (the ``model_linearity`` bench). The OIP3
-sweep drives two tones 10 MHz apart at -30, -25 and -20 dBm each and extrapolates the
-output-referred intercept. A point fails when the third-order products do not grow with a
-slope within 0.3 of 3.
+once by ``make model-fits``, ``make p1db`` and ``make oip3`` (``model/sweeps.py``) on commit
+5064315, and the records are ``build/model/p1db.txt`` and ``build/model/oip3.txt``. The
+model's third-order term and the pole of its limiters are fitted to transistor tone pairs at
+3.0 and 3.4 GHz and at 9.8 and 10.2 GHz, and its saturation to one tone at 10 GHz (the
+``model_linearity`` bench). The OIP3 sweep drives two tones 10 MHz apart at -30, -25 and
+-20 dBm each and extrapolates the output-referred intercept. A point fails when the
+third-order products do not grow with a slope within 0.3 of 3.
 
 .. list-table::
    :header-rows: 1
@@ -314,84 +322,87 @@ slope within 0.3 of 3.
      - OIP3 result
    * - tt
      - 3
-     - 11.54
-     - 23.19
-     - 3.04
+     - 10.72
+     - 24.06
+     - 3.15
      - pass
    * - tt
      - 6
-     - 11.06
-     - 22.68
-     - 3.04
+     - 10.56
+     - 23.65
+     - 3.10
      - pass
    * - tt
      - 10
-     - 10.13
-     - 21.70
+     - 10.16
+     - 23.16
+     - 3.08
+     - pass
+   * - slow
+     - 3
+     - 10.44
+     - 23.11
+     - 3.12
+     - pass
+   * - slow
+     - 6
+     - 10.01
+     - 22.54
      - 3.05
      - pass
    * - slow
-     - 3
-     - 10.63
-     - 22.05
-     - 3.07
-     - pass
-   * - slow
-     - 6
-     - 10.14
-     - 21.45
-     - 3.04
-     - pass
-   * - slow
      - 10
-     - 9.13
-     - 20.37
-     - 3.02
-     - pass
-   * - slow_cold
-     - 3
-     - 11.17
-     - 23.49
+     - 9.15
+     - 21.63
      - 3.06
      - pass
    * - slow_cold
+     - 3
+     - 11.05
+     - 25.01
+     - 3.21
+     - pass
+   * - slow_cold
      - 6
-     - 10.59
-     - 22.79
-     - 3.04
+     - 10.51
+     - 24.18
+     - 3.10
      - pass
    * - slow_cold
      - 10
-     - 9.49
-     - 21.69
-     - 3.08
+     - 9.47
+     - 23.03
+     - 3.13
      - pass
    * - fast
      - 3
-     - 12.11
-     - 24.53
-     - 3.03
+     - 10.56
+     - 24.52
+     - 3.09
      - pass
    * - fast
      - 6
-     - 11.55
-     - 23.93
-     - 3.08
+     - 10.56
+     - 24.56
+     - 3.15
      - pass
    * - fast
      - 10
-     - 10.48
-     - 22.73
-     - 3.09
+     - 10.58
+     - 24.45
+     - 3.15
      - pass
 
-The model's OIP3 at 6 GHz lies within 0.4 dB of the transistors' at every corner (22.68
-against 22.89 dBm at ``tt``, 22.79 against 23.15 dBm at ``slow_cold``), and the row
-``model_oip3`` holds it to 1 dB at ``tt`` at 5.8 and 6.2 GHz. Its P1dB falls by 1.4 to 1.7 dB
-from 3 to 10 GHz, and it sits 0.3 dB below the transistors' at 6 GHz (11.06 against 11.35 dBm
-at ``tt``), because with its third-order term set by the products the model compresses a
-little more than the cells at moderate drive. Use the model for system runs and the
-transistor figures above for margins.
+The model's products grow a little faster than the cube of the drive (slopes of 3.05 to 3.21),
+so its intercept depends on the drive it is read at. Read at -19 dBm as the cells are, with
+tones 400 MHz apart, the model lies within 0.39 dB of the transistors' OIP3 at 4, 6 and 9 GHz
+at ``tt`` (row ``model_oip3``), within 0.74 dB at ``slow`` and 0.30 dB at ``fast``, and 1.02 dB
+low at 9 GHz at ``slow_cold``, where the cells' intercept falls 1.15 dB from 9 to 10 GHz (the
+design notes give the table). Its P1dB falls by up to 1.6 dB from 3 to 10 GHz (not at
+``fast``, where the fitted pole ran to its bound), and at 6 GHz it sits 0.8 dB below the
+transistors' figure at ``tt`` in the power sweep above (10.56 against 11.35 dBm), because with
+its third-order term set by the products the model compresses more than the cells at strong
+drive. Use the model for system runs and the transistor figures above for margins.
 
 Calibration over all 32 codes on the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -423,9 +434,9 @@ the S-parameters after the trim search, from 1 to 14 GHz with 5 to 7 GHz left ou
 comparison at 6 GHz (row ``model_s21``) tests the model's shape. The ``model_codes`` bench fits
 the bias to a DC sweep of the 32 codes, and the row ``model_dac_lsb`` holds the fitted LSB to
 1 % of the reset code's current. The ``model_linearity`` bench fits the compression, its pole
-and the third-order term to one-tone drives at 6 and 10 GHz and two tones at 5.6 and 6.4 GHz,
-and the row ``model_oip3`` compares the model's OIP3 with the transistors' at 5.8 and 6.2 GHz,
-which the fit did not use.
+and the third-order term to one tone at 10 GHz and to tone pairs at 3.0 and 3.4 GHz and at
+9.8 and 10.2 GHz, and the row ``model_oip3`` holds the model's OIP3 to 1 dB of the
+transistors' at 3.8 and 4.2, 5.8 and 6.2, and 8.8 and 9.2 GHz, which the fit did not use.
 
 .. include:: model_parameters.rst
 
@@ -488,7 +499,6 @@ Not covered
 -----------
 
 * Noise. ngspice's devices are silent in transient and no noise figure was simulated.
-* A transistor two-tone run. OIP3 is from the model only.
 * Layout of the lines, inductors, DAC, comparator, ``vcc_ok`` detector and logic placement
   beside the core. Those blocks are simulated as schematics with estimated wire loads.
 * A power-down mode.

@@ -351,78 +351,202 @@ Icarus reported false unknowns
 Linearity on the transistors and in the model
 ---------------------------------------------
 
-Two benches measure linearity on the calibrated amplifier with the extracted core. ``twotone``
-drives two equal tones at 5.8 and 6.2 GHz, at -24, -19 and -14 dBm available each, and reads
-the fundamentals and the third-order products (5.4 and 6.6 GHz) over the last 5 ns of a 6 ns
-run. The OIP3 is extrapolated from all three drives with lines of slope 1 and 3, and the bench
-prints the products' slope between neighbouring drives, so that a reader can see the
-extrapolation holds. ``compression_edges`` runs one tone at 3 and 10 GHz at -15, -4, -2 and
-0 dBm and interpolates the gain at 8 dBm output between the two drives on either side of it.
-Both start with the trim search of the other RF benches.
+Three benches measure linearity on the calibrated amplifier with the extracted core, and a
+fourth fits the model's compression to it. ``twotone`` drives two equal tones at 5.8 and
+6.2 GHz, at -24, -19 and -14 dBm available each, and reads the fundamentals and the
+third-order products (5.4 and 6.6 GHz) over the last 5 ns of a 6 ns run. The OIP3 is
+extrapolated from all three drives with lines of slope 1 and 3, and the bench prints the
+products' slope between neighbouring drives, so that a reader can see the extrapolation holds.
+``compression_edges`` runs one tone at 3 and 10 GHz at -15, -4, -2 and 0 dBm and interpolates
+the gain at 8 dBm output between the two drives on either side of it, and ``compression`` does
+the same at 6 GHz for the specification's row. Each starts with a trim search.
 
-These figures come from ``signoff sim`` of each bench at one corner, on this branch before
-merge:
+The transient step
+~~~~~~~~~~~~~~~~~~
+
+Every RF transient takes its step from the highest frequency it reads:
+
+==============================  ==========================  =======================
+Reading                         Highest frequency read      Points a period
+==============================  ==========================  =======================
+third-order products            2f2 - f1                    80
+fundamental of one tone         the tone                    40
+==============================  ==========================  =======================
+
+so ``twotone`` steps at 1.894 ps (6.6 GHz), ``compression`` at 4.167 ps, and
+``compression_edges`` at 8.333 ps at 3 GHz and 2.5 ps at 10 GHz. The decks work the step out
+in their control block from the parameter ``step_divider`` (1), so the same bench at half the
+step is ``signoff sim signoff/dpa.toml BENCH --corner C --at step_divider=2``.
+``model_linearity`` reads the same parameter from ``SIGNOFF_STEP_DIVIDER``. The post scripts
+take the step back from each record (``held_step`` in ``dpa_measure/linearity.py``) and refuse
+a record whose step is coarser than the rule. Where products are read they also refuse one in
+which ngspice shortened more than 2 % of the steps below the cap, and print the step as
+``step_ps``.
+
+The second check is the one that matters at 9 GHz. In trial runs at ``tt`` with the code held
+at 0 and no trim search, two drives (-24 and -14 dBm) and a 3 ps cap, ngspice's own error
+control shortened 64 % of the steps with tones at 8.8 and 9.2 GHz. The uneven steps put the
+bins with no product at -81 to -87 dBm, a few dB under the products at the weaker drive, and
+the OIP3 read 1.1 dB under the finer runs with a product slope of 2.75. At 1.5 ps (69 points a
+period) no step was shortened, the empty bins fell to -113 to -116 dBm, and the OIP3 moved by
+0.06 dB or less down to 0.5 ps. At 5.8 and 6.2 GHz the 3 ps step was held evenly and still read
+0.07 to 0.09 dB under the finer runs. A fundamental hardly depends on the step: the 10 GHz
+compression of ``compression_edges`` at ``slow`` was 0.4633 dB at 3 ps (commit 0f9e6f9) and
+0.4566 dB at 1.25 ps.
+
+Each figure was read again at half the step, on the extracted core:
+
+======================  =========  ========================  ==========  ==========  ==========
+Bench                   Corner     Figure                    At the      At half     Change
+                                                             step        the step
+======================  =========  ========================  ==========  ==========  ==========
+``twotone``             tt         OIP3 (dBm)                22.886      22.902      +0.016
+``twotone``             tt         product slope             3.096       3.071       -0.025
+``compression_edges``   slow       compression, 10 GHz (dB)  0.4653      0.4566      -0.009
+``compression_edges``   slow       compression, 3 GHz (dB)   0.3406      0.3417      +0.001
+``compression``         slow       compression, 6 GHz (dB)   0.4641      0.4526      -0.012
+``model_linearity``     tt         ``oip3_err_db`` (dB)      0.391       0.438       +0.047
+``model_linearity``     tt         cells' OIP3, 4 GHz (dBm)  23.471      23.641      +0.170
+``model_linearity``     tt         cells' OIP3, 6 GHz (dBm)  22.861      22.968      +0.107
+``model_linearity``     tt         cells' OIP3, 9 GHz (dBm)  23.025      23.140      +0.115
+======================  =========  ========================  ==========  ==========  ==========
+
+The runs are ``signoff sim`` with ``-j 1`` and no mismatch samples, on commit 5064315, except
+``compression`` at half the step, which ran on cb28bb8 (the two commits hold the same decks
+and post scripts of these benches). Every row figure moved by 0.05 dB or less. The single
+reading of ``model_linearity`` at -19 dBm does not: the products there are about 60 dB under
+their tones, and they move by 0.2 to 0.3 dB with the step, as the middle drive of ``twotone``
+does (-65.96 against -66.17 dBm), while its extrapolation over three drives moves 0.016 dB.
+The model is fitted to the same readings, so the difference that the row holds moves less
+than either side, but the cells' intercepts that ``model_linearity`` prints carry about
+0.15 dB of step error, and the ``twotone`` figure is the one to quote at 6 GHz.
+
+Figures on the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``twotone`` and ``compression_edges`` gave, on commit 5064315 (cb28bb8 for ``twotone`` at
+``slow``, ``slow_cold`` and ``fast`` and ``compression_edges`` at ``slow``):
 
 =========  ==========  ====================  =================  ==================
 Corner     OIP3 (dBm)  Product slopes        Compression at     Compression at
                                              3 GHz, 8 dBm (dB)  10 GHz, 8 dBm (dB)
 =========  ==========  ====================  =================  ==================
-tt         22.89       3.01, 3.08            not run            not run
-slow       21.81       2.96, 3.07            0.35               0.45
-slow_cold  23.15       3.10, 3.13            0.26               0.33
-fast       23.79       3.02, 3.11            not run            not run
+tt         22.89       3.12, 3.07            not run            not run
+slow       21.86       3.06, 3.07            0.34               0.47
+slow_cold  23.15       3.16, 3.12            0.25               0.34
+fast       23.82       3.06, 3.12            not run            not run
 =========  ==========  ====================  =================  ==================
 
-The model's output current now passes its two limiters between a zero and a pole at the
-same frequency (``compression_pole_ghz``). They cancel at small signal, so S21 is unchanged,
-but a tone at frequency f meets the limiters at 1/\|P(f)\| of its output current, so the model
+With the 3 ps step on commit 0f9e6f9 the OIP3 read 22.80, 21.79, 23.14 and 23.72 dBm, so the
+step rule raised it by 0.02 to 0.10 dB at 6 GHz, and the band-edge compression moved by
+0.002 dB or less. ``compression`` read 0.4641 dB at ``slow`` and 0.4777 dB at ``slow_cold``
+(0.4559 and 0.4676 dB at 3 ps).
+
+The model's compression across the band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's output current passes its two limiters between a zero and a pole at the same
+frequency (``compression_pole_ghz``). They cancel at small signal, so S21 is unchanged, but a
+tone at frequency f meets the limiters at 1/\|P(f)\| of its output current, so the model
 compresses earlier as the frequency rises, as the cells do. The zero and pole are linear
 contributions on internal nodes, because OpenVAF compiles ``ddt`` correctly but not the
 event and delay functions.
 
-The ``model_linearity`` bench fits the soft limit (the third-order term), the saturation
-current and the pole at every corner from one transistor run: the trim search, the
-S-parameters, one tone at 6 and 10 GHz at -2 and +2 dBm, and two tones at 5.6 and 6.4 GHz at
--24 and -14 dBm each. The small signal of each one-tone sweep is the S-parameter gain. It then
-runs the model at the same drives and compares the two OIP3 figures at 5.8 and 6.2 GHz,
-which the fit did not see (row ``model_oip3``). The ``model`` bench keeps the gain, band
-shape and ports, ``model_codes`` fits the bias, and ``make model-fits`` merges the three
-benches' parameters for the sweeps.
+The cells' OIP3 moves little across the band: at ``tt`` it is 23.47, 22.86 and 23.03 dBm at 4,
+6 and 9 GHz (table below). The pole used to be fitted to one-tone drives at 6 and 10 GHz,
+where the cells compress more at 10 GHz, and to products at 6 GHz alone. With the parameters
+of that fit at ``tt`` (``model_linearity`` on commit 0f9e6f9) the model's law gives 22.74,
+22.33 and 21.49 dBm at 4, 6 and 9 GHz, against 23.57, 22.90 and 23.01 dBm for the cells in
+two-drive trial runs at 80 points a period, so it read 1.5 dB low at 9 GHz. The products now
+set the pole. ``model_linearity`` runs, after the trim search and the
+S-parameters:
 
-======================================  =======  =======  =========  =======
-``model_linearity``, this branch        tt       slow     slow_cold  fast
-======================================  =======  =======  =========  =======
-OIP3 at 5.6 and 6.4 GHz, cells (dBm)    22.40    21.21    22.45      23.45
-OIP3 at 5.6 and 6.4 GHz, model (dBm)    22.23    21.17    22.32      23.31
-OIP3 at 5.8 and 6.2 GHz, cells (dBm)    22.85    21.76    23.13      23.74
-OIP3 at 5.8 and 6.2 GHz, model (dBm)    22.36    21.18    22.37      23.37
-Difference at 5.8 and 6.2 GHz (dB)      0.49     0.57     0.76       0.37
-Soft limit (mA)                         123.7    109.0    129.8      143.7
-Saturation current (mA)                 75.3     71.8     69.4       75.0
-Pole (GHz)                              15.0     14.4     13.5       13.6
-======================================  =======  =======  =========  =======
+* one tone at 10 GHz, +2 dBm available, read over its last 1.5 ns of 2.5 ns, for the
+  saturation;
+* equal tones at 3.0 and 3.4 GHz and at 9.8 and 10.2 GHz, -19 dBm available each, for the
+  soft limit and the pole (the fit's pairs);
+* equal tones at 3.8 and 4.2, 5.8 and 6.2, and 8.8 and 9.2 GHz, -19 dBm each, which the fit
+  does not see (the check's pairs).
 
-The cells' OIP3 moves 0.3 to 0.7 dB with the tone spacing, which a memoryless model can't
-follow, and most of the model's error at 5.8 and 6.2 GHz is that. With its third-order term
-set by the products, the model also compresses a little more than the cells at moderate drive
-(at ``tt``, 0.69 against 0.56 dB of gain drop at -2 dBm and 6 GHz, and 0.99 against 0.67 dB at
-10 GHz), so its P1dB reads low.
+Every pair is 400 MHz apart and read like ``twotone``'s. At 800 MHz the cells' OIP3 at 6 GHz
+was 0.9 dB lower (22.03 against 22.91 dBm), because the upper product at 7.2 GHz grows faster
+than the lower one, so a fit at another spacing would not carry over. Each pair's intercept is
+read from its one drive, for the cells and for the model alike. The fit halves the products'
+dBc residuals, so that each counts as the intercept it moves, and weighs them with the
+one-tone gain drop in dB. The model is then run with the same drives, and row ``model_oip3``
+is the largest difference of the three check pairs.
 
-Each run must take a third of its bench's time limit or less. These are wall times of one
-run on one thread (``signoff sim ... -j 1``) on this branch, while the machine's load average
-was between 1 and 6 of its 8 cores:
+``model_linearity`` gave, on commit 5064315 (``tt`` as its own run, the other corners through
+``make model-fits``):
 
-======================  ==============  ==============  ==============
-Bench                   Limit (min)     tt              slow_cold
-======================  ==============  ==============  ==============
-``twotone``             30              1 min 47 s      2 min 20 s
-``compression_edges``   30              not run         4 min 36 s
-``model``               10              0 min 44 s      1 min 2 s
-``model_codes``         30              1 min 3 s       2 min 29 s
-``model_linearity``     30              3 min 53 s      5 min 17 s
-======================  ==============  ==============  ==============
+=========================================  =======  =======  =========  =======
+``model_linearity``                        tt       slow     slow_cold  fast
+=========================================  =======  =======  =========  =======
+Fit, 3.0 and 3.4 GHz, cells (dBm)          23.52    22.79    24.41      23.96
+Fit, 3.0 and 3.4 GHz, model (dBm)          23.52    22.71    24.39      23.99
+Fit, 9.8 and 10.2 GHz, cells (dBm)         22.86    21.42    22.61      23.94
+Fit, 9.8 and 10.2 GHz, model (dBm)         22.78    21.27    22.41      23.79
+Check, 3.8 and 4.2 GHz, cells (dBm)        23.47    22.62    24.02      24.24
+Check, 3.8 and 4.2 GHz, model (dBm)        23.48    22.76    24.31      23.95
+Check, 5.8 and 6.2 GHz, cells (dBm)        22.86    21.89    23.13      23.90
+Check, 5.8 and 6.2 GHz, model (dBm)        23.25    22.32    23.74      23.92
+Check, 8.8 and 9.2 GHz, cells (dBm)        23.03    22.29    23.76      23.95
+Check, 8.8 and 9.2 GHz, model (dBm)        22.88    21.55    22.73      23.77
+Largest difference of the check (dB)       0.39     0.74     1.02       0.30
+Gain drop, 10 GHz, +2 dBm, cells (dB)      2.39     2.08     2.59       3.27
+Gain drop, 10 GHz, +2 dBm, model (dB)      2.70     2.34     2.93       3.50
+Soft limit (mA)                            132.9    123.2    152.2      144.6
+Saturation current (mA)                    60.9     62.4     63.4       56.4
+Pole (GHz)                                 25.2     16.0     14.0       1000
+=========================================  =======  =======  =========  =======
 
-``compression_edges`` took 4 min 31 s at ``slow``.
+Row ``model_oip3`` runs at ``tt``, where it reads 0.39 dB. The other corners are recorded for
+the model's sweeps. At ``fast`` the pole ran to its bound, since the cells' OIP3 is flat
+across the band there.
+
+A zero and a pole can only lower the intercept as the frequency rises, so the cells' dip at
+6 GHz is the model's largest error at ``tt``. At ``slow_cold`` the cells' OIP3 falls 1.15 dB
+from 9 to 10 GHz, and the pole fitted at 10 GHz carries that fall to 9 GHz, where the model
+reads 1.02 dB low. That corner is not held by the row, and the model's figures at 9 GHz and
+``slow_cold`` should be read with it in mind. Because the row's figure misses there,
+``signoff sim`` exits non-zero at ``slow_cold`` and ``make model-fits`` stops before it
+copies ``linearity.json``. For the sweeps in the datasheet it was copied from the run's folder
+by hand. Part of the difference at 6 GHz is the model's
+small-signal gain, which is fitted with 5 to 7 GHz left out (row ``model_s21``).
+
+With its third-order term set by the products, the model compresses more than the cells at
+strong drive, 0.23 to 0.34 dB more gain drop at 10 GHz and +2 dBm, so its P1dB reads low. A
+one-tone drive at 6 GHz as well changed the check's differences by 0.01 dB in a trial fit on
+the ``tt`` runs, and was left out for its run time.
+
+Run time
+~~~~~~~~
+
+These benches run in CI at the corners of their rows. The table gives the wall time of each
+run with ``-j 1``, before the step rule (commit 0f9e6f9) and after it, both measured on this
+machine while it was loaded to 6 to 8 of its 8 cores, so an idle core runs each faster. The
+user CPU time of each run was within 2 % of its wall time.
+
+======================  =========  ==============  ==============
+Bench                   Corner     Before (s)      After (s)
+======================  =========  ==============  ==============
+``twotone``             tt         89              91
+``twotone``             slow       125             127
+``twotone``             slow_cold  186             211
+``twotone``             fast       94              122
+``compression_edges``   slow       227             200
+``compression_edges``   slow_cold  248             195
+``compression``         slow       133             149
+``compression``         slow_cold  160             127
+``model_linearity``     tt         205             195
+Total                              1467            1417
+======================  =========  ==============  ==============
+
+The same load moved one run by 10 to 15 % between tries (``compression`` at ``slow`` took
+139 s at half the step and 149 s at the step), so the totals tell more than single rows. The
+longest run is ``twotone`` at ``slow_cold``, where most of the time goes to the trim search's
+operating points at -40 C. ``model_linearity`` reads each pair at one drive to stay within
+this budget: with two drives a pair it took 351 s at ``tt``.
 
 Design failures met on the way
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -435,24 +559,40 @@ Products read with a plain transform were off by up to 9 dB
    refuses tones less than two bins apart. Two window positions then agree within 0.2 dB.
 
 Tones 800 MHz apart in a 1.25 ns window were unreadable
-   The products fell in the bins next to the fundamentals. Both of ``model_linearity``'s tone
-   pairs are read over 5 ns.
+   The products fell in the bins next to the fundamentals. Every two-tone pair is read over
+   5 ns.
 
-The weakest products at 10 GHz were not cubic
-   With tones at 9.6 and 10.4 GHz at ``slow_cold``, the slope between -24 and -14 dBm was 1.97,
-   and the upper product at -24 dBm stayed near -70 dBm with 1 to 4.5 ns of settling. At 10 GHz
-   ngspice takes nine steps in ten under the 3 ps limit, while at 6 GHz it keeps to the limit.
-   The cause was not isolated (reading the record through a cubic spline changed nothing), so
-   the model's two-tone fit was moved to 5.6 and 6.4 GHz.
+A 3 ps step read the products at 9 GHz 1.1 dB low
+   With tones at 9.6 and 10.4 GHz at ``slow_cold`` the product slope was 1.97, and the model's
+   fit had been moved to 5.6 and 6.4 GHz to avoid it. The cause is the step: ngspice shortened
+   most steps under the 3 ps cap at these frequencies, and the uneven steps raised the floor
+   of the spectrum to the products' level (the trial runs above). Every RF transient now takes
+   its step from its highest frequency read, and a record with uneven steps is refused. The
+   fit's pair at 9.8 and 10.2 GHz now reads at every corner.
 
-The model bench passed a third of its time limit
-   On a loaded machine it took 4 min 5 s at ``tt`` before any two-tone run was added, against
-   its 10 minutes. Without its 6 GHz compression run, which moved to ``model_linearity``, it
-   still took 4 min 27 s at ``slow_cold`` (1.5 minutes for the trim search and S-parameters,
-   2.9 minutes for the 32 operating points of the code sweep). The code sweep and the bias fit
-   moved to a ``model_codes`` bench of its own. ``model_linearity`` runs everything after one
-   trim search in one deck, with the S-parameter ports' own 50 ohm as the source and load of
-   the transients.
+The model's OIP3 held only beside its fit
+   Fitted at 5.6 and 6.4 GHz and checked at 5.8 and 6.2 GHz, the model's law read 0.83, 0.57
+   and 1.52 dB under the cells at 4, 6 and 9 GHz (above). The fit now takes its pole from pairs
+   at both ends of the band, and the row checks three pairs.
+
+Fit pairs read at one drive, checked at two, set the level off
+   Fitting the model's law to two-drive trial runs at ``tt`` with each fit pair read only at
+   -14 dBm put the model up to 0.86 dB above the cells' two-drive intercepts, and only at
+   -24 dBm up to 0.52 dB below, because the model's products grow a little faster with the
+   drive than the cells'. With two drives for every pair the bench held within 0.36 dB on
+   commit f38d821 but took 5.8 minutes. Fit and check now read every pair at the one drive
+   between them, -19 dBm, for the cells and the model alike.
+
+A step written with six digits was refused
+   ``model_linearity`` wrote 1.17925 ps for 1/(80 x 10.6 GHz), a hair above the rule, and its
+   own check refused the record after a six-minute run. Steps are written with ten digits,
+   and a step within 1e-4 of the rule is taken.
+
+A parameter used only inside an expression was not seen
+   ``--at step_divider=2`` on a deck whose only use was ``.csparam step={1 / (step_divider *
+   ...)}`` stopped with "the deck never uses {step_divider}". The decks bring the parameter
+   itself into the control block (``.csparam step_divider={step_divider}``) and work out the
+   step there.
 
 A drive level was lost after the first transient
    A deck that set two sources after each ``tran`` gave "&peak: no such variable", and the
@@ -463,6 +603,12 @@ Three drives overstated the band-edge compression
    At ``slow`` the drives of the ``compression`` bench (-15, -2 and +2 dBm) gave 0.38 dB at
    3 GHz and 0.49 dB at 10 GHz, against 0.35 and 0.45 dB with drives 2 dB apart around 8 dBm
    output. ``compression_edges`` uses the closer drives.
+
+The model bench passed a third of its time limit
+   On a loaded machine it took 4 min 5 s at ``tt`` before any two-tone run was added, against
+   its 10 minutes. The code sweep and the bias fit moved to a ``model_codes`` bench of its own,
+   and ``model_linearity`` runs everything after one trim search in one deck, with the
+   S-parameter ports' own 50 ohm as the source and load of the transients.
 
 A warning became a figure again
    The first ``model_linearity`` run printed ``out = 20`` from scikit-rf's divide-by-zero
