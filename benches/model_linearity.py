@@ -21,14 +21,16 @@ from model_decks import (BENCHES, SWEEP, TRANSISTOR, echoed, model_deck, run_ben
 ONE_TONE_GHZ = (10,)
 ONE_TONE_DBM = 2.0
 ONE_TONE_WINDOW = 1.5e-9
-# Equal tones 400 MHz apart at -14 dBm available each, read over 5 ns after 1 ns. The fit's pairs
+# Equal tones 400 MHz apart at -19 dBm available each, read over 5 ns after 1 ns. The fit's pairs
 # lie at both ends of the band and the check's near 4, 6 and 9 GHz, with the same spacing,
 # because the cells' intercept at 6 GHz fell 0.9 dB with the tones 800 MHz apart. The intercept
-# of a pair is read from this one drive, for the model as for the cells. At -19 dBm the
-# products, 60 dB under their tones, moved 0.3 dB at half the step; at -14 dBm 0.04 dB.
+# of a pair is read from this one drive, for the model as for the cells. Fitted at -14 dBm,
+# the model's products grew with slopes up to 3.7 at -30 to -20 dBm, so the fit stays at the
+# middle drive of the twotone bench, although its products move a few tenths of a dB with the
+# step there.
 FIT_PAIRS = ((3.0e9, 3.4e9), (9.8e9, 10.2e9))
 CHECK_PAIRS = ((3.8e9, 4.2e9), (5.8e9, 6.2e9), (8.8e9, 9.2e9))
-TWO_TONE_DBM = -14.0
+TWO_TONE_DBM = -19.0
 SPAN = 5e-9
 SETTLING = 1e-9
 # the model's runs need a finer tolerance than the transistors' to resolve products 60 dB down
