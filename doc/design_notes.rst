@@ -419,7 +419,9 @@ their tones, and they move by 0.2 to 0.3 dB with the step, as the middle drive o
 does (-65.96 against -66.17 dBm), while its extrapolation over three drives moves 0.016 dB.
 The model is fitted to the same readings, so the difference that the row holds moves less
 than either side, but the cells' intercepts that ``model_linearity`` prints carry about
-0.15 dB of step error, and the ``twotone`` figure is the one to quote at 6 GHz.
+0.15 dB of step error, and the ``twotone`` figure is the one to quote at 6 GHz. Read at
+-14 dBm instead, every intercept held within 0.05 dB at half the step, but the model fitted
+there was no longer cubic at low drive (see the design failures), so -19 dBm was kept.
 
 Figures on the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -574,6 +576,16 @@ The model's OIP3 held only beside its fit
    Fitted at 5.6 and 6.4 GHz and checked at 5.8 and 6.2 GHz, the model's law read 0.83, 0.57
    and 1.52 dB under the cells at 4, 6 and 9 GHz (above). The fit now takes its pole from pairs
    at both ends of the band, and the row checks three pairs.
+
+Pairs read at -14 dBm made the model's products grow too fast
+   With every pair read at -14 dBm (commit 28ffe11), where the products lie 50 dB under their
+   tones, every intercept held within 0.05 dB at half the step and the row read 0.43 dB at
+   ``tt``. The fit then took a larger soft limit (133 to 195 mA against 123 to 152 mA), so the
+   model's third-order term weakened against its saturation, its products grew with slopes of
+   3.30 to 3.70 between -30 and -20 dBm at ``slow_cold`` and ``fast``, and three of the twelve
+   points of ``make oip3`` failed. The
+   difference at 9 GHz also grew to 1.22 dB at ``slow_cold``. The pairs are read at -19 dBm,
+   where every sweep point passes.
 
 Fit pairs read at one drive, checked at two, set the level off
    Fitting the model's law to two-drive trial runs at ``tt`` with each fit pair read only at
