@@ -302,9 +302,12 @@ These one-drive readings carry about 0.15 dB of step error (the design notes giv
 so the ``twotone`` figure is the one to quote at 6 GHz.
 
 On the model, the output P1dB and the two-tone OIP3 at 3, 6 and 10 GHz come from the
-Verilog-A model with each corner's fitted parameters. These are model figures. They were run
-once by ``make model-fits``, ``make p1db`` and ``make oip3`` (``model/sweeps.py``) on commit
-5064315, and the records are ``build/model/p1db.txt`` and ``build/model/oip3.txt``. The
+Verilog-A model with each corner's fitted parameters. These are model figures. The linearity
+fits come from ``model_linearity`` at ``tt`` on commit 5064315 and from ``make model-fits`` at
+the other corners on 5e39ae2, which holds the same bench but for comments (at ``slow_cold``
+``linearity.json`` was copied from the run's folder, because the run's row misses there and
+make stops). ``make p1db`` and ``make oip3`` (``model/sweeps.py``) then ran once on 672997e,
+and the records are ``build/model/p1db.txt`` and ``build/model/oip3.txt``. The
 model's third-order term and the pole of its limiters are fitted to transistor tone pairs at
 3.0 and 3.4 GHz and at 9.8 and 10.2 GHz, and its saturation to one tone at 10 GHz (the
 ``model_linearity`` bench). The OIP3 sweep drives two tones 10 MHz apart at -30, -25 and

@@ -478,21 +478,21 @@ dBc residuals, so that each counts as the intercept it moves, and weighs them wi
 one-tone gain drop in dB. The model is then run with the same drives, and row ``model_oip3``
 is the largest difference of the three check pairs.
 
-``model_linearity`` gave, on commit 5064315 (``tt`` as its own run, the other corners through
-``make model-fits``):
+``model_linearity`` gave, at ``tt`` as its own run on commit 5064315, and at the other corners
+through ``make model-fits`` on 5e39ae2, whose benches differ from it only in comments:
 
 =========================================  =======  =======  =========  =======
 ``model_linearity``                        tt       slow     slow_cold  fast
 =========================================  =======  =======  =========  =======
 Fit, 3.0 and 3.4 GHz, cells (dBm)          23.52    22.79    24.41      23.96
 Fit, 3.0 and 3.4 GHz, model (dBm)          23.52    22.71    24.39      23.99
-Fit, 9.8 and 10.2 GHz, cells (dBm)         22.86    21.42    22.61      23.94
+Fit, 9.8 and 10.2 GHz, cells (dBm)         22.86    21.41    22.61      23.94
 Fit, 9.8 and 10.2 GHz, model (dBm)         22.78    21.27    22.41      23.79
 Check, 3.8 and 4.2 GHz, cells (dBm)        23.47    22.62    24.02      24.24
 Check, 3.8 and 4.2 GHz, model (dBm)        23.48    22.76    24.31      23.95
 Check, 5.8 and 6.2 GHz, cells (dBm)        22.86    21.89    23.13      23.90
 Check, 5.8 and 6.2 GHz, model (dBm)        23.25    22.32    23.74      23.92
-Check, 8.8 and 9.2 GHz, cells (dBm)        23.03    22.29    23.76      23.95
+Check, 8.8 and 9.2 GHz, cells (dBm)        23.03    22.29    23.75      23.95
 Check, 8.8 and 9.2 GHz, model (dBm)        22.88    21.55    22.73      23.77
 Largest difference of the check (dB)       0.39     0.74     1.02       0.30
 Gain drop, 10 GHz, +2 dBm, cells (dB)      2.39     2.08     2.59       3.27
