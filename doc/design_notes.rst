@@ -545,10 +545,27 @@ Total                              1467            1417
 ======================  =========  ==============  ==============
 
 The same load moved one run by 10 to 15 % between tries (``compression`` at ``slow`` took
-139 s at half the step and 149 s at the step), so the totals tell more than single rows. The
-longest run is ``twotone`` at ``slow_cold``, where most of the time goes to the trim search's
-operating points at -40 C. ``model_linearity`` reads each pair at one drive to stay within
-this budget: with two drives a pair it took 351 s at ``tt``.
+139 s at half the step and 149 s at the step), so five of the runs were repeated in pairs, the
+tree of 0f9e6f9 and commit d202429 (672997e for ``model_linearity``, with the same benches)
+started together, so that both saw the same load:
+
+======================  =========  ==============  ==============
+Bench                   Corner     Before (s)      After (s)
+======================  =========  ==============  ==============
+``twotone``             slow_cold  157             172
+``twotone``             fast       77              98
+``compression_edges``   slow       266             238
+``compression``         slow_cold  140             149
+``model_linearity``     tt         184             199
+Total                              824             856
+======================  =========  ==============  ==============
+
+Side by side, the finer step costs ``twotone`` 15 to 21 s a run and ``model_linearity``
+15 s, and the coarser step at 3 GHz saves ``compression_edges`` about 28 s, so the nine CI
+runs together take about as long as before, within a few percent either way. The longest run
+is ``twotone`` at ``slow_cold``, where most of the time goes to the trim search's operating
+points at -40 C. ``model_linearity`` reads each pair at one drive to stay within this budget:
+with two drives a pair it took 351 s at ``tt``.
 
 Design failures met on the way
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
