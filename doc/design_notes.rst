@@ -460,8 +460,7 @@ where the cells compress more at 10 GHz, and to products at 6 GHz alone. With th
 of that fit at ``tt`` (``model_linearity`` on commit 0f9e6f9) the model's law gives 22.74,
 22.33 and 21.49 dBm at 4, 6 and 9 GHz, against 23.57, 22.90 and 23.01 dBm for the cells in
 two-drive trial runs at 80 points a period, so it read 1.5 dB low at 9 GHz. The products now
-set the pole. ``model_linearity`` runs, after the trim search and the
-S-parameters:
+set the pole. ``model_linearity`` runs, after the trim search and the S-parameters:
 
 * one tone at 10 GHz, +2 dBm available, read over its last 1.5 ns of 2.5 ns, for the
   saturation;
