@@ -59,13 +59,16 @@ xsw2 d2 g2 vddl vb gnd dpa_dac_switch
 xsw3 d3 g3 vddl vb gnd dpa_dac_switch
 xsw4 d4 g4 vddl vb gnd dpa_dac_switch
 
-* output mirror 8:77, 80 uA to 0.77 mA at code 16
+* output mirror 48:462 (8:77), 80 uA to 0.77 mA at code 16
 * The mirror's beta helper gives the reference all of this current, where 5 % used to go to
-* the bases, so the ratio is 0.96 of 1:10 to keep code 16 near 24.6 mA. The helper also
-* lifts mref to about 2.1 V at slow_cold, so the fingers run at 10 uA for a vdsat of 0.26 V
-* against the 0.39 V left there.
-xmpd sum sum vcc vcc sg13_hv_pmos w=64u l=2u ng=8 as=21.8p ad=21.8p ps=133.4u pd=133.4u
-xmpo mref sum vcc vcc sg13_hv_pmos w=616u l=2u ng=77 as=209p ad=209p ps=1284u pd=1284u
+* the bases, so the ratio is 0.96 of 1:10 to keep code 16 near 24.6 mA.
+* The helper also lifts mref to about 2.15 V at slow_cold, so at the lowest vcc_ok trip
+* (2.38 V) the output has only 0.22 V. We run each finger at 1.7 uA, near weak inversion, for
+* a vdsat of 0.13 V there. At 10 uA a finger (vdsat 0.26 V) the current rose 3.9 % from 2.38
+* to 2.55 V, and the low-supply search ended 6 codes high. l stays at 2u, because l=1u gave
+* twice the rise from channel-length modulation at the same vdsat.
+xmpd sum sum vcc vcc sg13_hv_pmos w=384u l=2u ng=48 as=131p ad=131p ps=801u pd=801u
+xmpo mref sum vcc vcc sg13_hv_pmos w=3696u l=2u ng=462 as=1257p ad=1257p ps=7706u pd=7706u
 .ends dpa_dac_body
 
 .subckt dpa_dac_switch d g vddl vb gnd
