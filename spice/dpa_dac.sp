@@ -59,16 +59,17 @@ xsw2 d2 g2 vddl vb gnd dpa_dac_switch
 xsw3 d3 g3 vddl vb gnd dpa_dac_switch
 xsw4 d4 g4 vddl vb gnd dpa_dac_switch
 
-* output mirror 48:462 (8:77), 80 uA to 0.77 mA at code 16
+* output mirror 32:308 (8:77), 80 uA to 0.77 mA at code 16
 * The mirror's beta helper gives the reference all of this current, where 5 % used to go to
 * the bases, so the ratio is 0.96 of 1:10 to keep code 16 near 24.6 mA.
-* The helper also lifts mref to about 2.15 V at slow_cold, so at the lowest vcc_ok trip
-* (2.38 V) the output has only 0.22 V. We run each finger at 1.7 uA, near weak inversion, for
-* a vdsat of 0.13 V there. At 10 uA a finger (vdsat 0.26 V) the current rose 3.9 % from 2.38
-* to 2.55 V, and the low-supply search ended 6 codes high. l stays at 2u, because l=1u gave
-* twice the rise from channel-length modulation at the same vdsat.
-xmpd sum sum vcc vcc sg13_hv_pmos w=384u l=2u ng=48 as=131p ad=131p ps=801u pd=801u
-xmpo mref sum vcc vcc sg13_hv_pmos w=3696u l=2u ng=462 as=1257p ad=1257p ps=7706u pd=7706u
+* The helper also lifts mref to about 2.16 V at slow_cold, so at the lowest vcc_ok trip
+* (2.38 V) the output has only 0.22 V. Each finger runs at 2.5 uA, in moderate inversion,
+* for a vdsat of 0.15 V. At 10 uA a finger (vdsat 0.26 V) the current rose 3.9 % from 2.38
+* to 2.55 V at code 16, and the low-supply search ended 6 codes high.
+* Not wider: at 1.7 uA a finger (48:462) the drift testbench's operating points at slow_cold failed.
+* Not shorter: l=1u at the same vdsat doubles the rise from channel-length modulation.
+xmpd sum sum vcc vcc sg13_hv_pmos w=256u l=2u ng=32 as=87p ad=87p ps=534u pd=534u
+xmpo mref sum vcc vcc sg13_hv_pmos w=2464u l=2u ng=308 as=838p ad=838p ps=5137u pd=5137u
 .ends dpa_dac_body
 
 .subckt dpa_dac_switch d g vddl vb gnd
