@@ -498,6 +498,148 @@ The drift testbench divided by zero
    gave the same input and the next step divided by zero. The secant now stops when the input
    no longer moves.
 
+Headroom at the vcc_ok trip
+---------------------------
+
+In a slow power-up the trim search can run anywhere between the lowest ``vcc_ok`` trip and the
+supply's minimum, and the code it picks is then frozen while VCC rises. Every current source in
+the trim path must therefore give the same current at the trip as at the supply, at the cold
+corner too, where Vbe and Vgs are largest. The trip itself stays where it was. From a slow VCC
+ramp in the ``bias`` testbench (``signoff sim signoff/dpa.toml bias --corner
+tt,slow,slow_cold,fast``, on the circuit of 0f9e6f9):
+
+==========  ===========  ===========
+Corner      Supply (V)   Trip (V)
+==========  ===========  ===========
+tt          2.70         2.406
+slow        2.55         2.439
+slow_cold   2.55         2.397
+fast        2.85         2.377
+==========  ===========  ===========
+
+``icq_low`` trims at 2.38 V at every corner, the lowest of these, which at slow_cold is 17 mV
+under that corner's own trip.
+
+Cause
+~~~~~
+
+The beta helper's follower hangs the reference's bases from ``mref`` through its own Vgs of
+about 1.1 V, so ``mref`` sits near 2.16 V at slow_cold. The DAC's output PMOS ``xmpo`` ran at
+10 uA a finger with a vdsat of 0.255 V, and at 2.38 V it had only 0.231 V (code 16). It was
+in triode there, so the DAC's current rose by 3.9 % from 2.38 to 2.55 V, more at higher codes,
+and the low-supply search ended on a high code. Trimmed at 2.38 V and read at 2.55 V, five of
+eight mismatch samples at slow_cold ended above 25.44 mA (design review, finding X1).
+
+The fix
+~~~~~~~
+
+The output mirror is now 32:308 fingers of w=8u l=2u, the same 8:77 ratio at a quarter of the
+current density (2.5 uA a finger). The fingers then run in moderate inversion with a vdsat of
+0.15 V at slow_cold, against 0.22 V of headroom at 2.38 V and code 16. The change stays inside
+the DAC, which is not drawn. The two other ways out were set aside. A lower ``mref`` needs a
+change of the follower or the reference inside the drawn core. A trip raised far enough for
+the old mirror (about 0.1 V at slow_cold) would move the slow corner's trip to about 2.54 V,
+within 10 mV of its 2.55 V supply before any mismatch.
+
+The cost is gate area on ``sum``: 5440 um2 against 1360 um2 before. At the other three
+corners ``mref`` sits lower, and the output keeps 0.31 V or more at 2.38 V.
+
+``benches/dac_headroom.sp`` places the DAC on the core (extracted, as in the trim benches) and
+its lines, with resistors in place of the comparator's inputs, and steps VCC from 2.38 to
+2.85 V in 10 mV steps with one operating point each. It prints the whole sweep and the rise
+of the DAC's output current from 2.38 V. At slow_cold (``signoff sim signoff/dpa.toml
+dac_headroom --corner slow_cold``), before on 6e497ec (the DAC of 0f9e6f9) and after on
+aefbef5:
+
+======  ==========  ===========  ==========  ==========  ===========  ==========  ==========
+Code    Before at   Headroom     Rise to     Rise to     After at     Rise to     Rise to
+        2.38 V      (V)          2.55 V      2.85 V      2.38 V       2.55 V      2.85 V
+======  ==========  ===========  ==========  ==========  ===========  ==========  ==========
+0       634.2 uA    0.263        +1.36 %     +1.69 %     642.7 uA     +0.25 %     +0.46 %
+16      732.4 uA    0.231        +3.90 %     +4.37 %     760.4 uA     +0.42 %     +0.66 %
+31      802.8 uA    0.209        +8.35 %     +9.15 %     867.3 uA     +0.92 %     +1.20 %
+======  ==========  ===========  ==========  ==========  ===========  ==========  ==========
+
+The headroom at 2.38 V is about the same after the change (0.260, 0.222 and 0.188 V), since
+``mref`` does not depend on the mirror. From 2.55 to 2.85 V the current still rises by about
+0.25 % from the output's channel-length modulation, against 0.3 to 0.8 % before.
+At code 31 the rise to 2.55 V is still about one LSB, but the search at slow_cold ends on
+codes 12 to 18 over the 20 mismatch samples, where it is half of one or less.
+
+Rows
+~~~~
+
+``icq_cal_low_supply_mismatch`` now runs at slow_cold as well as at tt, over the same 20
+samples of the CI seed. The figures are from the extracted core, with the schematic DAC,
+comparator, lines and ``vcc_ok``. Wall and CPU time are on the shared machine.
+
+=================================  ==========================  ========================  ===========
+Row (bench, corner, samples)       Before                      After                     Run
+=================================  ==========================  ========================  ===========
+``icq_cal_low_supply_mismatch``    5 of 8 above 25.44 mA       23.517 to 24.582 mA,      -j 3, 478 s,
+(``icq_low``, slow_cold, 20)       (25.51 to 25.91 mA)         codes 12 to 18            22.1 CPU-min
+``icq_cal_low_supply_mismatch``    23.645 to 24.706 mA (CI)    23.689 to 24.493 mA       -j 3, 449 s,
+(``icq_low``, tt, 20)                                                                    22.1 CPU-min
+``icq_cal_low_supply``             24.151 to 25.388 mA (CI)    24.091 to 24.296 mA       -j 3, 165 s
+(``icq_low``, four corners)
+=================================  ==========================  ========================  ===========
+
+Without mismatch the low-supply search ends on code 14 at tt, slow and fast and on code 15 at
+slow_cold (24.296 mA), where it ended on code 20 before (25.388 mA in CI's run of 7fdc5c9).
+The slow_cold run was on ac9839a and the other two on aefbef5, which differs only in this
+row's corners. The "before" figures at slow_cold come from finding X1 of the design review,
+and the CI figures from CI's run of 7fdc5c9. Sample 15 reads highest at slow_cold and sample 6
+lowest. The first trial of the fix (48:462 on c2ff407, below) gave 23.528 to 24.548 mA on the
+same samples.
+
+The other calibration rows, run once after the change on aefbef5:
+
+==============================================  ====================  ====================  ==================
+Row (bench, corners, samples)                   CI on 7fdc5c9         After                 Run (wall, CPU)
+==============================================  ====================  ====================  ==================
+``icq_cal_mismatch`` (``icq``, tt, 20)          23.406 to 24.440 mA   23.452 to 24.478 mA   -j 3, 242 s,
+``icq_trim_repeat`` (same run)                  -0.00019 to 0.00019   -0.00020 to 0.00020   11.6 CPU-min
+                                                %                     %
+``icq_cal_cold_read_hot``                       23.461 to 24.429 mA   23.474 to 24.473 mA   -j 3, 754 s,
+(``icq_temp``, tt, 20)                                                                      35.7 CPU-min
+``icq_cal_hot_read_cold`` (same run)            23.347 to 24.493 mA   23.390 to 24.526 mA
+``icq_temp_drift_cold_to_hot`` (same run)       -0.34 to +0.77 %      -0.30 to +0.82 %
+``icq_temp_drift_hot_to_cold`` (same run)       -0.79 to +0.34 %      -0.84 to +0.30 %
+``icq_cal_vcc_ramp`` (``vcc_ramp``, slow_cold)  23.91 to 24.005 mA    24.056 mA, code 14    -j 2, 227 s,
+``icq_cal_vcc_ramp`` (``vcc_ramp``, fast)       (four corners)        24.037 mA, code 13    7.2 CPU-min
+``iref_loop_margin`` (``iref_loop``, four)      64.88 to 78.01 deg    64.77 to 77.96 deg    -j 2, 22 s
+calibrated, ``icq`` at four corners             23.91 to 24.005 mA    23.952 to 24.088 mA   -j 2, 90 s
+                                                (``system``)
+==============================================  ====================  ====================  ==================
+
+Every row holds. The ``vcc_ramp`` runs saw ``vcc_ok`` rise at 2.424 V (slow_cold) and 2.402 V
+(fast), 101 and 95 cycles after reset, and without mismatch the ``icq`` search ends on codes
+13, 14, 14 and 13 at tt, slow, slow_cold and fast. At fast the search picks code 13 both in
+the ramp and with both supplies up, and code 14 at 2.38 V, so all three cases read 24.04 to
+24.28 mA. The ``drift`` testbench (``--schematic``, on aefbef5) ran at all four corners
+without a failed operating point. Code 16 gives 24.55 to 24.82 mA at 27 C. At slow_cold that is
+24.546 mA against 24.458 mA before (0.4 % more), most likely because ``xmpd``'s own Vds (its
+Vgs) fell by about 0.2 V, closer to the output's.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+The first headroom testbench hung at 2.38 V
+   It placed ``dpa_top`` as the trim benches do, and at code 16 and 2.38 V its operating point
+   stayed in true gmin stepping for more than five minutes, with ``vcc_ok`` near its
+   threshold at slow_cold. The testbench now holds the core, the lines and the DAC only, so
+   no comparator sits at its threshold, and each operating point takes 1.3 to 2.5 s.
+
+A 48:462 mirror broke the drift testbench at slow_cold
+   At 1.7 uA a finger the rise from 2.38 to 2.55 V was only 0.31 % at code 16 and 0.56 % at
+   code 31 (``dac_headroom`` at slow_cold on c2ff407), and the low-supply rows held. But in
+   ``drift --corner slow_cold --schematic`` three of the operating points at 27 C with the
+   probe sink on ``rep`` failed gmin stepping, source stepping and the transient fallback, with
+   NaN node voltages. A copy of that run's deck with a guess for ``sum`` nearer its value
+   (VCC - 0.85 V in place of VCC - 1.1 V) failed the same way. The testbench runs through at
+   slow_cold with the 32:308 mirror (76 s) and with the old one (60 s, on 6e497ec), so the
+   mirror is 32:308. The cause inside the solver was not found.
+
 Open items
 ----------
 
@@ -505,8 +647,4 @@ The tgt copy of IREF (0.68 %) is now the second largest part of the calibrated e
 the cells against the replica.
 
 The mirror loop through the follower has no row of its own, only the step in the drift
-testbench. The DAC's output has less headroom at 2.38 V with ``mref`` lifted by the
-follower, so the low-supply search ends on a higher code at slow_cold, and
-``icq_cal_low_supply`` reads 25.39 mA there, 0.05 mA inside the window (CI's run of
-7fdc5c9). A 16:154 output mirror at l=1u brought it to 24.42 mA on the schematic, but the
-drift testbench's first operating point at slow_cold then failed, so the 8:77 mirror stays.
+testbench. The DAC's headroom at the ``vcc_ok`` trip is covered in its own section above.
