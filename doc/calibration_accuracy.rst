@@ -523,8 +523,8 @@ under that corner's own trip.
 Cause
 ~~~~~
 
-The beta helper's follower hangs the reference's bases from ``mref`` through its own Vgs of
-about 1.1 V, so ``mref`` sits near 2.16 V at slow_cold. The DAC's output PMOS ``xmpo`` ran at
+The beta helper's follower drives the reference's bases from ``mref``, one Vgs of about
+1.1 V below it, so ``mref`` sits near 2.15 V at slow_cold. The DAC's output PMOS ``xmpo`` ran at
 10 uA a finger with a vdsat of 0.255 V, and at 2.38 V it had only 0.231 V (code 16). It was
 in triode there, so the DAC's current rose by 3.9 % from 2.38 to 2.55 V, more at higher codes,
 and the low-supply search ended on a high code. Trimmed at 2.38 V and read at 2.55 V, five of
@@ -541,8 +541,7 @@ change of the follower or the reference inside the drawn core. A trip raised far
 the old mirror (about 0.1 V at slow_cold) would move the slow corner's trip to about 2.54 V,
 within 10 mV of its 2.55 V supply before any mismatch.
 
-The cost is gate area on ``sum``: 5440 um2 against 1360 um2 before. At the other three
-corners ``mref`` sits lower, and the output keeps 0.31 V or more at 2.38 V.
+The cost is gate area on ``sum``: 5440 um2 against 1360 um2 before.
 
 ``benches/dac_headroom.sp`` places the DAC on the core (extracted, as in the trim benches) and
 its lines, with resistors in place of the comparator's inputs, and steps VCC from 2.38 to
@@ -565,6 +564,20 @@ The headroom at 2.38 V is about the same after the change (0.260, 0.222 and 0.18
 0.25 % from the output's channel-length modulation, against 0.3 to 0.8 % before.
 At code 31 the rise to 2.55 V is still about one LSB, but the search at slow_cold ends on
 codes 12 to 18 over the 20 mismatch samples, where it is half of one or less.
+
+At the other corners ``mref`` sits lower and the output keeps 0.31 V or more at 2.38 V. The
+same testbench after the change on aefbef5 (``--corner tt,slow,fast -j 3``, 789 s on the
+shared machine, most of it at slow, whose operating points take about 8 s each):
+
+==========  =============  ===========  ===========  ===========
+Corner      Headroom at    Rise to      Rise to      Rise to
+            2.38 V (V)     2.55 V,      2.55 V,      2.55 V,
+                           code 0       code 16      code 31
+==========  =============  ===========  ===========  ===========
+tt          0.35 to 0.43   +0.08 %      +0.11 %      +0.15 %
+slow        0.31 to 0.40   +0.06 %      +0.12 %      +0.26 %
+fast        0.36 to 0.42   +0.14 %      +0.16 %      +0.18 %
+==========  =============  ===========  ===========  ===========
 
 Rows
 ~~~~
