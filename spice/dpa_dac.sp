@@ -62,12 +62,11 @@ xsw4 d4 g4 vddl vb gnd dpa_dac_switch
 * output mirror 32:308 (8:77), 80 uA to 0.77 mA at code 16
 * The mirror's beta helper gives the reference all of this current, where 5 % used to go to
 * the bases, so the ratio is 0.96 of 1:10 to keep code 16 near 24.6 mA.
-* The helper also lifts mref to about 2.16 V at slow_cold, so at the lowest vcc_ok trip
-* (2.38 V) the output has only 0.22 V. Each finger runs at 2.5 uA, in moderate inversion,
-* for a vdsat of 0.15 V. At 10 uA a finger (vdsat 0.26 V) the current rose 3.9 % from 2.38
-* to 2.55 V at code 16, and the low-supply search ended 6 codes high.
-* Not wider: at 1.7 uA a finger (48:462) the drift testbench's operating points at slow_cold failed.
-* Not shorter: l=1u at the same vdsat doubles the rise from channel-length modulation.
+* The helper also lifts mref to about 2.15 V at slow_cold, which leaves the output 0.22 V at
+* the lowest vcc_ok trip (2.38 V). At 2.5 uA a finger its vdsat is 0.15 V, so the current
+* at code 16 rises by 0.4 % from the trip to 2.55 V (3.9 % at 10 uA a finger). At
+* 1.7 uA a finger the drift testbench's operating points failed at slow_cold, and l=1u
+* doubles the rise from channel-length modulation.
 xmpd sum sum vcc vcc sg13_hv_pmos w=256u l=2u ng=32 as=87p ad=87p ps=534u pd=534u
 xmpo mref sum vcc vcc sg13_hv_pmos w=2464u l=2u ng=308 as=838p ad=838p ps=5137u pd=5137u
 .ends dpa_dac_body
