@@ -623,9 +623,15 @@ Row (bench, corners, samples)                   CI on 7fdc5c9         After     
 ``iref_loop_margin`` (``iref_loop``, four)      64.88 to 78.01 deg    64.77 to 77.96 deg    -j 2, 22 s
 calibrated, ``icq`` at four corners             23.91 to 24.005 mA    23.952 to 24.088 mA   -j 2, 90 s
                                                 (``system``)
+``icq_cal`` (``system``, tt)                    23.91 mA, 48 cycles   23.952 mA, 48 cycles  -j 1, 198 s
+``model_dac_lsb`` (``model_codes``, fast and    0.963 to 0.975 %      0.9745 to 0.9757 %    -j 2, 182 s
+slow_cold)
 ==============================================  ====================  ====================  ==================
 
-Every row holds. The ``vcc_ramp`` runs saw ``vcc_ok`` rise at 2.424 V (slow_cold) and 2.402 V
+Every row holds. The ``system`` run also gave 79.49 mW and 12.21 dB at 6 GHz. In
+``model_codes`` the cell current fits a (N + code) with N of 86.5 to 86.6 at fast and
+slow_cold. The design notes give 87.5 to 88.4 from c1a8be8, an earlier circuit, and the old
+mirror was not run again here, so how much of that change is the mirror's is not known. The ``vcc_ramp`` runs saw ``vcc_ok`` rise at 2.424 V (slow_cold) and 2.402 V
 (fast), 101 and 95 cycles after reset, and without mismatch the ``icq`` search ends on codes
 13, 14, 14 and 13 at tt, slow, slow_cold and fast. At fast the search picks code 13 both in
 the ramp and with both supplies up, and code 14 at 2.38 V, so all three cases read 24.04 to
