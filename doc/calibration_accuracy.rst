@@ -605,7 +605,16 @@ and the CI figures from CI's run of 7fdc5c9. Sample 15 reads highest at slow_col
 lowest. The first trial of the fix (48:462 on c2ff407, below) gave 23.528 to 24.548 mA on the
 same samples.
 
-The other calibration rows, run once after the change on aefbef5:
+A further draw at slow_cold (``--seed 2``, on c24db74, 581 s, 27.1 CPU-min with -j 3), run
+once after the design was frozen and not used to tune it, gave 23.637 to 24.799 mA on codes 11
+to 18 in 19 of its 20 samples. Sample 20001 stopped at 104 ns, with VCC at 17 mV at the start
+of the ramp, on a too-small time step in ``xq2h`` of ``vcc_ok`` at -40 C, so that run fails as
+a whole. The same sample with the old mirror (6e497ec) runs to its end (code 20, 25.389 mA).
+The DAC does not conduct at 17 mV, so this looks like the HBT self-heating stall at near-zero
+current rather than a circuit fault, but the cause was not found (see the open items).
+
+The other calibration rows, run once after the change on aefbef5 (``system`` and
+``model_codes`` on b84794b, which adds only notes):
 
 ==============================================  ====================  ====================  ==================
 Row (bench, corners, samples)                   CI on 7fdc5c9         After                 Run (wall, CPU)
@@ -667,3 +676,7 @@ the cells against the replica.
 
 The mirror loop through the follower has no row of its own, only the step in the drift
 testbench. The DAC's headroom at the ``vcc_ok`` trip is covered in its own section above.
+
+With the 32:308 mirror, the ``icq_low`` transient of sample 20001 of seed 2 at slow_cold stops
+at the start of the VCC ramp on a too-small time step in an HBT of ``vcc_ok``. The CI seed runs
+through at tt and slow_cold.
