@@ -541,7 +541,9 @@ change of the follower or the reference inside the drawn core. A trip raised far
 the old mirror (about 0.1 V at slow_cold) would move the slow corner's trip to about 2.54 V,
 within 10 mV of its 2.55 V supply before any mismatch.
 
-The cost is gate area on ``sum``: 5440 um2 against 1360 um2 before.
+The cost is gate area on ``sum``: 5440 um2 against 1360 um2 before. The vdsat figures are the
+model's vdss at 2.38 V and code 16, read from copies of the ``dac_headroom`` deck at
+slow_cold with each mirror.
 
 ``benches/dac_headroom.sp`` places the DAC on the core (extracted, as in the trim benches) and
 its lines, with resistors in place of the comparator's inputs, and steps VCC from 2.38 to
