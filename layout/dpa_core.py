@@ -512,7 +512,7 @@ lower, upper = rppd_hanging(first + 6.0, AUX_LINE, R_REPLICA_FEED_CB)
 via_array("M1", *upper)
 stack(lower[0], lower[1] - 0.2, lower[2], lower[3], "M1", "M3")
 
-# replica CE bases: feed from mref
+# replica CE bases: feed from bce
 x1, x2 = channel(right_first, 1.0, AUX_LINE - 0.4, BB_TRACK[1] - 0.05)
 for row in CE_ROWS:
     stack(x1, BB_TRACK[0] + row + 0.05, x2, BB_TRACK[1] + row - 0.05, "M3", "M4")
