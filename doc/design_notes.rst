@@ -135,21 +135,21 @@ best-case passives. CI does not run them. Every bench ran to its end at every po
 figures below are from one run on the tree of the drawn, two-device core (extracted core,
 schematic elsewhere).
 
-==========================  ============  ==========  ============  ===========  ===========
-Figure                      fast, 85 C,   fast, 85 C, slow, -40 C,  typical,     typical,
-                            2.55 V        2.85 V      2.85 V        wcs passive  bcs passive
-==========================  ============  ==========  ============  ===========  ===========
-S21 least (dB)              12.39         12.37       11.38         11.44        12.26
-S22 greatest (dB)           -10.46        -10.52      -8.39         -8.23        -10.49
-S11 greatest (dB)           -16.40        -16.48      -11.81        -11.78       -16.11
-mu least                    1.008         1.008       1.012         1.012        1.008
-calibrated current (mA)     24.17         24.03       24.11         24.05        24.10
-final code                  13            11          14            14           14
-trim at 2.38 V, read (mA)   24.17         24.50       24.35         24.28        24.34
-largest DC Vce (V)          1.215         1.389       1.338         1.258        1.289
-vcc_ok trip (V)             2.408         2.408       2.397         2.401        2.412
-comparator threshold (%)    0.57          0.57        0.56          0.54         0.59
-==========================  ============  ==========  ============  ===========  ===========
+=========================  ===========  ===========  ============  ===========  ===========
+Figure                     fast, 85 C,  fast, 85 C,  slow, -40 C,  typical,     typical,
+                           2.55 V       2.85 V       2.85 V        wcs passive  bcs passive
+=========================  ===========  ===========  ============  ===========  ===========
+S21 least (dB)             12.39        12.37        11.38         11.44        12.26
+S22 greatest (dB)          -10.46       -10.52       -8.39         -8.23        -10.49
+S11 greatest (dB)          -16.40       -16.48       -11.81        -11.78       -16.11
+mu least                   1.008        1.008        1.012         1.012        1.008
+calibrated current (mA)    24.17        24.03        24.11         24.05        24.10
+final code                 13           11           14            14           14
+trim at 2.38 V, read (mA)  24.17        24.50        24.35         24.28        24.34
+largest DC Vce (V)         1.215        1.389        1.338         1.258        1.289
+vcc_ok trip (V)            2.408        2.408        2.397         2.401        2.412
+comparator threshold (%)   0.57         0.57         0.56          0.54         0.59
+=========================  ===========  ===========  ============  ===========  ===========
 
 The largest DC Vce comes from the bias bench (every HBT of the cells, replica, reference,
 divider and ``vcc_ok`` on the real bias). At fast and 85 C with 2.85 V it is 1.389 V, which

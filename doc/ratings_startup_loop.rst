@@ -200,15 +200,17 @@ rather than a resonance, so there the overshoot overstates what the phase margin
 Rows
 ----
 
-================================  ==============================  ===========  ==========
-Row                               Figure                          Limit        Corners
-================================  ==============================  ===========  ==========
-``ratings_base_current``          ``ratings.ib_ratio_min``        at least 0.5 fast
-``ratings_vcb_peak``              ``ratings.vcb_peak_max_v``      at most 3.8  fast
-``icq_cal_vcc_ramp``              ``vcc_ramp.icq_ma``             22.56 to     every
+================================  ==============================  ============  ==========
+Row                               Figure                          Limit         Corners
+================================  ==============================  ============  ==========
+``ratings_base_current``          ``ratings.ib_ratio_min``        at least 0.5  fast
+``ratings_vcb_peak``              ``ratings.vcb_peak_max_v``      at most 3.8   fast
+``ratings_sweep_ratio``           ``ratings.ib_ratio_sweep_min``  at least 0    fast
+                                                                  (stretch)
+``icq_cal_vcc_ramp``              ``vcc_ramp.icq_ma``             22.56 to      every
                                                                   25.44
-``iref_loop_margin``              ``iref_loop.iref_loop_pm_deg``  at least 45  every
-================================  ==============================  ===========  ==========
+``iref_loop_margin``              ``iref_loop.iref_loop_pm_deg``  at least 45   every
+================================  ==============================  ============  ==========
 
 The ratings rows run at the fast corner only, where the supply, the swing and the beta are
 highest. The 85 C case above is run once outside CI.
