@@ -30,7 +30,7 @@ the same trim search, reads the cell current, the replica current (the sum of th
 currents, since the preamplifier draws no gate current) and the tgt current at the final code,
 and then finds the comparator's trip point with a current source on the ``rep`` node. The trip
 point is found in two steps: secant steps on operating points until the latch inputs cross,
-then eight latch decisions (each a 240 ns transient, as in the trim) within 1.5 % of the sense
+then eight latch decisions (each a 240 ns transient) within 1.5 % of the sense
 voltage around that point. The offset is v(tgt) - v(rep) at the trip point. ``latch_share_mv``
 is the part of it that the decisions add to the DC crossing, and ``window_ok`` is 0 when the
 trip point lies outside the window.
@@ -404,10 +404,12 @@ the 20, two at a time on a shared machine).
 The trim at -40 C is the hard part for the simulator. Without guesses for ``refc`` and the
 DAC's mirror gate ``sum``, four of the 20 samples failed every fallback at one of the cold
 decisions (dynamic and true gmin stepping, source stepping and the transient operating
-point). With them every run completes, but four samples (1, 2, 11 and 13) still reach
-ngspice's transient operating point once or twice at -40 C. The decisions after it come from
-the 240 ns latch transient, which resets the latch every clock, so they do not depend on the
-state the fallback leaves.
+point). With them every run completed, but four samples (1, 2, 11 and 13) still reached
+ngspice's transient operating point once or twice at -40 C. The search now solves one
+operating point, at code 16, and reaches every other code in a transient ("Run time and
+convergence"). Only sample 5 still reaches the transient operating point, in that first
+operating point at -40 C, and the decisions after it come from the transient, which settles
+each code for 1 us and so does not depend on the state the fallback leaves.
 
 Other figures
 ~~~~~~~~~~~~~

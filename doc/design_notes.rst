@@ -269,6 +269,9 @@ Operating points of the trim search failed or fell back to a transient one
    operating point at slow_cold. On the drawn core one decision of the ``compression`` trim
    at slow_cold still converges only by the transient fallback (signoff notes it). The search
    ends on code 14 there, the code that ``sp``, ``icq`` and ``system`` reach at that corner.
+   Later every operating point was traced to gmin stepping, and the trim benches now solve
+   one operating point, at code 16, and reach every other code in a transient. "Run time and
+   convergence" has the causes and the one fallback left.
 
 The VCC ramp case made the system bench too long for a loaded machine
    The two whole-IP transients of ``system`` (7 us, then 12 us with VCC ramping) ran in one
