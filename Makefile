@@ -112,10 +112,10 @@ $(BUILD)/model/fit/%/bias.json: $(BUILD)/model/dpa_amp.osdi $(BUILD)/gds/dpa_cor
 	cp $(BUILD)/model/fit/$*.codes/spec/model_codes/$*/codes.csv $(@D)/
 	cp $(BUILD)/model/fit/$*.codes/spec/model_codes/$*/parameters.json $@
 
+# model_oip3 is judged at tt only, so a miss at another corner still leaves that corner's fit;
+# the copy fails only when the run left none
 $(BUILD)/model/fit/%/linearity.json: $(BUILD)/model/dpa_amp.osdi $(BUILD)/gds/dpa_core.gds
 	mkdir -p $(BUILD)/model/fit
-	# model_oip3 is judged at tt only, so a miss at another corner still leaves its fit, and the
-	# copy below fails only when the run left none
 	signoff sim signoff/dpa.toml model_linearity --corner $* -j 1 --out $(BUILD)/model/fit/$*.linearity > $(BUILD)/model/fit/$*.linearity.txt \
 		|| echo "model_linearity at $*: a row missed or the run failed, see $(BUILD)/model/fit/$*.linearity.txt"
 	mkdir -p $(@D)
