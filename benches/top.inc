@@ -12,7 +12,7 @@ rclk clk_source clk 50
 * or fell back to a transient one. The guesses for refc and sum are needed at -40 C, where
 * some mismatch samples failed every fallback without them.
 .nodeset v(xtop.xcomp.q)=0 v(xtop.xcomp.qb)={vddl}
-.nodeset v(xtop.mref)=2.0 v(xtop.xcore.bce)=0.95 v(xtop.xcore.refc)={0.83*vdd - 1.15} v(xtop.xdac.xbody.sum)={vdd - 1.1}
+.nodeset v(xtop.mref)=2.0 v(xtop.xcore.bce)=0.95 v(xtop.xcore.refc)={0.83*vdd - 1.15} v(xtop.xdac.xbody.sum)={vdd - 0.9}
 .nodeset v(xtop.xcore.bcb)={0.83*vdd} v(xtop.xdac.vb)=0.85 v(xtop.xdac.x)=0.7 v(iref)=0.12
 
 * vcc_ok high: above its trip the sense device of dpa_vccok saturates (Vce near 30 mV), and

@@ -75,6 +75,10 @@ reads 0.073 at fast, CB devices of cell 1 at 3 GHz (``signoff sim signoff/dpa.to
 Attempts on the core with the beta helper
 -----------------------------------------
 
+Each of these three has a record of its own with its runs and figures: "ratings_base_current:
+swing split moved toward the CE devices", "ratings_base_current: a CB base network soft at RF
+and stiff at DC" and "ratings_base_current: npn13G2v CB devices". The table gathers them.
+
 The four attempts above ran on the core before the beta helper and tried only the divider's
 DC split and a stiffer feed. Three more ran on today's core, commit 0f9e6f9 with the ratings
 bench's drive sweep (commit ec28e5e), each with the one change named and nothing else.
@@ -169,4 +173,5 @@ npn13G2v's 2.2 V BVCEO would ground the CB base at RF and cost more gain again.
 None of the three reaches 0.5, so none was kept. A CB device of higher breakdown with the
 swing split re-centred for it, or a third device in the stack, needs the core redrawn and the
 gain budget worked again. That is left for later work, and the row is marked out of reach
-with its best figure, the drawn core's 0.073 at fast.
+with its best figure, the drawn core's 0.071 at fast in CI's run of 5d2188b (0.073 before
+the DAC's output mirror was widened).
