@@ -407,9 +407,8 @@ decisions (dynamic and true gmin stepping, source stepping and the transient ope
 point). With them every run completed, but four samples (1, 2, 11 and 13) still reached
 ngspice's transient operating point once or twice at -40 C. The search now solves one
 operating point, at code 16, and reaches every other code in a transient ("Run time and
-convergence"). Only sample 5 still reaches the transient operating point, in that first
-operating point at -40 C, and the decisions after it come from the transient, which settles
-each code for 1 us and so does not depend on the state the fallback leaves.
+convergence"), which settles each code for 1 us. In CI's run of 982ee8d no sample reaches
+the transient operating point.
 
 Other figures
 ~~~~~~~~~~~~~

@@ -8,7 +8,7 @@ line, so the amplifier needs no output termination and gives more than 10 dB of 
 approximation on a 5-bit bias DAC sets the cells to 24 mA against an external 50 uA reference,
 within 6 % at every corner and over mismatch.
 
-Every figure on this page names its run. CI RUN is CI's ``make check`` on commit 7fdc5c9
+Every figure on this page names its run. CI RUN is CI's ``make check`` on commit 982ee8d
 (``.ci/run`` on a clean clone), which runs ``signoff run signoff/core.toml`` and ``signoff run
 signoff/dpa.toml``. In that run the drawn core (``dpa_core``) is simulated from its extraction
 (capacitance only in ``signoff/dpa.toml``) and the lines, DAC, comparator and ``vcc_ok``
@@ -240,8 +240,8 @@ Calibration
    Cell current over the 20 mismatch samples of CI at ``tt``, untrimmed (reset code) and
    calibrated (``icq`` bench, CI RUN; ``doc/plot_icq_spread.py``).
 
-Over the 20 samples of CI RUN the untrimmed current spreads 1.82 % (sigma, 23.89 to 25.38 mA)
-and the calibrated current 1.24 % (23.41 to 24.44 mA, mean 24.04 mA), with final codes from
+Over the 20 samples of CI RUN the untrimmed current spreads 1.86 % (sigma, 23.94 to 25.43 mA)
+and the calibrated current 1.23 % (23.45 to 24.48 mA, mean 24.07 mA), with final codes from
 10 to 17.
 What remains after calibration is mostly the replica against the cells and the DAC's tgt copy
 of IREF. The design notes give the split.

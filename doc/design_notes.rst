@@ -49,7 +49,7 @@ Bias and calibration
 
 The DAC takes IREF into a regulated input that holds the pin near 0.12 V, copies it in units
 of IREF/64, and sets the mirror reference current to 7.5 uA x (86 + code) through an 8:77 HV
-PMOS mirror. The reference is one ``dpa_ce`` under an HV NMOS cascode whose gate sits on the
+PMOS mirror (32:308 fingers, at 2.5 uA a finger for headroom at the ``vcc_ok`` trip). The reference is one ``dpa_ce`` under an HV NMOS cascode whose gate sits on the
 CB base rail, so its Vce (0.9 V) stays near the cells' (1.2 V). An HV NMOS follower on its
 collector (``mref``) drives the base node ``bce`` of the cells, the replica and the
 reference, so the bases take nothing from the DAC's current. The reference's own base is fed
@@ -115,12 +115,11 @@ gave 0.99 % and 1.49 % calibrated, every sample inside the window. The notes on 
 accuracy under mismatch have the before-and-after tables and the runs.
 
 The model bench sees the DAC law from the cells' side. At the four corners the cell current
-fits a (N + code) to within 0.04 %, with N between 87.5 and 88.4 where the DAC has 86 fixed
-units (``make -j4 model-fits`` on commit c1a8be8). A run of the model bench at tt on a copy
-with 85 fixed units moved N by 1.02, so the fixed units count one for one and the extra two
-LSB come from somewhere in the chain between the DAC and the cells, which we did not take
-apart. We left it, because it only narrows the code range a little (0.85 to 1.14 of the reset
-current). The same bench measures the comparator's
+fits a (N + code) to within 0.04 %. With the output mirror at 10 uA a finger, N was 87.5 to
+88.4 where the DAC has 86 fixed units (``make -j4 model-fits`` on commit c1a8be8), and a run
+with 85 fixed units moved N by 1.02. Since the mirror runs at a quarter of that density, N is
+86.5 to 86.8 (``model_codes`` in CI's run of 982ee8d), so the two extra LSB most likely
+came from the old output mirror, whose drain headroom shrank as the code raised ``mref``. The same bench measures the comparator's
 threshold as 60.55 to 60.66 times the IREF pin current, about one LSB above 60 rather than
 half of one, so the search rounds slightly high. The calibrated currents in CI (24.0 to 24.1 mA
 at the corners) show that this stays well inside the window.

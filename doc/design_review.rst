@@ -241,3 +241,59 @@ with capacitance only). Runs outside CI name their command.
      - The ``sp`` bench prints both.
      - stretch rows ``group_delay_spread`` and ``stability_gain``
      - CI RUN 3: group-delay spread 24.7 to 38.0 ps (28.8 ps at tt); least mu where S21 is above -20 dB 1.012 (slow_cold) to 1.046, at the low band edge
+
+Review of the repaired core
+---------------------------
+
+This review came after the ground return, the temperature repairs and W1 to W9 were built. It
+solved the extracted ground network, reran benches at points the project does not run, with
+mismatch where named, and reported X1 to X6. CI RUN 4 is CI's ``make check`` on commit
+982ee8d (``.ci/run`` on a clean clone), which took 1404 s on 8 cores. Runs outside CI name
+their command and commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 20 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Figure
+   * - X1
+     - Trimmed with VCC at 2.38 V and read at 2.55 V, 5 of 8 mismatch samples at ``slow_cold`` ended above 25.44 mA, because the DAC's output PMOS was in triode at the ``vcc_ok`` trip.
+     - blocks icq_cal in a slow power-up
+     - The output mirror is 32:308 fingers, the same 8:77 ratio at a quarter of the current density, so its vdsat is 0.15 V against 0.22 V of headroom at 2.38 V and ``slow_cold``. The trip and the core are unchanged ("Calibration accuracy under mismatch", section "Headroom at the vcc_ok trip").
+     - row ``icq_cal_low_supply_mismatch`` over the 20 samples at ``tt`` and ``slow_cold``; bench ``dac_headroom`` (by hand)
+     - CI RUN 4: 23.69 to 24.49 mA at tt and 23.52 to 24.58 mA at slow_cold, icq_cal_low_supply 24.09 to 24.30 mA; ``dac_headroom`` at slow_cold, code 16, from 2.38 to 2.55 V: +3.90 % before (6e497ec), +0.42 % after (aefbef5). The other calibration rows hold in CI RUN 4: icq_cal_mismatch 23.45 to 24.48 mA, trimmed cold and read hot 23.47 to 24.47 mA, trimmed hot and read cold 23.39 to 24.53 mA, icq_cal_vcc_ramp 23.95 to 24.09 mA, iref_loop_margin 64.8 deg or more
+   * - X2
+     - ``make check`` took 2910 s, every trim operating point needed dynamic gmin stepping with an HBT self-heating NaN, and some still took ngspice's transient operating point.
+     - blocks CI once the modes and the drawn front end are added
+     - The causes were the core's zero-bias dummies (the NaN), the ``vcc_ok`` comparator's saturated sense device and the kit's HBT self-heating at -40 and 85 C. The dummies' open-collector fix converged but moved the mismatch draws and an ``sp`` operating point, so it was taken back. A guess of ``vcc_ok``'s state and of the DAC's mirror gate now serves every top bench; the trim search solves one operating point, at code 16, and reaches every other code in a transient; the supply-ramped search clocks only the cycles it reads; ``system`` steps at up to 5 ns; the rows are listed longest runs first ("Run time and convergence").
+     - CI's ``make check`` with per-bench times in the README
+     - CI RUN 4: make check 1404 s (1668 s on 5d2188b before the guess and the row order); 146 CPU-minutes for the rows; longest run vcc_ramp 426 s; no operating point fell back to the transient one. Not fixed at its cause: 113 of the 114 run logs still print the NaN and start with dynamic gmin stepping, which the pending list carries
+   * - X3
+     - Least ratio 0.073 at ``fast``; the four recorded attempts ran before the beta helper and tried only a stiffer feed.
+     - margin (reliability)
+     - None reached 0.5. Three attempts on today's core, each with a record of its own: Ca cut to 20 fF, a CB base network stiff at DC and soft at RF, and npn13G2v CB devices (with Ca doubled in a second trial). The row is marked out of reach. The bench also sweeps the 3 GHz drive past 8 dBm.
+     - row ``ratings_base_current``; stretch row ``ratings_sweep_ratio``; "ratings_base_current: attempts"
+     - CI RUN 4: 0.071 at fast (CB of cell 1, 3 GHz); over the sweep to 11.24 dBm the least is 0.045 at 8.45 dBm and no base current reverses. Attempts on the schematic (0.239 unchanged): 0.256, 0.231, -2.11 and -0.58
+   * - X4
+     - The two-tone bench's 3 ps step left the FFT floor 5 dB under IM3 at 9 GHz, and ``compression_edges`` used the same step.
+     - margin (a figure is numerical)
+     - Each RF transient takes its step from the highest frequency it reads: 80 points a period of 2f2 - f1 where products are read, 40 of the tone where only the tone is read. The posts refuse a coarser step.
+     - ``twotone``, ``compression_edges``, ``model_linearity`` at half the step ("dpa design notes", section "Linearity on the transistors and in the model")
+     - On 5064315: twotone OIP3 at tt +0.016 dB, compression_edges at slow -0.009 dB (10 GHz), model_oip3 +0.047 dB at half the step; CI RUN 4: oip3 21.90 to 23.84 dBm, slopes 3.06 to 3.14, compression_edges 0.34 to 0.46 dB
+   * - X5
+     - The model's OIP3 fell 1.6 dB short of the cells' at 9 GHz, and ``model_oip3`` checked one pair beside the fit.
+     - margin (the model misleads a user)
+     - The compression's frequency dependence is fitted to two-tone pairs at 3.2 and 10 GHz, and ``model_oip3`` is the worst of pairs near 4, 6 and 9 GHz that the fit does not use.
+     - row ``model_oip3`` at tt; ``make model-fits`` for the other corners
+     - CI RUN 4: 0.39 dB at tt; at the other corners on 5e39ae2, 0.74 (slow), 1.02 (slow_cold) and 0.30 dB (fast)
+   * - X6
+     - The notes called the replica's ground landing the worst case, left cell 1's deficit unexplained, rated the row rail on Metal5, and the layout script and the README's "Running it" were out of date.
+     - margin (documentation)
+     - Corrected: the landing table with each landing's spread, cell 1's deficit traced to its return, the row rail rated on its 3.5 um Metal2, the replica's CE feed comment, and the README's run time, install step, closing line and run folder.
+     - "dpa core layout", sections "Ground return", "Current density" and "Checks"; the README
+     - core bench at tt on 0f9e6f9: spread 0.125 % at the replica's pin, 0.460 % at cell 1's drop, 0.483 % at cell 3's pin; cell 1's emitter resistors end at 2.93 mV against 2.65 to 2.69 mV for the other cells; row rail 0.89 mA/um

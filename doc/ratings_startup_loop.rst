@@ -84,8 +84,9 @@ couples more of the collector swing would reverse it first.
 
 The row now holds the least ratio of mean to quiescent base current, at least 0.5, so that
 half of every probed device's base current is left under drive. With the mirror's beta helper
-(commit a4feebb) it reads 0.073 at fast and 0.258 at fast with 85 C, and 0.038 to 0.114 over
-20 mismatch samples at fast, always for the CB devices of cell 1 at 3 GHz. None of the seven
+(commit a4feebb) it read 0.073 at fast and 0.258 at fast with 85 C, and 0.038 to 0.114 over
+20 mismatch samples at fast, always for the CB devices of cell 1 at 3 GHz. In CI's run of
+982ee8d it reads 0.071 at fast. None of the seven
 attempts recorded in "ratings_base_current: attempts" reaches 0.5, so the row is marked out of
 reach and stands in the pending list with its best figure.
 
@@ -96,18 +97,19 @@ The design review of the repaired core extrapolated the CB devices of cell 1 to 
 9.5 dBm at fast. The bench now raises the 3 GHz drive from the 8 dBm point in eight steps of
 0.5 dB and prints the least ratio at each, the least over the sweep (stretch row
 ``ratings_sweep_ratio``, which asks for no reversal), and the output power of the first
-reversal if there is one. On the drawn core at fast (``signoff sim signoff/dpa.toml ratings
---corner fast`` on commit ec28e5e, extracted core) no probed base current reverses:
+reversal if there is one. On the drawn core at fast (CI's run of 982ee8d) no probed base
+current reverses:
 
 ================  =====  =====  =====  =====  =====  =====  =====  =====  =====
-Output (dBm)      7.99   8.45   8.90   9.33   9.75   10.15  10.53  10.89  11.24
-Least ratio       0.073  0.047  0.087  0.209  0.421  0.660  0.700  0.743  0.748
+Output (dBm)      7.99   8.45   8.90   9.33   9.75   10.15  10.53  10.90  11.24
+Least ratio       0.071  0.045  0.083  0.205  0.417  0.658  0.697  0.739  0.742
 ================  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
-The least is 0.047 at 8.45 dBm, always for the CB devices of cell 1. Above that the ratio
+The least is 0.045 at 8.45 dBm, for the CB devices of cell 1. The first run of the sweep, on
+commit ec28e5e before the DAC's output mirror was widened, gave 0.047 there. Above that the ratio
 recovers, because at the negative peaks the CB device's collector-base junction conducts
-forward and adds base current. The CE devices of cell 1 stay between 0.74 and 0.78 over the
-sweep. The extrapolation missed this turn, so the sign holds to 11.2 dBm at
+forward and adds base current. The CE devices of cell 1 stayed between 0.74 and 0.78 over the
+sweep in the run on ec28e5e. The extrapolation missed this turn, so the sign holds to 11.2 dBm at
 this corner, although the margin at 8.5 dBm is only 5 % of the quiescent base current.
 
 Start-up with VCC ramping

@@ -79,7 +79,9 @@ The mirror's self-heating at slow_cold and at 85 C
    ``selft=0``. We found nothing in the design to change for this, so the benches no longer
    ask for it: every operating point of a trim bench is solved at code 16, and any other code
    is reached in a transient. Code 16 converges by dynamic gmin stepping at every corner and
-   sample we ran but one, ``icq_temp`` sample 5 at -40 C (see below).
+   sample we ran but one, ``icq_temp`` sample 5 at -40 C, on the tree before the DAC's output
+   mirror was widened. With the mirror gate's guess moved to the wider mirror, no sample of
+   CI's run of 982ee8d falls back (see below).
 
 What changed in the benches
 ---------------------------
@@ -133,7 +135,8 @@ system      slow_cold                230.5      207.3  1, dynamic gmin
 Before, every operating point of ``icq`` and ``icq_temp`` needed dynamic gmin stepping (nine a
 run in ``icq``, sixteen in ``icq_temp``), and at slow_cold and its samples ``icq`` went on to
 source stepping three to seven times and to the transient fallback once or twice a run. After,
-no run of the trim benches reached source stepping or the fallback but ``icq_temp`` sample 5.
+no run of the trim benches reached source stepping or the fallback but ``icq_temp`` sample 5
+(these runs had the old DAC).
 The two ``icq_temp`` sample 3 runs ran side by side, so they saw the same load; ``icq_temp``
 is the bench that gained least, because at 85 C every transient point costs twice as much.
 
@@ -199,28 +202,35 @@ the CPU time, and the benches that trim with ``benches/trim.inc`` (``sp``, ``two
 from 81 to 39 s of wall time in the runs above). The sum is at most about 180 CPU-minutes, which
 spreads to about 22 minutes on 8 idle cores if the runs pack well, plus a few minutes for
 ``signoff/core.toml`` before it. So the 25 minutes aimed at are met at best narrowly, and
-this was not verified by a run of ``make check``. ``vcc_ramp`` is counted at the CPU time of
+this estimate was made before any run of ``make check`` (see below for CI's). ``vcc_ramp`` is counted at the CPU time of
 its ``signoff sim`` run, 214 s a run, since it was not run on its own. The longest run, ``vcc_ramp`` at about 4 minutes, stays well under a third of its
 30-minute limit, and ``icq_temp`` at about 1.3 minutes is the longest trim run.
 
-Where the transient fallback remains
-------------------------------------
+The whole sign-off in CI
+------------------------
 
-Apart from ``icq_temp`` sample 5 (below), no trim search in the runs above reached ngspice's
-transient operating point, at any corner or sample, and neither did any other analysis of
-those runs. The ``sp`` analysis at slow_cold
-still needs source stepping for its own operating point at the trimmed code 14, and that
-operating point is fragile: small changes before it (the other search, the dummies' open
-collectors, a missing guess) sent it to the fallback, as described below. A bench that reads
-a code other than 16 by an operating point (``sp``, ``twotone``, ``ratings``, ``psweep``,
-``split``, the model benches) keeps that risk at slow_cold.
+CI's ``make check`` on commit 5d2188b, the first with these benches, the DAC's wider output
+mirror and the linearity benches' step rule, took 1668 s on 8 cores. Two things cost it the
+25 minutes:
 
-``icq_temp`` sample 5 at -40 C is the one case where the operating point at code 16 itself
-fails dynamic and true gmin stepping and source stepping, both before the cold search and
-before the cold reading, and ngspice takes its transient operating point. The old bench fell
-back at the same point. Its figures are the same as the old bench's (codes 16 and 16,
-24.2104 and 24.1681 mA, drifts -0.174718 and 0.175024 %), so we leave it, and signoff's
-note on the fallback will stay for that sample.
+* The operating points of ``sp``, ``system`` and ``twotone`` at slow_cold, at the trimmed code
+  14, and of ``icq_temp`` sample 8 at -40 C, failed gmin and source stepping and took the
+  transient fallback. ``system`` at slow_cold ran 733 s. The ``.nodeset`` for the DAC's mirror
+  gate ``sum`` (VCC - 1.1 V) had been right for the old output mirror, and the wider mirror
+  put ``sum`` 0.14 V (slow_cold) to 0.24 V (tt) higher. At VCC - 0.9 V, within 0.06 V of the
+  node at every corner, all four converge without the fallback (``signoff sim`` of ``sp``,
+  ``twotone`` and ``system`` at slow_cold and of ``icq_temp`` over samples 1 to 8, on the tree
+  of 982ee8d), and ``system`` at slow_cold took 261 s.
+* signoff starts the runs in the order of the rows. The project's rows had the many short trim
+  runs first and the long single runs (``model_linearity``, ``ratings``) last, so those ran
+  alone at the end. The rows are now listed longest runs first.
+
+CI's ``make check`` on commit 982ee8d, with both changes, took 1404 s. The rows of
+``signoff/dpa.toml`` took 1109 s and 146 CPU-minutes (1309 s and 151 CPU-minutes before), the
+faults 159 s (228 s), and no operating point of any run of a row fell back to the transient
+one. The README's time table has each bench's runs, longest run and CPU time from that run.
+The longest runs are ``vcc_ramp`` at slow (426 s) and ``ratings`` at fast (418 s), under a
+third of their 30-minute limit, and ``model`` took 45 s of its 10 minutes.
 
 Design failures met on the way
 ------------------------------
@@ -244,7 +254,12 @@ Open collectors on the core's dummies
    S22 from -8.4523 to -8.4723 dB and the group-delay spread from 37.971 to 37.862 ps. With
    the dummies' collectors grounded again in that netlist, source stepping converged and
    every figure came back. The open collector nodes, tied only through junctions and the
-   1 Tohm shunt, seem to be what source stepping could not carry at -40 C.
+   1 Tohm shunt, seem to be what source stepping could not carry at -40 C. Tried once more on
+   the tree with the new search (0aa998f with the open collectors), ``icq`` at slow_cold still
+   printed the NaN once in every run, so at -40 C there is another zero-current HBT that we
+   have not found, and ``sp`` at slow_cold again took the transient fallback. The NaN and the
+   dynamic gmin stepping therefore stay (113 of the 114 run logs of CI's run of 982ee8d), and
+   the pending list carries them.
 
 The sp operating point after the new search
    With the new search and the guess of vcc_ok's state only in ``icq``, ``icq_temp`` and
@@ -258,5 +273,5 @@ The guess of vcc_ok's state did not fit in supplies.inc
    The first place for the ``.nodeset`` on ``dpa_vccok`` was ``benches/supplies.inc``. The
    model benches include that file around the Verilog-A model, where the node does not
    exist, and ngspice stops on a ``.nodeset`` of a missing node (seen in a test deck), so it
-   was moved before any model run. The guess now sits in the three benches that place
-   ``dpa_top`` with VCC up from the start.
+   was moved before any model run. It sits in ``benches/top.inc``, which every bench that
+   places ``dpa_top`` includes.

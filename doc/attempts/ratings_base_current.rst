@@ -173,5 +173,5 @@ npn13G2v's 2.2 V BVCEO would ground the CB base at RF and cost more gain again.
 None of the three reaches 0.5, so none was kept. A CB device of higher breakdown with the
 swing split re-centred for it, or a third device in the stack, needs the core redrawn and the
 gain budget worked again. That is left for later work, and the row is marked out of reach
-with its best figure, the drawn core's 0.071 at fast in CI's run of 5d2188b (0.073 before
+with its best figure, the drawn core's 0.0707 at fast in CI's run of 982ee8d (0.073 before
 the DAC's output mirror was widened).

@@ -25,18 +25,15 @@ power-up it calibrates its own quiescent current: a successive-approximation sea
 
 ## Results
 
-These figures come from CI's `make check` on commit 7fdc5c9 (`.ci/run` on a clean clone with an
+These figures come from CI's `make check` on commit 982ee8d (`.ci/run` on a clean clone with an
 empty HOME, 2026-12-21), which runs `signoff run signoff/core.toml` and then `signoff run
-signoff/dpa.toml`. It exited 0. `signoff/core.toml` ends in SIGNOFF PASS. `signoff/dpa.toml`
-ends in SIGNOFF OPEN: every row is met except `ratings_base_current`, which stands in
-`signoff/pending` with its four recorded attempts ("ratings_base_current: attempts", doc/).
-All four planted faults of `signoff/dpa.toml` and both layout faults of `signoff/core.toml`
-were caught. `make check` took 2910 s of wall time on 8 cores, longer than the 25 minutes
-aimed at, and the pending list says so. After that run one commit changed a bench: `vcc_ramp`
-now steps at up to 5 ns, because it has no RF tone (beb8870). Its four corners were run again
-with `signoff sim` on that tree and gave the same codes and currents to 0.1 uA in 338 to 418 s
-a run, against 638 s at slow in CI. `signoff run --release` was not tried, because a row is
-open.
+signoff/dpa.toml`. It exited 0, and `make check` took 1404 s of wall time on 8 cores. The
+datasheet and the design notes call this run CI RUN. `signoff/core.toml` ends in SIGNOFF
+PASS. `signoff/dpa.toml` ends in SIGNOFF OPEN: every row is met except `ratings_base_current`,
+which is marked out of reach with three recorded attempts and stands in `signoff/pending`
+("ratings_base_current: attempts", doc/). All four planted faults of `signoff/dpa.toml` and
+both layout faults of `signoff/core.toml` were caught, and no operating point of the runs of
+`signoff/dpa.toml`'s rows fell back to ngspice's transient one. `signoff run --release` was not tried.
 
 The core (`dpa_core`: the four cells with Ca, the replica, the mirror reference with its
 cascode and beta helper, and the CB divider) is drawn by `layout/dpa_core.py`.
@@ -56,89 +53,95 @@ reason). The Netlist column says which for each row, since signoff's own status 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| S21, least from 3 to 10 GHz, extracted cells | at least 8 | 10.301 | dB | slow | 10.301 | 13.244 | extracted core | met on the schematic |
-| S22, greatest from 3 to 10 GHz, extracted cells | at most -7 | -8.3394 | dB | slow | -10.653 | -8.3394 | extracted core | met on the schematic |
-| Gain compression at 8 dBm output and 6 GHz, extracted cells | at most 1 | 0.4676 | dB | slow_cold | 0.4559 | 0.4676 | extracted core | met on the schematic |
-| Total cell quiescent current after calibration, whole IP on transistors | at least 22.56, at most 25.44 | 23.91 | mA | tt | 23.91 | 24.005 | extracted core | met on the schematic |
-| Total cell quiescent current after calibration, DC bench, 20 mismatch samples | at least 22.56, at most 25.44 | 23.406 | mA | tt sample 6 | 23.406 | 24.44 | extracted core | met on the schematic |
+| S21, least from 3 to 10 GHz, extracted cells | at least 8 | 10.307 | dB | slow | 10.307 | 13.248 | extracted core | met on the schematic |
+| S22, greatest from 3 to 10 GHz, extracted cells | at most -7 | -8.3407 | dB | slow | -10.654 | -8.3407 | extracted core | met on the schematic |
+| Gain compression at 8 dBm output and 6 GHz, extracted cells | at most 1 | 0.4732 | dB | slow_cold | 0.4609 | 0.4732 | extracted core | met on the schematic |
+| Total cell quiescent current after calibration, whole IP on transistors | at least 22.56, at most 25.44 | 24.088 | mA | slow | 23.952 | 24.088 | extracted core | met on the schematic |
+| Total cell quiescent current after calibration, DC bench, 20 mismatch samples | at least 22.56, at most 25.44 | 23.452 | mA | tt sample 19 | 23.452 | 24.478 | extracted core | met on the schematic |
 | Calibration cycles of the 10 MHz clock after reset release | at most 64 | 48 | cycles | tt | 48 | 48 | extracted core | met on the schematic |
-| DC power from both supplies after calibration | at most 150 | 79.359 | mW | tt | 79.359 | 79.359 | extracted core | met on the schematic |
-| Model S21 against the extracted cells at 6 GHz, absolute difference | at most 1 | 0.27223 | dB | tt | 0.1196 | 0.27223 | model against extracted core | met on the schematic |
-| Whole IP with its logic: power-up, calibration, then 6 GHz gain, typical | at least 8 | 12.206 | dB | tt | 12.206 | 12.206 | extracted core | met on the schematic |
-| Whole IP with its logic: power-up, calibration, then 6 GHz gain | at least 8 | 11.112 | dB | slow | 11.112 | 13.557 | extracted core | met on the schematic |
+| DC power from both supplies after calibration | at most 150 | 79.491 | mW | tt | 79.491 | 79.491 | extracted core | met on the schematic |
+| Model S21 against the extracted cells at 6 GHz, absolute difference | at most 1 | 0.27226 | dB | tt | 0.11946 | 0.27226 | model against extracted core | met on the schematic |
+| Whole IP with its logic: power-up, calibration, then 6 GHz gain, typical | at least 8 | 12.209 | dB | tt | 12.209 | 12.209 | extracted core | met on the schematic |
+| Whole IP with its logic: power-up, calibration, then 6 GHz gain | at least 8 | 11.119 | dB | slow | 11.119 | 13.559 | extracted core | met on the schematic |
 | Edwards-Sinsky mu, least from 0.1 to 50 GHz, calibrated bias | at least 1 | 1.0081 |  | fast | 1.0081 | 1.0121 | extracted core | met on the schematic |
 | Calibration logic: self-checking bench and reset test failures | at most 0 | 0 |  | tt | 0 | 0 | RTL | met |
 | Calibration logic after the OpenROAD flow: setup slack at the slow corner, 5 % derate | at least 0 | 78.587 | ns | tt | 78.587 | 78.587 | routed logic | met |
 | Calibration logic after the OpenROAD flow: hold slack at the fast corner, 5 % derate | at least 0 | 0.1288 | ns | tt | 0.1288 | 0.1288 | routed logic | met |
 | Calibration logic after the OpenROAD flow: routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | routed logic | met |
-| Total cell quiescent current before calibration (reset code) | no limit | 24.629 | mA | tt | 24.447 | 24.728 | extracted core | measured on the schematic (stretch) |
-| Total cell quiescent current before calibration, 20 mismatch samples | no limit | 24.346 | mA | tt sample 1 | 23.894 | 25.376 | extracted core | measured on the schematic (stretch) |
-| S11, greatest from 3 to 10 GHz, extracted cells | at most -10 | -13.615 | dB | tt | -13.615 | -13.615 | extracted core | met on the schematic (stretch) |
-| Power-added efficiency at 8 dBm output and 6 GHz, both supplies | at least 6 | 7.135 | % | tt | 7.135 | 7.135 | extracted core | met on the schematic (stretch) |
-| Total cell quiescent current, trimmed with VCC at 2.38 V and read at the corner's VCC | at least 22.56, at most 25.44 | 25.388 | mA | slow_cold | 24.151 | 25.388 | extracted core | met on the schematic |
-| Total cell quiescent current, trimmed with VCC at 2.38 V and read at 2.70 V, 20 mismatch samples | at least 22.56, at most 25.44 | 24.706 | mA | tt sample 11 | 23.645 | 24.706 | extracted core | met on the schematic |
-| Cell current at code 16 after the trim search against before it, same mismatch sample | at least -0.01, at most 0.01 | -0.00019319 | % | tt sample 15 | -0.00019319 | 0.00019074 | extracted core | met on the schematic |
-| Edwards-Sinsky mu, least from 0.5 to 50 GHz, above the low band edge | at least 1 | 1.0139 |  | slow | 1.0139 | 1.0183 | extracted core | met on the schematic |
-| Spread of S21's group delay from 3 to 10 GHz, greatest less least | no limit | 28.848 | ps | tt | 24.666 | 37.971 | extracted core | measured on the schematic (stretch) |
-| Edwards-Sinsky mu, least from 0.1 to 50 GHz where S21 is above -20 dB | at least 1 | 1.012 |  | slow_cold | 1.012 | 1.0457 | extracted core | met on the schematic (stretch) |
-| Least ratio of mean to quiescent base current of the CE and CB devices of cells 1 and 4 at 8 dBm output and 3 and 6 GHz, which avalanche lowers | at least 0.5 | 0.0729 |  | fast | 0.0729 | 0.0729 | extracted core | missed on the schematic |
+| Total cell quiescent current before calibration (reset code) | no limit | 24.674 | mA | tt | 24.534 | 24.761 | extracted core | measured on the schematic (stretch) |
+| Total cell quiescent current before calibration, 20 mismatch samples | no limit | 24.398 | mA | tt sample 1 | 23.939 | 25.427 | extracted core | measured on the schematic (stretch) |
+| S11, greatest from 3 to 10 GHz, extracted cells | at most -10 | -13.614 | dB | tt | -13.614 | -13.614 | extracted core | met on the schematic (stretch) |
+| Power-added efficiency at 8 dBm output and 6 GHz, both supplies | at least 6 | 7.09 | % | tt | 7.09 | 7.09 | extracted core | met on the schematic (stretch) |
+| Model OIP3 against the extracted cells, worst absolute difference of tones at 3.8 and 4.2, 5.8 and 6.2, and 8.8 and 9.2 GHz, fitted on tones at 3.0 and 3.4 and at 9.8 and 10.2 GHz | at most 1 | 0.38833 | dB | tt | 0.38833 | 0.38833 | model against extracted core | met on the schematic |
+| LSB of the cell current against code, from the model's fit, as a share of the reset code's current | at most 1 | 0.97571 | % | fast | 0.97256 | 0.97571 | model against extracted core | met on the schematic |
+| Least ratio of mean to quiescent base current of the CE and CB devices of cells 1 and 4 at 8 dBm output and 3 and 6 GHz, which avalanche lowers | at least 0.5 | 0.0707 |  | fast | 0.0707 | 0.0707 | extracted core | missed on the schematic |
 | Largest peak Vcb of the CE and CB devices of cells 1 and 4 at 8 dBm output and 3 and 6 GHz, against the BVCBO minimum | at most 3.8 | 1.3223 | V | fast | 1.3223 | 1.3223 | extracted core | met on the schematic |
-| Total cell quiescent current after calibration, VCC ramped from zero after reset release, whole IP on transistors | at least 22.56, at most 25.44 | 23.91 | mA | tt | 23.91 | 24.005 | extracted core | met on the schematic |
-| Phase margin of the DAC's regulated IREF input loop, least of codes 0, 16 and 31 | at least 45 | 64.88 | deg | fast | 64.88 | 78.01 | schematic (DAC and bias) | met |
-| Gain compression at 8 dBm output at 3 and 10 GHz, the larger of the two, extracted cells | at most 1 | 0.4633 | dB | slow | 0.3384 | 0.4633 | extracted core | met on the schematic |
-| Output third-order intercept, equal tones at 5.8 and 6.2 GHz at -24, -19 and -14 dBm available each, extracted cells | no limit | 22.798 | dBm | tt | 21.793 | 23.718 | extracted core | measured on the schematic (stretch) |
-| Slope of the third-order products against the drive behind the row oip3, 3 for a cubic law | no limit | 3.0537 |  | tt | 3.0441 | 3.1362 | extracted core | measured on the schematic (stretch) |
-| Total cell quiescent current, trimmed at -40 C and read at 85 C, 20 mismatch samples | at least 22.56, at most 25.44 | 23.461 | mA | tt sample 6 | 23.461 | 24.429 | extracted core | met on the schematic |
-| Total cell quiescent current, trimmed at 85 C and read at -40 C, 20 mismatch samples | at least 22.56, at most 25.44 | 23.347 | mA | tt sample 6 | 23.347 | 24.493 | extracted core | met on the schematic |
-| Cell current read at 85 C against its value at -40 C, where it was trimmed | at least -3, at most 3 | 0.77271 | % | tt sample 14 | -0.33887 | 0.77271 | extracted core | met on the schematic (stretch) |
-| Cell current read at -40 C against its value at 85 C, where it was trimmed | at least -3, at most 3 | -0.78942 | % | tt sample 14 | -0.78942 | 0.34003 | extracted core | met on the schematic (stretch) |
-| LSB of the cell current against code, from the model's fit, as a share of the reset code's current | at most 1 | 0.97516 | % | fast | 0.96275 | 0.97516 | model against extracted core | met on the schematic |
-| Model OIP3 against the extracted cells, tones at 5.8 and 6.2 GHz, fitted on tones at 5.6 and 6.4 GHz, absolute difference | at most 1 | 0.45719 | dB | tt | 0.45719 | 0.45719 | model against extracted core | met on the schematic |
+| Least ratio of mean to quiescent base current of the same devices over a 3 GHz drive sweep from 8 dBm output in eight 0.5 dB steps of drive, below zero where a base current reverses | at least 0 | 0.0446 |  | fast | 0.0446 | 0.0446 | extracted core | met on the schematic (stretch) |
+| Total cell quiescent current after calibration, VCC ramped from zero after reset release, whole IP on transistors | at least 22.56, at most 25.44 | 24.088 | mA | slow | 23.952 | 24.088 | extracted core | met on the schematic |
+| Gain compression at 8 dBm output at 3 and 10 GHz, the larger of the two, step of 40 points a period of each tone, extracted cells | at most 1 | 0.4613 | dB | slow | 0.3354 | 0.4613 | extracted core | met on the schematic |
+| Output third-order intercept, equal tones at 5.8 and 6.2 GHz at -24, -19 and -14 dBm available each, step of 80 points a period of 6.6 GHz, extracted cells | no limit | 22.919 | dBm | tt | 21.898 | 23.838 | extracted core | measured on the schematic (stretch) |
+| Slope of the third-order products against the drive behind the row oip3, 3 for a cubic law | no limit | 3.1001 |  | tt | 3.0635 | 3.1405 | extracted core | measured on the schematic (stretch) |
+| Total cell quiescent current, trimmed at -40 C and read at 85 C, 20 mismatch samples | at least 22.56, at most 25.44 | 23.474 | mA | tt sample 19 | 23.474 | 24.473 | extracted core | met on the schematic |
+| Total cell quiescent current, trimmed at 85 C and read at -40 C, 20 mismatch samples | at least 22.56, at most 25.44 | 23.39 | mA | tt sample 6 | 23.39 | 24.526 | extracted core | met on the schematic |
+| Cell current read at 85 C against its value at -40 C, where it was trimmed | at least -3, at most 3 | 0.81939 | % | tt sample 14 | -0.29479 | 0.81939 | extracted core | met on the schematic (stretch) |
+| Cell current read at -40 C against its value at 85 C, where it was trimmed | at least -3, at most 3 | -0.83543 | % | tt sample 14 | -0.83543 | 0.29608 | extracted core | met on the schematic (stretch) |
+| Phase margin of the DAC's regulated IREF input loop, least of codes 0, 16 and 31 | at least 45 | 64.77 | deg | fast | 64.77 | 77.96 | schematic | met |
+| Total cell quiescent current, trimmed with VCC at 2.38 V and read at the corner's VCC | at least 22.56, at most 25.44 | 24.296 | mA | slow_cold | 24.091 | 24.296 | extracted core | met on the schematic |
+| Total cell quiescent current, trimmed with VCC at 2.38 V and read at the corner's VCC, 20 mismatch samples | at least 22.56, at most 25.44 | 24.582 | mA | slow_cold sample 15 | 23.517 | 24.582 | extracted core | met on the schematic |
+| Cell current at code 16 after the trim search against before it, same mismatch sample | at least -0.01, at most 0.01 | 0.00020067 | % | tt sample 5 | -0.00019688 | 0.00020067 | extracted core | met on the schematic |
+| Edwards-Sinsky mu, least from 0.5 to 50 GHz, above the low band edge | at least 1 | 1.0139 |  | slow | 1.0139 | 1.0183 | extracted core | met on the schematic |
+| Spread of S21's group delay from 3 to 10 GHz, greatest less least | no limit | 28.861 | ps | tt | 24.688 | 37.972 | extracted core | measured on the schematic (stretch) |
+| Edwards-Sinsky mu, least from 0.1 to 50 GHz where S21 is above -20 dB | at least 1 | 1.012 |  | slow_cold | 1.012 | 1.0452 | extracted core | met on the schematic (stretch) |
 
 The rows after the locked ones are this project's own:
 
 | Row | What it holds |
 |---|---|
-| `icq_cal_low_supply`, `icq_cal_low_supply_mismatch` | a trim search with VCC at 2.38 V (just above the lowest `vcc_ok` trip), read at the corner's supply, at the corners and over the 20 samples; the search runs in one transient from a supply ramp |
+| `model_oip3`, `model_dac_lsb` | the model's OIP3 against the cells' at three tone pairs near 4, 6 and 9 GHz that its fit did not use, within 1 dB at `tt` (bench `model_linearity`); the LSB of the cell current against code, from the model's fit (bench `model_codes`), at most 1 % of the reset code's current |
+| `ratings_base_current`, `ratings_vcb_peak` | at 8 dBm output, 3 and 6 GHz, every probed device keeps half its quiescent base current against avalanche, and Vcb stays under BVCBO |
+| `ratings_sweep_ratio` | the least of the same ratio over a 3 GHz drive sweep in eight 0.5 dB steps past 8 dBm, with the output power of the first reversal printed if one occurs (stretch) |
+| `icq_cal_vcc_ramp` | calibration with VCC ramping from zero after reset release (bench `vcc_ramp`) |
+| `compression_edges` | compression at 8 dBm output at 3 and 10 GHz, at both slow corners, at most 1 dB |
+| `oip3`, `oip3_slope` | the two-tone OIP3 at 5.8 and 6.2 GHz on the transistors and the slope of its products (printed) |
+| `icq_cal_cold_read_hot`, `icq_cal_hot_read_cold` | over the 20 mismatch samples at `tt`, a trim search at -40 C read at 85 C, and at 85 C read at -40 C; stretch rows `icq_temp_drift_cold_to_hot` and `icq_temp_drift_hot_to_cold` hold the change to +-3 % |
+| `iref_loop_margin` | phase margin of the DAC's regulated IREF input |
+| `icq_cal_low_supply`, `icq_cal_low_supply_mismatch` | a trim search with VCC at 2.38 V (the lowest `vcc_ok` trip, at `fast`), read at the corner's supply, at the corners and over the 20 samples at `tt` and `slow_cold`; the search runs in one transient from a supply ramp |
 | `icq_trim_repeat` | the current at code 16 read again after the search on the same mismatch sample |
 | `stability_inner` | the least mu from 0.5 to 50 GHz, above the low edge where mu is only 1/\|S22\| |
 | `group_delay_spread`, `stability_gain` | the spread of S21's group delay from 3 to 10 GHz, and the least mu where S21 is above -20 dB (printed) |
-| `ratings_base_current`, `ratings_vcb_peak` | at 8 dBm output, 3 and 6 GHz, every probed device keeps half its quiescent base current against avalanche, and Vcb stays under BVCBO |
-| `icq_cal_vcc_ramp` | calibration with VCC ramping from zero after reset release (bench `vcc_ramp`) |
-| `iref_loop_margin` | phase margin of the DAC's regulated IREF input |
-| `model_dac_lsb` | the LSB of the cell current against code, from the model's fit (bench `model_codes`), at most 1 % of the reset code's current |
-| `compression_edges` | compression at 8 dBm output at 3 and 10 GHz, at both slow corners, at most 1 dB |
-| `oip3`, `oip3_slope` | the two-tone OIP3 at 5.8 and 6.2 GHz on the transistors and the slope of its products (printed) |
-| `model_oip3` | the model's OIP3 against the cells' at 5.8 and 6.2 GHz, within 1 dB at `tt` |
-| `icq_cal_cold_read_hot`, `icq_cal_hot_read_cold` | over the 20 mismatch samples at `tt`, a trim search at -40 C read at 85 C, and at 85 C read at -40 C; stretch rows `icq_temp_drift_cold_to_hot` and `icq_temp_drift_hot_to_cold` hold the change to +-3 % |
 
-`cell_to_replica` and `cell_spread` are the rows of `signoff/core.toml`.
+`cell_to_replica` and `cell_spread` are the rows of `signoff/core.toml`. The `vcc_ok` trip lies
+at 2.377 V (`fast`), 2.397 V (`slow_cold`), 2.406 V (`tt`) and 2.439 V (`slow`), from the
+`bias` bench on commit 0f9e6f9, whose trip circuit is unchanged since.
 
 Each run's wall time in the CI run above, the longest of each bench, with every core busy
-(signoff stops a run after 30 minutes, or 10 for `model`):
+(signoff stops a run after 30 minutes, or 10 for `model`). signoff starts the runs in the
+order of the rows, so the project's rows are listed with the longest runs first:
 
 | Bench | Runs | Longest run (s) | Where | CPU time of all runs (min) |
 |---|---|---|---|---|
-| `core` (core.toml) | 4 | 68 | slow | 2.8 |
-| `sp` | 4 | 118 | slow_cold | 5.1 |
-| `compression` | 3 | 244 | tt | 11.7 |
-| `compression_edges` | 2 | 482 | slow | 14.2 |
-| `twotone` | 4 | 289 | slow_cold | 13.1 |
-| `icq` | 24 | 145 | slow_cold | 28.6 |
-| `icq_low` | 24 | 149 | slow | 56.0 |
-| `icq_temp` | 20 | 273 | tt sample 11 | 54.7 |
-| `system` | 4 | 499 | slow | 28.4 |
-| `vcc_ramp` | 4 | 638 (418 after beb8870) | slow | 35.8 |
-| `ratings` | 1 | 309 | fast | 5.1 |
-| `iref_loop` | 4 | 17 | fast | 1.0 |
-| `model` | 4 | 123 | slow_cold | 5.4 |
-| `model_codes` | 4 | 373 | slow_cold | 12.1 |
-| `model_linearity` | 1 | 353 | tt | 5.9 |
-| `logic` | 1 | 1 | | 0.0 |
-| `flow` | 1 | 329 | | 5.5 |
+| `core` (core.toml) | 4 | 50 | slow | 1.7 |
+| `icq_low` | 44 | 42 | tt sample 11 | 24.5 |
+| `icq_temp` | 20 | 107 | tt sample 19 | 23.8 |
+| `vcc_ramp` | 4 | 426 | slow | 21.5 |
+| `icq` | 24 | 74 | tt sample 16 | 13.7 |
+| `system` | 4 | 198 | slow | 12.0 |
+| `twotone` | 4 | 164 | tt | 9.5 |
+| `model_codes` | 4 | 203 | slow_cold | 7.9 |
+| `compression_edges` | 2 | 239 | slow | 7.6 |
+| `ratings` | 1 | 418 | fast | 7.0 |
+| `compression` | 3 | 149 | tt | 5.8 |
+| `model_linearity` | 1 | 251 | tt | 4.2 |
+| `flow` | 1 | 234 | | 3.9 |
+| `model` | 4 | 45 | slow_cold | 2.3 |
+| `sp` | 4 | 37 | slow | 2.2 |
+| `iref_loop` | 4 | 9 | slow_cold | 0.5 |
+| `logic` | 1 | 0 | | 0.0 |
 
-The times are from each run folder's files (first to last written). The faults add 403 s of
-wall time to `signoff/dpa.toml` and 68 s to `signoff/core.toml`.
+The times are from each run folder's files (first to last written). The rows of
+`signoff/dpa.toml` took 1109 s of wall time and 146 CPU-minutes, its faults 159 s, and
+`signoff/core.toml` about 140 s. "Run time and convergence" (doc/) says where the time goes and
+how the trim benches were cut.
 
 The calibration's error split, with two further mismatch draws run outside CI, is described
 in "Calibration accuracy under mismatch" (doc/), and the ratings, start-up and loop benches in
@@ -172,15 +175,35 @@ corners with a 5 % derate.
 
 ## Running it
 
+The tools come with the machine image and are not installed by the project: `signoff`,
+ngspice, Verilator, OpenVAF, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with
+OpenROAD-flow-scripts, and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are
+installed once with
+
+    python3 -m pip install -r requirements.txt
+
 The main job runs the whole IP (every analog block on transistors, the calibration logic in
 ngspice's d_cosim) at the typical corner, from reset release through calibration to a 6 GHz
 tone, and prints the gain, the quiescent current, the calibration cycles and the DC power:
 
     make sim
 
+It builds the logic for d_cosim and the core's GDS first, then runs `signoff sim
+signoff/dpa.toml system --corner tt` on one core, which takes about three minutes (the run at
+tt took 172 s in CI's run of 982ee8d, with every core busy). Its last line starts with "Not a
+sign-off": `signoff sim` only runs benches and reports their rows, and checks nothing else (no
+DRC, LVS, lock or faults). The line also names
+the blocks that ran as schematics (the lines, the DAC, the comparator and `vcc_ok`, which are
+not drawn) and the run folder, `build/signoff/dpa/spec`. Each run has its own folder there,
+`system/tt/`, with the deck (`run.sp`), ngspice's log (`run.log`) and the post script's output
+(`post.log`).
+
 The tests, as CI runs them (build the logic, the measurement tests, then the whole sign-off):
 
     make check
+
+It took 1404 s on 8 cores in CI's run of 982ee8d (the time table under
+Results).
 
 The block benches (cell, lines, amplifier with bench bias, bias and DAC, comparator, logic
 with the comparator) run at every corner with `make -j8 blocks`. CI does not run them.
@@ -197,9 +220,8 @@ Other targets, none of them run by CI:
 | `make split`, `make -j8 crossings` | the calibration error split and the crossings |
 
 `signoff` is a tool this project needs; it is installed on the machine and is not part of the
-repository. So are ngspice, Verilator, OpenVAF, Icarus Verilog, Magic, Netgen, KLayout, Yosys,
-OpenROAD with OpenROAD-flow-scripts, and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that everything that failed stands in `signoff/pending`.
+repository. The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 ## Ports of dpa_top
 
