@@ -131,8 +131,15 @@ LSB high so that the search rounds to the nearest code. CAL_DONE rises 48 cycles
 release when VCC is already up, and the code then holds until the next reset. The amplifier
 can be used as soon as CAL_DONE is high.
 
+In a slow power-up the search can run anywhere from the ``vcc_ok`` trip (2.38 to 2.44 V over
+the corners) up to the supply, and its code is then kept as VCC rises. The DAC keeps its output
+in saturation down to the trip, so the current stays within the window wherever the search
+ran: trimmed at 2.38 V and read at the corner's supply, the 20 mismatch samples give 23.69 to
+24.49 mA at ``tt`` and 23.52 to 24.58 mA at ``slow_cold`` (rows ``icq_cal_low_supply`` and
+``icq_cal_low_supply_mismatch``, CI RUN).
+
 The cell current follows the code as I = a (N + code), where N is the DAC's fixed part. One
-LSB is about 0.96 % of the reset code's current, so the search leaves at most half of that
+LSB is about 0.97 % of the reset code's current, so the search leaves at most half of that
 beyond the comparator's own error. The code range spans 0.85 to 1.14 of the reset current,
 which covers the untrimmed spread over corners and mismatch.
 
