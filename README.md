@@ -206,7 +206,9 @@ It took 1404 s on 8 cores in CI's run of 982ee8d (the time table under
 Results).
 
 The block benches (cell, lines, amplifier with bench bias, bias and DAC, comparator, logic
-with the comparator) run at every corner with `make -j8 blocks`. CI does not run them.
+with the comparator) run at every corner with `make -j8 blocks`. CI does not run them. Nor does
+it run `signoff sim signoff/dpa.toml dac_headroom --corner slow_cold`, which prints the DAC's
+output current into the core against VCC from the lowest `vcc_ok` trip to 2.85 V.
 
 Other targets, none of them run by CI:
 
