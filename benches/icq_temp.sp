@@ -14,9 +14,8 @@ xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
 
 * The temperature moves by option temp, never by reset, so both searches and all four
 * readings are the same mismatch sample. Every operating point starts from the nodesets of
-* top.inc, which hold the HBTs conducting at -40 C, and is solved at code 16 only: a reading
-* at another code steps to it at 20 ns with the clock held low and averages the current from
-* 1.1 us, once it has settled, to 1.4 us.
+* top.inc, which hold the HBTs conducting at -40 C, and is solved at code 16 only (readcode.inc
+* reads another code).
 
 * trim at -40 C
 .control
@@ -33,19 +32,9 @@ set cold_code = "$trimcode"
 
 * read at 85 C
 option temp = 85
-set trimcode = 16
-.include setcode.inc
-alter @vclk[pulse] = [ 0 $vlogic 1 0.5n 0.5n 49.5n 100n ]
-stop when time > 20n
-tran 1n 1.4u 0 5n
-set trimcode = "$cold_code"
-.include setcode.inc
-delete all
-resume
-cellcurrent
-meas tran reading avg cells from=1.1u to=1.4u
-set cold_trim_hot = "$&reading"
-alter @vclk[pulse] = [ 0 $vlogic 50n 0.5n 0.5n 49.5n 100n ]
+set readcode = "$cold_code"
+.include readcode.inc
+set cold_trim_hot = "$reading"
 .endc
 
 * trim at 85 C, starting again from code 16
@@ -59,18 +48,9 @@ set hot_code = "$trimcode"
 
 * read at -40 C
 option temp = -40
-set trimcode = 16
-.include setcode.inc
-alter @vclk[pulse] = [ 0 $vlogic 1 0.5n 0.5n 49.5n 100n ]
-stop when time > 20n
-tran 1n 1.4u 0 5n
-set trimcode = "$hot_code"
-.include setcode.inc
-delete all
-resume
-cellcurrent
-meas tran reading avg cells from=1.1u to=1.4u
-set hot_trim_cold = "$&reading"
+set readcode = "$hot_code"
+.include readcode.inc
+set hot_trim_cold = "$reading"
 
 let icq_cal_cold_ma = 1e3 * $cold_trim
 let icq_cold_read_hot_ma = 1e3 * $cold_trim_hot
