@@ -272,7 +272,7 @@ their command and commit.
      - blocks CI once the modes and the drawn front end are added
      - The causes were the core's zero-bias dummies (the NaN), the ``vcc_ok`` comparator's saturated sense device and the kit's HBT self-heating at -40 and 85 C. The dummies' open-collector fix converged but moved the mismatch draws and an ``sp`` operating point, so it was taken back. A guess of ``vcc_ok``'s state and of the DAC's mirror gate now serves every top bench; the trim search solves one operating point, at code 16, and reaches every other code in a transient; the supply-ramped search clocks only the cycles it reads; ``system`` steps at up to 5 ns; the rows are listed longest runs first ("Run time and convergence").
      - CI's ``make check`` with per-bench times in the README
-     - CI RUN 4: make check 1404 s (1668 s on 5d2188b before the guess and the row order); 146 CPU-minutes for the rows; longest run vcc_ramp 426 s; no operating point fell back to the transient one. Not fixed at its cause: 113 of the 114 run logs still print the NaN and start with dynamic gmin stepping, which the pending list carries
+     - CI RUN 4: make check 1404 s (1668 s on 5d2188b before the guess and the row order, 1501 s on a16c0f0 with the same benches, so no margin, and the pending list keeps ``ci_time``); 146 CPU-minutes for the rows; longest run vcc_ramp 426 s; no operating point fell back to the transient one. Not fixed at its cause: 113 of the 114 run logs still print the NaN and start with dynamic gmin stepping, which the pending list carries
    * - X3
      - Least ratio 0.073 at ``fast``; the four recorded attempts ran before the beta helper and tried only a stiffer feed.
      - margin (reliability)

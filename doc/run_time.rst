@@ -232,6 +232,12 @@ one. The README's time table has each bench's runs, longest run and CPU time fro
 The longest runs are ``vcc_ramp`` at slow (426 s) and ``ratings`` at fast (418 s), under a
 third of their 30-minute limit, and ``model`` took 45 s of its 10 minutes.
 
+CI's run of a16c0f0, which only moves ``icq_temp``'s reading into ``benches/readcode.inc``,
+gave the same figures to the digit and took 1501 s. Every bench ran 10 to 30 % longer than in
+the run of 982ee8d (``icq_temp`` 30.8 against 23.8 CPU-minutes), so the two runs bracket the
+machine's own variation, and the 25 minutes hold with no margin. ``icq_temp``, ``icq_low``,
+``icq`` and the whole-IP transients are where more time can come from.
+
 Design failures met on the way
 ------------------------------
 

@@ -33,7 +33,10 @@ PASS. `signoff/dpa.toml` ends in SIGNOFF OPEN: every row is met except `ratings_
 which is marked out of reach with three recorded attempts and stands in `signoff/pending`
 ("ratings_base_current: attempts", doc/). All four planted faults of `signoff/dpa.toml` and
 both layout faults of `signoff/core.toml` were caught, and no operating point of the runs of
-`signoff/dpa.toml`'s rows fell back to ngspice's transient one. `signoff run --release` was not tried.
+`signoff/dpa.toml`'s rows fell back to ngspice's transient one. `signoff run --release` was not tried. CI's run on commit a16c0f0, whose only change to a
+bench moves `icq_temp`'s reading into an include, gave the same `values.csv` to the digit,
+with the same verdicts and faults, and `make check` took 1501 s there. So the 25 minutes
+aimed at hold with no margin, and `ci_time` stays in `signoff/pending`.
 
 The core (`dpa_core`: the four cells with Ca, the replica, the mirror reference with its
 cascode and beta helper, and the CB divider) is drawn by `layout/dpa_core.py`.
@@ -202,8 +205,8 @@ The tests, as CI runs them (build the logic, the measurement tests, then the who
 
     make check
 
-It took 1404 s on 8 cores in CI's run of 982ee8d (the time table under
-Results).
+It took 1404 s and 1501 s on 8 cores in CI's runs of 982ee8d and a16c0f0 (the time table
+under Results).
 
 The block benches (cell, lines, amplifier with bench bias, bias and DAC, comparator, logic
 with the comparator) run at every corner with `make -j8 blocks`. CI does not run them. Nor does
