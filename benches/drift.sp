@@ -8,7 +8,9 @@ drift: each stage of the bias chain against the one before it, at code 16 and th
 rsource rfin 0 50
 rload rfout 0 50
 
-xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
+* EN high: the amplifier on
+ven en 0 {vddl}
+xtop rfin rfout vcc vddl iref en clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
 
 * extra sink on the replica's sense node, to find the comparator's trip point
 iprobe xtop.rep 0 dc 0

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 OSDI = ROOT / "build" / "model" / "dpa_amp.osdi"
 SWEEP = "sp lin 381 1g 20g"
-TRANSISTOR = "xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top"
+TRANSISTOR = "ven en 0 {vddl}\nxtop rfin rfout vcc vddl iref en clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top"
 
 
 class BenchError(RuntimeError):

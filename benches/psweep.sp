@@ -9,7 +9,9 @@ vrf rf_source 0 sin(0 0 6g)
 rrf rf_source rfin 50
 rload rfout 0 50
 
-xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
+* EN high: the amplifier on
+ven en 0 {vddl}
+xtop rfin rfout vcc vddl iref en clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
 
 * step from the tone read, 40 points a period of 6 GHz
 .param step_divider=1

@@ -8,7 +8,9 @@ sp: S-parameters of the calibrated amplifier, 0.1 to 50 GHz
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 
-xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
+* EN high: the amplifier on
+ven en 0 {vddl}
+xtop rfin rfout vcc vddl iref en clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
 
 .include trim.inc
 

@@ -10,7 +10,9 @@ rload rfout 0 50
 
 * The kit devices stand in the same order as in the icq bench, so a sample here is the
 * same chip as the sample of the same number there.
-xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
+* EN high: the amplifier on
+ven en 0 {vddl}
+xtop rfin rfout vcc vddl iref en clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
 
 * extra sink on the replica's sense node, to find the comparator's trip point
 iprobe xtop.rep 0 dc 0

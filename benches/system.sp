@@ -17,7 +17,9 @@ vrf rf_source 0 sin(0 0.2 6g 7u)
 rrf rf_source rfin 50
 rload rfout 0 50
 
-xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
+* EN high: the amplifier on
+ven en 0 {vddl}
+xtop rfin rfout vcc vddl iref en clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
 
 .include cells.inc
 .include logic.inc

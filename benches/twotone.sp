@@ -10,7 +10,9 @@ vrf2 rf_source rf_low sin(0 0 6.2g)
 rrf rf_source rfin 50
 rload rfout 0 50
 
-xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
+* EN high: the amplifier on
+ven en 0 {vddl}
+xtop rfin rfout vcc vddl iref en clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
 
 * Step from the highest product read, 80 points a period of 2f2 - f1 = 6.6 GHz. A run at
 * half the step sets step_divider=2 (signoff sim --at step_divider=2).

@@ -16,7 +16,9 @@ rrst rst_source rst_n 50
 rsource rfin 0 50
 rload rfout 0 50
 
-xtop rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
+* EN high: the amplifier on
+ven en 0 {vddl}
+xtop rfin rfout vcc vddl iref en clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
 
 .include cells.inc
 .include logic.inc

@@ -17,13 +17,14 @@ MODEL_NAMES = ("gain_db", "highpass_ghz", "pole_ghz", "pole_q", "input_ohm", "in
                "compression_soft_ma", "compression_isat_ma", "compression_smoothness", "compression_pole_ghz", "icq_unit_ma", "icq_fixed_lsb",
                "vcc_per_cell", "vcc_fixed_ma", "vddl_ma", "replica_ratio", "threshold_ratio")
 
-# IREF with its source's own leakage, the clock through 50 ohm, and the model in dpa_top's place
+# IREF with its source's own leakage, the clock through 50 ohm, EN high, and the model in dpa_top's place
 MODEL_SURROUNDINGS = """iiref 0 iref 50u
 rleak iref 0 1meg
 cleak iref 0 0.2p
 vclk clk_source 0 pulse(0 {vddl} 50n 0.5n 0.5n 49.5n 100n)
 rclk clk_source clk 50
-nmodel rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_amp_fit"""
+ven en 0 {vddl}
+nmodel rfin rfout vcc vddl iref en clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_amp_fit"""
 
 
 def model_card(parameters, names=MODEL_NAMES):

@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module dpa_amp(rfin, rfout, vcc, vddl, iref, clk, cmp, vcc_ok, d4, d3, d2, d1, d0, gnd);
-    inout rfin, rfout, vcc, vddl, iref, clk, cmp, vcc_ok, d4, d3, d2, d1, d0, gnd;
-    electrical rfin, rfout, vcc, vddl, iref, clk, cmp, vcc_ok, d4, d3, d2, d1, d0, gnd;
+module dpa_amp(rfin, rfout, vcc, vddl, iref, en, clk, cmp, vcc_ok, d4, d3, d2, d1, d0, gnd);
+    inout rfin, rfout, vcc, vddl, iref, en, clk, cmp, vcc_ok, d4, d3, d2, d1, d0, gnd;
+    electrical rfin, rfout, vcc, vddl, iref, en, clk, cmp, vcc_ok, d4, d3, d2, d1, d0, gnd;
     electrical highpassed, shaped, slope, held, lead, limited, lagged;
 
     // gain and band shape

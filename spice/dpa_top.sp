@@ -5,7 +5,7 @@
 .include dpa_comp.sp
 .include dpa_vccok.sp
 
-.subckt dpa_top rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 gnd
+.subckt dpa_top rfin rfout vcc vddl iref en clk cmp vcc_ok d4 d3 d2 d1 d0 gnd
 xcore in1 in2 in3 in4 ce1 ce2 ce3 ce4 em1 em2 em3 em4 out1 out2 out3 out4 rep mref vcc gnd dpa_core
 xlines rfin rfout vcc in1 in2 in3 in4 ce1 ce2 ce3 ce4 em1 em2 em3 em4 out1 out2 out3 out4 gnd dpa_lines
 xdac vcc vddl iref d4 d3 d2 d1 d0 mref tgt gnd dpa_dac
