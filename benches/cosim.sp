@@ -18,6 +18,9 @@ rclk clks clk 50
 vrst rst_n 0 pwl(0 0 1u 0 1.0005u {vddl} 6.5u {vddl} 6.5005u 0 7u 0 7.0005u {vddl})
 * vcc_ok high in the first case, low from 6.5 us to 10 us in the second
 vok vcc_ok 0 pwl(0 {vddl} 6.5u {vddl} 6.5005u 0 10u 0 10.0005u {vddl})
+* amplifier on and no calibration request throughout
+ven en 0 {vddl}
+vcalreq cal_req 0 0
 * replica gain switches with the second reset
 vk kgain 0 pwl(0 {k1} 6.5u {k1} 6.5005u {k2})
 
@@ -28,9 +31,9 @@ itgt tgt 0 50u
 xcomp vcc vddl clk rep tgt cmp 0 dpa_comp
 
 * logic
-abin [clk rst_n cmp vcc_ok] [dclk drst_n dcmp dvcc_ok] tologic
+abin [clk rst_n cmp vcc_ok en cal_req] [dclk drst_n dcmp dvcc_ok den dcal_req] tologic
 .model tologic adc_bridge(in_low={vddl/2} in_high={vddl/2} rise_delay=1p fall_delay=1p)
-adut [dclk drst_n dcmp dvcc_ok] [ddone dd4 dd3 dd2 dd1 dd0] dut
+adut [dclk drst_n dcmp dvcc_ok den dcal_req] [ddone dd4 dd3 dd2 dd1 dd0] dut
 .model dut d_cosim simulation="$ROOT/build/dpa_cal_cosim.so"
 about [ddone dd4 dd3 dd2 dd1 dd0] [done d4 d3 d2 d1 d0] fromlogic
 .model fromlogic dac_bridge(out_low=0 out_high={vddl} out_undef={vddl/2} input_load=1f t_rise=0.2n t_fall=0.2n)

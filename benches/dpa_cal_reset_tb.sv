@@ -10,6 +10,8 @@ module dpa_cal_reset_tb;
     logic       rst_n;
     logic       cmp;
     logic       vcc_ok;
+    logic       en;
+    logic       cal_req;
     logic [4:0] code;
     logic       done;
 
@@ -41,9 +43,28 @@ module dpa_cal_reset_tb;
                 fail("output unknown or floating");
         end
 
+    // every flop, the synchronisers and the cal_req edge detector included
     task automatic check_reset_value();
         if (code !== 5'd16 || done !== 1'b0)
             fail("outputs not at their reset value");
+        if (dut.state !== dut.WAIT || dut.trial !== 5'd16 || dut.count !== 4'd0)
+            fail($sformatf("search flops not at their reset value (state %b, trial %b, count %b)",
+                           dut.state, dut.trial, dut.count));
+        if (dut.vcc_ok_sync !== 2'b00 || dut.en_sync !== 2'b00 || dut.cal_req_sync !== 3'b000)
+            fail($sformatf("synchronisers not at their reset value (vcc_ok %b, en %b, cal_req %b)",
+                           dut.vcc_ok_sync, dut.en_sync, dut.cal_req_sync));
+    endtask
+
+    // en and cal_req through every value while reset is held, checked on every clock
+    task automatic toggle_in_reset(input int cycles);
+        logic values[4] = '{1'b0, 1'b1, 1'bx, 1'bz};
+        for (int step = 0; step < cycles; step++) begin
+            @(posedge clk);
+            #20 en = values[step % 4];
+            cal_req = values[(step / 4) % 4];
+            @(negedge clk);
+            check_reset_value();
+        end
     endtask
 
     always begin
@@ -80,6 +101,9 @@ module dpa_cal_reset_tb;
         cycles_known(5);
         check_reset_value();
 
+        phase = "reset held, en and cal_req moving";
+        toggle_in_reset(16);
+
         // a glitch of unknown on rst_n, then reset asserted again
         phase = "rst_n through x";
         armed = 1'b0;
@@ -92,6 +116,8 @@ module dpa_cal_reset_tb;
         phase = "search";
         cmp = 1'b0;
         vcc_ok = 1'b1;
+        en = 1'b1;
+        cal_req = 1'b0;
         @(posedge clk);
         #30 rst_n = 1'b1;
         cycles_known(20);
@@ -99,14 +125,19 @@ module dpa_cal_reset_tb;
         #10 rst_n = 1'b0;
         cmp = 1'bx;
         vcc_ok = 1'bz;
+        en = 1'bx;
+        cal_req = 1'bz;
         #1 check_reset_value();
         cycles_known(4);
         check_reset_value();
+        toggle_in_reset(16);
 
         // full calibration after the second release, and reset after CAL_DONE
         phase = "second search";
         cmp = 1'b0;
         vcc_ok = 1'b1;
+        en = 1'b1;
+        cal_req = 1'b0;
         @(posedge clk);
         #30 rst_n = 1'b1;
         cycles_known(60);
@@ -117,6 +148,28 @@ module dpa_cal_reset_tb;
         #1 check_reset_value();
         cycles_known(3);
         check_reset_value();
+        toggle_in_reset(16);
+
+        // a search on request, and reset in the middle of it with en and cal_req unknown
+        phase = "third search";
+        en = 1'b1;
+        cal_req = 1'b0;
+        @(posedge clk);
+        #30 rst_n = 1'b1;
+        cycles_known(60);
+        phase = "request";
+        #10 cal_req = 1'b1;
+        cycles_known(4);
+        if (done !== 1'b0)
+            fail("no search after cal_req");
+        cal_req = 1'b0;
+        cycles_known(20);
+        phase = "reset mid-request, en and cal_req unknown";
+        #10 rst_n = 1'b0;
+        en = 1'bx;
+        cal_req = 1'bx;
+        #1 check_reset_value();
+        toggle_in_reset(16);
 
         $display("failures = %0d", failures);
         $finish;

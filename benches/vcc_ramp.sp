@@ -18,6 +18,8 @@ rload rfout 0 50
 
 * EN high: the amplifier on
 ven en 0 {vddl}
+* no calibration request
+vcalreq cal_req 0 0
 xtop rfin rfout vcc vddl iref en clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
 
 .include cells.inc

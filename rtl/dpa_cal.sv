@@ -1,11 +1,16 @@
 `timescale 1ns / 1ps
 
-// Start-up calibration of the bias current: successive approximation on the DAC code.
-// After reset the code is 16 and the search waits until vcc_ok (synchronised) is high.
-// Each bit is tried for 9 clocks: 8 let the bias settle and the comparator latches its decision
-// on the 8th rising edge, which we sample on the 9th, because cmp only changes after the edge
-// that made it. cmp = 1 (current too high) clears the trial bit; done rises with the final code,
-// which is then held until the next reset.
+// Calibration of the bias current: successive approximation on the DAC code from code 16.
+// Each bit is tried for 9 clocks, because the comparator latches on the 8th rising edge and
+// cmp only changes after it, so we sample it on the 9th. The search starts once en and vcc_ok
+// (both synchronised) are high, and a fall of either during it sends it back to code 16 to
+// wait for both.
+//
+// After done the code and done are held with the clock stopped and whatever en and vcc_ok do,
+// because in power-down the vcc_ok detector is off and reads low, and the code belongs to the
+// die rather than to the supply. A rising edge of cal_req with en high after done starts the
+// search again from code 16. A request during a search, or with en low, is ignored, since the
+// search under way already gives a fresh code.
 
 module dpa_cal #(
     parameter int SETTLE = 8
@@ -14,6 +19,8 @@ module dpa_cal #(
     input  logic       rst_n,
     input  logic       cmp,
     input  logic       vcc_ok,
+    input  logic       en,
+    input  logic       cal_req,
     output logic [4:0] code,
     output logic       done
 );
@@ -22,16 +29,29 @@ module dpa_cal #(
 
     state_t     state;
     logic [1:0] vcc_ok_sync;
+    logic [1:0] en_sync;
+    logic [2:0] cal_req_sync;
     logic [4:0] trial;
     logic [3:0] count;
 
-    // vcc_ok comes from the analog bias
+    logic ready;
+    logic request;
+
+    // vcc_ok comes from the analog bias, en and cal_req from the chip
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            vcc_ok_sync <= 2'b00;
-        else
-            vcc_ok_sync <= {vcc_ok_sync[0], vcc_ok};
+        if (!rst_n) begin
+            vcc_ok_sync  <= 2'b00;
+            en_sync      <= 2'b00;
+            cal_req_sync <= 3'b000;
+        end else begin
+            vcc_ok_sync  <= {vcc_ok_sync[0], vcc_ok};
+            en_sync      <= {en_sync[0], en};
+            cal_req_sync <= {cal_req_sync[1:0], cal_req};
+        end
     end
+
+    assign ready   = vcc_ok_sync[1] & en_sync[1];
+    assign request = cal_req_sync[1] & ~cal_req_sync[2];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -40,11 +60,15 @@ module dpa_cal #(
             trial <= 5'b10000;
             count <= '0;
             done  <= 1'b0;
+        end else if (state == SEARCH && !ready) begin
+            state <= WAIT;
+            code  <= 5'b10000;
+            trial <= 5'b10000;
         end else begin
             case (state)
                 WAIT: begin
                     count <= '0;
-                    if (vcc_ok_sync[1])
+                    if (ready)
                         state <= SEARCH;
                 end
 
@@ -62,7 +86,17 @@ module dpa_cal #(
                     end
                 end
 
-                default: ;
+                // Go straight to the search, so that a request takes as many cycles as the
+                // search after reset. If vcc_ok is still low the next cycle sends it to WAIT.
+                default: begin
+                    if (request && en_sync[1]) begin
+                        state <= SEARCH;
+                        code  <= 5'b10000;
+                        trial <= 5'b10000;
+                        count <= '0;
+                        done  <= 1'b0;
+                    end
+                end
             endcase
         end
     end
