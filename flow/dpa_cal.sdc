@@ -9,10 +9,11 @@ set_clock_transition 0.5 [get_clocks clk]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
-# The comparator's SR latch changes cmp after the rising edge, and rst_n and vcc_ok come
-# from the same supply domain. vcc_ok is asynchronous and goes through the two-flop
-# synchroniser, so its input delay only bounds the wire to the first stage.
-set inputs [get_ports {rst_n cmp vcc_ok}]
+# The comparator's SR latch changes cmp after the rising edge, and rst_n, vcc_ok, en and
+# cal_req come from the same supply domain. vcc_ok, en and cal_req are asynchronous and each
+# goes through a two-flop synchroniser, so their input delay only bounds the wire to the
+# first stage.
+set inputs [get_ports {rst_n cmp vcc_ok en cal_req}]
 set_input_delay -clock clk -max 20.0 $inputs
 set_input_delay -clock clk -min 0.0 $inputs
 set_output_delay -clock clk -max 20.0 [all_outputs]
