@@ -214,7 +214,8 @@ module dpa_cal_tb;
             longest = cycles;
     endtask
 
-    // after CAL_DONE the code stays, whatever the comparator and vcc_ok do
+    // After CAL_DONE the code stays, whatever the comparator and vcc_ok do. A fall of vcc_ok
+    // must keep the code and CAL_DONE, because the vcc_ok detector reads low in power-down.
     task automatic check_hold();
         logic [4:0] final_code;
         final_code = code;
@@ -336,8 +337,8 @@ module dpa_cal_tb;
         check_hold();
     endtask
 
-    // cal_req pulses before the search (vcc_ok still low) and during it are ignored: the
-    // search ends on its own count and nothing starts after it
+    // cal_req pulses before the search (vcc_ok still low) and during it are ignored, since the
+    // search under way gives a fresh code. It ends on its own count and nothing starts after it.
     task automatic request_ignored_early(input string name, input int pulse_after, input int width);
         int cycles;
         label = name;

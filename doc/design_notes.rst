@@ -643,3 +643,51 @@ The model bench passed a third of its time limit
 A warning became a figure again
    The first ``model_linearity`` run printed ``out = 20`` from scikit-rf's divide-by-zero
    warning on the model's S12. That bench also reads the model's S21 with the warning silenced.
+
+Power-down and calibration on request
+-------------------------------------
+
+EN and CAL_REQ reach the logic through two-flop synchronisers, like ``vcc_ok``, and CAL_REQ
+has a third flop for its rising edge. The search runs only while EN and ``vcc_ok`` are both
+high. Once CAL_DONE is high the logic holds its code whatever EN and ``vcc_ok`` do, with the
+clock running or stopped. We chose to hold it through a fall of ``vcc_ok`` too, because the
+``vcc_ok`` detector is off in power-down and reads low there, and because the code is a
+property of the die rather than of the supply. A new search is the user's call, by CAL_REQ.
+
+=========  ==========================================  ==========================================
+State      Leaves on                                   Goes to
+=========  ==========================================  ==========================================
+WAIT       EN and ``vcc_ok`` high                      SEARCH
+SEARCH     EN or ``vcc_ok`` low                        WAIT, code 16
+SEARCH     last bit decided                            FINISHED, CAL_DONE high
+FINISHED   CAL_REQ rising with EN high                 SEARCH, code 16, CAL_DONE low
+=========  ==========================================  ==========================================
+
+A CAL_REQ edge during WAIT or SEARCH, or with EN low, is dropped and not remembered, since the
+search under way gives a fresh code anyway. A request taken while ``vcc_ok`` is still low
+spends one cycle in SEARCH and then waits in WAIT like any interrupted search.
+
+==============================================  ==========
+Sequence                                        Cycles
+==============================================  ==========
+reset release to CAL_DONE, EN and vcc_ok high   48
+later of EN and vcc_ok rising to CAL_DONE       48
+EN or vcc_ok back after a fall, to CAL_DONE     48
+CAL_REQ rising to CAL_DONE                      48
+CAL_REQ rising to CAL_DONE falling              3
+==============================================  ==========
+
+Every count is 2 synchroniser cycles, 1 cycle to start and 5 bits of 9 cycles, and the logic
+bench checks each one exactly (376 cases, 0 failures, commit 48c86c1). A fall of EN or
+``vcc_ok`` restarts the search only if the synchroniser sees it. During a search the clock must
+therefore keep running for 3 cycles after EN falls, or the search carries on from where it was
+when the clock comes back, with less settling time on the bit under way.
+
+Design failures met
+~~~~~~~~~~~~~~~~~~~
+
+A request through WAIT took 49 cycles
+   With FINISHED going to WAIT on a request, the search started one cycle later than after
+   reset. FINISHED already reads the synchronised edge in the cycle in which WAIT reads
+   ``vcc_ok`` after reset, so WAIT added a cycle. A request now goes straight to SEARCH at
+   code 16 and takes 48 cycles.
