@@ -677,11 +677,24 @@ CAL_REQ rising to CAL_DONE                      48
 CAL_REQ rising to CAL_DONE falling              3
 ==============================================  ==========
 
-Every count is 2 synchroniser cycles, 1 cycle to start and 5 bits of 9 cycles, and the logic
+Each count of 48 is 2 synchroniser cycles, 1 cycle to start and 5 bits of 9 cycles. The logic
 bench checks each one exactly (376 cases, 0 failures, commit 48c86c1). A fall of EN or
 ``vcc_ok`` restarts the search only if the synchroniser sees it. During a search the clock must
 therefore keep running for 3 cycles after EN falls, or the search carries on from where it was
 when the clock comes back, with less settling time on the bit under way.
+
+The logic synthesises to 25 flops, two of them for EN and three for CAL_REQ. The flow (flow
+bench, commit d94ba4b, 3.3 minutes with the DRC) still closes with wide margins:
+
+==========  ================  ================
+Corner      Setup slack (ns)  Hold slack (ns)
+==========  ================  ================
+slow        78.55             0.426
+fast        79.29             0.144
+==========  ================  ================
+
+Routing and the kit's DRC found no violation. Hold at the fast corner was 0.129 ns before the
+new inputs. Its worst path is now ``code[4]`` feeding itself, not one of the synchronisers.
 
 Design failures met
 ~~~~~~~~~~~~~~~~~~~
