@@ -28,10 +28,12 @@ module dpa_cal_tb;
     localparam int REQUEST_CYCLES = 2 + 1 + 5 * 9;
     localparam int REQUEST_START = 3;
 
-    // The last clock after release at which a fall of en or vcc_ok still restarts the search,
-    // and the last at which a cal_req rise is still ignored by it. Either change, 20 ns after
-    // the edge of that clock, is seen 3 clocks on, and the search ends on clock 48.
+    // The last clock after release at which a fall of vcc_ok or en still restarts the search,
+    // and the last at which a cal_req rise is still ignored by it, for changes 20 ns after the
+    // edge of that clock. The search ends on clock 48. vcc_ok and cal_req are seen 3 clocks
+    // on, and en on the next clock, because its fall clears its synchroniser at once.
     localparam int LAST_RESTART = DESIGNED_CYCLES - 3;
+    localparam int LAST_RESTART_EN = DESIGNED_CYCLES - 1;
     localparam int LAST_IGNORED = DESIGNED_CYCLES - 3;
     localparam int WATCHDOG_CYCLES = 200000;
 
@@ -277,13 +279,16 @@ module dpa_cal_tb;
     endtask
 
     // A fall of en, vcc_ok or both some cycles after release, low for some cycles. Up to
-    // LAST_RESTART the search restarts from code 16 on the second target and ends exactly
-    // DESIGNED_CYCLES after both are high again. Later, the first search has ended and holds.
+    // LAST_RESTART (LAST_RESTART_EN for en) the search restarts from code 16 on the second
+    // target and ends exactly DESIGNED_CYCLES after both are high again. Later, the first
+    // search has ended and holds.
     task automatic calibrate_interrupted(input string name, input bit drop_en, input bit drop_vcc_ok,
                                          input int fall_after, input int low_cycles,
                                          input real first, input real second);
         int cycles;
         logic [4:0] first_code;
+        bit restart;
+        restart = fall_after <= (drop_en ? LAST_RESTART_EN : LAST_RESTART);
         label = name;
         cases++;
         set_loop(TYPICAL_UNIT_MA, first, 0.0);
@@ -299,7 +304,7 @@ module dpa_cal_tb;
         target_ma = second;
         repeat (low_cycles) @(posedge clk);
         #1;
-        if (fall_after <= LAST_RESTART) begin
+        if (restart) begin
             if (low_cycles >= 3 && (code !== 5'd16 || done !== 1'b0))
                 fail("search not back at code 16 with CAL_DONE low");
         end else if (done !== 1'b1) begin
@@ -308,7 +313,7 @@ module dpa_cal_tb;
         first_code = code;
         #19 en = 1'b1;
         vcc_ok = 1'b1;
-        if (fall_after <= LAST_RESTART) begin
+        if (restart) begin
             wait_done(cycles);
             check_code("final after the restart");
         end else begin
@@ -522,6 +527,42 @@ module dpa_cal_tb;
         check_code("request after power-down");
     endtask
 
+    // En falls in the middle of a search and the clock stops before the next edge, with vcc_ok
+    // falling too. Both come back before the clock: the first clock restarts the search from
+    // code 16, and it ends exactly DESIGNED_CYCLES after the clock is back.
+    task automatic search_clock_stopped(input string name, input int fall_after);
+        int cycles;
+        label = name;
+        cases++;
+        set_loop(TYPICAL_UNIT_MA, target_at(27.3), 0.0);
+        en = 1'b1;
+        vcc_ok = 1'b1;
+        hold_reset(2);
+        repeat (fall_after) @(posedge clk);
+        #20 en = 1'b0;
+        clock_on = 1'b0;
+        #200 vcc_ok = 1'b0;
+        target_ma = target_at(8.4);
+        #5000 en = 1'b1;
+        #300 vcc_ok = 1'b1;
+        #500 clock_on = 1'b1;
+        @(posedge clk);
+        #1;
+        if (code !== 5'd16 || done !== 1'b0)
+            fail("search not back at code 16 on the first clock");
+        cycles = 1;
+        while (done !== 1'b1 && cycles < DONE_LIMIT) begin
+            @(posedge clk);
+            #1;
+            cycles++;
+        end
+        if (cycles != DESIGNED_CYCLES)
+            fail($sformatf("CAL_DONE %0d cycles after the clock came back, designed for %0d", cycles,
+                           DESIGNED_CYCLES));
+        check_code("final after the clock stop");
+        check_hold();
+    endtask
+
     // vcc_ok low for long after CAL_DONE, with en high, and a request while it is low: the
     // request's search waits for vcc_ok and ends exactly DESIGNED_CYCLES after it rises
     task automatic request_waits_for_supply(input string name);
@@ -585,7 +626,8 @@ module dpa_cal_tb;
     real offsets[2] = '{-0.35, 0.35};
     real units[8] = '{0.196, 0.205, 0.215, 0.2353, 0.25, 0.265, 0.279, 0.29};
     int reset_points[6] = '{1, 7, 12, 25, 40, 47};
-    int fall_points[8] = '{1, 3, 12, 25, 44, LAST_RESTART, LAST_RESTART + 1, 50};
+    int fall_points[9] = '{1, 3, 12, 25, LAST_RESTART, LAST_RESTART + 1, LAST_RESTART_EN,
+                           LAST_RESTART_EN + 1, 50};
     int request_points[6] = '{1, 3, 17, 30, 44, LAST_IGNORED};
     real request_positions[7] = '{-1.3, 0.2, 4.45, 15.55, 16.3, 27.7, 32.6};
 
@@ -660,6 +702,8 @@ module dpa_cal_tb;
         request_in_power_down("cal_req rising with en low, high when en returns", 1'b0);
         power_down_clock_stopped("clock stopped 20 us, en back first", 20, 1'b1);
         power_down_clock_stopped("clock stopped 3 us, clock back first", 3, 1'b0);
+        search_clock_stopped("en low and clock stopped after 20 cycles", 20);
+        search_clock_stopped("en low and clock stopped after 46 cycles", 46);
         request_waits_for_supply("request with vcc_ok low");
         request_interrupted("request, en low after 6 cycles", 6);
         request_interrupted("request, en low after 40 cycles", 40);

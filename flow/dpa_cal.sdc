@@ -12,7 +12,8 @@ set_load 0.010 [all_outputs]
 # The comparator's SR latch changes cmp after the rising edge, and rst_n, vcc_ok, en and
 # cal_req come from the same supply domain. vcc_ok, en and cal_req are asynchronous and each
 # goes through a two-flop synchroniser, so their input delay only bounds the wire to the
-# first stage.
+# first stage. A fall of en also clears its synchroniser, like rst_n, so en's recovery and
+# removal are timed like rst_n's.
 set inputs [get_ports {rst_n cmp vcc_ok en cal_req}]
 set_input_delay -clock clk -max 20.0 $inputs
 set_input_delay -clock clk -min 0.0 $inputs

@@ -34,20 +34,31 @@ module dpa_cal #(
     logic [4:0] trial;
     logic [3:0] count;
 
+    logic en_clear_n;
     logic ready;
     logic request;
 
-    // vcc_ok comes from the analog bias, en and cal_req from the chip
+    // vcc_ok comes from the analog bias, cal_req from the chip
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             vcc_ok_sync  <= 2'b00;
-            en_sync      <= 2'b00;
             cal_req_sync <= 3'b000;
         end else begin
             vcc_ok_sync  <= {vcc_ok_sync[0], vcc_ok};
-            en_sync      <= {en_sync[0], en};
             cal_req_sync <= {cal_req_sync[1:0], cal_req};
         end
+    end
+
+    // A fall of en clears its synchroniser at once, as a reset would, so that a search sees
+    // it on the next clock even if the clock stops straight after en falls. The rise still
+    // takes two clocks.
+    assign en_clear_n = rst_n & en;
+
+    always_ff @(posedge clk or negedge en_clear_n) begin
+        if (!en_clear_n)
+            en_sync <= 2'b00;
+        else
+            en_sync <= {en_sync[0], 1'b1};
     end
 
     assign ready   = vcc_ok_sync[1] & en_sync[1];
