@@ -648,7 +648,8 @@ Power-down and calibration on request
 -------------------------------------
 
 EN and CAL_REQ reach the logic through two-flop synchronisers, like ``vcc_ok``, and CAL_REQ
-has a third flop for its rising edge. The search runs only while EN and ``vcc_ok`` are both
+has a third flop for its rising edge. A fall of EN clears its synchroniser at once, as RST_N
+does, and only its rise is synchronised. The search runs only while EN and ``vcc_ok`` are both
 high. Once CAL_DONE is high the logic holds its code whatever EN and ``vcc_ok`` do, with the
 clock running or stopped. We chose to hold it through a fall of ``vcc_ok`` too, because the
 ``vcc_ok`` detector is off in power-down and reads low there, and because the code is a
@@ -677,24 +678,25 @@ CAL_REQ rising to CAL_DONE                      48
 CAL_REQ rising to CAL_DONE falling              3
 ==============================================  ==========
 
-Each count of 48 is 2 synchroniser cycles, 1 cycle to start and 5 bits of 9 cycles. The logic
-bench checks each one exactly (376 cases, 0 failures, commit 48c86c1). A fall of EN or
-``vcc_ok`` restarts the search only if the synchroniser sees it. During a search the clock must
-therefore keep running for 3 cycles after EN falls, or the search carries on from where it was
-when the clock comes back, with less settling time on the bit under way.
+Each count of 48 is 2 synchroniser cycles, 1 cycle to start and 5 bits of 9 cycles. A search
+restarts on the first clock after EN falls, or on the third after ``vcc_ok`` falls, so EN can
+stop the clock at once and the search still restarts when the clock comes back. The logic
+bench checks each count and each of these boundaries exactly (380 cases, 0 failures, commit
+1b278b0).
 
 The logic synthesises to 25 flops, two of them for EN and three for CAL_REQ. The flow (flow
-bench, commit d94ba4b, 3.3 minutes with the DRC) still closes with wide margins:
+bench, commit 1b278b0, 4.4 minutes with the DRC) still closes with wide margins:
 
 ==========  ================  ================
 Corner      Setup slack (ns)  Hold slack (ns)
 ==========  ================  ================
-slow        78.55             0.426
-fast        79.29             0.144
+slow        78.19             0.396
+fast        79.11             0.136
 ==========  ================  ================
 
 Routing and the kit's DRC found no violation. Hold at the fast corner was 0.129 ns before the
-new inputs. Its worst path is now ``code[4]`` feeding itself, not one of the synchronisers.
+new inputs. Its worst path is now ``state[1]`` feeding itself, not one of the synchronisers,
+and EN's recovery and removal to its synchroniser are not among the worst paths.
 
 Design failures met
 ~~~~~~~~~~~~~~~~~~~
@@ -704,3 +706,10 @@ A request through WAIT took 49 cycles
    reset. FINISHED already reads the synchronised edge in the cycle in which WAIT reads
    ``vcc_ok`` after reset, so WAIT added a cycle. A request now goes straight to SEARCH at
    code 16 and takes 48 cycles.
+
+A search missed EN falling when the clock stopped at once
+   With a plain two-flop synchroniser on EN, a search whose clock stopped before the
+   synchroniser had seen EN fall carried on when the clock came back, as if nothing had
+   happened. In the logic bench (case "en low and clock stopped after 20 cycles") it ended
+   28 cycles after the clock came back, on code 24 where the loop now called for 8.4. A fall
+   of EN now clears its synchroniser without a clock.
