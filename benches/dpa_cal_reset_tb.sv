@@ -1,4 +1,4 @@
-// Reset test for dpa_cal: no unknown or floating output once reset is asserted
+// Reset test for dpa_cal: every flop at its reset value and no unknown output once reset is asserted
 `timescale 1ns / 1ps
 
 module dpa_cal_reset_tb;
