@@ -643,3 +643,73 @@ The model bench passed a third of its time limit
 A warning became a figure again
    The first ``model_linearity`` run printed ``out = 20`` from scikit-rf's divide-by-zero
    warning on the model's S12. That bench also reads the model's S21 with the warning silenced.
+
+Power-down and calibration on request
+-------------------------------------
+
+EN and CAL_REQ reach the logic through two-flop synchronisers, like ``vcc_ok``, and CAL_REQ
+has a third flop for its rising edge. A fall of EN clears its synchroniser at once, as RST_N
+does, and only its rise is synchronised. The search runs only while EN and ``vcc_ok`` are both
+high. Once CAL_DONE is high the logic holds its code whatever EN and ``vcc_ok`` do, with the
+clock running or stopped. We chose to hold it through a fall of ``vcc_ok`` too, because the
+``vcc_ok`` detector is off in power-down and reads low there, and because the code is a
+property of the die rather than of the supply. A new search is the user's call, by CAL_REQ.
+
+=========  ==========================================  ==========================================
+State      Leaves on                                   Goes to
+=========  ==========================================  ==========================================
+WAIT       EN and ``vcc_ok`` high                      SEARCH
+SEARCH     EN or ``vcc_ok`` low                        WAIT, code 16
+SEARCH     last bit decided                            FINISHED, CAL_DONE high
+FINISHED   CAL_REQ rising with EN high                 SEARCH, code 16, CAL_DONE low
+=========  ==========================================  ==========================================
+
+A CAL_REQ edge during WAIT or SEARCH, or with EN low, is dropped and not remembered, since the
+search under way gives a fresh code anyway. A request taken while ``vcc_ok`` is still low
+spends one cycle in SEARCH and then waits in WAIT like any interrupted search.
+
+==============================================  ==========
+Sequence                                        Cycles
+==============================================  ==========
+reset release to CAL_DONE, EN and vcc_ok high   48
+later of EN and vcc_ok rising to CAL_DONE       48
+EN or vcc_ok back after a fall, to CAL_DONE     48
+CAL_REQ rising to CAL_DONE                      48
+CAL_REQ rising to CAL_DONE falling              3
+==============================================  ==========
+
+Each count of 48 is 2 synchroniser cycles, 1 cycle to start and 5 bits of 9 cycles. A search
+restarts on the first clock after EN falls, or on the third after ``vcc_ok`` falls, so EN can
+stop the clock at once and the search still restarts when the clock comes back. The logic
+bench checks each count and each of these boundaries exactly (380 cases, 0 failures, commit
+1b278b0).
+
+The logic synthesises to 25 flops, two of them for EN and three for CAL_REQ. The flow (flow
+bench, commit 1b278b0, 4.4 minutes with the DRC) still closes with wide margins:
+
+==========  ================  ================
+Corner      Setup slack (ns)  Hold slack (ns)
+==========  ================  ================
+slow        78.19             0.396
+fast        79.11             0.136
+==========  ================  ================
+
+Routing and the kit's DRC found no violation. Hold at the fast corner was 0.129 ns before the
+new inputs. Its worst path is now ``state[1]`` feeding itself, not one of the synchronisers,
+and EN's recovery and removal to its synchroniser are not among the worst paths.
+
+Design failures met
+~~~~~~~~~~~~~~~~~~~
+
+A request through WAIT took 49 cycles
+   With FINISHED going to WAIT on a request, the search started one cycle later than after
+   reset. FINISHED already reads the synchronised edge in the cycle in which WAIT reads
+   ``vcc_ok`` after reset, so WAIT added a cycle. A request now goes straight to SEARCH at
+   code 16 and takes 48 cycles.
+
+A search missed EN falling when the clock stopped at once
+   With a plain two-flop synchroniser on EN, a search whose clock stopped before the
+   synchroniser had seen EN fall carried on when the clock came back, as if nothing had
+   happened. In the logic bench (case "en low and clock stopped after 20 cycles") it ended
+   28 cycles after the clock came back, on code 24 where the loop now called for 8.4. A fall
+   of EN now clears its synchroniser without a clock.
