@@ -17,14 +17,14 @@ from dpa_measure import figures, wrdata  # noqa: E402
 from dpa_measure.wrdata import BadData  # noqa: E402
 
 WINDOW_MA = (22.56, 25.44)
-END_US = 7.0
+END_US = 5.6
 
 
 def main():
     folder, output = Path(sys.argv[1]), Path(sys.argv[2])
     try:
-        time, (clock, reset_n, done, vcc_ok, d4, d3, d2, d1, d0, rf_out, rf_source, cells, vcc_current, vddl_current) = \
-            wrdata.read(folder / "system.tdata", 14)
+        time, (clock, reset_n, enable, request, done, vcc_ok, d4, d3, d2, d1, d0, rf_out, rf_source, cells, vcc_current,
+               vddl_current) = wrdata.read(folder / "system.tdata", 16)
         if time[-1] < END_US * 1e-6:
             raise BadData(f"{folder / 'system.tdata'} ends at {1e6 * time[-1]:.3g} us, before {END_US} us")
         result = figures.read(folder / "post.log", ["cal_cycles", "code", "icq_ma"])

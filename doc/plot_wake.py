@@ -1,7 +1,7 @@
-"""Wake-up from power-down: cell current and RF output against time from EN, from the modes bench's plot run.
+"""Wake-up from power-down: cell current and RF output against time from EN, from the system bench's plot run.
 
-Usage: python3 doc/plot_wake.py build/datasheet/wake/spec/modes/tt doc/wake.png
-(the run: signoff sim signoff/dpa.toml modes --corner tt --samples 0 --at tone=0.2 --at plot=1)
+Usage: python3 doc/plot_wake.py build/datasheet/wake/spec/system/tt doc/wake.png
+(the run: signoff sim signoff/dpa.toml system --corner tt --samples 0 --at plot=1)
 """
 
 import sys
@@ -24,9 +24,9 @@ AFTER_NS = 1000
 def main():
     folder, output = Path(sys.argv[1]), Path(sys.argv[2])
     try:
-        time, (clock, reset_n, enable, request, done, vcc_ok, d4, d3, d2, d1, d0, rf_out, cells, vcc_current,
-               vddl_current) = wrdata.read(folder / "modes.tdata", 15)
-        result = figures.read(folder / "post.log", ["icq_cal_ma", "wake_us", "reset_code"])
+        time, (clock, reset_n, enable, request, done, vcc_ok, d4, d3, d2, d1, d0, rf_out, rf_source, cells, vcc_current,
+               vddl_current) = wrdata.read(folder / "system.tdata", 16)
+        result = figures.read(folder / "post.log", ["icq_ma", "wake_us", "code"])
         level = 0.5 * np.max(enable)
         rises = logic.crossings(time, enable, level)
         if len(rises) != 1:
@@ -38,14 +38,14 @@ def main():
 
     ns = 1e9 * (time - rises[0])
     shown = (ns > -BEFORE_NS) & (ns < AFTER_NS)
-    calibrated = result["icq_cal_ma"]
+    calibrated = result["icq_ma"]
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 4.6), dpi=90, sharex=True)
     top.plot(ns[shown], 1e3 * cells[shown], label="cell current")
     top.axhspan(0.99 * calibrated, 1.01 * calibrated, color="0.85", label="within 1 % of the calibrated current")
     top.axvline(1e3 * result["wake_us"], color="C3", linewidth=0.8, linestyle="--")
     top.set(ylabel="cell current (mA)",
-            title=f"Wake-up at tt on code {result['reset_code']:.0f}: within 1 % after {1e3 * result['wake_us']:.0f} ns")
+            title=f"Wake-up at tt on code {result['code']:.0f}: within 1 % after {1e3 * result['wake_us']:.0f} ns")
     top.legend(loc="lower right", fontsize=8)
     bottom.plot(ns[shown], rf_out[shown], linewidth=0.3, color="C1")
     bottom.set(xlim=(-BEFORE_NS, AFTER_NS), xlabel="time from EN rising (ns)", ylabel="RF output (V), 6 GHz")
