@@ -72,12 +72,12 @@ in the notes on calibration accuracy under mismatch.
 
 The logic (``rtl/dpa_cal.sv``) waits while ``vcc_ok`` is low, then tries each bit from the
 MSB for nine clocks: eight for the bias to settle and one to read the latch. It finishes in
-48 cycles and holds the code until the next reset.
+48 cycles and holds the code until the next reset or calibration request.
 
 In the system bench the logic's outputs read 0 until the first clock edge at 50 ns, because
 d_cosim evaluates the logic only on an input event. The operating point is therefore taken at
 code 0 with RST_N low, and the current moves to the reset code 16 within 0.2 us, long before
-reset release at 1 us.
+the first decision, about 1.2 us after reset release at 0.3 us.
 
 The CB base divider has two diode-connected npn13G2 in its lower leg and a resistor to
 ground. With a single diode the CB emitters moved about 90 mV from -40 to 85 C, and the
