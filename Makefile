@@ -93,11 +93,12 @@ $(BUILD)/model/dpa_amp.osdi: model/dpa_amp.va
 	mkdir -p $(BUILD)/model
 	openvaf $< -o $@
 
-# each corner's parameters come from one run each of the model, model_codes and model_linearity benches
+# each corner's parameters come from one run each of the model, model_codes, model_linearity and model_modes benches
 MODEL_BIAS_FITS := $(MODEL_FITS:parameters.json=bias.json)
 MODEL_LINEARITY_FITS := $(MODEL_FITS:parameters.json=linearity.json)
+MODEL_MODES_FITS := $(MODEL_FITS:parameters.json=modes.json)
 
-model-fits: $(MODEL_FITS) $(MODEL_BIAS_FITS) $(MODEL_LINEARITY_FITS)
+model-fits: $(MODEL_FITS) $(MODEL_BIAS_FITS) $(MODEL_LINEARITY_FITS) $(MODEL_MODES_FITS)
 
 $(BUILD)/model/fit/%/parameters.json: $(BUILD)/model/dpa_amp.osdi $(BUILD)/gds/dpa_core.gds
 	mkdir -p $(BUILD)/model/fit
@@ -121,8 +122,16 @@ $(BUILD)/model/fit/%/linearity.json: $(BUILD)/model/dpa_amp.osdi $(BUILD)/gds/dp
 	mkdir -p $(@D)
 	cp $(BUILD)/model/fit/$*.linearity/spec/model_linearity/$*/parameters.json $@
 
+# the power-down rows are stretch rows, so a miss still leaves the corner's fit, as for linearity.json
+$(BUILD)/model/fit/%/modes.json: $(BUILD)/model/dpa_amp.osdi $(BUILD)/gds/dpa_core.gds
+	mkdir -p $(BUILD)/model/fit
+	signoff sim signoff/dpa.toml model_modes --corner $* -j 1 --out $(BUILD)/model/fit/$*.modes > $(BUILD)/model/fit/$*.modes.txt \
+		|| echo "model_modes at $*: a row missed or the run failed, see $(BUILD)/model/fit/$*.modes.txt"
+	mkdir -p $(@D)
+	cp $(BUILD)/model/fit/$*.modes/spec/model_modes/$*/parameters.json $@
+
 # sweeps on the model; a sweep with failures still leaves its record
-oip3 p1db cal32: $(MODEL_FITS) $(MODEL_BIAS_FITS) $(MODEL_LINEARITY_FITS) $(BUILD)/model/dpa_amp.osdi
+oip3 p1db cal32: $(MODEL_FITS) $(MODEL_BIAS_FITS) $(MODEL_LINEARITY_FITS) $(MODEL_MODES_FITS) $(BUILD)/model/dpa_amp.osdi
 	$(PYTHON) model/sweeps.py $@ $(MODEL_FITS) --record $(BUILD)/model/$@.txt
 
 cal32: rtl

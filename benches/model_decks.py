@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 OSDI = ROOT / "build" / "model" / "dpa_amp.osdi"
 SWEEP = "sp lin 381 1g 20g"
-TRANSISTOR = "ven en 0 {vddl}\nxtop rfin rfout vcc vddl iref en clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top"
+TOP = "xtop rfin rfout vcc vddl iref en clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top"
+TRANSISTOR = f"{spice.EN_HIGH}\n{TOP}"
 
 
 class BenchError(RuntimeError):
@@ -66,14 +67,14 @@ def transistor_deck(title, body, probe_replica=False):
     ]) + "\n"
 
 
-def model_deck(title, card, body, options=""):
+def model_deck(title, card, body, options="", enable=spice.EN_HIGH):
     return "\n".join([
         title,
         f".include {os.environ['SIGNOFF_HEADER']}",
         options,
         card,
         f".include {BENCHES}/supplies.inc",
-        spice.MODEL_SURROUNDINGS,
+        spice.model_surroundings(enable),
         f".include {BENCHES}/codes.inc",
         body,
         ".end",

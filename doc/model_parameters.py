@@ -2,8 +2,8 @@
 
 Usage: python3 doc/model_parameters.py RUN_NAME OUTPUT.rst build/signoff/dpa/spec/model
 
-The bias and compression parameters come from the model_codes and model_linearity benches' folders
-beside the model bench's.
+The bias, compression and power-down parameters come from the model_codes, model_linearity and
+model_modes benches' folders beside the model bench's.
 """
 
 import json
@@ -30,6 +30,17 @@ PARAMETERS = {
     "vddl_ma": ("VDDL current", "mA"),
     "replica_ratio": ("Replica current per unit of cell current", ""),
     "threshold_ratio": ("Comparator threshold per unit of IREF", ""),
+    "wake_tau_ns": ("Lag of the wake-up after EN rises", "ns"),
+    "sleep_tau_ns": ("Lag of the power-down after EN falls", "ns"),
+    "off_vcc_ua": ("VCC current with EN low", "uA"),
+    "off_vddl_ua": ("VDDL current with EN low", "uA"),
+    "iref_off_v": ("IREF pin at 50 uA with EN low", "V"),
+    "input_off_ohm": ("Input resistance with EN low", "ohm"),
+    "input_off_ff": ("Input capacitance with EN low", "fF"),
+    "output_off_ohm": ("Output resistance with EN low", "ohm"),
+    "output_off_ff": ("Output capacitance with EN low", "fF"),
+    "feedthrough_ff": ("Feed-through capacitance with EN low", "fF"),
+    "feedthrough_ohm": ("Feed-through series resistance with EN low", "ohm"),
 }
 
 
@@ -39,15 +50,20 @@ class BadRun(Exception):
 
 # CI runs model_linearity at tt alone, where its row is held; make model-fits runs it everywhere
 LINEARITY = ("compression_soft_ma", "compression_isat_ma", "compression_pole_ghz")
+MODES = ("wake_tau_ns", "sleep_tau_ns", "off_vcc_ua", "off_vddl_ua", "iref_off_v", "input_off_ohm", "input_off_ff",
+         "output_off_ohm", "output_off_ff", "feedthrough_ff", "feedthrough_ohm")
+# benches that a run may leave out, with the parameters they fit
+OPTIONAL = {"model_linearity": LINEARITY, "model_modes": MODES}
 
 
 def read_corner(folder):
     folder = Path(folder)
-    data = {}
-    for bench in ("model", "model_codes", "model_linearity"):
+    data, not_run = {}, ()
+    for bench in ("model", "model_codes", "model_linearity", "model_modes"):
         path = folder.parent.parent / bench / folder.name / "parameters.json"
-        if bench == "model_linearity" and not path.parent.exists():
-            data |= dict.fromkeys(LINEARITY)
+        if bench in OPTIONAL and not path.parent.exists():
+            data |= dict.fromkeys(OPTIONAL[bench])
+            not_run += OPTIONAL[bench]
             continue
         try:
             data |= json.loads(path.read_text())
@@ -57,7 +73,7 @@ def read_corner(folder):
     if missing:
         raise BadRun(f"{folder.name}: no {', '.join(missing)}")
     for name in PARAMETERS:
-        if data[name] is None and name in LINEARITY:
+        if data[name] is None and name in not_run:
             continue
         if not isinstance(data[name], (int, float)) or not math.isfinite(data[name]):
             raise BadRun(f"{folder.name}: {name} is not a number")

@@ -287,3 +287,158 @@ def bias_fit(codes, cells, replica, vcc_current, vddl_current, iref_pin, thresho
     if fitted["vcc_fixed_ma"] < 0:
         raise BadData("bias_fit: the VCC current left over from the cells is negative")
     return fitted
+
+
+# power-down and wake-up
+
+SETTLED_SHARE = 0.01
+
+
+def settling_time(time, values, start, final, band):
+    """Time from start until values stay within band of final to the end of the record (s).
+
+    The crossing is linear between the last sample outside and the first one after it.
+    """
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    _finite("settling_time", time, values)
+    if len(time) != len(values):
+        raise BadData("settling_time: time and values differ in length")
+    if band <= 0:
+        raise BadData("settling_time: the band is not positive")
+    after = time >= start
+    if after.sum() < 2:
+        raise BadData("settling_time: fewer than two samples after the start")
+    time, error = time[after], np.abs(values[after] - final)
+    outside = np.nonzero(error > band)[0]
+    if len(outside) == 0:
+        raise BadData("settling_time: the values are settled at the start, so there is no step to time")
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise BadData("settling_time: the values have not settled by the end of the record")
+    share = (error[last] - band) / (error[last] - error[last + 1])
+    return float(time[last] + share * (time[last + 1] - time[last]) - start)
+
+
+def lag_tau(settled, share=SETTLED_SHARE):
+    """Time constant of a first-order lag that settles to share of its step in this time."""
+    if not settled > 0:
+        raise BadData("lag_tau: the settling time is not positive")
+    return settled / math.log(1 / share)
+
+
+def pi_network(frequency, y11, y12, y21, y22):
+    """Shunt admittances at each port and the series admittance between them of a passive
+    two-port's Y-parameters, taken as reciprocal."""
+    arrays = [np.asarray(a, complex) for a in (y11, y12, y21, y22)]
+    _finite("pi_network", np.asarray(frequency, float), *arrays)
+    y11, y12, y21, y22 = arrays
+    through = -(y12 + y21) / 2
+    return y11 - through, y22 - through, through
+
+
+def off_admittances(frequency, parameters):
+    """The model's shunt admittances at rfin and rfout and its feed-through with EN low (S)."""
+    omega = 2 * np.pi * np.asarray(frequency, float)
+    shunt_in = 1 / parameters["input_off_ohm"] + 1j * omega * parameters["input_off_ff"] * 1e-15
+    shunt_out = 1 / parameters["output_off_ohm"] + 1j * omega * parameters["output_off_ff"] * 1e-15
+    capacitor = 1j * omega * parameters["feedthrough_ff"] * 1e-15
+    through = capacitor / (1 + capacitor * parameters["feedthrough_ohm"])
+    return shunt_in, shunt_out, through
+
+
+def off_sparameters(frequency, parameters):
+    """S11, S21 and S22 of the model with EN low, a pi network between 50 ohm ports."""
+    shunt_in, shunt_out, through = off_admittances(frequency, parameters)
+    y11, y22, y21 = (shunt_in + through) * Z0, (shunt_out + through) * Z0, -through * Z0
+    delta = (1 + y11) * (1 + y22) - y21 * y21
+    return ((1 - y11) * (1 + y22) + y21 * y21) / delta, -2 * y21 / delta, ((1 + y11) * (1 - y22) + y21 * y21) / delta
+
+
+def fit_off_network(frequency, s, band=(3e9, 10e9)):
+    """Ports and feed-through of the model with EN low from the amplifier's S-parameters then.
+
+    s holds S11, S21, S12 and S22 as an array of 2 x 2 matrices over frequency. The ports are
+    the pi network's shunts, each a resistor and a capacitor, and the feed-through is a
+    capacitor in series with a resistor, fitted to |S21| in dB over the band.
+    """
+    frequency, s = np.asarray(frequency, float), np.asarray(s, complex)
+    _finite("fit_off_network", frequency, s.ravel())
+    if s.shape != (len(frequency), 2, 2):
+        raise BadData("fit_off_network: the S-parameters are not one 2 x 2 matrix a frequency")
+    identity = np.eye(2)[None]
+    y = np.linalg.solve(identity + s, identity - s) / Z0
+    shunt_in, shunt_out, through = pi_network(frequency, y[:, 0, 0], y[:, 0, 1], y[:, 1, 0], y[:, 1, 1])
+    input_ohm, input_ff = port_fit(frequency, 1 / shunt_in, band)
+    output_ohm, output_ff = port_fit(frequency, 1 / shunt_out, band)
+    ports = {"input_off_ohm": input_ohm, "input_off_ff": input_ff, "output_off_ohm": output_ohm,
+             "output_off_ff": output_ff}
+
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    target = 20 * np.log10(np.abs(s[inside, 1, 0]))
+    omega = 2 * np.pi * frequency[inside]
+
+    def parameters(x):
+        return dict(ports, feedthrough_ff=math.exp(x[0]), feedthrough_ohm=math.exp(x[1]))
+
+    def residual(x):
+        return 20 * np.log10(np.abs(off_sparameters(frequency[inside], parameters(x))[1])) - target
+
+    start = [math.log(max(float(np.mean(np.abs(through[inside]) / omega)) * 1e15, 1e-3)), math.log(1.0)]
+    bounds = ([math.log(1e-4), math.log(1e-2)], [math.log(1e5), math.log(1e5)])
+    result = optimize.least_squares(residual, start, bounds=bounds, x_scale="jac")
+    if not result.success:
+        raise BadData(f"fit_off_network: the fit did not converge ({result.message})")
+    fitted = parameters(result.x)
+    fitted["s21_off_fit_max_db"] = float(np.max(np.abs(result.fun)))
+    return fitted
+
+
+def off_state(vcc_current, vddl_current, iref_voltage, iref_current, on_current, cells_current, slope_v=0.026):
+    """Supply currents (uA) and IREF clamp of the model with EN low, from an operating point then.
+
+    The clamp is given as its pin voltage at 50 uA, moved along the model's exponential pin law
+    of slope_v from the current that the pin takes. The cells must draw under 1 % of their
+    current with EN high, or the amplifier was not powered down.
+    """
+    values = np.array([vcc_current, vddl_current, iref_voltage, iref_current, on_current, cells_current], float)
+    _finite("off_state", values)
+    if vcc_current < 0 or vddl_current < 0:
+        raise BadData("off_state: a supply current with EN low is negative")
+    if iref_current <= 0:
+        raise BadData("off_state: the IREF pin takes no current")
+    if on_current <= 0:
+        raise BadData("off_state: the cells' current with EN high is not positive")
+    if abs(cells_current) > SETTLED_SHARE * on_current:
+        raise BadData(f"off_state: the cells draw {cells_current:.3g} A with EN low, not powered down")
+    return {"off_vcc_ua": 1e6 * float(vcc_current), "off_vddl_ua": 1e6 * float(vddl_current),
+            "iref_off_v": float(iref_voltage - slope_v * math.log(iref_current / IREF_NOMINAL))}
+
+
+def wake_fit(time, cells, fall, rise):
+    """Lags of the model's state from a record of the cells' current through an EN fall and rise.
+
+    fall and rise are EN's crossings of VDDL/2. The on current is the last sample before the
+    fall. The sleep lag is timed to 1 % of the on current and the wake lag to within 1 % of it,
+    each as a first-order lag.
+    """
+    time, cells = np.asarray(time, float), np.asarray(cells, float)
+    _finite("wake_fit", time, cells)
+    if len(time) != len(cells):
+        raise BadData("wake_fit: time and current differ in length")
+    if not time[0] < fall < rise < time[-1]:
+        raise BadData("wake_fit: the EN edges are not inside the record in the order fall, rise")
+    on = float(cells[time <= fall][-1])
+    if on <= 0:
+        raise BadData("wake_fit: the cells' current before the fall is not positive")
+    band = SETTLED_SHARE * on
+    before = time < rise
+    try:
+        sleep = settling_time(time[before], cells[before], fall, 0.0, band)
+    except BadData as error:
+        raise BadData(f"wake_fit: the cells' current did not fall to 1 % with EN low ({error})") from None
+    try:
+        wake = settling_time(time, cells, rise, on, band)
+    except BadData as error:
+        raise BadData(f"wake_fit: the cells' current did not return to within 1 % after EN rose ({error})") from None
+    return {"sleep_tau_ns": 1e9 * lag_tau(sleep), "wake_tau_ns": 1e9 * lag_tau(wake),
+            "sleep_ns": 1e9 * sleep, "wake_ns": 1e9 * wake, "on_ma": 1e3 * on}

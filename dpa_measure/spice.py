@@ -12,19 +12,27 @@ ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulatio
                     r"Unable to open input file|Message: .*(failed to|cannot open|mismatched)|"
                     r"^Too (few|many) parameters for subcircuit|measure .* failed", re.M)
 
+# the model's power-down parameters, fitted by the model_modes bench
+MODES_NAMES = ("wake_tau_ns", "sleep_tau_ns", "off_vcc_ua", "off_vddl_ua", "iref_off_v", "input_off_ohm", "input_off_ff",
+               "output_off_ohm", "output_off_ff", "feedthrough_ff", "feedthrough_ohm")
+
 # the model's parameters, in the order of its card
 MODEL_NAMES = ("gain_db", "highpass_ghz", "pole_ghz", "pole_q", "input_ohm", "input_ff", "output_ohm", "output_ff",
                "compression_soft_ma", "compression_isat_ma", "compression_smoothness", "compression_pole_ghz", "icq_unit_ma", "icq_fixed_lsb",
-               "vcc_per_cell", "vcc_fixed_ma", "vddl_ma", "replica_ratio", "threshold_ratio")
+               "vcc_per_cell", "vcc_fixed_ma", "vddl_ma", "replica_ratio", "threshold_ratio") + MODES_NAMES
 
-# IREF with its source's own leakage, the clock through 50 ohm, EN high, and the model in dpa_top's place
-MODEL_SURROUNDINGS = """iiref 0 iref 50u
-rleak iref 0 1meg
-cleak iref 0 0.2p
-vclk clk_source 0 pulse(0 {vddl} 50n 0.5n 0.5n 49.5n 100n)
-rclk clk_source clk 50
-ven en 0 {vddl}
-nmodel rfin rfout vcc vddl iref en clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_amp_fit"""
+EN_HIGH = "ven en 0 {vddl}"
+
+
+def model_surroundings(enable=EN_HIGH):
+    """IREF with its source's own leakage, the clock through 50 ohm, the EN source given, and the
+    model in dpa_top's place."""
+    return "\n".join(["iiref 0 iref 50u", "rleak iref 0 1meg", "cleak iref 0 0.2p",
+                      "vclk clk_source 0 pulse(0 {vddl} 50n 0.5n 0.5n 49.5n 100n)", "rclk clk_source clk 50", enable,
+                      "nmodel rfin rfout vcc vddl iref en clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_amp_fit"])
+
+
+MODEL_SURROUNDINGS = model_surroundings()
 
 
 def model_card(parameters, names=MODEL_NAMES):

@@ -6,7 +6,7 @@
 module dpa_amp(rfin, rfout, vcc, vddl, iref, en, clk, cmp, vcc_ok, d4, d3, d2, d1, d0, gnd);
     inout rfin, rfout, vcc, vddl, iref, en, clk, cmp, vcc_ok, d4, d3, d2, d1, d0, gnd;
     electrical rfin, rfout, vcc, vddl, iref, en, clk, cmp, vcc_ok, d4, d3, d2, d1, d0, gnd;
-    electrical highpassed, shaped, slope, held, lead, limited, lagged;
+    electrical highpassed, shaped, slope, held, lead, limited, lagged, awake, through;
 
     // gain and band shape
     parameter real gain_db = 11 from (-inf:inf);
@@ -48,8 +48,24 @@ module dpa_amp(rfin, rfout, vcc, vddl, iref, en, clk, cmp, vcc_ok, d4, d3, d2, d
     parameter real vcc_on_v = 1.5 from (0:inf);
     parameter real output_drive_ohm = 100 from (0:inf);
 
+    // power-down: EN low turns the cells, bias and detectors off with a first-order lag each way
+    parameter real wake_tau_ns = 40 from (0:inf);
+    parameter real sleep_tau_ns = 20 from (0:inf);
+    parameter real off_vcc_ua = 0.1 from [0:inf);
+    parameter real off_vddl_ua = 0.1 from [0:inf);
+    parameter real iref_off_v = 0.3 from (0:inf);
+
+    // with EN low: the ports, and a feed-through from rfin to rfout of a capacitor in series with a resistor
+    parameter real input_off_ohm = 50 from (0:inf);
+    parameter real input_off_ff = 0 from [0:inf);
+    parameter real output_off_ohm = 50 from (0:inf);
+    parameter real output_off_ff = 0 from [0:inf);
+    parameter real feedthrough_ff = 1 from [0:inf);
+    parameter real feedthrough_ohm = 1 from (0:inf);
+
     real tau_hp, tau_pole, tau_compression, gm, on, drive, soft, current, isat, p;
     real iref_pin, code, cells, replica, threshold, decision, track;
+    real enabled, lag, state, asleep, port_ohm, port_ff;
 
     analog function real logic_level;
         input v, half;
@@ -66,8 +82,18 @@ module dpa_amp(rfin, rfout, vcc, vddl, iref, en, clk, cmp, vcc_ok, d4, d3, d2, d
         p = 2 * compression_smoothness;
         on = 0.5 * (1 + tanh((V(vcc, gnd) - vcc_on_v) / 0.1));
 
-        // input match
-        I(rfin, gnd) <+ V(rfin, gnd) / input_ohm + ddt(1e-15 * input_ff * V(rfin, gnd));
+        // power-down state: 1 on, 0 off, held by a 1 nF capacitor, with the wake lag while EN is
+        // high and the sleep lag while it is low
+        enabled = logic_level(V(en, gnd), V(vddl, gnd) / 2);
+        lag = 1e-9 * (enabled * wake_tau_ns + (1 - enabled) * sleep_tau_ns);
+        I(awake) <+ 1e-9 * (V(awake) - enabled) / lag + ddt(1e-9 * V(awake));
+        state = V(awake);
+        asleep = 1 - state;
+
+        // input match, blended from the on port to the off port
+        port_ohm = 1 / (state / input_ohm + asleep / input_off_ohm);
+        port_ff = state * input_ff + asleep * input_off_ff;
+        I(rfin, gnd) <+ V(rfin, gnd) / port_ohm + ddt(1e-15 * port_ff * V(rfin, gnd));
 
         // band shape: high-pass and a complex pole pair
         // The pair is two states, shaped and its scaled slope, each held by a 1 S conductance.
@@ -78,23 +104,31 @@ module dpa_amp(rfin, rfout, vcc, vddl, iref, en, clk, cmp, vcc_ok, d4, d3, d2, d
         // output current with compression, and output match
         // The zero, the limited current and its pole are nodes in mA, held by 1 S.
         I(lead) <+ V(lead) - V(shaped) - ddt(tau_compression * V(shaped));
-        drive = gm * on * V(lead);
+        drive = gm * on * state * V(lead);
         soft = drive / sqrt(1 + pow(drive / (1e-3 * compression_soft_ma), 2));
         current = soft / pow(1 + pow(abs(soft) / isat, p), 1 / p);
         I(limited) <+ V(limited) - 1e3 * current;
         I(lagged) <+ V(lagged) + ddt(tau_compression * V(lagged)) - V(limited);
         I(rfout, gnd) <+ -1e-3 * V(lagged);
-        I(rfout, gnd) <+ V(rfout, gnd) / output_ohm + ddt(1e-15 * output_ff * V(rfout, gnd));
+        port_ohm = 1 / (state / output_ohm + asleep / output_off_ohm);
+        port_ff = state * output_ff + asleep * output_off_ff;
+        I(rfout, gnd) <+ V(rfout, gnd) / port_ohm + ddt(1e-15 * port_ff * V(rfout, gnd));
+
+        // feed-through with EN low, through the cells' junction capacitances and the lines
+        // The capacitor's current is scaled by the off state, so with EN high the branch carries nothing.
+        I(rfin, through) <+ asleep * ddt(1e-15 * feedthrough_ff * V(rfin, through));
+        I(through, rfout) <+ V(through, rfout) / feedthrough_ohm;
 
         // bias: IREF pin, DAC code, cell, replica and supply currents
-        iref_pin = 50e-6 * limexp((V(iref, gnd) - iref_pin_v) / iref_pin_slope_v);
+        // The IREF input stage is off with EN low and a clamp holds the pin instead.
+        iref_pin = 50e-6 * limexp((V(iref, gnd) - state * iref_pin_v - asleep * iref_off_v) / iref_pin_slope_v);
         I(iref, gnd) <+ iref_pin;
         code = 16 * logic_level(V(d4, gnd), V(vddl, gnd) / 2) + 8 * logic_level(V(d3, gnd), V(vddl, gnd) / 2)
              + 4 * logic_level(V(d2, gnd), V(vddl, gnd) / 2) + 2 * logic_level(V(d1, gnd), V(vddl, gnd) / 2)
              + logic_level(V(d0, gnd), V(vddl, gnd) / 2);
-        cells = on * 1e-3 * icq_unit_ma * (iref_pin / 50e-6) * (icq_fixed_lsb + code);
-        I(vcc, gnd) <+ vcc_per_cell * cells + on * 1e-3 * vcc_fixed_ma;
-        I(vddl, gnd) <+ 1e-3 * vddl_ma * tanh(V(vddl, gnd) / 0.2);
+        cells = on * state * 1e-3 * icq_unit_ma * (iref_pin / 50e-6) * (icq_fixed_lsb + code);
+        I(vcc, gnd) <+ vcc_per_cell * cells + on * state * 1e-3 * vcc_fixed_ma + asleep * 1e-6 * off_vcc_ua * tanh(V(vcc, gnd) / 0.2);
+        I(vddl, gnd) <+ (state * 1e-3 * vddl_ma + asleep * 1e-6 * off_vddl_ua) * tanh(V(vddl, gnd) / 0.2);
 
         // comparator: replica against the IREF target, decided while clk is high and held while low
         replica = replica_ratio * cells;
@@ -104,7 +138,7 @@ module dpa_amp(rfin, rfout, vcc, vddl, iref, en, clk, cmp, vcc_ok, d4, d3, d2, d
         I(held) <+ track * (V(held) - decision) + ddt(1e-12 * V(held));
         I(cmp, gnd) <+ (V(cmp, gnd) - V(vddl, gnd) * 0.5 * (1 + tanh((V(held) - 0.5) / 0.05))) / output_drive_ohm;
 
-        // supply flag
-        I(vcc_ok, gnd) <+ (V(vcc_ok, gnd) - V(vddl, gnd) * logic_level(V(vcc, gnd), vcc_ok_v)) / output_drive_ohm;
+        // supply flag, low in power-down
+        I(vcc_ok, gnd) <+ (V(vcc_ok, gnd) - V(vddl, gnd) * state * logic_level(V(vcc, gnd), vcc_ok_v)) / output_drive_ohm;
     end
 endmodule

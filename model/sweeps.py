@@ -31,10 +31,11 @@ def source_peak(dbm):
 
 def load(path):
     """A corner's parameters: the model bench's, with the bias of the model_codes bench's
-    bias.json and the compression of the model_linearity bench's linearity.json beside them."""
+    bias.json, the compression of the model_linearity bench's linearity.json and the power-down
+    of the model_modes bench's modes.json beside them."""
     path = Path(path)
     data = json.loads(path.read_text())
-    for name in ("bias.json", "linearity.json"):
+    for name in ("bias.json", "linearity.json", "modes.json"):
         part = json.loads((path.parent / name).read_text())
         if part.get("corner") != data.get("corner"):
             raise BadData(f"{path.parent / name} is of another corner")

@@ -64,7 +64,8 @@ def test_parameter_table_keeps_corner_order(tmp_path):
 
 
 def test_parameter_file_missing_or_garbled(tmp_path):
-    model, codes, linearity = (tmp_path / bench / "tt" for bench in ("model", "model_codes", "model_linearity"))
+    model, codes, linearity, modes = (tmp_path / bench / "tt" for bench in
+                                      ("model", "model_codes", "model_linearity", "model_modes"))
     for folder in (model, codes, linearity):
         folder.mkdir(parents=True)
     with pytest.raises(FileNotFoundError):
@@ -77,7 +78,8 @@ def test_parameter_file_missing_or_garbled(tmp_path):
     values = {name: 1.0 for name in parameters.PARAMETERS}
     bias = {name: value for name, value in values.items() if name.startswith(("icq_", "vcc_", "vddl_", "replica_", "threshold_"))}
     limits = {name: value for name, value in values.items() if name.startswith("compression_")}
-    small_signal = {name: value for name, value in values.items() if name not in bias and name not in limits}
+    off = {name: value for name, value in values.items() if name in parameters.MODES}
+    small_signal = {name: value for name, value in values.items() if name not in bias | limits | off}
     (model / "parameters.json").write_text(json.dumps(small_signal))
     with pytest.raises(FileNotFoundError):
         parameters.read_corner(model)
@@ -88,6 +90,15 @@ def test_parameter_file_missing_or_garbled(tmp_path):
     (linearity / "parameters.json").write_text(json.dumps(dict(limits, compression_pole_ghz=20.0)))
     found = parameters.read_corner(model)
     assert found["compression_pole_ghz"] == 20.0 and found["icq_fixed_lsb"] == 1.0 and found["gain_db"] == 1.0
+    assert found["wake_tau_ns"] is None
+
+    # a power-down bench that ran must give all of its part
+    modes.mkdir(parents=True)
+    (modes / "parameters.json").write_text(json.dumps(dict(off, wake_tau_ns=None)))
+    with pytest.raises(parameters.BadRun):
+        parameters.read_corner(model)
+    (modes / "parameters.json").write_text(json.dumps(dict(off, wake_tau_ns=45.0)))
+    assert parameters.read_corner(model)["wake_tau_ns"] == 45.0
     small_signal["pole_q"] = "high"
     (model / "parameters.json").write_text(json.dumps(small_signal))
     with pytest.raises(parameters.BadRun):
@@ -97,7 +108,7 @@ def test_parameter_file_missing_or_garbled(tmp_path):
 def test_linearity_not_run_at_a_corner(tmp_path):
     model, codes = (tmp_path / bench / "slow" for bench in ("model", "model_codes"))
     model.mkdir(parents=True)
-    values = {name: 2.0 for name in parameters.PARAMETERS if name not in parameters.LINEARITY}
+    values = {name: 2.0 for name in parameters.PARAMETERS if name not in parameters.LINEARITY + parameters.MODES}
     (model / "parameters.json").write_text(json.dumps(values))
     with pytest.raises(FileNotFoundError):
         parameters.read_corner(model)

@@ -19,7 +19,7 @@ def test_model_card_in_parameter_order():
     values = {name: float(number) for number, name in enumerate(spice.MODEL_NAMES)}
     lines = spice.model_card(values).splitlines()
     assert lines[0] == ".model dpa_amp_fit dpa_amp"
-    assert lines[1] == "+ gain_db=0" and lines[-1] == f"+ threshold_ratio={len(spice.MODEL_NAMES) - 1}"
+    assert lines[1] == "+ gain_db=0" and lines[-1] == f"+ feedthrough_ohm={len(spice.MODEL_NAMES) - 1}"
     del values["pole_q"]
     with pytest.raises(KeyError):
         spice.model_card(values)
@@ -33,3 +33,10 @@ def test_model_card_with_fewer_names_keeps_the_rest_out():
     assert card.count("\n+ ") == len(names)
     with pytest.raises(KeyError):
         spice.model_card(values)
+
+
+def test_surroundings_drive_en_high_unless_told():
+    assert "ven en 0 {vddl}" in spice.MODEL_SURROUNDINGS.splitlines()
+    low = spice.model_surroundings("ven en 0 0").splitlines()
+    assert "ven en 0 0" in low and "ven en 0 {vddl}" not in low
+    assert low[-1].startswith("nmodel ") and low[-1].split()[6] == "en"
