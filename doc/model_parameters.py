@@ -40,7 +40,6 @@ PARAMETERS = {
     "output_off_ohm": ("Output resistance with EN low", "ohm"),
     "output_off_ff": ("Output capacitance with EN low", "fF"),
     "feedthrough_ff": ("Feed-through capacitance with EN low", "fF"),
-    "feedthrough_ohm": ("Feed-through series resistance with EN low", "ohm"),
 }
 
 
@@ -51,7 +50,7 @@ class BadRun(Exception):
 # CI runs model_linearity at tt alone, where its row is held; make model-fits runs it everywhere
 LINEARITY = ("compression_soft_ma", "compression_isat_ma", "compression_pole_ghz")
 MODES = ("wake_tau_ns", "sleep_tau_ns", "off_vcc_ua", "off_vddl_ua", "iref_off_v", "input_off_ohm", "input_off_ff",
-         "output_off_ohm", "output_off_ff", "feedthrough_ff", "feedthrough_ohm")
+         "output_off_ohm", "output_off_ff", "feedthrough_ff")
 # benches that a run may leave out, with the parameters they fit
 OPTIONAL = {"model_linearity": LINEARITY, "model_modes": MODES}
 

@@ -341,9 +341,7 @@ def off_admittances(frequency, parameters):
     omega = 2 * np.pi * np.asarray(frequency, float)
     shunt_in = 1 / parameters["input_off_ohm"] + 1j * omega * parameters["input_off_ff"] * 1e-15
     shunt_out = 1 / parameters["output_off_ohm"] + 1j * omega * parameters["output_off_ff"] * 1e-15
-    capacitor = 1j * omega * parameters["feedthrough_ff"] * 1e-15
-    through = capacitor / (1 + capacitor * parameters["feedthrough_ohm"])
-    return shunt_in, shunt_out, through
+    return shunt_in, shunt_out, 1j * omega * parameters["feedthrough_ff"] * 1e-15
 
 
 def off_sparameters(frequency, parameters):
@@ -359,7 +357,7 @@ def fit_off_network(frequency, s, band=(3e9, 10e9)):
 
     s holds S11, S21, S12 and S22 as an array of 2 x 2 matrices over frequency. The ports are
     the pi network's shunts, each a resistor and a capacitor, and the feed-through is a
-    capacitor in series with a resistor, fitted to |S21| in dB over the band.
+    capacitor fitted to |S21| in dB over the band.
     """
     frequency, s = np.asarray(frequency, float), np.asarray(s, complex)
     _finite("fit_off_network", frequency, s.ravel())
@@ -377,20 +375,14 @@ def fit_off_network(frequency, s, band=(3e9, 10e9)):
     target = 20 * np.log10(np.abs(s[inside, 1, 0]))
     omega = 2 * np.pi * frequency[inside]
 
-    def parameters(x):
-        return dict(ports, feedthrough_ff=math.exp(x[0]), feedthrough_ohm=math.exp(x[1]))
-
     def residual(x):
-        return 20 * np.log10(np.abs(off_sparameters(frequency[inside], parameters(x))[1])) - target
+        return 20 * np.log10(np.abs(off_sparameters(frequency[inside], dict(ports, feedthrough_ff=math.exp(x[0])))[1])) - target
 
-    start = [math.log(max(float(np.mean(np.abs(through[inside]) / omega)) * 1e15, 1e-3)), math.log(1.0)]
-    bounds = ([math.log(1e-4), math.log(1e-2)], [math.log(1e5), math.log(1e5)])
-    result = optimize.least_squares(residual, start, bounds=bounds, x_scale="jac")
+    start = [math.log(max(float(np.mean(np.abs(through[inside]) / omega)) * 1e15, 1e-3))]
+    result = optimize.least_squares(residual, start, bounds=([math.log(1e-4)], [math.log(1e5)]), x_scale="jac")
     if not result.success:
         raise BadData(f"fit_off_network: the fit did not converge ({result.message})")
-    fitted = parameters(result.x)
-    fitted["s21_off_fit_max_db"] = float(np.max(np.abs(result.fun)))
-    return fitted
+    return dict(ports, feedthrough_ff=math.exp(result.x[0]), s21_off_fit_max_db=float(np.max(np.abs(result.fun))))
 
 
 def off_state(vcc_current, vddl_current, iref_voltage, iref_current, on_current, cells_current, slope_v=0.026):

@@ -14,7 +14,7 @@ ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulatio
 
 # the model's power-down parameters, fitted by the model_modes bench
 MODES_NAMES = ("wake_tau_ns", "sleep_tau_ns", "off_vcc_ua", "off_vddl_ua", "iref_off_v", "input_off_ohm", "input_off_ff",
-               "output_off_ohm", "output_off_ff", "feedthrough_ff", "feedthrough_ohm")
+               "output_off_ohm", "output_off_ff", "feedthrough_ff")
 
 # the model's parameters, in the order of its card
 MODEL_NAMES = ("gain_db", "highpass_ghz", "pole_ghz", "pole_q", "input_ohm", "input_ff", "output_ohm", "output_ff",

@@ -6,7 +6,7 @@
 module dpa_amp(rfin, rfout, vcc, vddl, iref, en, clk, cmp, vcc_ok, d4, d3, d2, d1, d0, gnd);
     inout rfin, rfout, vcc, vddl, iref, en, clk, cmp, vcc_ok, d4, d3, d2, d1, d0, gnd;
     electrical rfin, rfout, vcc, vddl, iref, en, clk, cmp, vcc_ok, d4, d3, d2, d1, d0, gnd;
-    electrical highpassed, shaped, slope, held, lead, limited, lagged, awake, through;
+    electrical highpassed, shaped, slope, held, lead, limited, lagged, awake;
 
     // gain and band shape
     parameter real gain_db = 11 from (-inf:inf);
@@ -55,13 +55,12 @@ module dpa_amp(rfin, rfout, vcc, vddl, iref, en, clk, cmp, vcc_ok, d4, d3, d2, d
     parameter real off_vddl_ua = 0.1 from [0:inf);
     parameter real iref_off_v = 0.3 from (0:inf);
 
-    // with EN low: the ports, and a feed-through from rfin to rfout of a capacitor in series with a resistor
+    // with EN low: the ports, and a feed-through capacitor from rfin to rfout
     parameter real input_off_ohm = 50 from (0:inf);
     parameter real input_off_ff = 0 from [0:inf);
     parameter real output_off_ohm = 50 from (0:inf);
     parameter real output_off_ff = 0 from [0:inf);
-    parameter real feedthrough_ff = 1 from [0:inf);
-    parameter real feedthrough_ohm = 1 from (0:inf);
+    parameter real feedthrough_ff = 10 from [0:inf);
 
     real tau_hp, tau_pole, tau_compression, gm, on, drive, soft, current, isat, p;
     real iref_pin, code, cells, replica, threshold, decision, track;
@@ -114,10 +113,9 @@ module dpa_amp(rfin, rfout, vcc, vddl, iref, en, clk, cmp, vcc_ok, d4, d3, d2, d
         port_ff = state * output_ff + asleep * output_off_ff;
         I(rfout, gnd) <+ V(rfout, gnd) / port_ohm + ddt(1e-15 * port_ff * V(rfout, gnd));
 
-        // feed-through with EN low, through the cells' junction capacitances and the lines
+        // feed-through with EN low, mostly the cells' junction capacitances in series
         // The capacitor's current is scaled by the off state, so with EN high the branch carries nothing.
-        I(rfin, through) <+ asleep * ddt(1e-15 * feedthrough_ff * V(rfin, through));
-        I(through, rfout) <+ V(through, rfout) / feedthrough_ohm;
+        I(rfin, rfout) <+ asleep * ddt(1e-15 * feedthrough_ff * V(rfin, rfout));
 
         // bias: IREF pin, DAC code, cell, replica and supply currents
         // The IREF input stage is off with EN low and a clamp holds the pin instead.

@@ -8,7 +8,7 @@ from dpa_measure.wrdata import BadData
 
 FREQUENCY = np.linspace(1e9, 20e9, 381)
 OFF = {"input_off_ohm": 55.0, "input_off_ff": 80.0, "output_off_ohm": 45.0, "output_off_ff": 150.0,
-       "feedthrough_ff": 12.0, "feedthrough_ohm": 40.0}
+       "feedthrough_ff": 12.0}
 
 
 def lag_record(on=24e-3, fall=100e-9, rise=1e-6, sleep_tau=10e-9, wake_tau=40e-9, end=1.6e-6):
@@ -62,14 +62,16 @@ def test_wake_fit_refuses_an_amplifier_that_stays_on():
         model_fit.wake_fit(time, np.full_like(time, 24e-3), 100e-9, 1e-6)
 
 
-def test_off_sparameters_of_a_series_capacitor_and_resistor():
+def test_off_sparameters_of_a_series_capacitor():
     # no shunts: S21 of a series impedance Z between 50 ohm ports is 100 / (100 + Z)
     bare = dict(OFF, input_off_ohm=1e15, output_off_ohm=1e15, input_off_ff=0.0, output_off_ff=0.0)
-    omega = 2 * np.pi * FREQUENCY
-    impedance = 40.0 + 1 / (1j * omega * 12e-15)
+    impedance = 1 / (2j * np.pi * FREQUENCY * 12e-15)
     _, s21, s22 = model_fit.off_sparameters(FREQUENCY, bare)
     assert np.allclose(s21, 100 / (100 + impedance), rtol=1e-9)
     assert np.allclose(s22, impedance / (100 + impedance), rtol=1e-9)
+    # far below 0 dB it is 2 pi f C times the two ports in series, -33 dB at 3 GHz for 12 fF
+    assert 20 * np.log10(abs(model_fit.off_sparameters([3e9], bare)[1][0])) == pytest.approx(
+        20 * np.log10(2 * np.pi * 3e9 * 12e-15 * 100), abs=0.01)
 
 
 def test_off_network_fit_recovers_ports_and_feedthrough():

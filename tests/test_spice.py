@@ -19,7 +19,7 @@ def test_model_card_in_parameter_order():
     values = {name: float(number) for number, name in enumerate(spice.MODEL_NAMES)}
     lines = spice.model_card(values).splitlines()
     assert lines[0] == ".model dpa_amp_fit dpa_amp"
-    assert lines[1] == "+ gain_db=0" and lines[-1] == f"+ feedthrough_ohm={len(spice.MODEL_NAMES) - 1}"
+    assert lines[1] == "+ gain_db=0" and lines[-1] == f"+ feedthrough_ff={len(spice.MODEL_NAMES) - 1}"
     del values["pole_q"]
     with pytest.raises(KeyError):
         spice.model_card(values)
