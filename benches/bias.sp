@@ -4,6 +4,7 @@
 .include ../spice/dpa_bias.sp
 .include ../spice/dpa_vccok.sp
 .include ../spice/dpa_dac.sp
+.include ../spice/dpa_enable.sp
 
 .param b4=1 b3=0 b2=0 b1=0 b0=0 rleak=1meg vramp=0 ramp=0
 
@@ -26,11 +27,14 @@ vd2 d2 0 {vddl*b2}
 vd1 d1 0 {vddl*b1}
 vd0 d0 0 {vddl*b0}
 
-xdac vcc vddl iref d4 d3 d2 d1 d0 mref tgt 0 dpa_dac
+* EN high: the block on
+ven en 0 {vddl}
+xenable vcc vddl en en_vcc off_vcc vcc_bias 0 dpa_enable
+xdac vcc vddl iref d4 d3 d2 d1 d0 en en_vcc off_vcc mref tgt 0 dpa_dac
 * R_tgt and R_rep stand-ins, sized as in the comparator
 rtgt vcc tgt 7.2k
-xbias vcc mref bce bcb refc 0 dpa_bias
-xvccok vcc vddl vcc_ok 0 dpa_vccok
+xbias vcc_bias mref bce bcb refc 0 dpa_bias
+xvccok vcc vddl en_vcc off_vcc vcc_ok 0 dpa_vccok
 
 * cells: La and choke as their DC resistance
 xc1 in1 ce1 em1 line bce bcb 0 dpa_cascode

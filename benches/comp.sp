@@ -18,7 +18,8 @@ brep repx 0 i = 3m*(1 + 0.01*v(delta))
 vstgt tgt tgtx 0
 itgt tgtx 0 50u
 
-xdut vcc vddl clk rep tgt cmp 0 dpa_comp
+* off_vcc low: the comparator on
+xdut vcc vddl 0 clk rep tgt cmp 0 dpa_comp
 
 * next stage: one logic input
 cload cmp 0 3f

@@ -25,7 +25,8 @@ vk kgain 0 pwl(0 {k1} 6.5u {k1} 6.5005u {k2})
 brep rep 0 i = 3m*(0.75 + 0.0156*(16*v(d4) + 8*v(d3) + 4*v(d2) + 2*v(d1) + v(d0))/{vddl})*v(kgain)
 itgt tgt 0 50u
 
-xcomp vcc vddl clk rep tgt cmp 0 dpa_comp
+* off_vcc low: the comparator on
+xcomp vcc vddl 0 clk rep tgt cmp 0 dpa_comp
 
 * logic
 abin [clk rst_n cmp vcc_ok] [dclk drst_n dcmp dvcc_ok] tologic

@@ -2,6 +2,7 @@ dac_headroom: DAC output current into mref against VCC, codes 0, 16 and 31
 .include ../spice/dpa_core.sp
 .include ../spice/dpa_lines.sp
 .include ../spice/dpa_dac.sp
+.include ../spice/dpa_enable.sp
 .include supplies.inc
 .include codes.inc
 
@@ -10,9 +11,12 @@ rsource rfin 0 50
 rload rfout 0 50
 
 * core and lines as in dpa_top, so mref carries its real load
-xcore in1 in2 in3 in4 ce1 ce2 ce3 ce4 em1 em2 em3 em4 out1 out2 out3 out4 rep mref vcc 0 dpa_core
+xcore in1 in2 in3 in4 ce1 ce2 ce3 ce4 em1 em2 em3 em4 out1 out2 out3 out4 rep mref vcc_bias 0 dpa_core
 xlines rfin rfout vcc in1 in2 in3 in4 ce1 ce2 ce3 ce4 em1 em2 em3 em4 out1 out2 out3 out4 0 dpa_lines
-xdac vcc vddl iref d4 d3 d2 d1 d0 mref tgt 0 dpa_dac
+xdac vcc vddl iref d4 d3 d2 d1 d0 en en_vcc off_vcc mref tgt 0 dpa_dac
+* EN high: the block on
+ven en 0 {vddl}
+xenable vcc vddl en en_vcc off_vcc vcc_bias 0 dpa_enable
 
 * The comparator and vcc_ok are left out, because an operating point with vcc_ok at its
 * threshold can hang in gmin stepping. R_tgt and R_rep stand in for the comparator's inputs.

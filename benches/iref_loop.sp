@@ -2,6 +2,7 @@ iref_loop: loop gain of the DAC's regulated IREF input, broken at the copies' ga
 .include ../spice/dpa_cascode.sp
 .include ../spice/dpa_bias.sp
 .include ../spice/dpa_dac.sp
+.include ../spice/dpa_enable.sp
 
 * supplies
 vsup vsup 0 {vdd}
@@ -25,9 +26,13 @@ vd1 d1 0 0
 vd0 d0 0 0
 
 * DAC loaded by the mirror reference and the comparator's target resistor
-xdac vcc vddl iref d4 d3 d2 d1 d0 mref tgt vb xdrive xgate 0 dpa_dac_body
-xbias vcc mref bce bcb refc 0 dpa_bias
+xdac vcc vddl iref d4 d3 d2 d1 d0 en en_vcc off_vcc mref tgt vb xdrive xgate 0 dpa_dac_body
+xbias vcc_bias mref bce bcb refc 0 dpa_bias
 rtgt vcc tgt 7.2k
+
+* EN high: the block on
+ven en 0 {vddl}
+xenable vcc vddl en en_vcc off_vcc vcc_bias 0 dpa_enable
 
 * Middlebrook probes: a series voltage and a shunt current injection, one at a time.
 * At DC the probe is a short, so the loop keeps its own operating point.

@@ -1,6 +1,11 @@
 * dpa_comp: replica current comparator, preamplifier, level shift and StrongARM latch
 
-.subckt dpa_comp vcc vddl clk rep tgt cmp gnd
+.subckt dpa_comp vcc vddl off_vcc clk rep tgt cmp gnd
+
+* supply header of the preamplifier, its bias and the level shift, held low in power-down
+* The sense resistors stay on VCC, so the 7 mV drop at about 0.3 mA is common to both sides.
+xhead vcca off_vcc vcc vcc sg13_hv_pmos w=80u l=0.45u ng=4 as=27.2p ad=27.2p ps=162.7u pd=162.7u
+xoff vcca off_vcc gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * sense resistors, 60:1 from one unit
 * The sense drop is 360 mV, so the comparator's offset counts a third as much as at 120 mV.
@@ -29,7 +34,7 @@ xrt10 t9 t10 gnd rppd w=4u l=10.7u
 xrtrim t10 tgt gnd rppd w=4u l=0.35u
 
 * bias reference, about 40 uA from VCC
-xrb vcc nb gnd rppd w=0.5u l=80u
+xrb vcca nb gnd rppd w=0.5u l=80u
 xmb nb nb gnd gnd sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * preamplifier
@@ -42,14 +47,14 @@ xm1a c1 rep tail gnd sg13_hv_nmos w=800u l=2u ng=40 as=136p ad=136p ps=960u pd=9
 xm2a c2 tgt tail gnd sg13_hv_nmos w=800u l=2u ng=40 as=136p ad=136p ps=960u pd=960u
 * 17 kohm loads, 0.7 V drop, gain 12 to 18 over the corners; wide, so that their spread
 * stays under 0.2 mV at the input
-xrl1 vcc c1 gnd rppd w=4u l=268u
-xrl2 vcc c2 gnd rppd w=4u l=268u
+xrl1 vcca c1 gnd rppd w=4u l=268u
+xrl2 vcca c2 gnd rppd w=4u l=268u
 
 * level shift: followers into 0.47 dividers, latch inputs near 0.6 V
 * The collector resistor keeps each follower's Vce under 1.4 V at 2.85 V.
 * Four follower devices a side and wide divider resistors, because an error here counts
 * at the input divided only by the preamplifier's gain.
-xrc vcc fc gnd rppd w=2u l=20u
+xrc vcca fc gnd rppd w=2u l=20u
 xqf1a fc c1 f1 gnd npn13G2 Nx=1
 xqf1b fc c1 f1 gnd npn13G2 Nx=1
 xqf1c fc c1 f1 gnd npn13G2 Nx=1

@@ -1,8 +1,9 @@
 * dpa_vccok: VCC-up flag at VDDL levels, low while VCC is under about 2.4 V
 
-.subckt dpa_vccok vcc vddl vcc_ok gnd
+.subckt dpa_vccok vcc vddl en_vcc off_vcc vcc_ok gnd
 * vcc_ok sense divider, trips near 2.4 V
-xra vcc okb gnd rppd w=1u l=124u
+xsa atop off_vcc vcc vcc sg13_hv_pmos w=40u l=0.45u ng=2 as=13.6p ad=13.6p ps=81.4u pd=81.4u
+xra atop okb gnd rppd w=1u l=124u
 xrc okb gnd gnd rppd w=1u l=101u
 
 * bandgap comparator: q1 against eight, balanced at the bandgap voltage
@@ -29,4 +30,9 @@ xmn1 okg okh gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmpu okg gnd vddl vddl sg13_lv_pmos w=0.3u l=4u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xmn2 vcc_ok okg gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmp4 vcc_ok okg vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* power-down: the divider opens at its top and the mirror and gain stage gates go to VCC, so
+* okh falls and vcc_ok reads low
+xpc1 c1 en_vcc vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpc2 c2 en_vcc vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends dpa_vccok

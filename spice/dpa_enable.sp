@@ -1,0 +1,33 @@
+* dpa_enable: EN shifted to VCC levels, and the header of the core's bias supply
+
+.subckt dpa_enable vcc vddl en en_vcc off_vcc vcc_bias gnd
+
+* EN inverse at VDDL
+xinn enb en gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinp enb en vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* level shift, no static current in either state
+* Long, narrow PMOS loads, so that the HV NMOS pull-downs win with 1.08 V on their gates at
+* slow_cold.
+xna shiftb en gnd gnd sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xnb shift enb gnd gnd sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpa shiftb shift vcc vcc sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpb shift shiftb vcc vcc sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* buffers: off_vcc is high in power-down, en_vcc is EN at VCC levels
+xb1n off_vcc shift gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xb1p off_vcc shift vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xb2n en_vcc off_vcc gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xb2p en_vcc off_vcc vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* header of the core's bias supply (CB divider and beta helper), about 1.3 mA
+xhead vcc_bias off_vcc vcc vcc sg13_hv_pmos w=960u l=0.45u ng=48 as=326p ad=326p ps=1953u pd=1953u
+* bias supply held low in power-down
+xbleed vcc_bias off_vcc gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* estimated wire loads
+cw1 shift gnd 2f
+cw2 shiftb gnd 2f
+cw3 enb gnd 2f
+cw4 vcc_bias gnd 20f
+.ends dpa_enable
