@@ -12,39 +12,51 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from dpa_measure import model_fit, sparams, spice, wrdata  # noqa: E402
 from dpa_measure.spice import run  # noqa: E402
-from model_decks import BENCHES, SWEEP, TOP, BenchError, model_deck, run_bench, spice_init, transistor_deck  # noqa: E402
+from model_decks import (BENCHES, SWEEP, TOP, BenchError, model_deck, run_bench, spice_init,  # noqa: E402
+                         transistor_deck)
 
-# EN falls at 20 ns and rises at 1020 ns, each edge 1 ns long, and the record runs 1.5 us past
-# the rise, which leaves room for a wake-up up to the 1 us budget.
-FALL = 20e-9
-RISE = 1020e-9
-END = 2520e-9
-EN_PULSE = "ven en 0 pwl(0 {{vddl}} {0:.4g} {{vddl}} {1:.4g} 0 {2:.4g} 0 {3:.4g} {{vddl}})".format(
-    FALL - 0.5e-9, FALL + 0.5e-9, RISE - 0.5e-9, RISE + 0.5e-9)
-EN_LOW = "ven en 0 0"
+# EN is low at the start, rises at 100 ns and falls again at 1.7 us, each edge 1 ns long. The
+# supply currents are read over 20 to 90 ns, and the wake-up has 1.6 us, room for the 1 us
+# budget. The on current is read over the last 200 ns before the fall.
+RISE = 100e-9
+FALL = 1700e-9
+END = 2200e-9
+READ = (20e-9, 90e-9)
+ON_READ = (1500e-9, 1690e-9)
+EN_PULSE = "ven en 0 dc 0 pwl(0 0 {0:.4g} 0 {1:.4g} {{vddl}} {2:.4g} {{vddl}} {3:.4g} 0)".format(
+    RISE - 0.5e-9, RISE + 0.5e-9, FALL - 0.5e-9, FALL + 0.5e-9)
+# The comparator's latch holds its state through power-down, but an operating point leaves it
+# metastable with a crowbar current from VDDL, so the transient starts it from a defined state.
+LATCH = ".ic v(xtop.xcomp.q)=0 v(xtop.xcomp.qb)={vddl}"
 
 
-def off_body(instance, cells, prefix):
-    """Operating point and S-parameters with EN low."""
+def body(instance, saves, cells, prefix, vddl):
+    """S-parameters with EN low, then a transient from power-down through EN's rise and fall,
+    with the clock held low.
+
+    The operating points with everything off start in dynamic gmin stepping at every corner on
+    the transistors, because HBT self-heating meets zero current there, but they converge.
+    The supply currents are read in the transient, and not at the sp analysis's operating
+    point, for the latch's sake. The on state is read at the end of the wake-up and not from
+    an operating point, which failed every fallback at slow.
+    """
     return "\n".join([
-        "vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50", instance, ".control", "op", cells,
-        "let ivcc = -i(vvcc)", "let ivddl = -i(vvddl)", "let viref = v(iref)", "let vok = v(vcc_ok)",
-        'echo "offpoint $&cells $&ivcc $&ivddl $&viref $&vok"', SWEEP,
-        f"wrdata {prefix}.sdata S_1_1 S_2_1 S_1_2 S_2_2", ".endc"])
-
-
-def wake_body(instance, saves, current, prefix, vddl):
-    """EN falls from the on state, settles in power-down and rises again, with the clock held low."""
-    return "\n".join([
-        "rsource rfin 0 50", "rload rfout 0 50", instance, ".control",
-        f"alter @vclk[pulse] = [ 0 {vddl} 1 0.5n 0.5n 49.5n 100n ]", f"save {saves}",
-        f"tran 1n {END:.4g} 0 2n", current, f"wrdata {prefix}.tdata wake", ".endc"])
+        "vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50", instance, ".control",
+        f"alter @vclk[pulse] = [ 0 {vddl} 1 0.5n 0.5n 49.5n 100n ]",
+        SWEEP, f"wrdata {prefix}.sdata S_1_1 S_2_1 S_1_2 S_2_2",
+        f"save {saves} vvcc#branch vvddl#branch v(iref) v(vcc_ok)", f"tran 1n {END:.4g} 0 2n", cells,
+        "let vcc_current = -i(vvcc)", "let vddl_current = -i(vvddl)",
+        *(f"meas tran {name} avg {vector} from={READ[0]:.4g} to={READ[1]:.4g}" for name, vector in
+          (("cells_off", "cells"), ("vcc_off", "vcc_current"), ("vddl_off", "vddl_current"), ("iref_off", "v(iref)"),
+           ("vcc_ok_off", "v(vcc_ok)"))),
+        'echo "offpoint $&cells_off $&vcc_off $&vddl_off $&iref_off $&vcc_ok_off"',
+        f"wrdata {prefix}.tdata cells", ".endc"])
 
 
 def off_point(output):
     rows = [line.split()[1:] for line in output.splitlines() if line.startswith("offpoint ")]
     if len(rows) != 1 or len(rows[0]) != 5:
-        raise BenchError("the EN-low operating point did not print one row")
+        raise BenchError("the power-down transient did not print one row of currents")
     return [float(value) for value in rows[0]]
 
 
@@ -60,24 +72,19 @@ def main():
     vddl = float(os.environ["SIGNOFF_VDDL"])
     figures = {}
 
-    # transistor runs: the power-down operating point with its S-parameters, then a fall and a
-    # wake-up from the on state at code 16
+    # transistor run
     cells_current = f".include {BENCHES}/cells.inc"
-    output = run(folder, "off_cells", transistor_deck(
-        "model_modes: amplifier with EN low, extracted core",
-        off_body(f"{EN_LOW}\n{TOP}\n{cells_current}", "cellcurrent", "off_cells")))
+    output = run(folder, "modes_cells", transistor_deck(
+        "model_modes: EN low, then its rise and fall at code 16, extracted core",
+        body(f"{EN_PULSE}\n{TOP}\n{cells_current}\n{LATCH}", "v(vcc) v(xtop.xlines.nout) l.xtop.xlines.xch.lw#branch",
+             "cellcurrent", "cells", vddl)))
     cells_off, vcc_off, vddl_off, iref_off, vcc_ok_off = off_point(output)
-    network = sparams.read_network(folder / "off_cells.sdata")
-    run(folder, "wake_cells", transistor_deck(
-        "model_modes: EN fall and rise at code 16, extracted core",
-        wake_body(f"{EN_PULSE}\n{TOP}\n{cells_current}",
-                  "v(vcc) v(xtop.xlines.nout) l.xtop.xlines.xch.lw#branch", "cellcurrent\nlet wake = cells",
-                  "wake_cells", vddl)))
-    time, (cells,) = wrdata.read(folder / "wake_cells.tdata", 1)
+    network = sparams.read_network(folder / "cells.sdata")
+    time_cells, (cells,) = wrdata.read(folder / "cells.tdata", 1)
+    on = model_fit.settled_value(time_cells, cells, *ON_READ)
 
     # fit
-    lags = model_fit.wake_fit(time, cells, FALL, RISE)
-    on = 1e-3 * lags["on_ma"]
+    lags = model_fit.wake_fit(time_cells, cells, RISE, FALL, on)
     parameters = model_fit.off_state(vcc_off, vddl_off, iref_off, 50e-6 - iref_off / 1e6, on, cells_off)
     parameters.update(model_fit.fit_off_network(network.f, network.s, sparams.BAND))
     parameters["wake_tau_ns"], parameters["sleep_tau_ns"] = lags["wake_tau_ns"], lags["sleep_tau_ns"]
@@ -92,15 +99,13 @@ def main():
     card = spice.model_card(fitted, spice.MODES_NAMES)
     (folder / "dpa_amp.model").write_text(
         f"* dpa_amp parameters fitted at {corner['corner']} by benches/model_modes.py\n" + card + "\n")
-    output = run(folder, "off_model", model_deck("model_modes: dpa_amp with EN low", card,
-                                                 off_body("", "let cells = 0", "off_model"), enable=EN_LOW))
+    output = run(folder, "modes_model", model_deck("model_modes: dpa_amp, EN low, then its rise and fall", card,
+                                                   body("", "", "let cells = -i(vvcc)", "model", vddl), enable=EN_PULSE))
     _, model_vcc, model_vddl, model_iref, model_vcc_ok = off_point(output)
-    model_network = sparams.read_network(folder / "off_model.sdata")
-    run(folder, "wake_model", model_deck("model_modes: dpa_amp, EN fall and rise", card,
-                                         wake_body("", "vvcc#branch", "let wake = -i(vvcc)", "wake_model", vddl),
-                                         enable=EN_PULSE))
-    time, (model_current,) = wrdata.read(folder / "wake_model.tdata", 1)
-    model_lags = model_fit.wake_fit(time, model_current, FALL, RISE)
+    model_network = sparams.read_network(folder / "model.sdata")
+    time, (model_current,) = wrdata.read(folder / "model.tdata", 1)
+    model_on = model_fit.settled_value(time, model_current, *ON_READ)
+    model_lags = model_fit.wake_fit(time, model_current, RISE, FALL, model_on)
 
     # figures
     figures["pd_current_ua"] = 1e6 * (vcc_off + vddl_off)
@@ -114,13 +119,20 @@ def main():
     figures["s21_off_max_db"] = float(np.max(in_band(network, 1, 0)))
     figures["model_s21_off_max_db"] = float(np.max(in_band(model_network, 1, 0)))
     figures["s21_off_err_db"] = float(np.max(np.abs(in_band(model_network, 1, 0) - in_band(network, 1, 0))))
+    figures["s11_off_err_db"] = float(np.max(np.abs(in_band(model_network, 0, 0) - in_band(network, 0, 0))))
     figures["s22_off_err_db"] = float(np.max(np.abs(in_band(model_network, 1, 1) - in_band(network, 1, 1))))
-    figures["s21_off_fit_max_db"] = parameters["s21_off_fit_max_db"]
-    figures["on_ma"] = lags["on_ma"]
+    figures["on_ma"] = 1e3 * on
     for name in ("wake_ns", "sleep_ns"):
         figures[name] = lags[name]
         figures[f"model_{name}"] = model_lags[name]
     figures["wake_err_ns"] = abs(model_lags["wake_ns"] - lags["wake_ns"])
+
+    # The cells wake after a delay, which a first-order lag matched at 1 % does not have, so the
+    # time to half the on current is given beside it.
+    for source, record, current in (("", (time_cells, cells), on), ("model_", (time, model_current), model_on)):
+        waking = record[0] < FALL
+        figures[f"{source}wake_half_ns"] = 1e9 * model_fit.settling_time(
+            record[0][waking], record[1][waking], RISE, current, current / 2)
     figures["sleep_err_ns"] = abs(model_lags["sleep_ns"] - lags["sleep_ns"])
     return {**figures, **fitted}
 

@@ -355,9 +355,11 @@ def off_sparameters(frequency, parameters):
 def fit_off_network(frequency, s, band=(3e9, 10e9)):
     """Ports and feed-through of the model with EN low from the amplifier's S-parameters then.
 
-    s holds S11, S21, S12 and S22 as an array of 2 x 2 matrices over frequency. The ports are
-    the pi network's shunts, each a resistor and a capacitor, and the feed-through is a
-    capacitor fitted to |S21| in dB over the band.
+    s holds S11, S21, S12 and S22 as an array of 2 x 2 matrices over frequency. The model is a
+    pi network: a resistor and a capacitor at each port, and a feed-through capacitor. It is
+    started from the amplifier's own pi network and fitted to |S11|, |S21| and |S22| in dB over
+    the band. The output line's match is reactive and varies across the band, which one
+    resistor and capacitor follow only in its size.
     """
     frequency, s = np.asarray(frequency, float), np.asarray(s, complex)
     _finite("fit_off_network", frequency, s.ravel())
@@ -368,21 +370,28 @@ def fit_off_network(frequency, s, band=(3e9, 10e9)):
     shunt_in, shunt_out, through = pi_network(frequency, y[:, 0, 0], y[:, 0, 1], y[:, 1, 0], y[:, 1, 1])
     input_ohm, input_ff = port_fit(frequency, 1 / shunt_in, band)
     output_ohm, output_ff = port_fit(frequency, 1 / shunt_out, band)
-    ports = {"input_off_ohm": input_ohm, "input_off_ff": input_ff, "output_off_ohm": output_ohm,
-             "output_off_ff": output_ff}
 
     inside = (frequency >= band[0]) & (frequency <= band[1])
-    target = 20 * np.log10(np.abs(s[inside, 1, 0]))
     omega = 2 * np.pi * frequency[inside]
+    target = 20 * np.log10(np.abs(s[inside][:, [0, 1, 1], [0, 0, 1]])).T
+    names = ("input_off_ohm", "input_off_ff", "output_off_ohm", "output_off_ff", "feedthrough_ff")
+
+    def parameters(x):
+        return dict(zip(names, np.exp(x)))
 
     def residual(x):
-        return 20 * np.log10(np.abs(off_sparameters(frequency[inside], dict(ports, feedthrough_ff=math.exp(x[0])))[1])) - target
+        return (20 * np.log10(np.abs(off_sparameters(frequency[inside], parameters(x)))) - target).ravel()
 
-    start = [math.log(max(float(np.mean(np.abs(through[inside]) / omega)) * 1e15, 1e-3))]
-    result = optimize.least_squares(residual, start, bounds=([math.log(1e-4)], [math.log(1e5)]), x_scale="jac")
+    feedthrough_ff = float(np.mean(np.abs(through[inside]) / omega)) * 1e15
+    start = np.log(np.clip([input_ohm, input_ff, output_ohm, output_ff, feedthrough_ff], 1e-3, 1e5))
+    bounds = (np.log([1.0, 1e-4, 1.0, 1e-4, 1e-4]), np.log([1e4, 1e4, 1e4, 1e4, 1e5]))
+    result = optimize.least_squares(residual, start, bounds=bounds, x_scale="jac")
     if not result.success:
         raise BadData(f"fit_off_network: the fit did not converge ({result.message})")
-    return dict(ports, feedthrough_ff=math.exp(result.x[0]), s21_off_fit_max_db=float(np.max(np.abs(result.fun))))
+    fitted = {name: float(value) for name, value in parameters(result.x).items()}
+    errors = np.abs(result.fun.reshape(3, -1)).max(axis=1)
+    return dict(fitted, s11_off_fit_max_db=float(errors[0]), s21_off_fit_max_db=float(errors[1]),
+                s22_off_fit_max_db=float(errors[2]))
 
 
 def off_state(vcc_current, vddl_current, iref_voltage, iref_current, on_current, cells_current, slope_v=0.026):
@@ -406,31 +415,49 @@ def off_state(vcc_current, vddl_current, iref_voltage, iref_current, on_current,
             "iref_off_v": float(iref_voltage - slope_v * math.log(iref_current / IREF_NOMINAL))}
 
 
-def wake_fit(time, cells, fall, rise):
-    """Lags of the model's state from a record of the cells' current through an EN fall and rise.
+def settled_value(time, values, start, end, share=0.001):
+    """Mean of values from start to end, which must not move by more than share of it between
+    the two halves of that span."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    _finite("settled_value", time, values)
+    if len(time) != len(values):
+        raise BadData("settled_value: time and values differ in length")
+    middle = (start + end) / 2
+    first, second = (time >= start) & (time < middle), (time >= middle) & (time <= end)
+    if first.sum() < 2 or second.sum() < 2:
+        raise BadData("settled_value: fewer than two samples in a half of the span")
+    early, late = float(np.mean(values[first])), float(np.mean(values[second]))
+    mean = float(np.mean(values[first | second]))
+    if abs(late - early) > share * abs(mean):
+        raise BadData(f"settled_value: the values still move, {early:.6g} then {late:.6g}")
+    return mean
 
-    fall and rise are EN's crossings of VDDL/2. The on current is the last sample before the
-    fall. The sleep lag is timed to 1 % of the on current and the wake lag to within 1 % of it,
-    each as a first-order lag.
+
+def wake_fit(time, cells, rise, fall, on):
+    """Lags of the model's state from a record of the cells' current through an EN rise from
+    power-down and a fall after it.
+
+    rise and fall are EN's crossings of VDDL/2, and on is the cells' current in the on state.
+    The wake lag is timed to within 1 % of on before the fall, and the sleep lag to 1 % of on
+    by the end of the record, each as a first-order lag.
     """
     time, cells = np.asarray(time, float), np.asarray(cells, float)
-    _finite("wake_fit", time, cells)
+    _finite("wake_fit", time, cells, [on])
     if len(time) != len(cells):
         raise BadData("wake_fit: time and current differ in length")
-    if not time[0] < fall < rise < time[-1]:
-        raise BadData("wake_fit: the EN edges are not inside the record in the order fall, rise")
-    on = float(cells[time <= fall][-1])
+    if not time[0] < rise < fall < time[-1]:
+        raise BadData("wake_fit: the EN edges are not inside the record in the order rise, fall")
     if on <= 0:
-        raise BadData("wake_fit: the cells' current before the fall is not positive")
+        raise BadData("wake_fit: the cells' current in the on state is not positive")
     band = SETTLED_SHARE * on
-    before = time < rise
+    before = time < fall
     try:
-        sleep = settling_time(time[before], cells[before], fall, 0.0, band)
-    except BadData as error:
-        raise BadData(f"wake_fit: the cells' current did not fall to 1 % with EN low ({error})") from None
-    try:
-        wake = settling_time(time, cells, rise, on, band)
+        wake = settling_time(time[before], cells[before], rise, on, band)
     except BadData as error:
         raise BadData(f"wake_fit: the cells' current did not return to within 1 % after EN rose ({error})") from None
+    try:
+        sleep = settling_time(time, cells, fall, 0.0, band)
+    except BadData as error:
+        raise BadData(f"wake_fit: the cells' current did not fall to 1 % after EN fell ({error})") from None
     return {"sleep_tau_ns": 1e9 * lag_tau(sleep), "wake_tau_ns": 1e9 * lag_tau(wake),
-            "sleep_ns": 1e9 * sleep, "wake_ns": 1e9 * wake, "on_ma": 1e3 * on}
+            "sleep_ns": 1e9 * sleep, "wake_ns": 1e9 * wake}

@@ -11,12 +11,11 @@ OFF = {"input_off_ohm": 55.0, "input_off_ff": 80.0, "output_off_ohm": 45.0, "out
        "feedthrough_ff": 12.0}
 
 
-def lag_record(on=24e-3, fall=100e-9, rise=1e-6, sleep_tau=10e-9, wake_tau=40e-9, end=1.6e-6):
-    time = np.linspace(0, end, 16001)
-    cells = np.where(time < fall, on, on * np.exp(-(time - fall) / sleep_tau))
-    off = on * math.exp(-(rise - fall) / sleep_tau)
-    waking = on - (on - off) * np.exp(-(time - rise) / wake_tau)
-    return time, np.where(time < rise, cells, waking)
+def lag_record(on=24e-3, rise=100e-9, fall=1.7e-6, wake_tau=40e-9, sleep_tau=10e-9, end=2.2e-6):
+    time = np.linspace(0, end, 22001)
+    cells = np.where(time < rise, 0.0, on * (1 - np.exp(-(time - rise) / wake_tau)))
+    high = on * (1 - math.exp(-(fall - rise) / wake_tau))
+    return time, np.where(time < fall, cells, high * np.exp(-(time - fall) / sleep_tau))
 
 
 def test_settling_time_of_a_first_order_lag():
@@ -37,29 +36,39 @@ def test_settling_time_refuses_a_record_that_never_settles_or_never_moves():
         model_fit.lag_tau(0.0)
 
 
+def test_settled_value_of_a_flat_and_a_moving_record():
+    time = np.linspace(0, 1e-6, 1001)
+    assert model_fit.settled_value(time, np.full_like(time, 24e-3), 0.5e-6, 1e-6) == pytest.approx(24e-3)
+    with pytest.raises(BadData):
+        model_fit.settled_value(time, 24e-3 * (1 - np.exp(-time / 0.3e-6)), 0.5e-6, 1e-6)
+    with pytest.raises(BadData):
+        model_fit.settled_value(time, np.full_like(time, 24e-3), 1e-6, 2e-6)
+
+
 def test_wake_fit_recovers_both_lags():
-    fitted = model_fit.wake_fit(*lag_record(), 100e-9, 1e-6)
+    fitted = model_fit.wake_fit(*lag_record(), 100e-9, 1.7e-6, 24e-3)
     assert fitted["sleep_tau_ns"] == pytest.approx(10.0, rel=0.01)
     assert fitted["wake_tau_ns"] == pytest.approx(40.0, rel=0.01)
     assert fitted["wake_ns"] == pytest.approx(40.0 * math.log(100), rel=0.01)
-    assert fitted["on_ma"] == pytest.approx(24.0)
 
 
 def test_wake_fit_refuses_swapped_edges_a_negative_current_and_nan():
     time, cells = lag_record()
     with pytest.raises(BadData):
-        model_fit.wake_fit(time, cells, 1e-6, 100e-9)
+        model_fit.wake_fit(time, cells, 1.7e-6, 100e-9, 24e-3)
     with pytest.raises(BadData):
-        model_fit.wake_fit(time, -cells, 100e-9, 1e-6)
+        model_fit.wake_fit(time, -cells, 100e-9, 1.7e-6, -24e-3)
     cells[500] = np.nan
     with pytest.raises(BadData):
-        model_fit.wake_fit(time, cells, 100e-9, 1e-6)
+        model_fit.wake_fit(time, cells, 100e-9, 1.7e-6, 24e-3)
 
 
-def test_wake_fit_refuses_an_amplifier_that_stays_on():
-    time = np.linspace(0, 1.6e-6, 1601)
+def test_wake_fit_refuses_an_amplifier_that_stays_on_or_wakes_too_slowly():
+    time = np.linspace(0, 2.2e-6, 2201)
     with pytest.raises(BadData):
-        model_fit.wake_fit(time, np.full_like(time, 24e-3), 100e-9, 1e-6)
+        model_fit.wake_fit(time, np.full_like(time, 24e-3), 100e-9, 1.7e-6, 24e-3)
+    with pytest.raises(BadData):
+        model_fit.wake_fit(*lag_record(wake_tau=400e-9), 100e-9, 1.7e-6, 24e-3)
 
 
 def test_off_sparameters_of_a_series_capacitor():
