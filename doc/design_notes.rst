@@ -643,3 +643,121 @@ The model bench passed a third of its time limit
 A warning became a figure again
    The first ``model_linearity`` run printed ``out = 20`` from scikit-rf's divide-by-zero
    warning on the model's S12. That bench also reads the model's S21 with the warning silenced.
+
+Model of power-down and wake-up
+-------------------------------
+
+EN drives one state in ``dpa_amp``, a node that is 1 when the amplifier is on and 0 in
+power-down. It follows EN (taken at VDDL/2) through a first-order lag, with ``wake_tau_ns``
+while EN is high and ``sleep_tau_ns`` while it is low. The lag is a ``ddt`` on a 1 nF node,
+because OpenVAF gets the event and delay functions wrong. Every part of the on state is scaled
+by the state: the cells' and replica's current, the VCC current outside the cells, the VDDL
+current, the output current and ``vcc_ok``. What is left in power-down is given by these
+parameters:
+
+======================  ==================================================================
+Parameter               Meaning with EN low
+======================  ==================================================================
+``off_vcc_ua``          VCC current
+``off_vddl_ua``         VDDL current
+``iref_off_v``          IREF pin voltage at 50 uA, on the same exponential law as the pin
+                        in the on state
+``input_off_ohm``,      resistor and capacitor from RFIN to ground
+``input_off_ff``
+``output_off_ohm``,     resistor and capacitor from RFOUT to ground
+``output_off_ff``
+``feedthrough_ff``      capacitor from RFIN to RFOUT, mostly the cells' junction
+                        capacitances in series through the CE and CB devices
+======================  ==================================================================
+
+The ports blend from their on values to their off values with the state, and the feed-through
+current is scaled by one minus the state. With EN high the state is exactly 1, so every present
+behaviour is unchanged. The model's S-parameters at ``tt`` were identical to those of the
+model before EN was added, to the last digit.
+
+The ``model_modes`` bench (``benches/model_modes.py``) fits these from one transistor run at
+code 16, without the logic and with the clock held low:
+
+* S-parameters with EN low, from 1 to 20 GHz;
+* a transient that starts in power-down, with the comparator's latch set by ``.ic`` as in the
+  ``pd`` bench. The supply currents, the cells' current and the IREF pin are averaged over 20
+  to 90 ns. EN rises at 100 ns and falls at 1.7 us. The on current is the mean over the last
+  200 ns before the fall, and it must move by less than 0.1 % between the two halves of that
+  span.
+
+Each lag is fitted so that the first-order lag settles in the same time as the cells. The wake
+lag is the time from EN's rise to the cells' current within 1 % of the on current, divided by
+ln 100. The sleep lag uses the time to fall below 1 % of the on current. The ports and the
+feed-through are started from the amplifier's own pi network (from its Y-parameters), and
+then fitted together to \|S11\|, \|S21\| and \|S22\| in dB from 3 to 10 GHz. The model is
+then run through the same analyses with the fitted card.
+
+The rows ``model_pd_current``, ``model_pd_s21`` and ``model_wake`` are stretch rows on the
+model's power-down current, its S21 with EN low and its 1 % wake time. ``model_modes`` gave
+these figures on commit 91c43e4:
+
+=========================================  =========  =========  =========  =========
+``model_modes``                            tt         slow       slow_cold  fast
+=========================================  =========  =========  =========  =========
+VCC plus VDDL current, EN low, cells (nA)  2.79       5.16       1.30       4.61
+Difference of the model (nA)               < 0.001    < 0.001    < 0.001    < 0.001
+IREF pin, EN low (V)                       0.040      0.063      0.046      0.025
+Largest S21, EN low, cells (dB)            -34.69     -34.32     -34.33     -35.41
+Largest S21, EN low, model (dB)            -35.23     -34.73     -34.75     -35.87
+S21 difference, 3 to 10 GHz (dB)           0.59       0.82       0.81       0.58
+S22 difference, 3 to 10 GHz (dB)           5.37       4.22       4.27       5.83
+On current at code 16 (mA)                 24.67      24.56      24.53      24.76
+Wake-up to 1 %, cells (ns)                 355.5      366.3      317.3      346.2
+Wake-up to 1 %, model (ns)                 355.6      366.3      317.4      346.3
+Wake-up to half, cells (ns)                232.4      221.9      222.5      240.9
+Wake-up to half, model (ns)                53.6       55.2       47.8       52.2
+Fall to 1 %, cells (ns)                    7.70       13.17      9.03       5.92
+``wake_tau_ns``                            77.20      79.53      68.91      75.17
+``sleep_tau_ns``                           1.67       2.86       1.96       1.29
+``off_vcc_ua``                             0.00142    0.00403    0.00117    0.00244
+``off_vddl_ua``                            0.00137    0.00113    0.00014    0.00218
+``iref_off_v``                             0.0399     0.0633     0.0462     0.0248
+``input_off_ohm``                          50.0       44.3       44.4       45.8
+``input_off_ff``                           19.0       29.6       28.4       0.0
+``output_off_ohm``                         26.4       24.5       24.7       28.4
+``output_off_ff``                          0.0        0.0        0.0        0.0
+``feedthrough_ff``                         16.0       19.0       18.8       14.8
+=========================================  =========  =========  =========  =========
+
+The cells draw nothing for about 220 ns after EN rises (at ``tt`` the current is 0.0 % of the
+on current at 200 ns, 59 % at 240 ns and 94 % at 300 ns), so a first-order lag matched at 1 %
+reaches half the on current 170 to 190 ns early.
+In a system simulation the model's gain is therefore present too early in the first 300 ns
+after EN rises, and its 1 % time is right. The off ports follow the size of the cells'
+S22 (-8 to -16 dB) but not its ripple across the band, which is 4 to 6 dB away.
+
+Design failures met on the way
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The on state's operating point failed at ``slow``
+   After the power-down switches were added, an ``op`` with EN high at code 16 received NaN
+   from the HBT self-heating and failed gmin stepping, source stepping and the transient
+   fallback (four to six minutes a try). The ``model_codes`` operating points at ``slow`` on
+   the same netlist converge after dynamic gmin stepping, and that bench took 3.2 minutes,
+   against 1.5 minutes on the netlist before the switches (one run each). The
+   bench now reads the on current at the end of its own wake-up, and needs no operating
+   point with EN high.
+
+Supply currents at an operating point with EN low were not the leakage
+   The comparator's latch is metastable at an operating point in power-down and draws a
+   crowbar current from VDDL. The supply currents are read in the transient, whose start
+   holds the latch with ``.ic``.
+
+A port fitted by its mean conductance hid the output mismatch
+   The method of the ``model`` bench gave the output with EN low as 44 ohm and 8 fF, and
+   the model's S22 as -24 dB, where the cells show -8 to -16 dB (a difference of 16.5 dB at
+   ``tt``). The ports and the feed-through are now fitted together to the three magnitudes.
+
+A resistor in series with the feed-through capacitor was not needed
+   In a trial at ``tt`` before the switches existed, with the core's bias node held at 0 V,
+   the resistor ran to its lower bound, and the capacitor alone held S21 within 0.58 dB. The
+   feed-through is one capacitor.
+
+A difference of a few femtoamperes was taken for a wrong unit
+   ``signoff`` refused ``pd_current_err_ua`` of 5e-8 as not printed in uA. The bench entry
+   lists it in ``as_printed``.
