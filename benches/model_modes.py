@@ -126,6 +126,7 @@ def main():
         figures[name] = lags[name]
         figures[f"model_{name}"] = model_lags[name]
     figures["wake_err_ns"] = abs(model_lags["wake_ns"] - lags["wake_ns"])
+    figures["sleep_err_ns"] = abs(model_lags["sleep_ns"] - lags["sleep_ns"])
 
     # The cells wake after a delay, which a first-order lag matched at 1 % does not have, so the
     # time to half the on current is given beside it.
@@ -133,7 +134,6 @@ def main():
         waking = record[0] < FALL
         figures[f"{source}wake_half_ns"] = 1e9 * model_fit.settling_time(
             record[0][waking], record[1][waking], RISE, current, current / 2)
-    figures["sleep_err_ns"] = abs(model_lags["sleep_ns"] - lags["sleep_ns"])
     return {**figures, **fitted}
 
 

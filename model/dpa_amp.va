@@ -49,18 +49,18 @@ module dpa_amp(rfin, rfout, vcc, vddl, iref, en, clk, cmp, vcc_ok, d4, d3, d2, d
     parameter real output_drive_ohm = 100 from (0:inf);
 
     // power-down: EN low turns the cells, bias and detectors off with a first-order lag each way
-    parameter real wake_tau_ns = 40 from (0:inf);
-    parameter real sleep_tau_ns = 20 from (0:inf);
-    parameter real off_vcc_ua = 0.1 from [0:inf);
-    parameter real off_vddl_ua = 0.1 from [0:inf);
-    parameter real iref_off_v = 0.3 from (0:inf);
+    parameter real wake_tau_ns = 77 from (0:inf);
+    parameter real sleep_tau_ns = 1.7 from (0:inf);
+    parameter real off_vcc_ua = 0.0015 from [0:inf);
+    parameter real off_vddl_ua = 0.0015 from [0:inf);
+    parameter real iref_off_v = 0.04 from (0:inf);
 
     // with EN low: the ports, and a feed-through capacitor from rfin to rfout
     parameter real input_off_ohm = 50 from (0:inf);
-    parameter real input_off_ff = 0 from [0:inf);
-    parameter real output_off_ohm = 50 from (0:inf);
+    parameter real input_off_ff = 19 from [0:inf);
+    parameter real output_off_ohm = 26 from (0:inf);
     parameter real output_off_ff = 0 from [0:inf);
-    parameter real feedthrough_ff = 10 from [0:inf);
+    parameter real feedthrough_ff = 16 from [0:inf);
 
     real tau_hp, tau_pole, tau_compression, gm, on, drive, soft, current, isat, p;
     real iref_pin, code, cells, replica, threshold, decision, track;
