@@ -741,7 +741,11 @@ The on state's operating point failed at ``slow``
    the same netlist converge after dynamic gmin stepping, and that bench took 3.2 minutes,
    against 1.5 minutes on the netlist before the switches (one run each). The
    bench now reads the on current at the end of its own wake-up, and needs no operating
-   point with EN high.
+   point with EN high. The new nodes of ``dpa_enable`` have no guess in ``top.inc``, and in a
+   trial at ``slow`` the same operating point converged in 7 s with ``.nodeset
+   v(xtop.vcc_bias)={vdd} v(xtop.off_vcc)=0 v(xtop.en_vcc)={vdd}`` added, at 24.565 mA
+   against the bench's 24.564 mA from the transient. The trim search of the ``model`` bench
+   fails at ``slow`` and ``slow_cold`` on the same first operating point.
 
 Supply currents at an operating point with EN low were not the leakage
    The comparator's latch is metastable at an operating point in power-down and draws a
