@@ -694,7 +694,7 @@ then run through the same analyses with the fitted card.
 
 The rows ``model_pd_current``, ``model_pd_s21`` and ``model_wake`` are stretch rows on the
 model's power-down current, its S21 with EN low and its 1 % wake time. ``model_modes`` gave
-these figures on commit 91c43e4:
+these figures on commit 91c43e4, and the same fits again in ``make model-fits`` on e90af23:
 
 =========================================  =========  =========  =========  =========
 ``model_modes``                            tt         slow       slow_cold  fast
@@ -744,8 +744,10 @@ The on state's operating point failed at ``slow``
    point with EN high. The new nodes of ``dpa_enable`` have no guess in ``top.inc``, and in a
    trial at ``slow`` the same operating point converged in 7 s with ``.nodeset
    v(xtop.vcc_bias)={vdd} v(xtop.off_vcc)=0 v(xtop.en_vcc)={vdd}`` added, at 24.565 mA
-   against the bench's 24.564 mA from the transient. The trim search of the ``model`` bench
-   fails at ``slow`` and ``slow_cold`` on the same first operating point.
+   against the bench's 24.564 mA from the transient. In ``make model-fits`` on commit e90af23
+   the ``model`` bench failed at ``slow`` and ``slow_cold``, and ``model_codes`` and
+   ``model_linearity`` at ``slow_cold``, each at its first operating point with EN high, so
+   those corners have ``modes.json`` but not every other part of their fit.
 
 Supply currents at an operating point with EN low were not the leakage
    The comparator's latch is metastable at an operating point in power-down and draws a
