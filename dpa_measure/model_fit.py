@@ -287,3 +287,177 @@ def bias_fit(codes, cells, replica, vcc_current, vddl_current, iref_pin, thresho
     if fitted["vcc_fixed_ma"] < 0:
         raise BadData("bias_fit: the VCC current left over from the cells is negative")
     return fitted
+
+
+# power-down and wake-up
+
+SETTLED_SHARE = 0.01
+
+
+def settling_time(time, values, start, final, band):
+    """Time from start until values stay within band of final to the end of the record (s).
+
+    The crossing is linear between the last sample outside and the first one after it.
+    """
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    _finite("settling_time", time, values)
+    if len(time) != len(values):
+        raise BadData("settling_time: time and values differ in length")
+    if band <= 0:
+        raise BadData("settling_time: the band is not positive")
+    after = time >= start
+    if after.sum() < 2:
+        raise BadData("settling_time: fewer than two samples after the start")
+    time, error = time[after], np.abs(values[after] - final)
+    outside = np.nonzero(error > band)[0]
+    if len(outside) == 0:
+        raise BadData("settling_time: the values are settled at the start, so there is no step to time")
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise BadData("settling_time: the values have not settled by the end of the record")
+    share = (error[last] - band) / (error[last] - error[last + 1])
+    return float(time[last] + share * (time[last + 1] - time[last]) - start)
+
+
+def lag_tau(settled, share=SETTLED_SHARE):
+    """Time constant of a first-order lag that settles to share of its step in this time."""
+    if not settled > 0:
+        raise BadData("lag_tau: the settling time is not positive")
+    return settled / math.log(1 / share)
+
+
+def pi_network(frequency, y11, y12, y21, y22):
+    """Shunt admittances at each port and the series admittance between them of a passive
+    two-port's Y-parameters, taken as reciprocal."""
+    arrays = [np.asarray(a, complex) for a in (y11, y12, y21, y22)]
+    _finite("pi_network", np.asarray(frequency, float), *arrays)
+    y11, y12, y21, y22 = arrays
+    through = -(y12 + y21) / 2
+    return y11 - through, y22 - through, through
+
+
+def off_admittances(frequency, parameters):
+    """The model's shunt admittances at rfin and rfout and its feed-through with EN low (S)."""
+    omega = 2 * np.pi * np.asarray(frequency, float)
+    shunt_in = 1 / parameters["input_off_ohm"] + 1j * omega * parameters["input_off_ff"] * 1e-15
+    shunt_out = 1 / parameters["output_off_ohm"] + 1j * omega * parameters["output_off_ff"] * 1e-15
+    return shunt_in, shunt_out, 1j * omega * parameters["feedthrough_ff"] * 1e-15
+
+
+def off_sparameters(frequency, parameters):
+    """S11, S21 and S22 of the model with EN low, a pi network between 50 ohm ports."""
+    shunt_in, shunt_out, through = off_admittances(frequency, parameters)
+    y11, y22, y21 = (shunt_in + through) * Z0, (shunt_out + through) * Z0, -through * Z0
+    delta = (1 + y11) * (1 + y22) - y21 * y21
+    return ((1 - y11) * (1 + y22) + y21 * y21) / delta, -2 * y21 / delta, ((1 + y11) * (1 - y22) + y21 * y21) / delta
+
+
+def fit_off_network(frequency, s, band=(3e9, 10e9)):
+    """Ports and feed-through of the model with EN low from the amplifier's S-parameters then.
+
+    s holds S11, S21, S12 and S22 as an array of 2 x 2 matrices over frequency. The model is a
+    pi network: a resistor and a capacitor at each port, and a feed-through capacitor. It is
+    started from the amplifier's own pi network and fitted to |S11|, |S21| and |S22| in dB over
+    the band. The output line's match is reactive and varies across the band, which one
+    resistor and capacitor follow only in its size.
+    """
+    frequency, s = np.asarray(frequency, float), np.asarray(s, complex)
+    _finite("fit_off_network", frequency, s.ravel())
+    if s.shape != (len(frequency), 2, 2):
+        raise BadData("fit_off_network: the S-parameters are not one 2 x 2 matrix a frequency")
+    identity = np.eye(2)[None]
+    y = np.linalg.solve(identity + s, identity - s) / Z0
+    shunt_in, shunt_out, through = pi_network(frequency, y[:, 0, 0], y[:, 0, 1], y[:, 1, 0], y[:, 1, 1])
+    input_ohm, input_ff = port_fit(frequency, 1 / shunt_in, band)
+    output_ohm, output_ff = port_fit(frequency, 1 / shunt_out, band)
+
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    omega = 2 * np.pi * frequency[inside]
+    target = 20 * np.log10(np.abs(s[inside][:, [0, 1, 1], [0, 0, 1]])).T
+    names = ("input_off_ohm", "input_off_ff", "output_off_ohm", "output_off_ff", "feedthrough_ff")
+
+    def parameters(x):
+        return dict(zip(names, np.exp(x)))
+
+    def residual(x):
+        return (20 * np.log10(np.abs(off_sparameters(frequency[inside], parameters(x)))) - target).ravel()
+
+    feedthrough_ff = float(np.mean(np.abs(through[inside]) / omega)) * 1e15
+    start = np.log(np.clip([input_ohm, input_ff, output_ohm, output_ff, feedthrough_ff], 1e-3, 1e5))
+    bounds = (np.log([1.0, 1e-4, 1.0, 1e-4, 1e-4]), np.log([1e4, 1e4, 1e4, 1e4, 1e5]))
+    result = optimize.least_squares(residual, start, bounds=bounds, x_scale="jac")
+    if not result.success:
+        raise BadData(f"fit_off_network: the fit did not converge ({result.message})")
+    fitted = {name: float(value) for name, value in parameters(result.x).items()}
+    errors = np.abs(result.fun.reshape(3, -1)).max(axis=1)
+    return dict(fitted, s11_off_fit_max_db=float(errors[0]), s21_off_fit_max_db=float(errors[1]),
+                s22_off_fit_max_db=float(errors[2]))
+
+
+def off_state(vcc_current, vddl_current, iref_voltage, iref_current, on_current, cells_current, slope_v=0.026):
+    """Supply currents (uA) and IREF clamp of the model with EN low, from an operating point then.
+
+    The clamp is given as its pin voltage at 50 uA, moved along the model's exponential pin law
+    of slope_v from the current that the pin takes. The cells must draw under 1 % of their
+    current with EN high, or the amplifier was not powered down.
+    """
+    values = np.array([vcc_current, vddl_current, iref_voltage, iref_current, on_current, cells_current], float)
+    _finite("off_state", values)
+    if vcc_current < 0 or vddl_current < 0:
+        raise BadData("off_state: a supply current with EN low is negative")
+    if iref_current <= 0:
+        raise BadData("off_state: the IREF pin takes no current")
+    if on_current <= 0:
+        raise BadData("off_state: the cells' current with EN high is not positive")
+    if abs(cells_current) > SETTLED_SHARE * on_current:
+        raise BadData(f"off_state: the cells draw {cells_current:.3g} A with EN low, not powered down")
+    return {"off_vcc_ua": 1e6 * float(vcc_current), "off_vddl_ua": 1e6 * float(vddl_current),
+            "iref_off_v": float(iref_voltage - slope_v * math.log(iref_current / IREF_NOMINAL))}
+
+
+def settled_value(time, values, start, end, share=0.001):
+    """Mean of values from start to end, which must not move by more than share of it between
+    the two halves of that span."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    _finite("settled_value", time, values)
+    if len(time) != len(values):
+        raise BadData("settled_value: time and values differ in length")
+    middle = (start + end) / 2
+    first, second = (time >= start) & (time < middle), (time >= middle) & (time <= end)
+    if first.sum() < 2 or second.sum() < 2:
+        raise BadData("settled_value: fewer than two samples in a half of the span")
+    early, late = float(np.mean(values[first])), float(np.mean(values[second]))
+    mean = float(np.mean(values[first | second]))
+    if abs(late - early) > share * abs(mean):
+        raise BadData(f"settled_value: the values still move, {early:.6g} then {late:.6g}")
+    return mean
+
+
+def wake_fit(time, cells, rise, fall, on):
+    """Lags of the model's state from a record of the cells' current through an EN rise from
+    power-down and a fall after it.
+
+    rise and fall are EN's crossings of VDDL/2, and on is the cells' current in the on state.
+    The wake lag is timed to within 1 % of on before the fall, and the sleep lag to 1 % of on
+    by the end of the record, each as a first-order lag.
+    """
+    time, cells = np.asarray(time, float), np.asarray(cells, float)
+    _finite("wake_fit", time, cells, [on])
+    if len(time) != len(cells):
+        raise BadData("wake_fit: time and current differ in length")
+    if not time[0] < rise < fall < time[-1]:
+        raise BadData("wake_fit: the EN edges are not inside the record in the order rise, fall")
+    if on <= 0:
+        raise BadData("wake_fit: the cells' current in the on state is not positive")
+    band = SETTLED_SHARE * on
+    before = time < fall
+    try:
+        wake = settling_time(time[before], cells[before], rise, on, band)
+    except BadData as error:
+        raise BadData(f"wake_fit: the cells' current did not return to within 1 % after EN rose ({error})") from None
+    try:
+        sleep = settling_time(time, cells, fall, 0.0, band)
+    except BadData as error:
+        raise BadData(f"wake_fit: the cells' current did not fall to 1 % after EN fell ({error})") from None
+    return {"sleep_tau_ns": 1e9 * lag_tau(sleep), "wake_tau_ns": 1e9 * lag_tau(wake),
+            "sleep_ns": 1e9 * sleep, "wake_ns": 1e9 * wake}
