@@ -30,7 +30,7 @@ vd0 d0 0 {vddl*b0}
 * EN high: the block on
 ven en 0 {vddl}
 xenable vcc vddl en en_vcc off_vcc vcc_bias 0 dpa_enable
-xdac vcc vddl iref d4 d3 d2 d1 d0 en_vcc off_vcc mref tgt 0 dpa_dac
+xdac vcc vddl iref d4 d3 d2 d1 d0 en en_vcc off_vcc mref tgt 0 dpa_dac
 * R_tgt and R_rep stand-ins, sized as in the comparator
 rtgt vcc tgt 7.2k
 xbias vcc_bias mref bce bcb refc 0 dpa_bias

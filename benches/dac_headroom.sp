@@ -13,7 +13,7 @@ rload rfout 0 50
 * core and lines as in dpa_top, so mref carries its real load
 xcore in1 in2 in3 in4 ce1 ce2 ce3 ce4 em1 em2 em3 em4 out1 out2 out3 out4 rep mref vcc_bias 0 dpa_core
 xlines rfin rfout vcc in1 in2 in3 in4 ce1 ce2 ce3 ce4 em1 em2 em3 em4 out1 out2 out3 out4 0 dpa_lines
-xdac vcc vddl iref d4 d3 d2 d1 d0 en_vcc off_vcc mref tgt 0 dpa_dac
+xdac vcc vddl iref d4 d3 d2 d1 d0 en en_vcc off_vcc mref tgt 0 dpa_dac
 * EN high: the block on
 ven en 0 {vddl}
 xenable vcc vddl en en_vcc off_vcc vcc_bias 0 dpa_enable

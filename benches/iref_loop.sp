@@ -26,7 +26,7 @@ vd1 d1 0 0
 vd0 d0 0 0
 
 * DAC loaded by the mirror reference and the comparator's target resistor
-xdac vcc vddl iref d4 d3 d2 d1 d0 en_vcc off_vcc mref tgt vb xdrive xgate 0 dpa_dac_body
+xdac vcc vddl iref d4 d3 d2 d1 d0 en en_vcc off_vcc mref tgt vb xdrive xgate 0 dpa_dac_body
 xbias vcc_bias mref bce bcb refc 0 dpa_bias
 rtgt vcc tgt 7.2k
 

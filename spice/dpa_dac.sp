@@ -1,12 +1,12 @@
 * dpa_dac: 5-bit mirror reference DAC with a low-voltage IREF input
 
-.subckt dpa_dac vcc vddl iref d4 d3 d2 d1 d0 en_vcc off_vcc mref tgt gnd
-xbody vcc vddl iref d4 d3 d2 d1 d0 en_vcc off_vcc mref tgt vb x x gnd dpa_dac_body
+.subckt dpa_dac vcc vddl iref d4 d3 d2 d1 d0 en en_vcc off_vcc mref tgt gnd
+xbody vcc vddl iref d4 d3 d2 d1 d0 en en_vcc off_vcc mref tgt vb x x gnd dpa_dac_body
 .ends dpa_dac
 
 * The copies' gate node is split into its driven side (xdrive) and its gate side (x), so
 * that the IREF loop bench can break the loop there. dpa_dac ties them.
-.subckt dpa_dac_body vcc vddl iref d4 d3 d2 d1 d0 en_vcc off_vcc mref tgt vb xdrive x gnd
+.subckt dpa_dac_body vcc vddl iref d4 d3 d2 d1 d0 en en_vcc off_vcc mref tgt vb xdrive x gnd
 
 * input: m1 sinks IREF plus the common-gate current, pin regulated near 0.12 V
 * copy unit w=8u l=2u, cascode unit w=8u l=4u, 0.78 uA (IREF/64); m1 is 80 units at 62.5 uA
@@ -73,12 +73,11 @@ xmpd sum sum vcc vcc sg13_hv_pmos w=256u l=2u ng=32 as=87p ad=87p ps=534u pd=534
 xmpo mref sum vcc vcc sg13_hv_pmos w=2464u l=2u ng=308 as=838p ad=838p ps=5137u pd=5137u
 
 * power-down: every copy off and every bias node held, with nothing in series with the output
-* x is held low, and vb at VDDL so that m2 stays on: IREF then flows through m2 and xpx to
-* ground with the pin near 50 mV, and vb needs no slow recharge through rb at wake. The vb
-* generator's own path opens at both ends. xpvb also holds vb while VCC is still down, where
-* vb left floating made the operating point of a VCC ramp fail.
+* x is held low, and vb at VDDL from EN so that m2 stays on: IREF then flows through m2 and
+* xpx to ground with the pin near 50 mV, and vb needs no slow recharge through rb at wake.
+* The vb generator's own path opens at both ends.
 xpx x off_vcc gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpvb vb en_vcc vddl vddl sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpvb vb en vddl vddl sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xppk pk en_vcc vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpsum sum en_vcc vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * mref low turns off the beta helper, so the mirror, cells and replica
