@@ -13,6 +13,8 @@ from dpa_measure.wrdata import BadData  # noqa: E402
 
 # the cell current must stay inside the band for this long at the end of the record
 SETTLED_TAIL = 200e-9
+# the on value is the mean over this long before EN falls
+ON_WINDOW = 50e-9
 
 
 def off_figures(net):
@@ -24,20 +26,28 @@ def off_figures(net):
     }
 
 
-def wake_time(time, en, cells, on_value, level, tolerance=0.01):
-    """Seconds from EN's rise through level to the last time the cell current is more than
-    tolerance away from on_value."""
+def wake_time(time, en, cells, level, tolerance=0.01):
+    """Seconds from EN's rise through level, after a fall, to the last time the cell current is
+    more than tolerance away from its mean in the ON_WINDOW before the fall."""
     time, en, cells = (np.asarray(x, float) for x in (time, en, cells))
+    falls = logic.crossings(time, en, level, rising=False)
+    if not len(falls):
+        raise BadData("EN never falls")
+    before = (time >= falls[0] - ON_WINDOW) & (time < falls[0])
+    if before.sum() < 2:
+        raise BadData("too few points with EN high before it falls")
+    on_value = cells[before].mean()
     if not on_value > 0:
         raise BadData(f"the on state's cell current is {on_value}")
     rises = logic.crossings(time, en, level)
+    rises = rises[rises > falls[0]]
     if not len(rises):
-        raise BadData("EN never rises")
+        raise BadData("EN never rises again")
     start = rises[0]
     outside = np.abs(cells / on_value - 1) > tolerance
     after = time >= start
     if not outside[after].any():
-        raise BadData("the cell current is already on before EN rises")
+        raise BadData("the cell current is already on when EN rises")
     last = np.flatnonzero(outside & after)[-1]
     if time[last] > time[-1] - SETTLED_TAIL:
         raise BadData(f"the cell current is still {100 * (cells[-1] / on_value - 1):.2f} % off at the end")
@@ -54,11 +64,9 @@ def echoed(text, name):
 def main(folder):
     for name, value in off_figures(sparams.read_network(folder / "pd.sdata")).items():
         print(f"{name} = {value:.6g}")
-    log = (folder / "run.log").read_text()
-    on_value = echoed(log, "cells_on_a")
-    level = echoed(log, "logic_level_v") / 2
-    time, (en, cells) = wrdata.read(folder / "pd.tdata", 2)
-    print(f"wake_code16_us = {1e6 * wake_time(time, en, cells, on_value, level):.6g}")
+    level = echoed((folder / "run.log").read_text(), "logic_level_v") / 2
+    time, (en, cells, _, _, _) = wrdata.read(folder / "pd.tdata", 5)
+    print(f"wake_code16_us = {1e6 * wake_time(time, en, cells, level):.6g}")
 
 
 if __name__ == "__main__":

@@ -20,10 +20,5 @@ rclk clk_source clk 50
 * benches that ramp VCC from zero start against it, which costs them nothing measurable.
 .nodeset v(xtop.xvccok.okh)={vdd} v(xtop.xvccok.okg)=0
 
-* EN high: the level shift and the core's bias header on. Without these guesses the
-* operating point at slow (85 C) failed every fallback.
-.nodeset v(xtop.xenable.shift)={vdd} v(xtop.xenable.shiftb)=0 v(xtop.off_vcc)=0 v(xtop.en_vcc)={vdd}
-.nodeset v(xtop.vcc_bias)={vdd}
-
 * a 1 Tohm shunt on every node, for the same reason
 .option rshunt=1e12

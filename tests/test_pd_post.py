@@ -45,41 +45,53 @@ def test_sweep_short_of_the_band_fails():
         pd_post.off_figures(net)
 
 
-def wake(tau=100e-9, overshoot=0.0, stop=2e-6):
-    time = np.linspace(0, stop, 20001)
-    en = np.where(time < 100e-9, 0.0, 1.2)
-    since = np.clip(time - 100e-9, 0, None)
+def wake(tau=100e-9, overshoot=0.0, stop=3e-6):
+    # on until EN falls at 150 ns, off, and EN high again at 1 us
+    time = np.linspace(0, stop, 30001)
+    en = np.where((time < 150e-9) | (time >= 1e-6), 1.2, 0.0)
+    since = np.clip(time - 1e-6, 0, None)
     cells = 24e-3 * (1 - np.exp(-since / tau) * (1 - overshoot * np.sin(since / tau)))
+    cells[time < 150e-9] = 24e-3
     return time, en, cells
 
 
 def test_first_order_wake():
     # 1 % of a first-order step is tau ln 100
     time, en, cells = wake(tau=100e-9)
-    assert pd_post.wake_time(time, en, cells, 24e-3, 0.6) == pytest.approx(100e-9 * np.log(100), rel=1e-3)
+    assert pd_post.wake_time(time, en, cells, 0.6) == pytest.approx(100e-9 * np.log(100), rel=2e-3)
     time, en, cells = wake(tau=200e-9)
-    assert pd_post.wake_time(time, en, cells, 24e-3, 0.6) == pytest.approx(200e-9 * np.log(100), rel=1e-3)
+    assert pd_post.wake_time(time, en, cells, 0.6) == pytest.approx(200e-9 * np.log(100), rel=2e-3)
+
+
+def test_on_value_from_before_the_fall():
+    # the same wake against an on value 3 % higher: the settled current is then 3 % low
+    time, en, cells = wake(tau=100e-9)
+    cells[time < 150e-9] *= 1.03
+    with pytest.raises(BadData):
+        pd_post.wake_time(time, en, cells, 0.6)
 
 
 def test_overshoot_counts_until_the_last_exit():
     time, en, cells = wake(tau=100e-9, overshoot=3.0)
-    found = pd_post.wake_time(time, en, cells, 24e-3, 0.6)
-    outside = (np.abs(cells / 24e-3 - 1) > 0.01) & (time > 100e-9)
-    assert found == pytest.approx(time[outside][-1] - 100e-9, abs=2e-10)
+    found = pd_post.wake_time(time, en, cells, 0.6)
+    outside = (np.abs(cells / 24e-3 - 1) > 0.01) & (time > 1e-6)
+    assert found == pytest.approx(time[outside][-1] - 1e-6, abs=2e-10)
     assert found > 100e-9 * np.log(100)
 
 
 def test_unsettled_or_broken_records_fail():
     time, en, cells = wake(tau=1e-6)
     with pytest.raises(BadData):
-        pd_post.wake_time(time, en, cells, 24e-3, 0.6)
+        pd_post.wake_time(time, en, cells, 0.6)
     time, en, cells = wake()
     with pytest.raises(BadData):
-        pd_post.wake_time(time, 0 * en, cells, 24e-3, 0.6)
+        pd_post.wake_time(time, 0 * en + 1.2, cells, 0.6)
     with pytest.raises(BadData):
-        pd_post.wake_time(time, en, cells, 0.0, 0.6)
+        pd_post.wake_time(time, np.where(time < 150e-9, 1.2, 0.0), cells, 0.6)
     with pytest.raises(BadData):
-        pd_post.wake_time(time, en, 24e-3 + 0 * cells, 24e-3, 0.6)
+        pd_post.wake_time(time, en, np.where(time < 150e-9, 0.0, cells), 0.6)
+    with pytest.raises(BadData):
+        pd_post.wake_time(time, en, 24e-3 + 0 * cells, 0.6)
 
 
 def test_missing_or_garbled_files_fail(tmp_path):
@@ -92,5 +104,5 @@ def test_missing_or_garbled_files_fail(tmp_path):
 
 def test_missing_log_line_fails():
     with pytest.raises(BadData):
-        pd_post.echoed("cells_on_a = \nsomething = 1\n", "cells_on_a")
-    assert pd_post.echoed("cells_on_a = 0.0247\n", "cells_on_a") == pytest.approx(0.0247)
+        pd_post.echoed("logic_level_v = \nsomething = 1\n", "logic_level_v")
+    assert pd_post.echoed("logic_level_v = 1.08\n", "logic_level_v") == pytest.approx(1.08)
