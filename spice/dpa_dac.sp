@@ -78,7 +78,7 @@ xmpo mref sum vcc vcc sg13_hv_pmos w=2464u l=2u ng=308 as=838p ad=838p ps=5137u 
 * The vb generator's own path opens at both ends.
 xpx x off_vcc gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpvb vb en vddl vddl sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* vb also goes to VDDL while VCC is down, where the buffers give the switches no level: left
+* vb also goes to VDDL while VCC is down, where every switch of the vb generator is off: left
 * floating, it failed a VCC ramp's operating point. The gate is VCC itself, because a gate on
 * en_vcc made the operating point with EN high fail at slow_cold.
 xpvbl vb vcc vddl vddl sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
