@@ -3,7 +3,7 @@
 .subckt dpa_comp vcc vddl off_vcc clk rep tgt cmp gnd
 
 * supply header of the preamplifier, its bias and the level shift, held low in power-down
-* The sense resistors stay on VCC, so the 7 mV drop at about 0.3 mA is common to both sides.
+* The sense resistors stay on VCC, so its drop (22 mV at 0.28 mA, tt) is common to both sides.
 xhead vcca off_vcc vcc vcc sg13_hv_pmos w=80u l=0.45u ng=4 as=27.2p ad=27.2p ps=162.7u pd=162.7u
 xoff vcca off_vcc gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
