@@ -104,7 +104,7 @@ what is left of the discharge 1.75 us after EN fell, some tens of nanoamperes, w
 appears as a few nanoamperes flowing back into VDDL. Solved directly, where it converged, the
 power-down current was 1 to 5 nA at the four corners and 19 to 99 nA at 85 C. The operating
 point of the S-parameters at EN low still starts in gmin stepping, and it converged at every
-corner and at 85 C.
+corner and at 85 C. A run took 45 to 75 s on a shared machine with three runs at once.
 
 Results
 -------
@@ -166,19 +166,21 @@ Floating vb with VCC down
 Checks
 ------
 
-Run on the final circuit (edd1215, or 8559b3f, which differs in a comment):
+Run on the final circuit (edd1215, 8559b3f and 18ff512 differ in comments only):
 
-==========================================================  =======  =======================================
-Run                                                         Commit   Result
-==========================================================  =======  =======================================
-``pd`` at every corner and at 85 C                          both     met, table above
-``sp`` at ``tt``, ``slow``, ``slow_cold``, ``fast``         both     rows met, ``tt`` as above
-``iref_loop`` at ``tt`` and ``slow_cold``                   8559b3f  69.71 and 71.02 deg
-``icq`` at ``tt``, no mismatch                              8559b3f  code 13, 23.95 mA, untrimmed 24.67 mA
-``icq_low`` at ``slow_cold``, 20 samples                    edd1215  23.501 to 24.416 mA, every sample met
-fault ``pd_bias_path_left_on`` at ``tt`` and ``slow_cold``  8559b3f  ``pd_current`` missed, 36.6 and 30.3 uA
-==========================================================  =======  =======================================
+==========================================================  ================  =======================================
+Run                                                         Commit            Result
+==========================================================  ================  =======================================
+``pd`` at every corner and at 85 C                          edd1215, 8559b3f  met, table above
+``sp`` at ``tt``, ``slow``, ``slow_cold``, ``fast``         edd1215, 8559b3f  rows met, ``tt`` as above
+``iref_loop`` at ``tt`` and ``slow_cold``                   8559b3f           69.71 and 71.02 deg
+``icq`` at ``tt``, no mismatch                              8559b3f           code 13, 23.95 mA, untrimmed 24.67 mA
+``icq_low`` at ``slow_cold``, 20 samples                    edd1215           23.501 to 24.416 mA, every sample met
+``vcc_ramp`` at ``tt`` and ``slow_cold``                    18ff512           23.95 and 24.06 mA
+``system`` at ``tt``                                        18ff512           48 cycles, 23.95 mA, 79.5 mW, 12.21 dB
+fault ``pd_bias_path_left_on`` at ``tt`` and ``slow_cold``  8559b3f           ``pd_current`` missed, 36.6 and 30.3 uA
+==========================================================  ================  =======================================
 
-Not run: ``pd`` under mismatch, the whole-IP benches with the logic (``system``, ``vcc_ramp``),
+Not run: ``pd`` under mismatch, ``system`` and ``vcc_ramp`` at the other corners,
 ``compression``, ``icq_temp``, the model benches, and the wake-up with the logic, which the
 row ``wake_time`` takes from another bench.
