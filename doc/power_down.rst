@@ -184,3 +184,8 @@ fault ``pd_bias_path_left_on`` at ``tt`` and ``slow_cold``  8559b3f           ``
 Not run: ``pd`` under mismatch, ``system`` and ``vcc_ramp`` at the other corners,
 ``compression``, ``icq_temp``, the model benches, and the wake-up with the logic, which the
 row ``wake_time`` takes from another bench.
+
+``dac_headroom`` at ``tt`` did not finish. Its operating points took about ten times as long as
+on 90b7573 (26 of 144 in 12 minutes, against 49 in 150 s), and one of them fell back to
+ngspice's transient operating point. The headroom at 2.38 V and code 0 is unchanged (0.4251
+against 0.4251 V). The cause is not found yet.
