@@ -125,7 +125,7 @@ rload rfout 0 50
 
 def expected_cycles():
     """Cycles from reset release to CAL_DONE in the calibration logic: two to synchronise
-    vcc_ok, one to leave WAIT, and nine for each of the five bits."""
+    vcc_ok and EN, one to leave WAIT, and nine for each of the five bits."""
     return 2 + 1 + 5 * 9
 
 
@@ -140,9 +140,10 @@ def cal32(parameters, folder, osdi, cosim):
 rrst rst_source rst_n 50
 rsource rfin 0 50
 rload rfout 0 50
-abridge_in [clk rst_n cmp vcc_ok] [logic_clk logic_rst_n logic_cmp logic_vcc_ok] to_logic
+vcalreq cal_req 0 0
+abridge_in [clk rst_n cmp vcc_ok en cal_req] [logic_clk logic_rst_n logic_cmp logic_vcc_ok logic_en logic_cal_req] to_logic
 .model to_logic adc_bridge(in_low={{0.4*vddl}} in_high={{0.6*vddl}} rise_delay=0.1n fall_delay=0.1n)
-alogic [logic_clk logic_rst_n logic_cmp logic_vcc_ok] [logic_done logic_d4 logic_d3 logic_d2 logic_d1 logic_d0] calibration
+alogic [logic_clk logic_rst_n logic_cmp logic_vcc_ok logic_en logic_cal_req] [logic_done logic_d4 logic_d3 logic_d2 logic_d1 logic_d0] calibration
 .model calibration d_cosim simulation="{cosim}"
 abridge_out [logic_done logic_d4 logic_d3 logic_d2 logic_d1 logic_d0] [done_drive d4_drive d3_drive d2_drive d1_drive d0_drive] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={{vddl}} t_rise=0.2n t_fall=0.2n)
