@@ -6,7 +6,9 @@ localization chip on IHP SG13G2. Four power-matched HBT cascode cells drive a ta
 line, so the amplifier needs no output termination and gives more than 10 dB of gain into
 50 ohm across the band. At power-up it trims its own quiescent current: a successive
 approximation on a 5-bit bias DAC sets the cells to 24 mA against an external 50 uA reference,
-within 6 % at every corner and over mismatch.
+within 6 % at every corner and over mismatch. Between transmit bursts EN powers it down to a
+few tens of nanoamperes, and it wakes on its held code in under 0.4 us without a clock. CAL_REQ
+runs the search again without a reset, for instance as the die warms.
 
 Every figure on this page names its run. CI RUN is CI's ``make check`` on commit 982ee8d
 (``.ci/run`` on a clean clone), which runs ``signoff run signoff/core.toml`` and ``signoff run
@@ -35,8 +37,10 @@ Block diagram
             200R   100R   67R    50R    segment impedances, open far end
 
   IREF --> [DAC, 5 bit] --> [mirror, CB divider] --> cell and replica bases
-  CLK, RST_N --> [dpa_cal: SAR] <-- [comparator: preamp, level shift, StrongARM] <-- replica vs IREF
-                  | code[4:0] to the DAC, CAL_DONE out; vcc_ok lets the search start
+  CLK, RST_N, CAL_REQ --> [dpa_cal: SAR] <-- [comparator: preamp, level shift, StrongARM] <-- replica vs IREF
+                  | code[4:0] to the DAC, CAL_DONE out; vcc_ok and EN let the search start
+  EN --> [dpa_enable: level shift to VCC, bias header] --> switches in the DAC, comparator,
+                  vcc_ok and the core's bias supply
 
 Ports
 -----
@@ -75,7 +79,13 @@ The analog part is the subcircuit ``dpa_top`` (``spice/dpa_top.sp``). The calibr
    * - IREF
      - input
      - near 0.12 V
-     - 50 uA reference current into a regulated low-impedance input
+     - 50 uA reference current into a regulated low-impedance input. It may stay applied in
+       power-down, where the pin sits under 0.1 V.
+   * - EN
+     - input
+     - VDDL
+     - high: amplifier on; low: power-down. It acts on the analog blocks directly, so the
+       amplifier wakes without a clock.
    * - CLK
      - input
      - VDDL
@@ -83,17 +93,22 @@ The analog part is the subcircuit ``dpa_top`` (``spice/dpa_top.sp``). The calibr
    * - RST_N
      - input
      - VDDL
-     - active-low reset of ``dpa_cal``. Calibration starts when it is released.
+     - active-low reset of ``dpa_cal``. Calibration starts when it is released and EN is high.
+   * - CAL_REQ
+     - input
+     - VDDL
+     - a rising edge with EN high and CAL_DONE high starts a new search without a reset
    * - CAL_DONE
      - output
      - VDDL
-     - high once the code is final, until the next reset
+     - high once the code is final, until the next reset or calibration request
    * - CAL_CODE[4:0]
      - output
      - VDDL
      - the trimmed DAC code (d4..d0 of ``dpa_top``), for test
 
-``dpa_top`` also brings out ``cmp`` and ``vcc_ok``, which go only to ``dpa_cal``.
+``dpa_top`` also brings out ``cmp`` and ``vcc_ok``, which go only to ``dpa_cal``. EN goes to
+both ``dpa_top`` and ``dpa_cal``, and CAL_REQ only to ``dpa_cal``.
 
 Operating conditions
 --------------------
@@ -124,12 +139,12 @@ Operation
 ---------
 
 After power-up, hold RST_N low until VDDL is up and CLK runs. ``dpa_cal`` starts at code 16
-and waits until ``vcc_ok`` reports that VCC is above about 2.4 V. It then tries each bit from
+and waits until EN is high and ``vcc_ok`` reports that VCC is above about 2.4 V. It then tries each bit from
 the MSB for nine clock cycles: eight for the bias to settle and one to read the comparator. The
 comparator weighs the replica cell's current against 60 times IREF, with its threshold half an
 LSB high so that the search rounds to the nearest code. CAL_DONE rises 48 cycles after reset
-release when VCC is already up, and the code then holds until the next reset. The amplifier
-can be used as soon as CAL_DONE is high.
+release when VCC is already up and EN high, and the code then holds until the next reset or
+calibration request. The amplifier can be used as soon as CAL_DONE is high.
 
 In a slow power-up the search can run anywhere from the ``vcc_ok`` trip (2.38 to 2.44 V over
 the corners) up to the supply, and its code is then kept as VCC rises. The DAC keeps its output
@@ -143,8 +158,68 @@ LSB is about 0.97 % of the reset code's current, so the search leaves at most ha
 beyond the comparator's own error. The code range spans 0.85 to 1.14 of the reset current,
 which covers the untrimmed spread over corners and mismatch.
 
-The IP has no power-down mode. It draws its full current whenever VCC is up, and the
-specification leaves a power-down mode to later work.
+Power-down and calibration on request
+-------------------------------------
+
+EN low turns off every bias current of the IP: the cells, the replica, the mirror and its
+beta helper, the CB base divider, the DAC with its IREF input stage, the comparator and the
+``vcc_ok`` detector. IREF may stay applied. Its current then flows to ground through the DAC's
+input cascode with the pin under 0.1 V. ``dpa_enable`` shifts EN to VCC levels in a
+cross-coupled stage that draws no static current, and feeds the core's bias supply through a
+PMOS header. Every switch sits on a gate or a bias node, never in series with the DAC's output
+mirror, so the calibration keeps its headroom at the ``vcc_ok`` trip.
+
+``dpa_cal`` runs on VDDL, which stays up, and keeps the code and CAL_DONE through power-down.
+The clock may be stopped while EN is low. When EN rises, the amplifier comes back on the held
+code with no clock: IREF first charges the DAC's copy gates, the code's current then pulls
+down the output mirror's gate, and the cells follow. The cells carry nothing for about 220 ns
+and are within 1 % of their calibrated current 310 to 370 ns after EN rises. While the DAC
+starts, the IREF pin rises toward VCC for about 90 ns, as it does at power-up, so the IREF
+source needs its compliance up to VCC for the wake-up to take this time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Event
+     - What ``dpa_cal`` does
+   * - EN low at reset release
+     - waits at code 16, as for ``vcc_ok``; the search starts when both are high
+   * - EN or ``vcc_ok`` falls during a search
+     - returns to code 16 and searches again from the start once both are high. EN's fall is
+       seen at the next clock edge, ``vcc_ok``'s at the third.
+   * - EN falls after CAL_DONE
+     - holds the code and CAL_DONE; the clock may stop
+   * - ``vcc_ok`` falls after CAL_DONE
+     - holds the code and CAL_DONE. The code belongs to the die and not to the supply, and
+       ``vcc_ok`` reads low throughout power-down. Request a new search if VCC was lost.
+   * - CAL_REQ rises with EN high and CAL_DONE high
+     - CAL_DONE falls and the code returns to 16 at the third clock edge. The search then runs
+       as after reset, and CAL_DONE rises 48 cycles after the edge.
+   * - CAL_REQ rises during a search or with EN low
+     - ignored, because the search under way already gives a fresh code. A request is an edge,
+       so CAL_REQ held high asks for nothing more.
+
+CAL_REQ is synchronised to CLK, so the clock must run and EN must have been high for two
+clock edges when CAL_REQ rises. A request taken while ``vcc_ok`` is low waits for it like a
+search after reset. During the request's search the bias follows the trial codes, so the
+output is not calibrated until CAL_DONE rises again.
+
+The figures below come from CI RUN. The power-down currents and the S-parameters with EN low
+come from the ``pd`` bench, which holds the whole IP with IREF applied at code 16 and reaches
+power-down by a transient from the on state; its currents are averaged 1.75 us after EN
+falls. The wake-up and the request come from the ``system`` bench, where the logic searches
+from reset, the clock is held low and EN falls for 0.8 us, EN rises with the clock still held,
+and a CAL_REQ pulse follows once the clock runs again.
+
+.. include:: modes_table.rst
+
+.. figure:: wake.png
+
+   Wake-up at ``tt``: the cell current and the RF output at 6 GHz (-10 dBm available) against
+   the time from EN rising, clock held low (``signoff sim signoff/dpa.toml system --corner tt
+   --samples 0 --at plot=1`` on commit PLOTCOMMIT; ``python3 doc/plot_wake.py
+   build/datasheet/wake/spec/system/tt doc/wake.png``).
 
 Figures
 -------
@@ -436,9 +511,12 @@ order, compiled by ``make model`` (OpenVAF) into ``build/model/dpa_amp.osdi``. I
   zero and a pole so that compression comes earlier at higher frequencies;
 * the cell and supply currents against the code on d4..d0 and the current into IREF;
 * the comparator's decision, tracked while CLK is high and held while it is low, and the
-  ``vcc_ok`` flag.
+  ``vcc_ok`` flag;
+* an on state that follows EN as a first-order lag, which scales the gain, the bias and the
+  supply currents, and in power-down its off currents, its port impedances with EN low, and a
+  feed-through capacitor between RFIN and RFOUT.
 
-Three benches fit it at every corner, each from its own short runs of the extracted core with
+Four benches fit it at every corner, each from its own short runs of the extracted core with
 the lines and bias. The ``model`` bench (``benches/model.py``) fits the gain and band shape to
 the S-parameters after the trim search, from 1 to 14 GHz with 5 to 7 GHz left out, so the
 comparison at 6 GHz (row ``model_s21``) tests the model's shape. The ``model_codes`` bench fits
@@ -446,13 +524,20 @@ the bias to a DC sweep of the 32 codes, and the row ``model_dac_lsb`` holds the 
 1 % of the reset code's current. The ``model_linearity`` bench fits the compression, its pole
 and the third-order term to one tone at 10 GHz and to tone pairs at 3.0 and 3.4 GHz and at
 9.8 and 10.2 GHz, and the row ``model_oip3`` holds the model's OIP3 to 1 dB of the
-transistors' at 3.8 and 4.2, 5.8 and 6.2, and 8.8 and 9.2 GHz, which the fit did not use.
+transistors' at 3.8 and 4.2, 5.8 and 6.2, and 8.8 and 9.2 GHz, which the fit did not use. The
+``model_modes`` bench fits power-down: the off currents and the IREF pin from a transient
+into power-down, the ports and the feed-through to S11, S21 and S22 with EN low from 3 to
+10 GHz, and the wake and sleep lags to the 1 % settling of the cell current at code 16
+(stretch rows ``model_pd_current``, ``model_pd_s21`` and ``model_wake``). A single lag matched
+at 1 % reaches half the current about 180 ns before the cells, which draw nothing for the
+first 220 ns, so in the first 0.3 us after EN rises the model has gain too early.
 
 .. include:: model_parameters.rst
 
 To use the model in a system simulation, load the compiled file and build the card of the
-corner from the three benches' parameters, which ``make model-fits`` leaves in
-``build/model/fit/CORNER`` (``parameters.json``, ``bias.json`` and ``linearity.json``).
+corner from the four benches' parameters, which ``make model-fits`` leaves in
+``build/model/fit/CORNER`` (``parameters.json``, ``bias.json``, ``linearity.json`` and
+``modes.json``).
 ``model/sweeps.py`` builds its cards that way. Each bench's own ``dpa_amp.model`` holds only
 the parameters that bench fits. The card is then used as below::
 
@@ -460,7 +545,7 @@ the parameters that bench fits. The card is then used as below::
     pre_osdi build/model/dpa_amp.osdi
     .endc
     .include dpa_amp.model
-    namp rfin rfout vcc vddl iref clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_amp_fit
+    namp rfin rfout vcc vddl iref en clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_amp_fit
 
 Place ``dpa_cal`` beside it through d_cosim exactly as for ``dpa_top`` (``benches/system.sp``).
 The model has no reverse transmission and no noise, and its RF path does not depend on the
@@ -469,24 +554,26 @@ code or the temperature.
 Calibration logic
 -----------------
 
-``dpa_cal`` holds the code and the trial bit (5 bits each), a 4-bit cycle counter, a two-flop
-``vcc_ok`` synchroniser and a three-state controller. The ``logic`` bench (``benches/logic.py``)
-runs two Icarus testbenches. ``benches/dpa_cal_tb.sv`` closes the loop through a behavioural bias model (I = a (86 + code),
-a settling pole and a comparator with offset) for 322 calibrations, over targets across and
-beyond the code range, reset mid-search, ``vcc_ok`` held low and the hold after CAL_DONE. Every
-calibration must end exactly 48 cycles after the release (or after ``vcc_ok`` rises), so a
-search with fewer settling clocks or a synchroniser stage missing fails.
-``benches/dpa_cal_reset_tb.sv`` asserts reset from unknown inputs and fails on any x or z
-output. The ``flow`` bench (``flow/flow.py``) takes ``dpa_cal`` through the kit's stock
+``dpa_cal`` holds the code and the trial bit (5 bits each), a 4-bit cycle counter, two-flop
+synchronisers for ``vcc_ok`` and EN, three flops for CAL_REQ and its edge, and a three-state
+controller, 25 flops in all. A fall of EN clears its synchroniser at once, so a search sees it
+at the next clock even when the clock stops straight after. The ``logic`` bench
+(``benches/logic.py``) runs two Icarus testbenches. ``benches/dpa_cal_tb.sv`` closes the loop
+through a behavioural bias model (I = a (86 + code), a settling pole and a comparator with
+offset) for 380 cases: targets across and beyond the code range, reset mid-search, EN and
+``vcc_ok`` late or falling at every clock of a search, requests before, during and after a
+search and with EN low, power-down with the clock stopped, and the hold after CAL_DONE. Every
+search must end exactly 48 cycles after the release, after EN and ``vcc_ok`` are both high, or
+after the CAL_REQ edge, so a search with fewer settling clocks or a synchroniser stage missing
+fails. ``benches/dpa_cal_reset_tb.sv`` asserts reset from unknown inputs, with EN and CAL_REQ
+driven 0, 1, x and z, and fails on any x or z output or any flop out of its reset state. The ``flow`` bench (``flow/flow.py``) takes ``dpa_cal`` through the kit's stock
 OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, times
 the routed design one corner at a time with a 5 % derate, and runs the kit's KLayout DRC on
 the GDS without its density rules, since fill comes at the top level. The platform has only
 nominal extraction rules, so the wiring's RC is scaled by 1.11 at the slow corner and 0.89 at
 the fast one. The figures are in the table above.
 
-Two behaviours to note: ``vcc_ok`` is sampled only before the search, so a drop during the
-search neither holds nor restarts it, and RST_N has no release synchroniser, so it must be
-released in step with CLK.
+RST_N has no release synchroniser, so it must be released in step with CLK.
 
 Layout
 ------
@@ -502,13 +589,16 @@ checks it in the kit's DRC deck and LVS and extracts it, with wire resistance fo
 ratios. Ground leaves the core on five TopMetal2 pins along the bottom edge, one under each
 cell and one under the replica, and the ground grid above should land on all of them. The
 DAC's current must enter at the mref pin on the bottom edge, below the mirror reference. The
-lines, inductors, DAC, comparator and ``vcc_ok`` detector are not drawn. The notes on the
+core's ``vcc`` pin now takes the switched bias supply from ``dpa_enable``. The lines,
+inductors, DAC, comparator, ``vcc_ok`` detector and ``dpa_enable`` are not drawn. The notes on the
 layout describe the floorplan, the ground return and the extracted wiring.
 
 Not covered
 -----------
 
 * Noise. ngspice's devices are silent in transient and no noise figure was simulated.
-* Layout of the lines, inductors, DAC, comparator, ``vcc_ok`` detector and logic placement
-  beside the core. Those blocks are simulated as schematics with estimated wire loads.
-* A power-down mode.
+* Layout of the lines, inductors, DAC, comparator, ``vcc_ok`` detector, ``dpa_enable`` and
+  logic placement beside the core. Those blocks are simulated as schematics with estimated
+  wire loads.
+* The IREF source's compliance during wake-up. The benches drive IREF from an ideal current
+  source, which lets the pin rise toward VCC for about 90 ns.

@@ -25,6 +25,8 @@ SOURCES = {
     "model": "model against extracted core",
     "model_codes": "model against extracted core",
     "model_linearity": "model against extracted core",
+    "model_modes": "model against extracted core",
+    "pd": "extracted core",
     "logic": "RTL",
     "flow": "routed logic",
 }

@@ -119,3 +119,30 @@ def test_linearity_not_run_at_a_corner(tmp_path):
     text = parameters.table("a run", {"slow": found})
     assert text.split("(``compression_isat_ma``)")[1].splitlines()[2] == "     - not run"
     assert text.split("(``gain_db``)")[1].splitlines()[2] == "     - 2"
+
+
+modes_spec = importlib.util.spec_from_file_location(
+    "modes_table", Path(__file__).resolve().parents[1] / "doc" / "modes_table.py")
+modes_table = importlib.util.module_from_spec(modes_spec)
+modes_spec.loader.exec_module(modes_table)
+
+
+def test_modes_table_picks_each_corner_and_scales_the_wake(tmp_path):
+    points = [("slow", 0.31), ("tt", 0.35)]
+    assert modes_table.cell(points, "tt", "1000") == "350"
+    assert modes_table.cell(points[::-1], "slow", "1000") == "310"
+    assert modes_table.cell([("fast temp=85", 0.1288)], "fast", ".3f") == "0.129"
+
+
+def test_modes_table_refuses_a_missing_or_doubled_corner():
+    with pytest.raises(modes_table.figures.BadRun):
+        modes_table.cell([("tt", 0.35)], "fast", ".3f")
+    with pytest.raises(modes_table.figures.BadRun):
+        modes_table.cell([("tt", 0.35), ("tt", 0.36)], "tt", ".3f")
+
+
+def test_modes_table_refuses_a_run_without_a_row(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\ns21_min,tt,12,dB,schematic\n")
+    with pytest.raises(modes_table.figures.BadRun):
+        modes_table.main(["modes_table.py", "CI RUN", str(tmp_path / "out.rst"), str(values)])

@@ -4,7 +4,9 @@ dpa is hard IP for the transmitter of a UWB radar and localization chip on IHP S
 four-section traveling-wave amplifier with a tapered collector line and power-matched HBT
 cascode cells, and it gives at least 8 dB of flat gain into 50 ohm from 3 to 10 GHz. At
 power-up it calibrates its own quiescent current: a successive-approximation search trims a
-5-bit current DAC until a replica cell draws 60 times the reference current.
+5-bit current DAC until a replica cell draws 60 times the reference current. EN powers it down
+between transmit bursts, it wakes on its held code without a clock, and CAL_REQ runs the search
+again without a reset.
 
 ```
             RFIN                                                       RFOUT
@@ -19,8 +21,9 @@ power-up it calibrates its own quiescent current: a successive-approximation sea
             200R   100R   67R    50R    segment impedances, open far end
 
   IREF --> [dac 5 bit] --> [mirror, divider] --> cell and replica bases
-  CLK, RST_N --> [cal logic: SAR] <-- [comparator: preamp, level shift, StrongARM] <-- replica vs IREF
-                  | code[4:0] to dac, CAL_DONE out; vcc_ok (dpa_vccok) lets the search start
+  CLK, RST_N, CAL_REQ --> [cal logic: SAR] <-- [comparator: preamp, level shift, StrongARM] <-- replica vs IREF
+                  | code[4:0] to dac, CAL_DONE out; vcc_ok (dpa_vccok) and EN let the search start
+  EN --> [dpa_enable: level shift, bias header] --> power-down switches of every analog block
 ```
 
 ## Results
@@ -100,6 +103,11 @@ The rows after the locked ones are this project's own:
 
 | Row | What it holds |
 |---|---|
+| `wake_time`, `wake_time_goal` | EN rising to the cells' current within 1 % of its calibrated value with the clock held, at most 1 us, and against the 200 ns goal (stretch); whole IP with its logic (bench `system`) |
+| `cal_request`, `cal_request_code` | clock cycles from a CAL_REQ rise to CAL_DONE after a reset search and a power-down, at most 64, and the request's code against the reset search's, which must be the same (bench `system`) |
+| `pd_current`, `pd_current_hot`, `pd_vcc_current_goal`, `pd_iref_pin` | VCC plus VDDL current with EN low and IREF applied, at most 10 uA at every corner and again at 85 C; VCC alone against the 2 uA goal (stretch); the IREF pin at most 0.3 V (bench `pd`) |
+| `pd_isolation`, `pd_isolation_goal`, `pd_s22` | S21 with EN low from 3 to 10 GHz, at most -20 dB, and against the -30 dB goal (stretch); S22 with EN low, printed |
+| `model_pd_current`, `model_pd_s21`, `model_wake` | the model's power-down current, S21 with EN low and 1 % wake time against the transistors' (stretch, bench `model_modes`) |
 | `model_oip3`, `model_dac_lsb` | the model's OIP3 against the cells' at three tone pairs near 4, 6 and 9 GHz that its fit did not use, within 1 dB at `tt` (bench `model_linearity`); the LSB of the cell current against code, from the model's fit (bench `model_codes`), at most 1 % of the reset code's current |
 | `ratings_base_current`, `ratings_vcb_peak` | at 8 dBm output, 3 and 6 GHz, every probed device keeps half its quiescent base current against avalanche, and Vcb stays under BVCBO |
 | `ratings_sweep_ratio` | the least of the same ratio over a 3 GHz drive sweep in eight 0.5 dB steps past 8 dBm, with the output power of the first reversal printed if one occurs (stretch) |
@@ -166,11 +174,13 @@ to use the model.
 ## Model, logic and flow
 
 `model/dpa_amp.va` is a Verilog-A model of `dpa_top`, with the same ports, compiled by OpenVAF.
-At every corner three benches fit it, each from its own short runs of the extracted core.
+At every corner four benches fit it, each from its own short runs of the extracted core.
 `model` fits the gain and band shape to the S-parameters and prints `s21_err_db` at 6 GHz, where
 the fit left a gap. `model_codes` fits the bias to the current against code. `model_linearity`
 fits the compression and the third-order term to one- and two-tone drives, and prints the
-model's OIP3 against the cells' at tones the fit did not use. The `logic` bench runs the calibration logic's
+model's OIP3 against the cells' at tones the fit did not use. `model_modes` fits what EN does:
+the off currents, the ports and feed-through with EN low, and the wake-up as a first-order
+lag. The `logic` bench runs the calibration logic's
 self-checking testbench (the search against a behavioural bias loop) and its reset test in
 Icarus. The `flow` bench takes the logic through the kit's stock OpenROAD flow
 (OpenROAD-flow-scripts in `$FLOW_HOME`, ihp-sg13g2) and times it at the slow and fast Liberty
@@ -186,8 +196,10 @@ installed once with
     python3 -m pip install -r requirements.txt
 
 The main job runs the whole IP (every analog block on transistors, the calibration logic in
-ngspice's d_cosim) at the typical corner, from reset release through calibration to a 6 GHz
-tone, and prints the gain, the quiescent current, the calibration cycles and the DC power:
+ngspice's d_cosim) at the typical corner, from reset release through calibration, a
+power-down with the clock held, the wake-up and a calibration request to a 6 GHz tone, and
+prints the gain, the quiescent current, the calibration cycles, the DC power, the wake time
+and the request's cycles and code:
 
     make sim
 
@@ -219,7 +231,7 @@ Other targets, none of them run by CI:
 |---|---|
 | `make model` | compiles the Verilog-A model into build/model/dpa_amp.osdi |
 | `make logic`, `make flow` | the logic benches and the OpenROAD flow, as CI's benches run them |
-| `make -j4 model-fits` | the three model benches at the four corners, leaving each corner's parameters in build/model/fit |
+| `make -j4 model-fits` | the four model benches at the four corners, leaving each corner's parameters in build/model/fit |
 | `make p1db`, `make oip3`, `make cal32` | the P1dB and two-tone OIP3 sweeps and the 32-code calibration record on the model |
 | `make datasheet-plots` | the benches behind the datasheet's plots, then the plots |
 | `make split`, `make -j8 crossings` | the calibration error split and the crossings |
@@ -237,19 +249,31 @@ off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending
 | VCC | supply | 2.55 to 2.85 V | RF and bias supply |
 | VDDL | supply | 1.08 to 1.32 V | logic supply: latch, calibration logic, DAC switches |
 | GND | ground | | common ground and substrate |
-| IREF | input | 0.3 V or less | 50 uA reference current into a low-impedance input |
+| IREF | input | 0.3 V or less | 50 uA reference current into a low-impedance input, which may stay applied in power-down |
+| EN | input | VDDL | high: amplifier on; low: power-down. It acts on the analog blocks directly, so wake-up needs no clock |
 | CLK | input | VDDL | 10 MHz calibration clock |
 | cmp, vcc_ok | output | VDDL | comparator decision and supply flag, to the calibration logic |
 | d4..d0 | input | VDDL | DAC code from the calibration logic |
 
-The calibration logic (`rtl/dpa_cal.sv`) takes CLK, RST_N, cmp and vcc_ok and drives the code
-and CAL_DONE. The benches place it beside `dpa_top` through d_cosim.
+The calibration logic (`rtl/dpa_cal.sv`) takes CLK, RST_N, cmp, vcc_ok, EN and CAL_REQ and
+drives the code and CAL_DONE. The benches place it beside `dpa_top` through d_cosim.
+
+| Port of dpa_cal | Direction | Level | Function |
+|---|---|---|---|
+| RST_N | input | VDDL | active-low reset; the search starts when it is released and EN and vcc_ok are high |
+| EN | input | VDDL | the same pin as dpa_top's. A fall during a search restarts it; after CAL_DONE the code and CAL_DONE are held, with the clock stopped if need be |
+| CAL_REQ | input | VDDL | a rising edge with EN high and CAL_DONE high starts a new search without a reset; ignored during a search or with EN low |
+| CAL_DONE | output | VDDL | high once the code is final, until the next reset or request |
+
+A `vcc_ok` fall after CAL_DONE keeps the code and CAL_DONE, because `vcc_ok` reads low in
+power-down and the code belongs to the die. The datasheet ("dpa datasheet", doc/, section
+"Power-down and calibration on request") gives each case.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| spice/ | one subcircuit a file: dpa_ind, dpa_lines, dpa_cascode, dpa_replica, dpa_bias, dpa_core, dpa_dac, dpa_comp, dpa_vccok, dpa_top |
+| spice/ | one subcircuit a file: dpa_ind, dpa_lines, dpa_cascode, dpa_replica, dpa_bias, dpa_core, dpa_dac, dpa_comp, dpa_vccok, dpa_enable, dpa_top |
 | layout/ | the klayout.db script that draws dpa_core |
 | rtl/ | the calibration logic and its d_cosim wrapper |
 | model/ | the Verilog-A model and its sweeps |
