@@ -29,7 +29,7 @@ let scratch = @vvddl[dc]
 set vlogic = "$&scratch"
 alter @vclk[pulse] = [ 0 $vlogic 20n 0.5n 0.5n 49.5n 10 ]
 save v(en) v(vcc) v(iref) v(xtop.xlines.nout) l.xtop.xlines.xch.lw#branch vvcc#branch vvddl#branch
-tran 1n 3.6u 0 2n
+tran 1n 3.6u 0 5n
 
 * supply currents and the IREF pin at the end of the power-down, 1.75 us after EN fell
 meas tran vcc_average avg i(vvcc) from=1.9u to=2.09u
