@@ -106,8 +106,7 @@ power-down current was 1 to 5 nA at the four corners and 19 to 99 nA at 85 C. Th
 point of the S-parameters at EN low still starts in gmin stepping, and it converged at every
 corner and at 85 C. A run took 45 to 75 s on a shared machine with three runs at once. The transient now steps at up to 5 ns
 instead of 2 ns, which cut a run at ``tt`` to under 20 s. At ``tt`` the total moved from
-34.2 to 34.3 nA and the wake-up from 0.348 to 0.344 us (``signoff sim`` at ``tt``, commit
-after 06c14ff).
+34.2 to 34.3 nA and the wake-up from 0.348 to 0.344 us (``signoff sim`` at ``tt`` on 9b28104).
 
 Results
 -------
