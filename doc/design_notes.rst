@@ -714,6 +714,20 @@ A search missed EN falling when the clock stopped at once
    28 cycles after the clock came back, on code 24 where the loop now called for 8.4. A fall
    of EN now clears its synchroniser without a clock.
 
+The whole-IP run of the modes took 6 minutes
+   The wake-up and the request were first a bench of their own, which ran its own reset
+   search before the power-down. At ``tt`` it took 375 s, against 180 to 200 s for ``system``,
+   and most of that went into the two searches' clock edges. The ``system`` bench now holds
+   the clock and drops EN after its reset search, wakes, and runs the request before its
+   6 GHz tone, so one search is saved at every corner. It took 317 s at ``tt``, with the
+   same reset search, code and gain as before (``signoff sim`` at ``tt`` on 7c599da).
+
+The first request check read CAL_DONE too early
+   The bench checked that CAL_DONE had fallen 150 ns after CAL_REQ rose, but the request
+   needs three clock edges (two to synchronise, one for the edge), so CAL_DONE falls 250 to
+   350 ns after the rise. The first run at ``tt`` stopped there although the request had
+   worked. The check now looks 0.4 us after the rise.
+
 Model of power-down and wake-up
 -------------------------------
 
