@@ -720,7 +720,8 @@ The whole-IP run of the modes took 6 minutes
    and most of that went into the two searches' clock edges. The ``system`` bench now holds
    the clock and drops EN after its reset search, wakes, and runs the request before its
    6 GHz tone, so one search is saved at every corner. It took 317 s at ``tt``, with the
-   same reset search, code and gain as before (``signoff sim`` at ``tt`` on 7c599da).
+   same reset search, code and gain as before (``signoff sim`` at ``tt`` on 7c599da merged
+   with the first power-down switches, 4d4aa78).
 
 The first request check read CAL_DONE too early
    The bench checked that CAL_DONE had fallen 150 ns after CAL_REQ rose, but the request
