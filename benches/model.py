@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from dpa_measure import sparams, spice  # noqa: E402
 from dpa_measure.spice import run  # noqa: E402
-from model_decks import (SP_BODY, TRANSISTOR, echoed, model_deck, run_bench, small_signal_fit, spice_init,  # noqa: E402
+from model_decks import (SP_BODY, TRANSISTOR, echoed, model_deck, run_bench, run_folder, small_signal_fit,  # noqa: E402
                          transistor_deck)
 
 FREQUENCY = 6e9
@@ -22,9 +22,7 @@ CARD_NAMES = ("gain_db", "highpass_ghz", "pole_ghz", "pole_q", "input_ohm", "inp
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-    spice_init(folder)
+    folder = run_folder()
     figures = {}
 
     # transistor run

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from dpa_measure import model_fit, sparams, spice, wrdata
+from dpa_measure.figures import echoed  # noqa: F401
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -36,11 +37,12 @@ def top_body(probe_replica=False):
     return body
 
 
-def echoed(output, key):
-    values = re.findall(rf"^{key} = (\S+)\s*$", output, re.M)
-    if not values:
-        raise BenchError(f"no '{key} = ' line in the log")
-    return float(values[-1])
+def run_folder():
+    """The run's folder, made if need be, with its own .spiceinit."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    spice_init(folder)
+    return folder
 
 
 def spice_init(folder):
@@ -52,7 +54,9 @@ def spice_init(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def transistor_deck(title, body, probe_replica=False):
+def transistor_deck(title, body, probe_replica=False, code_sources=True):
+    """The extracted amplifier with its surroundings; the body brings its own code sources when
+    code_sources is false."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     return "\n".join([
         title,
@@ -61,7 +65,7 @@ def transistor_deck(title, body, probe_replica=False):
         top_body(probe_replica),
         f".include {BENCHES}/supplies.inc",
         f".include {BENCHES}/top.inc",
-        f".include {BENCHES}/codes.inc",
+        f".include {BENCHES}/codes.inc" if code_sources else "",
         body,
         ".end",
     ]) + "\n"

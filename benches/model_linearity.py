@@ -12,8 +12,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from dpa_measure import linearity, model_fit, sparams, spice, tone, wrdata  # noqa: E402
 from dpa_measure.spice import run  # noqa: E402
-from model_decks import (BENCHES, SWEEP, TRANSISTOR, echoed, model_deck, run_bench, small_signal_fit,  # noqa: E402
-                         spice_init, transistor_deck)
+from model_decks import (BENCHES, SWEEP, TRANSISTOR, echoed, model_deck, run_bench, run_folder,  # noqa: E402
+                         small_signal_fit, transistor_deck)
 
 # One tone, dBm available, read over its last 1.5 ns; the small signal is the S-parameter run's.
 # A second tone at 6 GHz moved the model's OIP3 at the check's pairs by 0.01 dB in a trial fit
@@ -118,9 +118,7 @@ def read_runs(folder, prefix, even):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-    spice_init(folder)
+    folder = run_folder()
     figures = {}
 
     # transistor run

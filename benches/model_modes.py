@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from dpa_measure import model_fit, sparams, spice, wrdata  # noqa: E402
 from dpa_measure.spice import run  # noqa: E402
-from model_decks import (BENCHES, SWEEP, TOP, BenchError, model_deck, run_bench, spice_init,  # noqa: E402
+from model_decks import (BENCHES, SWEEP, TOP, BenchError, model_deck, run_bench, run_folder,  # noqa: E402
                          transistor_deck)
 
 # EN is low at the start, rises at 100 ns and falls again at 1.7 us, each edge 1 ns long. The
@@ -66,9 +66,7 @@ def in_band(network, row, column):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-    spice_init(folder)
+    folder = run_folder()
     vddl = float(os.environ["SIGNOFF_VDDL"])
     figures = {}
 

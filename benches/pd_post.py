@@ -1,7 +1,6 @@
 """Figures of the pd bench: S21 and S22 with EN low, and the wake-up time at code 16."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from dpa_measure import logic, sparams, wrdata  # noqa: E402
+from dpa_measure.figures import echoed  # noqa: E402
 from dpa_measure.wrdata import BadData  # noqa: E402
 
 # the cell current must stay inside the band for this long at the end of the record
@@ -52,13 +52,6 @@ def wake_time(time, en, cells, level, tolerance=0.01):
     if time[last] > time[-1] - SETTLED_TAIL:
         raise BadData(f"the cell current is still {100 * (cells[-1] / on_value - 1):.2f} % off at the end")
     return float(time[last] - start)
-
-
-def echoed(text, name):
-    values = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
-    if not values:
-        raise BadData(f"no '{name} = ' line in the log")
-    return float(values[-1])
 
 
 def main(folder):

@@ -520,7 +520,8 @@ Four benches fit it at every corner, each from its own short runs of the extract
 the lines and bias. The ``model`` bench (``benches/model.py``) fits the gain and band shape to
 the S-parameters after the trim search, from 1 to 14 GHz with 5 to 7 GHz left out, so the
 comparison at 6 GHz (row ``model_s21``) tests the model's shape. The ``model_codes`` bench fits
-the bias to a DC sweep of the 32 codes, and the row ``model_dac_lsb`` holds the fitted LSB to
+the bias to the 32 codes, stepped through in one transient from the operating point at code
+16, and the row ``model_dac_lsb`` holds the fitted LSB to
 1 % of the reset code's current. The ``model_linearity`` bench fits the compression, its pole
 and the third-order term to one tone at 10 GHz and to tone pairs at 3.0 and 3.4 GHz and at
 9.8 and 10.2 GHz, and the row ``model_oip3`` holds the model's OIP3 to 1 dB of the

@@ -849,6 +849,19 @@ A resistor in series with the feed-through capacitor was not needed
    the resistor ran to its lower bound, and the capacitor alone held S21 within 0.58 dB. The
    feed-through is one capacitor.
 
+Operating points of the code sweep failed at ``slow_cold``
+   ``model_codes`` solved an operating point at each of the 32 codes. With the power-down
+   switches in, four of them at ``slow_cold`` (codes 9, 19, 21 and 22) received NaN from the
+   HBT self-heating and failed every fallback, and the run took over ten minutes where it had
+   taken 203 s. Code 9 alone failed the same way with ``itl1=500`` and without the bench's
+   guesses, and converged in 6 s with ``noopiter`` or ``gmin=1e-11``, but each of those still
+   left one or two of the 32 codes failed. The bench now solves the operating point at code 16
+   only, as the trim benches do, and steps the transistors through the codes in one
+   transient with the clock held low, reading each code over the last 100 ns of its window.
+   With windows of 0.5 us, a code after a carry was still ringing: 15 to 16 read 7e-4 high,
+   and the fit's residual grew from 0.0055 % to 0.066 % at ``tt``. Each code now gets 0.5 us
+   for every bit that changes (2.5 us for 16), 29.5 us in all.
+
 A difference of a few femtoamperes was taken for a wrong unit
    ``signoff`` refused ``pd_current_err_ua`` of 5e-8 as not printed in uA. The bench entry
    lists it in ``as_printed``.

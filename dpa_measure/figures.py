@@ -34,3 +34,11 @@ def read(path, names):
     if missing:
         raise BadData(f"{path} lacks {', '.join(missing)}")
     return {name: found[name] for name in names}
+
+
+def echoed(text, name):
+    """The last value that a log echoed as `name = number`."""
+    values = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
+    if not values:
+        raise BadData(f"no '{name} = ' line in the log")
+    return float(values[-1])
