@@ -26,11 +26,11 @@ ven en 0 pwl(0 {vddl} 5.7u {vddl} 5.701u 0 6.5u 0 6.501u {vddl})
 vcalreq cal_req 0 pwl(0 0 7.92u 0 7.9205u {vddl} 8.42u {vddl} 8.4205u 0)
 
 * -10 dBm available at 6 GHz from 13.1 us, after the request's search
-* signoff sim ... system --at plot=1 starts the tone at 6.4 us instead and runs only to
-* 7.6 us, at a step of 20 points a period, for the datasheet's wake-up plot.
+* signoff sim ... system --at plot=1 starts the tone at 6.45 us instead and runs only to
+* 7.1 us, at a step of 14 points a period, for the datasheet's wake-up plot.
 .param plot=0
 .csparam plot={plot}
-vrf rf_source 0 sin(0 0.2 6g {plot > 0 ? 6.4u : 13.1u})
+vrf rf_source 0 sin(0 0.2 6g {plot > 0 ? 6.45u : 13.1u})
 rrf rf_source rfin 50
 rload rfout 0 50
 
@@ -44,7 +44,7 @@ save v(clk) v(rst_n) v(en) v(cal_req) v(cal_done) v(vcc_ok) v(d4) v(d3) v(d2) v(
 
 * The step is held to 5 ns, as in vcc_ramp: the clock edges and the tone set the steps.
 if plot > 0
-  tran 1n 7.6u 0 8p
+  tran 1n 7.1u 0 12p
 else
   tran 1n 13.104u 0 5n
 end

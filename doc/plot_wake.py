@@ -18,7 +18,7 @@ from dpa_measure import figures, logic, wrdata  # noqa: E402
 from dpa_measure.wrdata import BadData  # noqa: E402
 
 BEFORE_NS = 100
-AFTER_NS = 1000
+AFTER_NS = 580
 
 
 def main():
