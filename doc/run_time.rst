@@ -241,20 +241,6 @@ machine's own variation, and the 25 minutes hold with no margin. ``icq_temp``, `
 Design failures met on the way
 ------------------------------
 
-Three runs stopped after the power-down switches went in
-   The switches added devices to the DAC, the comparator and ``vcc_ok``, so every mismatch
-   sample draws other values than before. In CI's run of bde6ed9, ``icq_low`` sample 2 at tt
-   stopped at 3.11 us with "timestep too small" in cell 2's CE device, ``icq_temp`` sample 20 at
-   tt stopped at 3.53 us in ``vcc_ok``'s q1, and the planted fault ``lines_taper_reversed`` went
-   uncaught, because ``sp`` at slow_cold under it failed its operating point in every fallback
-   while the other three corners read S22 at -1.4 to -1.9 dB. Each deck, run again on its own,
-   failed the same way. ``.option noopiter`` cured only the operating point. With gmin at
-   1e-11 S, ten times ngspice's default, all three completed, and the options of
-   ``signoff/dpa.toml`` now carry it. It adds about 3 nA to the power-down currents (``pd`` at
-   tt went from 34.3 to 37.6 nA, and at fast and 85 C from 128.8 to 132.3 nA), and moved no
-   other figure we compared by more than its last printed digit (``sp`` at slow_cold, and
-   ``icq_low`` samples 1 and 2 at tt).
-
 The search stopped at -40 C with "timestep too small"
    The first version of the transient search stepped at up to 20 ns and stopped the run at
    each decision, with the clock still high. In ``icq_temp`` tt sample 1 at -40 C the resume
