@@ -14,6 +14,11 @@ xtop rfin rfout vcc vddl iref en clk cmp vcc_ok d4 d3 d2 d1 d0 0 dpa_top
 
 .include trim.inc
 
+* The operating point at the trimmed code goes straight to gmin stepping. At slow_cold, with
+* the lines' taper reversed (a planted fault), the direct attempt ended in the HBT
+* self-heating NaN and every fallback failed, and without it the point converged.
+.option noopiter
+
 .control
 sp lin 500 0.1g 50g
 wrdata sp.sdata S_1_1 S_2_1 S_1_2 S_2_2

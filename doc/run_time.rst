@@ -241,6 +241,24 @@ machine's own variation, and the 25 minutes hold with no margin. ``icq_temp``, `
 Design failures met on the way
 ------------------------------
 
+Runs that stopped after the power-down switches went in
+   The switches first sat among the DAC's, comparator's and ``vcc_ok``'s own devices, and
+   ``dpa_enable`` came first in ``dpa_top``. Every mismatch sample then drew other values for
+   the devices that were there before, so each sample became another chip. In CI's run of
+   bde6ed9, ``icq_low`` sample 2 at tt stopped at 3.11 us with "timestep too small" in cell 2's
+   CE device, ``icq_temp`` sample 20 at tt stopped at 3.53 us in ``vcc_ok``'s q1, and the planted
+   fault ``lines_taper_reversed`` went uncaught, because ``sp`` at slow_cold under it failed its
+   operating point in every fallback while the other three corners read S22 at -1.4 to
+   -1.9 dB. Each deck failed the same way when run again on its own. gmin at 1e-11 S let all
+   three complete, but in CI's run of 1d4c908 with it, ``system`` at slow_cold and two
+   ``icq_temp`` samples stopped in the same CE device instead, so it was taken back. The new
+   devices now come after the old ones in every block, and ``dpa_enable`` after the other
+   blocks, so the old devices draw what they drew before: ``icq_low`` samples 1 and 2 at tt read
+   24.117 and 24.418 mA against 24.120 and 24.420 mA in CI's run of 982ee8d. The ``sp`` bench
+   starts its operating point in gmin stepping (``noopiter``), which completed the faulted run
+   at slow_cold (S22 -1.39 dB) and left the figures of the unfaulted run at slow_cold as they
+   were. The fragility itself is not cured: other draws of these chips can stop the same way.
+
 The search stopped at -40 C with "timestep too small"
    The first version of the transient search stepped at up to 20 ns and stopped the run at
    each decision, with the clock still high. In ``icq_temp`` tt sample 1 at -40 C the resume
