@@ -242,22 +242,31 @@ Design failures met on the way
 ------------------------------
 
 Runs that stopped after the power-down switches went in
-   The switches first sat among the DAC's, comparator's and ``vcc_ok``'s own devices, and
-   ``dpa_enable`` came first in ``dpa_top``. Every mismatch sample then drew other values for
-   the devices that were there before, so each sample became another chip. In CI's run of
-   bde6ed9, ``icq_low`` sample 2 at tt stopped at 3.11 us with "timestep too small" in cell 2's
-   CE device, ``icq_temp`` sample 20 at tt stopped at 3.53 us in ``vcc_ok``'s q1, and the planted
-   fault ``lines_taper_reversed`` went uncaught, because ``sp`` at slow_cold under it failed its
-   operating point in every fallback while the other three corners read S22 at -1.4 to
-   -1.9 dB. Each deck failed the same way when run again on its own. gmin at 1e-11 S let all
-   three complete, but in CI's run of 1d4c908 with it, ``system`` at slow_cold and two
-   ``icq_temp`` samples stopped in the same CE device instead, so it was taken back. The new
-   devices now come after the old ones in every block, and ``dpa_enable`` after the other
-   blocks, so the old devices draw what they drew before: ``icq_low`` samples 1 and 2 at tt read
-   24.117 and 24.418 mA against 24.120 and 24.420 mA in CI's run of 982ee8d. The ``sp`` bench
-   starts its operating point in gmin stepping (``noopiter``), which completed the faulted run
-   at slow_cold (S22 -1.39 dB) and left the figures of the unfaulted run at slow_cold as they
-   were. The fragility itself is not cured: other draws of these chips can stop the same way.
+   The switches sit among the DAC's, comparator's and ``vcc_ok``'s own devices, and
+   ``dpa_enable`` comes first in ``dpa_top``, so every mismatch sample draws other values than
+   before and each sample is another chip. In CI's run of bde6ed9, ``icq_low`` sample 2 at tt
+   stopped at 3.11 us with "timestep too small" in cell 2's CE device, ``icq_temp`` sample 20
+   at tt stopped at 3.53 us in ``vcc_ok``'s q1, and the planted fault ``lines_taper_reversed``
+   went uncaught, because ``sp`` at slow_cold under it failed its operating point in every
+   fallback while the other three corners read S22 at -1.4 to -1.9 dB. Each deck failed the
+   same way when run again on its own. We tried two cures, each in a whole CI run:
+
+   * gmin at 1e-11 S, ten times ngspice's default, let the three decks complete on their own,
+     but in CI's run of 1d4c908 ``system`` at slow_cold stopped at 5.35 us in the same CE
+     device, and two ``icq_temp`` samples stopped too.
+   * The new devices placed after the old ones in every block, and ``dpa_enable`` after the
+     other blocks, gave the old devices their old draws back (``icq_low`` samples 1 and 2 at
+     tt read 24.117 and 24.418 mA against 24.120 and 24.420 mA in CI's run of 982ee8d). In
+     CI's run of 20e6abb, with that order, ``system`` at slow_cold stopped at 5.35 us in cell
+     3's CB device, and eight more runs of ``icq``, ``icq_temp`` and ``icq_low`` stopped, on
+     chips that had all completed before the switches.
+
+   Both were taken back. Which runs stop moves with the order of the netlist and with gmin,
+   so the cause is a numerical fragility of the cells' HBTs with self-heating in these
+   transients, which the switches have made more likely, and not one sample or one node. It is
+   not cured, and the runs that stop stand in ``signoff/pending``. The ``sp`` bench now starts
+   its operating point in gmin stepping (``noopiter``), which completed the faulted run at
+   slow_cold (S22 -1.39 dB) and left the unfaulted figures as they were.
 
 The search stopped at -40 C with "timestep too small"
    The first version of the transient search stepped at up to 20 ns and stopped the run at

@@ -2,6 +2,11 @@
 
 .subckt dpa_comp vcc vddl off_vcc clk rep tgt cmp gnd
 
+* supply header of the preamplifier, its bias and the level shift, held low in power-down
+* The sense resistors stay on VCC, so its drop (22 mV at 0.28 mA, tt) is common to both sides.
+xhead vcca off_vcc vcc vcc sg13_hv_pmos w=80u l=0.45u ng=4 as=27.2p ad=27.2p ps=162.7u pd=162.7u
+xoff vcca off_vcc gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * sense resistors, 60:1 from one unit
 * The sense drop is 360 mV, so the comparator's offset counts a third as much as at 120 mV.
 * The replica's CB collectors then sit near their bases at slow_cold (2.55 V), where the
@@ -102,11 +107,6 @@ xmop cmp qb vddl vddl sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 xmon cmp qb gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmdp qd q vddl vddl sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmdn qd q gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* supply header of the preamplifier, its bias and the level shift, held low in power-down
-* The sense resistors stay on VCC, so its drop (22 mV at 0.28 mA, tt) is common to both sides.
-xhead vcca off_vcc vcc vcc sg13_hv_pmos w=80u l=0.45u ng=4 as=27.2p ad=27.2p ps=162.7u pd=162.7u
-xoff vcca off_vcc gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * estimated wire loads
 cw1 c1 gnd 5f

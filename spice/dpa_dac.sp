@@ -22,9 +22,11 @@ xmpx xdrive pk vcc vcc sg13_hv_pmos w=8u l=2u ng=1 as=2.7p ad=2.7p ps=16.7u pd=1
 * cascode gate bias: m4 copies m2, so the copies' drains sit at the pin voltage
 * Its current comes from VCC through a resistor, not from the loop, so that it needs no start-up.
 * The pin follows I(m4) r4, 0.09 to 0.15 V over supply and corners.
+xsb rbtop off_vcc vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xrb rbtop vb gnd rppd w=0.5u l=292u
 xm4 vb vb s4 gnd sg13_hv_nmos w=128u l=4u ng=16 as=43.5p ad=43.5p ps=266.9u pd=266.9u
 xr4 s4 f4 gnd rppd w=1u l=37u
+xs4 f4 en_vcc gnd gnd sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=5.44p ps=33.4u pd=33.4u
 xcvb vb gnd cap_cmim w=25u l=25u
 
 * start-up: the zero-current state leaves IREF charging the pin, which then lifts x
@@ -74,8 +76,6 @@ xmpo mref sum vcc vcc sg13_hv_pmos w=2464u l=2u ng=308 as=838p ad=838p ps=5137u 
 * x is held low, and vb at VDDL from EN so that m2 stays on: IREF then flows through m2 and
 * xpx to ground with the pin near 50 mV, and vb needs no slow recharge through rb at wake.
 * The vb generator's own path opens at both ends.
-xsb rbtop off_vcc vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xs4 f4 en_vcc gnd gnd sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=5.44p ps=33.4u pd=33.4u
 xpx x off_vcc gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpvb vb en vddl vddl sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * vb also goes to VDDL while VCC is down, where every switch of the vb generator is off: left

@@ -7,14 +7,12 @@
 .include dpa_enable.sp
 
 .subckt dpa_top rfin rfout vcc vddl iref en clk cmp vcc_ok d4 d3 d2 d1 d0 gnd
+xenable vcc vddl en en_vcc off_vcc vcc_bias gnd dpa_enable
 xcore in1 in2 in3 in4 ce1 ce2 ce3 ce4 em1 em2 em3 em4 out1 out2 out3 out4 rep mref vcc_bias gnd dpa_core
 xlines rfin rfout vcc in1 in2 in3 in4 ce1 ce2 ce3 ce4 em1 em2 em3 em4 out1 out2 out3 out4 gnd dpa_lines
 xdac vcc vddl iref d4 d3 d2 d1 d0 en en_vcc off_vcc mref tgt gnd dpa_dac
 xcomp vcc vddl off_vcc clk rep tgt cmp gnd dpa_comp
 xvccok vcc vddl en_vcc off_vcc vcc_ok gnd dpa_vccok
-* Placed after the other blocks, as are the switches within each block, so that the devices
-* that were there before the power-down keep their mismatch draws in every sample.
-xenable vcc vddl en en_vcc off_vcc vcc_bias gnd dpa_enable
 
 * estimated wire loads between the core and the calibration blocks
 cw_rep rep gnd 15f

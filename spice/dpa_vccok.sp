@@ -2,6 +2,7 @@
 
 .subckt dpa_vccok vcc vddl en_vcc off_vcc vcc_ok gnd
 * vcc_ok sense divider, trips near 2.4 V
+xsa atop off_vcc vcc vcc sg13_hv_pmos w=40u l=0.45u ng=2 as=13.6p ad=13.6p ps=81.4u pd=81.4u
 xra atop okb gnd rppd w=1u l=124u
 xrc okb gnd gnd rppd w=1u l=101u
 
@@ -32,7 +33,6 @@ xmp4 vcc_ok okg vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u
 
 * power-down: the divider opens at its top and the mirror and gain stage gates go to VCC, so
 * okh falls and vcc_ok reads low
-xsa atop off_vcc vcc vcc sg13_hv_pmos w=40u l=0.45u ng=2 as=13.6p ad=13.6p ps=81.4u pd=81.4u
 xpc1 c1 en_vcc vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpc2 c2 en_vcc vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends dpa_vccok
