@@ -6,16 +6,18 @@ localization chip on IHP SG13G2. Four power-matched HBT cascode cells drive a ta
 line, so the amplifier needs no output termination and gives more than 10 dB of gain into
 50 ohm across the band. At power-up it trims its own quiescent current: a successive
 approximation on a 5-bit bias DAC sets the cells to 24 mA against an external 50 uA reference,
-within 6 % at every corner and over mismatch. Between transmit bursts EN powers it down to a
-few tens of nanoamperes, and it wakes on its held code in under 0.4 us without a clock. CAL_REQ
+within 6 % at every corner and over mismatch. Between transmit bursts EN powers it down to
+25 to 51 nA (129 nA at ``fast`` and 85 C), and it wakes on its held code in under 0.4 us
+without a clock. CAL_REQ
 runs the search again without a reset, for instance as the die warms.
 
-Every figure on this page names its run. CI RUN is CI's ``make check`` on commit 982ee8d
+Every figure on this page names its run. CI RUN is CI's ``make check`` on commit bd1884b
 (``.ci/run`` on a clean clone), which runs ``signoff run signoff/core.toml`` and ``signoff run
 signoff/dpa.toml``. In that run the drawn core (``dpa_core``) is simulated from its extraction
-(capacitance only in ``signoff/dpa.toml``) and the lines, DAC, comparator and ``vcc_ok``
-detector as schematics. The figure table, the model's parameters and the plots of
-S-parameters, mu, group delay, calibration and mismatch spread come from CI RUN. Figures in
+(capacitance only in ``signoff/dpa.toml``) and the lines, DAC, comparator, ``vcc_ok``
+detector and ``dpa_enable`` as schematics. The figure table, the table of power-down,
+wake-up and request figures, the model's parameters and the plots of S-parameters, mu, group
+delay, calibration and mismatch spread come from CI RUN. Figures in
 the text that name no other run come from CI's run on commit 0210d5b, before the core's
 ground return was redrawn and the mirror got its beta helper, and may differ from CI RUN by a
 few tenths of a dB or percent. Runs outside CI name their make target and commit.
@@ -146,11 +148,12 @@ LSB high so that the search rounds to the nearest code. CAL_DONE rises 48 cycles
 release when VCC is already up and EN high, and the code then holds until the next reset or
 calibration request. The amplifier can be used as soon as CAL_DONE is high.
 
-In a slow power-up the search can run anywhere from the ``vcc_ok`` trip (2.38 to 2.44 V over
-the corners) up to the supply, and its code is then kept as VCC rises. The DAC keeps its output
-in saturation down to the trip, so the current stays within the window wherever the search
-ran: trimmed at 2.38 V and read at the corner's supply, the 20 mismatch samples give 23.69 to
-24.49 mA at ``tt`` and 23.52 to 24.58 mA at ``slow_cold`` (rows ``icq_cal_low_supply`` and
+In a slow power-up the search can run anywhere from the ``vcc_ok`` trip (2.383 to 2.448 V over
+the corners, ``bias`` bench on commit 8559b3f) up to the supply, and its code is then kept as
+VCC rises. The DAC keeps its output in saturation down to the trip, so the current stays
+within the window wherever the search ran: trimmed at 2.38 V and read at the corner's supply,
+the mismatch samples give 23.41 to 24.56 mA at ``tt`` (19 samples, the 20th stopped, see
+Figures) and 23.50 to 24.42 mA at ``slow_cold`` (20 samples; rows ``icq_cal_low_supply`` and
 ``icq_cal_low_supply_mismatch``, CI RUN).
 
 The cell current follows the code as I = a (N + code), where N is the DAC's fixed part. One
@@ -173,7 +176,8 @@ mirror, so the calibration keeps its headroom at the ``vcc_ok`` trip.
 The clock may be stopped while EN is low. When EN rises, the amplifier comes back on the held
 code with no clock: IREF first charges the DAC's copy gates, the code's current then pulls
 down the output mirror's gate, and the cells follow. The cells carry nothing for about 220 ns
-and are within 1 % of their calibrated current 310 to 370 ns after EN rises. While the DAC
+and are within 1 % of their calibrated current 317 to 362 ns after EN rises (CI RUN), so the
+200 ns goal is missed at every corner. While the DAC
 starts, the IREF pin rises toward VCC for about 90 ns, as it does at power-up, so the IREF
 source needs its compliance up to VCC for the wake-up to take this time.
 
@@ -229,10 +233,18 @@ value, or the mean of the 20 mismatch samples at ``tt``. "Simulated on" says wha
 holds: the extracted core with the other blocks as schematics, a schematic alone, the model
 against the extracted core, the RTL in Icarus, or the routed logic.
 
+Three mismatch rows are missing from the table, because one sample run of each stopped in
+CI RUN with "timestep too small" in an HBT and the row has no verdict: ``icq_cal_low_supply_mismatch``
+(``tt`` sample 2; the other 19 samples at ``tt`` read 23.41 to 24.56 mA, and the 20 at
+``slow_cold`` 23.50 to 24.42 mA), and ``icq_cal_cold_read_hot`` and ``icq_cal_hot_read_cold``
+(``tt`` sample 20; the other 19 read 23.43 to 24.40 and 23.40 to 24.48 mA). Every value is
+inside the 22.56 to 25.44 mA window. The runs and the attempts to cure them are in "Run time
+and convergence", and the three rows stand in ``signoff/pending``.
+
 .. include:: datasheet_figures.rst
 
-Two bench figures outside the rows, from the same run: S21 at 6 GHz is 11.22 dB (slow) to
-13.72 dB (fast), and the least mu from 0.5 to 50 GHz is at 50 GHz at every corner.
+Two bench figures outside the rows, from the same run: S21 at 6 GHz is 11.18 dB (slow) to
+13.64 dB (fast), and the least mu from 0.5 to 50 GHz is at 50 GHz at every corner.
 
 S-parameters, stability and group delay
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -308,7 +320,7 @@ Calibration
 
 .. figure:: calibration.png
 
-   The whole IP with its logic at ``tt``: reset release at 1 us, the search from the MSB,
+   The whole IP with its logic at ``tt``: reset release at 0.3 us, the search from the MSB,
    CAL_DONE after 48 cycles, and the cell current settling (``system`` bench, CI RUN;
    ``doc/plot_calibration.py``).
 
@@ -322,9 +334,10 @@ Calibration
    Cell current over the 20 mismatch samples of CI at ``tt``, untrimmed (reset code) and
    calibrated (``icq`` bench, CI RUN; ``doc/plot_icq_spread.py``).
 
-Over the 20 samples of CI RUN the untrimmed current spreads 1.86 % (sigma, 23.94 to 25.43 mA)
-and the calibrated current 1.23 % (23.45 to 24.48 mA, mean 24.07 mA), with final codes from
-10 to 17.
+Over the 20 samples of CI RUN the untrimmed current spreads 1.62 % (sigma, 23.85 to 25.14 mA)
+and the calibrated current 1.03 % (23.41 to 24.48 mA, mean 23.98 mA), with final codes from
+10 to 18. The power-down switches added devices to the DAC, the comparator and ``vcc_ok``, so
+each sample draws other values than in earlier runs and is another chip.
 What remains after calibration is mostly the replica against the cells and the DAC's tgt copy
 of IREF. The design notes give the split.
 

@@ -13,11 +13,12 @@ spec.loader.exec_module(figures)
 
 CORNERS = ["tt", "slow", "slow_cold", "fast"]
 
-# column heading, row, format
+# column heading, row, format; slow runs at 85 C already, so its hot figure is pd_current's
+HOT_FROM_OWN_ROW = {"pd_current_hot": ("pd_current", "slow")}
 COLUMNS = [
-    ("EN low, VCC + VDDL (uA)", "pd_current", ".3f"),
-    ("the same at 85 C (uA)", "pd_current_hot", ".3f"),
-    ("VCC alone (uA)", "pd_vcc_current_goal", ".3f"),
+    ("EN low, VCC + VDDL (nA)", "pd_current", "1000.1"),
+    ("the same at 85 C (nA)", "pd_current_hot", "1000.1"),
+    ("VCC alone (nA)", "pd_vcc_current_goal", "1000.1"),
     ("IREF pin (V)", "pd_iref_pin", ".3f"),
     ("S21, EN low (dB)", "pd_isolation", ".1f"),
     ("S22, EN low (dB)", "pd_s22", ".1f"),
@@ -38,6 +39,8 @@ def cell(points, corner, style):
         raise figures.BadRun(f"{len(found)} values at {corner} where one was expected")
     if style == "1000":
         return f"{1000 * found[0]:.0f}"
+    if style == "1000.1":
+        return f"{1000 * found[0]:.1f}"
     return format(found[0], style)
 
 
@@ -51,8 +54,12 @@ def main(argv):
     for heading, row, style in COLUMNS:
         if row not in values:
             raise figures.BadRun(f"the run has no values of row {row}")
+        points = list(values[row])
+        if row in HOT_FROM_OWN_ROW:
+            own, corner = HOT_FROM_OWN_ROW[row]
+            points += [(where, value) for where, value in values.get(own, []) if where == corner]
         text.append(f"   * - {heading}")
-        text += [f"     - {cell(values[row], corner, style)}" for corner in CORNERS]
+        text += [f"     - {cell(points, corner, style)}" for corner in CORNERS]
     output.write_text("\n".join(text) + "\n")
 
 

@@ -238,6 +238,21 @@ the run of 982ee8d (``icq_temp`` 30.8 against 23.8 CPU-minutes), so the two runs
 machine's own variation, and the 25 minutes hold with no margin. ``icq_temp``, ``icq_low``,
 ``icq`` and the whole-IP transients are where more time can come from.
 
+Power-down, wake-up and the request
+-----------------------------------
+
+The power-down work added four things to the sign-off. ``system`` now holds the clock, powers
+down, wakes and runs a calibration request after its reset search, 13.1 us in all, so its four
+runs took 33.7 CPU-minutes in CI's run of bd1884b against 12.0 in the run of 982ee8d. ``pd``
+adds seven short runs (3.5 CPU-minutes), ``model_modes`` four (1.8), and ``model_codes`` now
+steps through its codes in one 29.5 us transient (11.9 against 7.9 CPU-minutes), because its
+operating points at other codes failed at slow_cold (design notes). The rows took 1436 s and
+186 CPU-minutes, and the faults 438 s, since signoff runs the faults one after another and the
+one aimed at ``model_dac_lsb`` reruns ``model_codes`` at four corners. ``make check`` took
+2012 s, with the datasheet's wake-up plot run on one core beside it for its first 20 minutes,
+so the 25 minutes are missed and ``ci_time`` stays pending. A reset search per run is what
+``system`` mostly costs. Its longest run, 545 s at tt, is under a third of its limit.
+
 Design failures met on the way
 ------------------------------
 

@@ -132,6 +132,7 @@ def test_modes_table_picks_each_corner_and_scales_the_wake(tmp_path):
     assert modes_table.cell(points, "tt", "1000") == "350"
     assert modes_table.cell(points[::-1], "slow", "1000") == "310"
     assert modes_table.cell([("fast temp=85", 0.1288)], "fast", ".3f") == "0.129"
+    assert modes_table.cell([("tt", 0.0343)], "tt", "1000.1") == "34.3"
 
 
 def test_modes_table_refuses_a_missing_or_doubled_corner():

@@ -28,18 +28,26 @@ again without a reset.
 
 ## Results
 
-These figures come from CI's `make check` on commit 982ee8d (`.ci/run` on a clean clone with an
+These figures come from CI's `make check` on commit bd1884b (`.ci/run` on a clean clone with an
 empty HOME, 2026-12-21), which runs `signoff run signoff/core.toml` and then `signoff run
-signoff/dpa.toml`. It exited 0, and `make check` took 1404 s of wall time on 8 cores. The
-datasheet and the design notes call this run CI RUN. `signoff/core.toml` ends in SIGNOFF
-PASS. `signoff/dpa.toml` ends in SIGNOFF OPEN: every row is met except `ratings_base_current`,
-which is marked out of reach with three recorded attempts and stands in `signoff/pending`
-("ratings_base_current: attempts", doc/). All four planted faults of `signoff/dpa.toml` and
-both layout faults of `signoff/core.toml` were caught, and no operating point of the runs of
-`signoff/dpa.toml`'s rows fell back to ngspice's transient one. `signoff run --release` was not tried. CI's run on commit a16c0f0, whose only change to a
-bench moves `icq_temp`'s reading into an include, gave the same `values.csv` to the digit,
-with the same verdicts and faults, and `make check` took 1501 s there. So the 25 minutes
-aimed at hold with no margin, and `ci_time` stays in `signoff/pending`.
+signoff/dpa.toml`. It exited 0. The datasheet and the design notes call this run CI RUN.
+`signoff/core.toml` ends in SIGNOFF PASS. `signoff/dpa.toml` ends in SIGNOFF OPEN: every row
+that has a verdict is met except `ratings_base_current`, which is marked out of reach with
+three recorded attempts, and three mismatch rows (`icq_cal_low_supply_mismatch`,
+`icq_cal_cold_read_hot`, `icq_cal_hot_read_cold`) have no verdict, because one sample run of
+each stopped with "timestep too small" in an HBT. All four stand in `signoff/pending` with
+their reasons, and the samples that ran are all inside the window ("dpa datasheet", section
+Figures). All six planted faults of `signoff/dpa.toml` and both layout faults of
+`signoff/core.toml` were caught, and no operating point fell back to ngspice's transient one.
+`signoff run --release` was not tried.
+
+`make check` took 2012 s of wall time on 8 cores, well over the 25 minutes aimed at, so
+`ci_time` stays in `signoff/pending`. The machine was not idle: a single-threaded plot run
+(the datasheet's wake-up) ran beside CI for its first 20 minutes. The rows of
+`signoff/dpa.toml` took 1436 s and 186 CPU-minutes, against 1109 s and 146 CPU-minutes in CI's
+run of 982ee8d before the power-down work, and its faults 438 s, because signoff runs the
+faults one after another and the one aimed at `model_dac_lsb` reruns `model_codes`, now a
+30 us transient, at four corners.
 
 The core (`dpa_core`: the four cells with Ca, the replica, the mirror reference with its
 cascode and beta helper, and the CB divider) is drawn by `layout/dpa_core.py`.
@@ -59,45 +67,59 @@ reason). The Netlist column says which for each row, since signoff's own status 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| S21, least from 3 to 10 GHz, extracted cells | at least 8 | 10.307 | dB | slow | 10.307 | 13.248 | extracted core | met on the schematic |
-| S22, greatest from 3 to 10 GHz, extracted cells | at most -7 | -8.3407 | dB | slow | -10.654 | -8.3407 | extracted core | met on the schematic |
-| Gain compression at 8 dBm output and 6 GHz, extracted cells | at most 1 | 0.4732 | dB | slow_cold | 0.4609 | 0.4732 | extracted core | met on the schematic |
-| Total cell quiescent current after calibration, whole IP on transistors | at least 22.56, at most 25.44 | 24.088 | mA | slow | 23.952 | 24.088 | extracted core | met on the schematic |
-| Total cell quiescent current after calibration, DC bench, 20 mismatch samples | at least 22.56, at most 25.44 | 23.452 | mA | tt sample 19 | 23.452 | 24.478 | extracted core | met on the schematic |
+| S21, least from 3 to 10 GHz, extracted cells | at least 8 | 10.306 | dB | slow | 10.306 | 13.247 | extracted core | met on the schematic |
+| S22, greatest from 3 to 10 GHz, extracted cells | at most -7 | -8.342 | dB | slow | -10.654 | -8.342 | extracted core | met on the schematic |
+| Gain compression at 8 dBm output and 6 GHz, extracted cells | at most 1 | 0.4734 | dB | slow_cold | 0.4615 | 0.4734 | extracted core | met on the schematic |
+| Total cell quiescent current after calibration, whole IP on transistors | at least 22.56, at most 25.44 | 24.087 | mA | slow | 23.95 | 24.087 | extracted core | met on the schematic |
+| Total cell quiescent current after calibration, DC bench, 20 mismatch samples | at least 22.56, at most 25.44 | 23.41 | mA | tt sample 5 | 23.41 | 24.475 | extracted core | met on the schematic |
 | Calibration cycles of the 10 MHz clock after reset release | at most 64 | 48 | cycles | tt | 48 | 48 | extracted core | met on the schematic |
-| DC power from both supplies after calibration | at most 150 | 79.491 | mW | tt | 79.491 | 79.491 | extracted core | met on the schematic |
-| Model S21 against the extracted cells at 6 GHz, absolute difference | at most 1 | 0.27226 | dB | tt | 0.11946 | 0.27226 | model against extracted core | met on the schematic |
+| DC power from both supplies after calibration | at most 150 | 79.457 | mW | tt | 79.457 | 79.457 | extracted core | met on the schematic |
+| Model S21 against the extracted cells at 6 GHz, absolute difference | at most 1 | 0.27228 | dB | tt | 0.11944 | 0.27228 | model against extracted core | met on the schematic |
 | Whole IP with its logic: power-up, calibration, then 6 GHz gain, typical | at least 8 | 12.209 | dB | tt | 12.209 | 12.209 | extracted core | met on the schematic |
-| Whole IP with its logic: power-up, calibration, then 6 GHz gain | at least 8 | 11.119 | dB | slow | 11.119 | 13.559 | extracted core | met on the schematic |
+| Whole IP with its logic: power-up, calibration, then 6 GHz gain | at least 8 | 11.118 | dB | slow | 11.118 | 13.559 | extracted core | met on the schematic |
 | Edwards-Sinsky mu, least from 0.1 to 50 GHz, calibrated bias | at least 1 | 1.0081 |  | fast | 1.0081 | 1.0121 | extracted core | met on the schematic |
 | Calibration logic: self-checking bench and reset test failures | at most 0 | 0 |  | tt | 0 | 0 | RTL | met |
-| Calibration logic after the OpenROAD flow: setup slack at the slow corner, 5 % derate | at least 0 | 78.587 | ns | tt | 78.587 | 78.587 | routed logic | met |
-| Calibration logic after the OpenROAD flow: hold slack at the fast corner, 5 % derate | at least 0 | 0.1288 | ns | tt | 0.1288 | 0.1288 | routed logic | met |
+| Calibration logic after the OpenROAD flow: setup slack at the slow corner, 5 % derate | at least 0 | 78.188 | ns | tt | 78.188 | 78.188 | routed logic | met |
+| Calibration logic after the OpenROAD flow: hold slack at the fast corner, 5 % derate | at least 0 | 0.1356 | ns | tt | 0.1356 | 0.1356 | routed logic | met |
 | Calibration logic after the OpenROAD flow: routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | routed logic | met |
-| Total cell quiescent current before calibration (reset code) | no limit | 24.674 | mA | tt | 24.534 | 24.761 | extracted core | measured on the schematic (stretch) |
-| Total cell quiescent current before calibration, 20 mismatch samples | no limit | 24.398 | mA | tt sample 1 | 23.939 | 25.427 | extracted core | measured on the schematic (stretch) |
+| Total cell quiescent current before calibration (reset code) | no limit | 24.671 | mA | tt | 24.534 | 24.759 | extracted core | measured on the schematic (stretch) |
+| Total cell quiescent current before calibration, 20 mismatch samples | no limit | 24.124 | mA | tt sample 1 | 23.853 | 25.139 | extracted core | measured on the schematic (stretch) |
 | S11, greatest from 3 to 10 GHz, extracted cells | at most -10 | -13.614 | dB | tt | -13.614 | -13.614 | extracted core | met on the schematic (stretch) |
-| Power-added efficiency at 8 dBm output and 6 GHz, both supplies | at least 6 | 7.09 | % | tt | 7.09 | 7.09 | extracted core | met on the schematic (stretch) |
-| Model OIP3 against the extracted cells, worst absolute difference of tones at 3.8 and 4.2, 5.8 and 6.2, and 8.8 and 9.2 GHz, fitted on tones at 3.0 and 3.4 and at 9.8 and 10.2 GHz | at most 1 | 0.38833 | dB | tt | 0.38833 | 0.38833 | model against extracted core | met on the schematic |
-| LSB of the cell current against code, from the model's fit, as a share of the reset code's current | at most 1 | 0.97571 | % | fast | 0.97256 | 0.97571 | model against extracted core | met on the schematic |
-| Least ratio of mean to quiescent base current of the CE and CB devices of cells 1 and 4 at 8 dBm output and 3 and 6 GHz, which avalanche lowers | at least 0.5 | 0.0707 |  | fast | 0.0707 | 0.0707 | extracted core | missed on the schematic |
-| Largest peak Vcb of the CE and CB devices of cells 1 and 4 at 8 dBm output and 3 and 6 GHz, against the BVCBO minimum | at most 3.8 | 1.3223 | V | fast | 1.3223 | 1.3223 | extracted core | met on the schematic |
-| Least ratio of mean to quiescent base current of the same devices over a 3 GHz drive sweep from 8 dBm output in eight 0.5 dB steps of drive, below zero where a base current reverses | at least 0 | 0.0446 |  | fast | 0.0446 | 0.0446 | extracted core | met on the schematic (stretch) |
-| Total cell quiescent current after calibration, VCC ramped from zero after reset release, whole IP on transistors | at least 22.56, at most 25.44 | 24.088 | mA | slow | 23.952 | 24.088 | extracted core | met on the schematic |
-| Gain compression at 8 dBm output at 3 and 10 GHz, the larger of the two, step of 40 points a period of each tone, extracted cells | at most 1 | 0.4613 | dB | slow | 0.3354 | 0.4613 | extracted core | met on the schematic |
-| Output third-order intercept, equal tones at 5.8 and 6.2 GHz at -24, -19 and -14 dBm available each, step of 80 points a period of 6.6 GHz, extracted cells | no limit | 22.919 | dBm | tt | 21.898 | 23.838 | extracted core | measured on the schematic (stretch) |
-| Slope of the third-order products against the drive behind the row oip3, 3 for a cubic law | no limit | 3.1001 |  | tt | 3.0635 | 3.1405 | extracted core | measured on the schematic (stretch) |
-| Total cell quiescent current, trimmed at -40 C and read at 85 C, 20 mismatch samples | at least 22.56, at most 25.44 | 23.474 | mA | tt sample 19 | 23.474 | 24.473 | extracted core | met on the schematic |
-| Total cell quiescent current, trimmed at 85 C and read at -40 C, 20 mismatch samples | at least 22.56, at most 25.44 | 23.39 | mA | tt sample 6 | 23.39 | 24.526 | extracted core | met on the schematic |
-| Cell current read at 85 C against its value at -40 C, where it was trimmed | at least -3, at most 3 | 0.81939 | % | tt sample 14 | -0.29479 | 0.81939 | extracted core | met on the schematic (stretch) |
-| Cell current read at -40 C against its value at 85 C, where it was trimmed | at least -3, at most 3 | -0.83543 | % | tt sample 14 | -0.83543 | 0.29608 | extracted core | met on the schematic (stretch) |
-| Phase margin of the DAC's regulated IREF input loop, least of codes 0, 16 and 31 | at least 45 | 64.77 | deg | fast | 64.77 | 77.96 | schematic | met |
-| Total cell quiescent current, trimmed with VCC at 2.38 V and read at the corner's VCC | at least 22.56, at most 25.44 | 24.296 | mA | slow_cold | 24.091 | 24.296 | extracted core | met on the schematic |
-| Total cell quiescent current, trimmed with VCC at 2.38 V and read at the corner's VCC, 20 mismatch samples | at least 22.56, at most 25.44 | 24.582 | mA | slow_cold sample 15 | 23.517 | 24.582 | extracted core | met on the schematic |
-| Cell current at code 16 after the trim search against before it, same mismatch sample | at least -0.01, at most 0.01 | 0.00020067 | % | tt sample 5 | -0.00019688 | 0.00020067 | extracted core | met on the schematic |
+| Power-added efficiency at 8 dBm output and 6 GHz, both supplies | at least 6 | 7.092 | % | tt | 7.092 | 7.092 | extracted core | met on the schematic (stretch) |
+| EN rise to the cells' current within 1 % of its calibrated value, clock stopped, whole IP on transistors | at most 1 | 0.3622 | us | slow | 0.3166 | 0.3622 | extracted core | met on the schematic |
+| The same wake-up against the 200 ns goal | at most 0.2 | 0.3622 | us | slow | 0.3166 | 0.3622 | extracted core | missed on the schematic (stretch) |
+| Clock cycles from a CAL_REQ rise to CAL_DONE, after a reset search and a power-down | at most 64 | 48 | cycles | tt | 48 | 48 | extracted core | met on the schematic |
+| Code the request's search finds less the code of the reset search | at least 0, at most 0 | 0 | LSB | tt | 0 | 0 | extracted core | met on the schematic |
+| Model OIP3 against the extracted cells, worst absolute difference of tones at 3.8 and 4.2, 5.8 and 6.2, and 8.8 and 9.2 GHz, fitted on tones at 3.0 and 3.4 and at 9.8 and 10.2 GHz | at most 1 | 0.41765 | dB | tt | 0.41765 | 0.41765 | model against extracted core | met on the schematic |
+| LSB of the cell current against code, from the model's fit, as a share of the reset code's current | at most 1 | 0.97582 | % | fast | 0.97268 | 0.97582 | model against extracted core | met on the schematic |
+| Model VCC plus VDDL current with EN low and IREF applied against the extracted cells, absolute difference | at most 0.2 | 5e-08 | uA | slow | 6e-09 | 5e-08 | model against extracted core | met on the schematic (stretch) |
+| Model S21 with EN low against the extracted cells, worst absolute difference from 3 to 10 GHz | at most 2 | 0.82214 | dB | slow | 0.57553 | 0.82214 | model against extracted core | met on the schematic (stretch) |
+| Model time from EN rise to its current within 1 % of its value before power-down, against the extracted cells' time at code 16, clock stopped, absolute difference | at most 10 | 0.10664 | ns | fast | 0.018651 | 0.10664 | model against extracted core | met on the schematic (stretch) |
+| Least ratio of mean to quiescent base current of the CE and CB devices of cells 1 and 4 at 8 dBm output and 3 and 6 GHz, which avalanche lowers | at least 0.5 | 0.0564 |  | fast | 0.0564 | 0.0564 | extracted core | missed on the schematic |
+| Largest peak Vcb of the CE and CB devices of cells 1 and 4 at 8 dBm output and 3 and 6 GHz, against the BVCBO minimum | at most 3.8 | 1.3257 | V | fast | 1.3257 | 1.3257 | extracted core | met on the schematic |
+| Least ratio of mean to quiescent base current of the same devices over a 3 GHz drive sweep from 8 dBm output in eight 0.5 dB steps of drive, below zero where a base current reverses | at least 0 | 0.0278 |  | fast | 0.0278 | 0.0278 | extracted core | met on the schematic (stretch) |
+| Total cell quiescent current after calibration, VCC ramped from zero after reset release, whole IP on transistors | at least 22.56, at most 25.44 | 24.087 | mA | slow | 23.95 | 24.087 | extracted core | met on the schematic |
+| Gain compression at 8 dBm output at 3 and 10 GHz, the larger of the two, step of 40 points a period of each tone, extracted cells | at most 1 | 0.4622 | dB | slow | 0.3355 | 0.4622 | extracted core | met on the schematic |
+| Output third-order intercept, equal tones at 5.8 and 6.2 GHz at -24, -19 and -14 dBm available each, step of 80 points a period of 6.6 GHz, extracted cells | no limit | 22.916 | dBm | tt | 21.91 | 23.836 | extracted core | measured on the schematic (stretch) |
+| Slope of the third-order products against the drive behind the row oip3, 3 for a cubic law | no limit | 3.1013 |  | tt | 3.0746 | 3.1404 | extracted core | measured on the schematic (stretch) |
+| Total cell quiescent current, trimmed at -40 C and read at 85 C, 20 mismatch samples | at least 22.56, at most 25.44 |  | mA |  |  |  | extracted core | not measured |
+| Total cell quiescent current, trimmed at 85 C and read at -40 C, 20 mismatch samples | at least 22.56, at most 25.44 |  | mA |  |  |  | extracted core | not measured |
+| Cell current read at 85 C against its value at -40 C, where it was trimmed | at least -3, at most 3 |  | % |  |  |  | extracted core | not measured (stretch) |
+| Cell current read at -40 C against its value at 85 C, where it was trimmed | at least -3, at most 3 |  | % |  |  |  | extracted core | not measured (stretch) |
+| Phase margin of the DAC's regulated IREF input loop, least of codes 0, 16 and 31 | at least 45 | 64.76 | deg | fast | 64.76 | 77.91 | schematic | met on the schematic |
+| Total cell quiescent current, trimmed with VCC at 2.38 V and read at the corner's VCC | at least 22.56, at most 25.44 | 24.295 | mA | slow_cold | 24.089 | 24.295 | extracted core | met on the schematic |
+| Total cell quiescent current, trimmed with VCC at 2.38 V and read at the corner's VCC, 20 mismatch samples | at least 22.56, at most 25.44 |  | mA |  |  |  | extracted core | not measured |
+| Cell current at code 16 after the trim search against before it, same mismatch sample | at least -0.01, at most 0.01 | 0.00019087 | % | tt sample 5 | -0.00013684 | 0.00019087 | extracted core | met on the schematic |
 | Edwards-Sinsky mu, least from 0.5 to 50 GHz, above the low band edge | at least 1 | 1.0139 |  | slow | 1.0139 | 1.0183 | extracted core | met on the schematic |
-| Spread of S21's group delay from 3 to 10 GHz, greatest less least | no limit | 28.861 | ps | tt | 24.688 | 37.972 | extracted core | measured on the schematic (stretch) |
+| Spread of S21's group delay from 3 to 10 GHz, greatest less least | no limit | 28.859 | ps | tt | 24.687 | 37.974 | extracted core | measured on the schematic (stretch) |
 | Edwards-Sinsky mu, least from 0.1 to 50 GHz where S21 is above -20 dB | at least 1 | 1.012 |  | slow_cold | 1.012 | 1.0452 | extracted core | met on the schematic (stretch) |
+| VCC plus VDDL current with EN low and IREF applied | at most 10 | 0.051048 | uA | slow | 0.024562 | 0.051048 | extracted core | met on the schematic |
+| VCC plus VDDL current with EN low and IREF applied, at 85 C | at most 10 | 0.12879 | uA | fast temp=85 | 0.051048 | 0.12879 | extracted core | met on the schematic |
+| VCC current with EN low against the 2 uA goal | at most 2 | 0.056745 | uA | slow | 0.027234 | 0.056745 | extracted core | met on the schematic (stretch) |
+| IREF pin voltage with EN low and IREF applied | at most 0.3 | 0.063224 | V | slow | 0.024828 | 0.063224 | extracted core | met on the schematic |
+| S21 with EN low, greatest from 3 to 10 GHz | at most -20 | -34.325 | dB | slow | -35.406 | -34.325 | extracted core | met on the schematic |
+| The same S21 against the -30 dB goal | at most -30 | -34.325 | dB | slow | -35.406 | -34.325 | extracted core | met on the schematic (stretch) |
+| S22 with EN low, greatest from 3 to 10 GHz, what the antenna side sees | no limit | -7.6075 | dB | tt | -9.1499 | -6.4284 | extracted core | measured on the schematic (stretch) |
 
 The rows after the locked ones are this project's own:
 
@@ -122,8 +144,9 @@ The rows after the locked ones are this project's own:
 | `group_delay_spread`, `stability_gain` | the spread of S21's group delay from 3 to 10 GHz, and the least mu where S21 is above -20 dB (printed) |
 
 `cell_to_replica` and `cell_spread` are the rows of `signoff/core.toml`. The `vcc_ok` trip lies
-at 2.377 V (`fast`), 2.397 V (`slow_cold`), 2.406 V (`tt`) and 2.439 V (`slow`), from the
-`bias` bench on commit 0f9e6f9, whose trip circuit is unchanged since.
+at 2.383 V (`fast`), 2.404 V (`slow_cold`), 2.413 V (`tt`) and 2.448 V (`slow`), from the
+`bias` bench on commit 8559b3f, whose trip circuit is unchanged since; the power-down switch
+at the top of its divider raised each by 6 to 9 mV.
 
 Each run's wall time in the CI run above, the longest of each bench, with every core busy
 (signoff stops a run after 30 minutes, or 10 for `model`). signoff starts the runs in the
@@ -131,27 +154,29 @@ order of the rows, so the project's rows are listed with the longest runs first:
 
 | Bench | Runs | Longest run (s) | Where | CPU time of all runs (min) |
 |---|---|---|---|---|
-| `core` (core.toml) | 4 | 50 | slow | 1.7 |
-| `icq_low` | 44 | 42 | tt sample 11 | 24.5 |
-| `icq_temp` | 20 | 107 | tt sample 19 | 23.8 |
-| `vcc_ramp` | 4 | 426 | slow | 21.5 |
-| `icq` | 24 | 74 | tt sample 16 | 13.7 |
-| `system` | 4 | 198 | slow | 12.0 |
-| `twotone` | 4 | 164 | tt | 9.5 |
-| `model_codes` | 4 | 203 | slow_cold | 7.9 |
-| `compression_edges` | 2 | 239 | slow | 7.6 |
-| `ratings` | 1 | 418 | fast | 7.0 |
-| `compression` | 3 | 149 | tt | 5.8 |
-| `model_linearity` | 1 | 251 | tt | 4.2 |
-| `flow` | 1 | 234 | | 3.9 |
-| `model` | 4 | 45 | slow_cold | 2.3 |
-| `sp` | 4 | 37 | slow | 2.2 |
-| `iref_loop` | 4 | 9 | slow_cold | 0.5 |
-| `logic` | 1 | 0 | | 0.0 |
+| `core` (core.toml) | 4 | 52 | slow | 2.1 |
+| `system` | 4 | 545 | tt | 33.7 |
+| `icq_low` | 44 | 62 | slow_cold sample 10 | 30.0 |
+| `icq_temp` | 20 | 120 | tt sample 2 | 22.8 |
+| `vcc_ramp` | 4 | 417 | slow | 20.3 |
+| `icq` | 24 | 54 | tt sample 3 | 16.7 |
+| `model_codes` | 4 | 259 | slow_cold | 11.9 |
+| `compression` | 3 | 193 | slow | 9.0 |
+| `twotone` | 4 | 131 | slow | 8.4 |
+| `compression_edges` | 2 | 210 | slow | 6.4 |
+| `ratings` | 1 | 374 | fast | 6.2 |
+| `flow` | 1 | 358 | | 6.0 |
+| `model_linearity` | 1 | 282 | tt | 4.7 |
+| `sp` | 4 | 67 | slow | 3.9 |
+| `pd` | 7 | 38 | slow_cold | 3.5 |
+| `model` | 4 | 61 | slow_cold | 3.2 |
+| `model_modes` | 4 | 34 | tt | 1.8 |
+| `iref_loop` | 4 | 13 | slow_cold | 0.8 |
+| `logic` | 1 | 1 | | 0.0 |
 
 The times are from each run folder's files (first to last written). The rows of
-`signoff/dpa.toml` took 1109 s of wall time and 146 CPU-minutes, its faults 159 s, and
-`signoff/core.toml` about 140 s. "Run time and convergence" (doc/) says where the time goes and
+`signoff/dpa.toml` took 1436 s of wall time and 186 CPU-minutes, its faults 438 s, and
+`signoff/core.toml` about 150 s. "Run time and convergence" (doc/) says where the time goes and
 how the trim benches were cut.
 
 The calibration's error split, with two further mismatch draws run outside CI, is described
@@ -204,8 +229,9 @@ and the request's cycles and code:
     make sim
 
 It builds the logic for d_cosim and the core's GDS first, then runs `signoff sim
-signoff/dpa.toml system --corner tt` on one core, which takes about three minutes (the run at
-tt took 172 s in CI's run of 982ee8d, with every core busy). Its last line starts with "Not a
+signoff/dpa.toml system --corner tt` on one core, which takes about five minutes (317 s
+alone on commit 7c599da with the first power-down switches, and 545 s in CI's run of bd1884b,
+with every core busy). Its last line starts with "Not a
 sign-off": `signoff sim` only runs benches and reports their rows, and checks nothing else (no
 DRC, LVS, lock or faults). The line also names
 the blocks that ran as schematics (the lines, the DAC, the comparator and `vcc_ok`, which are
@@ -217,8 +243,8 @@ The tests, as CI runs them (build the logic, the measurement tests, then the who
 
     make check
 
-It took 1404 s and 1501 s on 8 cores in CI's runs of 982ee8d and a16c0f0 (the time table
-under Results).
+It took 2012 s on 8 cores in CI's run of bd1884b (the time table under Results), and 1404 s
+and 1501 s in CI's runs of 982ee8d and a16c0f0, before the power-down work.
 
 The block benches (cell, lines, amplifier with bench bias, bias and DAC, comparator, logic
 with the comparator) run at every corner with `make -j8 blocks`. CI does not run them. Nor does
