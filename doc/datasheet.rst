@@ -218,12 +218,12 @@ and a CAL_REQ pulse follows once the clock runs again.
 
 .. include:: modes_table.rst
 
-.. figure:: wake.png
-
-   Wake-up at ``tt``: the cell current and the RF output at 6 GHz (-10 dBm available) against
-   the time from EN rising, clock held low (``signoff sim signoff/dpa.toml system --corner tt
-   --samples 0 --at plot=1`` on commit PLOTCOMMIT; ``python3 doc/plot_wake.py
-   build/datasheet/wake/spec/system/tt doc/wake.png``).
+The plot of a wake-up, the cell current and the RF output at 6 GHz against the time from EN
+rising, is not on this page yet. Its run (``signoff sim signoff/dpa.toml system --corner tt
+--samples 0 --at plot=1``, a -10 dBm tone from 6.45 to 7.1 us at a step of 12 ps) ran past
+signoff's 30 minutes twice on commit bd1884b, and a run of its deck by ngspice alone had not
+finished after 35 minutes when this page was written. ``doc/plot_wake.py`` draws the plot
+from that run's folder. The item stands in ``signoff/pending``.
 
 Figures
 -------
