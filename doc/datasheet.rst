@@ -80,7 +80,8 @@ The analog part is the subcircuit ``dpa_top`` (``spice/dpa_top.sp``). The calibr
      - common ground and substrate
    * - IREF
      - input
-     - near 0.12 V
+     - near 0.12 V in operation; rises toward VCC for about 90 ns at power-up and at each
+       wake-up
      - 50 uA reference current into a regulated low-impedance input. It may stay applied in
        power-down, where the pin sits under 0.1 V.
    * - EN
@@ -127,7 +128,8 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - IREF
-     - 50 uA from a source of 1 Mohm or more
+     - 50 uA from a source of 1 Mohm or more whose output can rise to VCC, such as a PMOS
+       mirror on VCC
    * - Clock
      - 10 MHz, at VDDL
    * - Source and load
@@ -140,7 +142,9 @@ and ``fast`` (ff with bcs passives and HBTs, 2.85 V, -40 C, VDDL 1.32 V).
 Operation
 ---------
 
-After power-up, hold RST_N low until VDDL is up and CLK runs. ``dpa_cal`` starts at code 16
+After power-up, hold RST_N low until VDDL is up and CLK runs. Apply IREF before RST_N is
+released and keep it while EN is high, because the search compares the replica with it from
+its first trial and does not wait for it. ``dpa_cal`` starts at code 16
 and waits until EN is high and ``vcc_ok`` reports that VCC is above about 2.4 V. It then tries each bit from
 the MSB for nine clock cycles: eight for the bias to settle and one to read the comparator. The
 comparator weighs the replica cell's current against 60 times IREF, with its threshold half an
@@ -178,8 +182,11 @@ code with no clock: IREF first charges the DAC's copy gates, the code's current 
 down the output mirror's gate, and the cells follow. The cells carry nothing for about 220 ns
 and are within 1 % of their calibrated current 317 to 362 ns after EN rises (CI RUN), so the
 200 ns goal is missed at every corner. While the DAC
-starts, the IREF pin rises toward VCC for about 90 ns, as it does at power-up, so the IREF
-source needs its compliance up to VCC for the wake-up to take this time.
+starts, the IREF pin rises toward VCC for about 90 ns, as it does at power-up. The DAC leaves
+its zero-current state only through a start-up device whose gate is on the pin, so start-up
+and wake-up both need an IREF source whose output can follow the pin up to VCC. A source that
+cannot, such as a mirror on VDDL, leaves the amplifier off, because it fails to start or to
+wake.
 
 .. list-table::
    :header-rows: 1
@@ -614,5 +621,6 @@ Not covered
 * Layout of the lines, inductors, DAC, comparator, ``vcc_ok`` detector, ``dpa_enable`` and
   logic placement beside the core. Those blocks are simulated as schematics with estimated
   wire loads.
-* The IREF source's compliance during wake-up. The benches drive IREF from an ideal current
-  source, which lets the pin rise toward VCC for about 90 ns.
+* A real IREF source. The benches drive IREF from an ideal 50 uA source with 1 Mohm beside it,
+  which follows the pin as far as it rises, so no bench shows a given source at start-up or
+  wake-up.

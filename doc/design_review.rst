@@ -297,3 +297,25 @@ their command and commit.
      - Corrected: the landing table with each landing's spread, cell 1's deficit traced to its return, the row rail rated on its 3.5 um Metal2, the replica's CE feed comment, and the README's run time, install step, closing line and run folder.
      - "dpa core layout", sections "Ground return", "Current density" and "Checks"; the README
      - core bench at tt on 0f9e6f9: spread 0.125 % at the replica's pin, 0.460 % at cell 1's drop, 0.483 % at cell 3's pin; cell 1's emitter resistors end at 2.93 mV against 2.65 to 2.69 mV for the other cells; row rail 0.89 mA/um
+
+Later reports
+-------------
+
+Faults reported after the review of the repaired core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 20 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Figure
+   * - Y1
+     - An IREF source that cannot rise to VCC leaves the amplifier off; IREF applied after RST_N release gives a wrong code.
+     - blocks start-up and icq_cal
+     - Both stated in "dpa datasheet", "Operating conditions" and "Operation".
+     - none (documents)
+     - none

@@ -275,7 +275,7 @@ off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending
 | VCC | supply | 2.55 to 2.85 V | RF and bias supply |
 | VDDL | supply | 1.08 to 1.32 V | logic supply: latch, calibration logic, DAC switches |
 | GND | ground | | common ground and substrate |
-| IREF | input | 0.3 V or less | 50 uA reference current into a low-impedance input, which may stay applied in power-down |
+| IREF | input | near 0.12 V in operation; rises toward VCC for about 90 ns at power-up and at each wake-up | 50 uA reference current into a low-impedance input, from a source whose output can rise to VCC; it may stay applied in power-down |
 | EN | input | VDDL | high: amplifier on; low: power-down. It acts on the analog blocks directly, so wake-up needs no clock |
 | CLK | input | VDDL | 10 MHz calibration clock |
 | cmp, vcc_ok | output | VDDL | comparator decision and supply flag, to the calibration logic |
