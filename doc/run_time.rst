@@ -228,7 +228,7 @@ mirror and the linearity benches' step rule, took 1668 s on 8 cores. Two things 
 CI's ``make check`` on commit 982ee8d, with both changes, took 1404 s. The rows of
 ``signoff/dpa.toml`` took 1109 s and 146 CPU-minutes (1309 s and 151 CPU-minutes before), the
 faults 159 s (228 s), and no operating point of any run of a row fell back to the transient
-one. The README's time table has each bench's runs, longest run and CPU time from that run.
+one.
 The longest runs are ``vcc_ramp`` at slow (426 s) and ``ratings`` at fast (418 s), under a
 third of their 30-minute limit, and ``model`` took 45 s of its 10 minutes.
 
@@ -252,6 +252,12 @@ one aimed at ``model_dac_lsb`` reruns ``model_codes`` at four corners. ``make ch
 2012 s, with the datasheet's wake-up plot run on one core beside it for its first 20 minutes,
 so the 25 minutes are missed and ``ci_time`` stays pending. A reset search per run is what
 ``system`` mostly costs. Its longest run, 545 s at tt, is under a third of its limit.
+
+CI's run of 480d9a2, with the same circuits and benches on an idle machine, gave the same
+figures to the digit and took 915 s: the rows 632 s and 83 CPU-minutes, the faults 215 s, and
+``system`` 188 s at tt. The factor of 2.2 in CPU-minutes is mostly the speed of the machines,
+so ``ci_time`` stays pending until the 25 minutes also hold on the slower one. The README's
+time table has each bench's runs, longest run and CPU time from the run of 480d9a2.
 
 Design failures met on the way
 ------------------------------

@@ -28,9 +28,12 @@ again without a reset.
 
 ## Results
 
-These figures come from CI's `make check` on commit bd1884b (`.ci/run` on a clean clone with an
-empty HOME, 2026-12-21), which runs `signoff run signoff/core.toml` and then `signoff run
-signoff/dpa.toml`. It exited 0. The datasheet and the design notes call this run CI RUN.
+These figures come from CI's `make check` on commit 480d9a2 (`.ci/run` on a clean clone with an
+empty HOME, 2026-12-22), which runs `signoff run signoff/core.toml` and then `signoff run
+signoff/dpa.toml`. It exited 0. Its 55 rows and the datasheet's table of power-down, wake-up
+and request figures are the same to the last digit as in CI's run of bd1884b (2026-12-21),
+whose circuits, benches and rows 480d9a2 leaves unchanged; the datasheet and the design notes
+call that run CI RUN.
 `signoff/core.toml` ends in SIGNOFF PASS. `signoff/dpa.toml` ends in SIGNOFF OPEN: every row
 that has a verdict is met except `ratings_base_current`, which is marked out of reach with
 three recorded attempts, and three mismatch rows (`icq_cal_low_supply_mismatch`,
@@ -41,13 +44,13 @@ Figures). All six planted faults of `signoff/dpa.toml` and both layout faults of
 `signoff/core.toml` were caught, and no operating point fell back to ngspice's transient one.
 `signoff run --release` was not tried.
 
-`make check` took 2012 s of wall time on 8 cores, well over the 25 minutes aimed at, so
-`ci_time` stays in `signoff/pending`. The machine was not idle: a single-threaded plot run
-(the datasheet's wake-up) ran beside CI for its first 20 minutes. The rows of
-`signoff/dpa.toml` took 1436 s and 186 CPU-minutes, against 1109 s and 146 CPU-minutes in CI's
-run of 982ee8d before the power-down work, and its faults 438 s, because signoff runs the
-faults one after another and the one aimed at `model_dac_lsb` reruns `model_codes`, now a
-30 us transient, at four corners.
+`make check` took 915 s of wall time on 8 cores, with nothing else running on the machine,
+within the 25 minutes aimed at. The rows of `signoff/dpa.toml` took 632 s and 83 CPU-minutes
+and its faults 215 s. The same benches took 1436 s and 186 CPU-minutes in CI's run of
+bd1884b, where `make check` took 2012 s with a single-threaded plot run beside it for its
+first 20 minutes. One single-threaded run beside eight workers accounts for far less than the
+factor of 2.2 in CPU-minutes between the two runs, so most of it is the speed of the machines,
+and `ci_time` stays in `signoff/pending` until the 25 minutes also hold on the slower one.
 
 The core (`dpa_core`: the four cells with Ca, the replica, the mirror reference with its
 cascode and beta helper, and the CB divider) is drawn by `layout/dpa_core.py`.
@@ -148,35 +151,35 @@ at 2.383 V (`fast`), 2.404 V (`slow_cold`), 2.413 V (`tt`) and 2.448 V (`slow`),
 `bias` bench on commit 8559b3f, whose trip circuit is unchanged since; the power-down switch
 at the top of its divider raised each by 6 to 9 mV.
 
-Each run's wall time in the CI run above, the longest of each bench, with every core busy
-(signoff stops a run after 30 minutes, or 10 for `model`). signoff starts the runs in the
+Each run's wall time in the CI run above (480d9a2), the longest of each bench, with every core
+busy (signoff stops a run after 30 minutes, or 10 for `model`). signoff starts the runs in the
 order of the rows, so the project's rows are listed with the longest runs first:
 
 | Bench | Runs | Longest run (s) | Where | CPU time of all runs (min) |
 |---|---|---|---|---|
-| `core` (core.toml) | 4 | 52 | slow | 2.1 |
-| `system` | 4 | 545 | tt | 33.7 |
-| `icq_low` | 44 | 62 | slow_cold sample 10 | 30.0 |
-| `icq_temp` | 20 | 120 | tt sample 2 | 22.8 |
-| `vcc_ramp` | 4 | 417 | slow | 20.3 |
-| `icq` | 24 | 54 | tt sample 3 | 16.7 |
-| `model_codes` | 4 | 259 | slow_cold | 11.9 |
-| `compression` | 3 | 193 | slow | 9.0 |
-| `twotone` | 4 | 131 | slow | 8.4 |
-| `compression_edges` | 2 | 210 | slow | 6.4 |
-| `ratings` | 1 | 374 | fast | 6.2 |
-| `flow` | 1 | 358 | | 6.0 |
-| `model_linearity` | 1 | 282 | tt | 4.7 |
-| `sp` | 4 | 67 | slow | 3.9 |
-| `pd` | 7 | 38 | slow_cold | 3.5 |
-| `model` | 4 | 61 | slow_cold | 3.2 |
-| `model_modes` | 4 | 34 | tt | 1.8 |
-| `iref_loop` | 4 | 13 | slow_cold | 0.8 |
-| `logic` | 1 | 1 | | 0.0 |
+| `core` (core.toml) | 4 | 26 | slow | 1.0 |
+| `system` | 4 | 188 | tt | 11.7 |
+| `icq_low` | 44 | 20 | slow_cold sample 10 | 12.3 |
+| `icq_temp` | 20 | 73 | tt sample 9 | 14.1 |
+| `vcc_ramp` | 4 | 215 | slow | 10.2 |
+| `icq` | 24 | 20 | slow_cold | 6.4 |
+| `model_codes` | 4 | 126 | slow_cold | 5.3 |
+| `compression` | 3 | 61 | tt | 2.9 |
+| `twotone` | 4 | 67 | tt | 4.1 |
+| `compression_edges` | 2 | 105 | slow | 3.2 |
+| `ratings` | 1 | 190 | fast | 3.2 |
+| `flow` | 1 | 177 | | 3.0 |
+| `model_linearity` | 1 | 124 | tt | 2.1 |
+| `sp` | 4 | 20 | slow | 1.2 |
+| `pd` | 7 | 13 | slow_cold | 1.3 |
+| `model` | 4 | 22 | slow_cold | 1.3 |
+| `model_modes` | 4 | 14 | tt | 0.8 |
+| `iref_loop` | 4 | 7 | slow_cold | 0.4 |
+| `logic` | 1 | 0 | | 0.0 |
 
 The times are from each run folder's files (first to last written). The rows of
-`signoff/dpa.toml` took 1436 s of wall time and 186 CPU-minutes, its faults 438 s, and
-`signoff/core.toml` about 150 s. "Run time and convergence" (doc/) says where the time goes and
+`signoff/dpa.toml` took 632 s of wall time and 83 CPU-minutes, its faults 215 s, and
+`signoff/core.toml` about 70 s. "Run time and convergence" (doc/) says where the time goes and
 how the trim benches were cut.
 
 The calibration's error split, with two further mismatch draws run outside CI, is described
@@ -229,9 +232,9 @@ and the request's cycles and code:
     make sim
 
 It builds the logic for d_cosim and the core's GDS first, then runs `signoff sim
-signoff/dpa.toml system --corner tt` on one core, which takes about five minutes (317 s
-alone on commit 7c599da with the first power-down switches, and 545 s in CI's run of bd1884b,
-with every core busy). Its last line starts with "Not a
+signoff/dpa.toml system --corner tt` on one core, which takes three to ten minutes by the
+machine (317 s alone on commit 7c599da with the first power-down switches, 545 s in CI's run
+of bd1884b and 188 s in CI's run of 480d9a2, with every core busy). Its last line starts with "Not a
 sign-off": `signoff sim` only runs benches and reports their rows, and checks nothing else (no
 DRC, LVS, lock or faults). The line also names
 the blocks that ran as schematics (the lines, the DAC, the comparator and `vcc_ok`, which are
@@ -243,8 +246,9 @@ The tests, as CI runs them (build the logic, the measurement tests, then the who
 
     make check
 
-It took 2012 s on 8 cores in CI's run of bd1884b (the time table under Results), and 1404 s
-and 1501 s in CI's runs of 982ee8d and a16c0f0, before the power-down work.
+It took 915 s on 8 cores in CI's run of 480d9a2 (the time table under Results) and 2012 s in
+CI's run of bd1884b, whose benches took 2.2 times the CPU-minutes; before the power-down work,
+1404 s and 1501 s in CI's runs of 982ee8d and a16c0f0.
 
 The block benches (cell, lines, amplifier with bench bias, bias and DAC, comparator, logic
 with the comparator) run at every corner with `make -j8 blocks`. CI does not run them. Nor does
