@@ -255,9 +255,11 @@ so the 25 minutes are missed and ``ci_time`` stays pending. A reset search per r
 
 CI's run of 480d9a2, with the same circuits and benches on an idle machine, gave the same
 figures to the digit and took 915 s: the rows 632 s and 83 CPU-minutes, the faults 215 s, and
-``system`` 188 s at tt. The factor of 2.2 in CPU-minutes is mostly the speed of the machines,
-so ``ci_time`` stays pending until the 25 minutes also hold on the slower one. The README's
-time table has each bench's runs, longest run and CPU time from the run of 480d9a2.
+``system`` 188 s at tt. The rows took 2.2 times those CPU-minutes in the run of bd1884b. One
+single-threaded run beside eight workers accounts for far less than that, so most of it is
+the speed of the machines, and ``ci_time`` stays pending until the 25 minutes also hold on the
+slower one. The README's time table has each bench's runs, longest run and CPU time from the
+run of 480d9a2.
 
 Design failures met on the way
 ------------------------------

@@ -45,12 +45,9 @@ Figures). All six planted faults of `signoff/dpa.toml` and both layout faults of
 `signoff run --release` was not tried.
 
 `make check` took 915 s of wall time on 8 cores, with nothing else running on the machine,
-within the 25 minutes aimed at. The rows of `signoff/dpa.toml` took 632 s and 83 CPU-minutes
-and its faults 215 s. The same benches took 1436 s and 186 CPU-minutes in CI's run of
-bd1884b, where `make check` took 2012 s with a single-threaded plot run beside it for its
-first 20 minutes. One single-threaded run beside eight workers accounts for far less than the
-factor of 2.2 in CPU-minutes between the two runs, so most of it is the speed of the machines,
-and `ci_time` stays in `signoff/pending` until the 25 minutes also hold on the slower one.
+within the 25 minutes aimed at (the time table below gives each bench). The same benches took
+2012 s in CI's run of bd1884b, so `ci_time` stays in `signoff/pending`; "Run time and
+convergence" (doc/) says why.
 
 The core (`dpa_core`: the four cells with Ca, the replica, the mirror reference with its
 cascode and beta helper, and the CB divider) is drawn by `layout/dpa_core.py`.
@@ -247,8 +244,8 @@ The tests, as CI runs them (build the logic, the measurement tests, then the who
     make check
 
 It took 915 s on 8 cores in CI's run of 480d9a2 (the time table under Results) and 2012 s in
-CI's run of bd1884b, whose benches took 2.2 times the CPU-minutes; before the power-down work,
-1404 s and 1501 s in CI's runs of 982ee8d and a16c0f0.
+CI's run of bd1884b; before the power-down work, 1404 s and 1501 s in CI's runs of 982ee8d and
+a16c0f0.
 
 The block benches (cell, lines, amplifier with bench bias, bias and DAC, comparator, logic
 with the comparator) run at every corner with `make -j8 blocks`. CI does not run them. Nor does
